@@ -1,0 +1,60 @@
+# gunwale-cells: build, check and sign off bridge_input.
+#   make signoff   the main job: tile, then `signoff run`; its last line is the verdict
+#   make test      the tests, the pending list, then the full `signoff run` with its faults
+# Every signoff target calls `signoff` and returns its status; none reads or rewrites its output.
+
+BLOCK   ?= bridge_input
+CONFIG  := signoff/$(BLOCK).toml
+VENV    := .venv
+PY      := $(VENV)/bin/python
+KIT     := $(PDK_ROOT)/ihp-sg13g2
+RUNS    ?= 40
+VDD     ?= 1.08
+BENCHES ?= ron
+
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+export OMP_NUM_THREADS := 1
+
+.PHONY: all tile drc lvs pex mc signoff test venv kit clean
+
+all: tile
+
+kit:
+	@test -n "$(PDK_ROOT)" && test -d "$(KIT)" || { echo "PDK_ROOT must name the folder that holds ihp-sg13g2"; exit 1; }
+
+$(PY): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e .
+	touch $(PY)
+
+venv: $(PY)
+
+# layout and generated views of every cell of the block, into build/
+tile: kit
+	PYTHONPATH=. klayout -zz -r scripts/tile.py -rd block=$(BLOCK)
+
+drc: tile
+	signoff run $(CONFIG) --only drc
+
+lvs: tile
+	signoff run $(CONFIG) --only lvs
+
+pex: tile
+	signoff run $(CONFIG) --only pex
+
+# each bench with RUNS mismatch samples at VDD
+mc: tile
+	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --samples $(RUNS) --at vdd=$(VDD) || exit 1; done
+
+signoff: $(PY) tile
+	signoff run $(CONFIG)
+
+test: $(PY) tile
+	PYTHONPATH=. $(PY) -m pytest -q
+	@echo "--- signoff/pending: what is not met yet ---"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,111 @@
+hv_switch on-resistance bench
+* Measures the on-resistance of both switches of hv_switch, A (IN to OA, closed
+* while PH1 is high) and B (IN to OB, closed while PH2 is high), at 31 bridge
+* levels V(in) = 0, 0.1, ..., 3.0 V, clocked from ideal PH1/PH2 at {vdd}:
+* 200 kHz, non-overlapping by 20 ns, 2 ns edges. 10 uA is drawn through the
+* closed switch inside a window in its closed phase, after its gate has settled;
+* ron = (V(in) - V(oa)) / 10 uA (V(ob) for B), averaged over the settled part
+* of the window.
+* Prints ron_a_NN and ron_b_NN (NN = level 00..30) and ron_levels; the post
+* script turns them into ron_max_ohm, ron_at_cm0_ohm and ron_at_cm3_ohm.
+* Architecture of release 1, sections 3.1 and 6; Design review of release 1,
+* R2 (run ceiling 8 s) and R8 (the switch cell, not the block).
+*
+* Timing, with t0 = 10 us + 5 us x level (two settling periods at level 0 first):
+*   t0 + 0.02 .. 2.50 us  PH1 high, A closed; 10 uA out of OA 1.0 .. 1.5 us,
+*                         averaged 1.1 .. 1.5 us (mid-phase)
+*   t0 + 2.52 .. 5.00 us  PH2 high, B closed; 10 uA out of OB 3.0 .. 3.5 us,
+*                         averaged 3.1 .. 3.5 us
+*   t0 + 3.75 us          the level steps, mid-phase-2
+* A switch's gate floats while it is closed, so the level steps only while A is
+* open and its gate held at IN. B is closed at the step and its gate is disturbed;
+* it is reset in the next phase 1 and measured in the next phase 2, before the
+* following step. Each period thus measures A and B at one level.
+
+Xdut in oa ob ph1 ph2 vdd 0 hv_switch
+Vdd vdd 0 {vdd}
+
+* Chop phases: PH1 rises at 20 ns, PH2 at 2.52 us; each is back at 0 V 20 ns
+* before the other rises.
+Vph1 ph1 0 PULSE(0 {vdd} 20n 2n 2n 2.476u 5u)
+Vph2 ph2 0 PULSE(0 {vdd} 2.52u 2n 2n 2.476u 5u)
+
+* Bridge level: a staircase of 31 levels, one chop period each, 2 ns steps.
+Vin in 0 PWL(0 0
++ 13.750u 0.0  13.752u 0.1
++ 18.750u 0.1  18.752u 0.2
++ 23.750u 0.2  23.752u 0.3
++ 28.750u 0.3  28.752u 0.4
++ 33.750u 0.4  33.752u 0.5
++ 38.750u 0.5  38.752u 0.6
++ 43.750u 0.6  43.752u 0.7
++ 48.750u 0.7  48.752u 0.8
++ 53.750u 0.8  53.752u 0.9
++ 58.750u 0.9  58.752u 1.0
++ 63.750u 1.0  63.752u 1.1
++ 68.750u 1.1  68.752u 1.2
++ 73.750u 1.2  73.752u 1.3
++ 78.750u 1.3  78.752u 1.4
++ 83.750u 1.4  83.752u 1.5
++ 88.750u 1.5  88.752u 1.6
++ 93.750u 1.6  93.752u 1.7
++ 98.750u 1.7  98.752u 1.8
++ 103.750u 1.8  103.752u 1.9
++ 108.750u 1.9  108.752u 2.0
++ 113.750u 2.0  113.752u 2.1
++ 118.750u 2.1  118.752u 2.2
++ 123.750u 2.2  123.752u 2.3
++ 128.750u 2.3  128.752u 2.4
++ 133.750u 2.4  133.752u 2.5
++ 138.750u 2.5  138.752u 2.6
++ 143.750u 2.6  143.752u 2.7
++ 148.750u 2.7  148.752u 2.8
++ 153.750u 2.8  153.752u 2.9
++ 158.750u 2.9  158.752u 3.0)
+
+* Test current, 10 uA out of OA (OB) in A's (B's) window of every measured
+* period, none in the two settling periods. It flows from IN into the far
+* terminal, so IN stays the source of the pmos, whose well sits at IN.
+* (A repeating pulse: one period per level makes the windows periodic.)
+Ia oa 0 PULSE(0 10u 11u 10n 10n 0.49u 5u)
+Ib ob 0 PULSE(0 10u 13u 10n 10n 0.49u 5u)
+
+* OA and OB have no DC path of their own while their switch is open and no
+* current flows: 1 Gohm to IN holds them at the bridge level. In parallel with
+* ron it reads ron low by ron / 1 Gohm, 1e-6 at 1 kohm.
+Rha oa in 1G
+Rhb ob in 1G
+
+.control
+* Steps are left to the sources' breakpoints, at most 20 ns between them.
+tran 20n 164u 0 20n
+let vdrop_a = v(in) - v(oa)
+let vdrop_b = v(in) - v(ob)
+let level = 0
+while level < 31
+  let t0 = 10u + level * 5u
+  let ta1 = t0 + 1.1u
+  let ta2 = t0 + 1.5u
+  let tb1 = t0 + 3.1u
+  let tb2 = t0 + 3.5u
+* a meas that fails leaves -1 here, which the post script rejects
+  let drop_a = -1
+  let drop_b = -1
+* meas's own result line goes to a file, so that only the lines below are figures
+  meas tran drop_a avg vdrop_a from=$&ta1 to=$&ta2 >> ron_meas.log
+  meas tran drop_b avg vdrop_b from=$&tb1 to=$&tb2 >> ron_meas.log
+  let r_a = drop_a / 10u
+  let r_b = drop_b / 10u
+  if level < 10
+    echo "ron_a_0$&level = $&r_a"
+    echo "ron_b_0$&level = $&r_b"
+  else
+    echo "ron_a_$&level = $&r_a"
+    echo "ron_b_$&level = $&r_b"
+  end
+  let level = level + 1
+end
+echo "ron_levels = $&level"
+.endc
+
+.end

@@ -1,0 +1,19 @@
+"""gunwale: layout primitives for IHP SG13G2, and the blocks drawn from them.
+
+Calls are imported on first use, so that a measurement module (gunwale.measure)
+runs on a bare Python without KLayout."""
+
+__all__ = ['hv_switch', 'Cell', 'guard_ring']
+
+
+def __getattr__(name):
+    if name == 'hv_switch':
+        from .cells.hv_switch import hv_switch
+        return hv_switch
+    if name == 'Cell':
+        from .cell import Cell
+        return Cell
+    if name == 'guard_ring':
+        from .primitives.rings import guard_ring
+        return guard_ring
+    raise AttributeError(name)

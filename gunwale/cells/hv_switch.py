@@ -1,0 +1,287 @@
+"""hv_switch: one half of the bridge-side chopper (architecture, section 3.1).
+
+Two sg13_hv_pmos switches share the bridge-side terminal IN: A joins IN to OA
+while PH1 is high, B joins IN to OB while PH2 is high. Each gate is pushed
+down from IN through a cap_cmim boot capacitor by an lv inverter and reset to
+IN by a cross-coupled pair of small hv pmos, so VGS is set by the boot ratio
+and not by the bridge level. All four hv pmos sit in one n-well tied to IN.
+
+Floor plan (um, y up): outer p-tap ring (VSS); the two lv inverters and the
+VDD rail; the two boot capacitors side by side; the hv devices in their
+n-well ring on top. Half A is drawn in a subcell and placed twice, the second
+time mirrored about the centre line, so the two switches match.
+"""
+import math
+
+from .. import units
+from ..cell import Cell, Port, cached
+from ..pdk import (pya, layer, box, um, new_layout, pcell, LEAST_LENGTH, CMIM_F_PER_UM2)
+from ..primitives import via_stack, contact_row, guard_ring
+
+PORTS = ['IN', 'OA', 'OB', 'PH1', 'PH2', 'VDD', 'VSS']
+DEVS = ('sg13_hv_pmos',)
+RINGS = {'sg13_hv_pmos': 'nwell'}
+W_RANGE = (1e-6, 200e-6)
+L_RANGE = (0.40e-6, 2e-6)
+FINGER_MAX_UM = 5.0
+# fixed parts: the reset pair and the lv inverter driving each boot capacitor
+RESET_W, RESET_L = 1.0, 0.40
+INV_WN, INV_WP, INV_L = 2.0, 4.0, 0.13
+# gate heads and bars: poly pad carrying one row of contacts
+BAR_Y1, BAR_Y2 = -0.66, -0.15      # gate bar poly below the Activ of a switch
+PAD = 0.40                          # metal pad on a single via or contact
+
+
+def _check(dev, w, l, boot_cap, ring):
+    if dev not in DEVS:
+        raise ValueError(f"dev: got {dev!r}; accepts {', '.join(DEVS)} (the topology study of "
+                         f"the architecture, section 3.1, chose the hv pmos in its own well)")
+    w_m = units.si(w, 'w', *W_RANGE, unit='m')
+    l_m = LEAST_LENGTH[dev] * 1e-6 if l is None else units.si(l, 'l', *L_RANGE, unit='m')
+    cw, cl = units.mim_size(boot_cap, 'boot_cap')
+    if ring != RINGS[dev]:
+        raise ValueError(f"ring: got {ring!r}; accepts {RINGS[dev]!r} for {dev} "
+                         f"(an n-well tap ring in the switches' own well)")
+    return w_m * 1e6, l_m * 1e6, cw, cl
+
+
+def cell_name(dev, w_um, l_um, cw, cl, ring):
+    def n(v):
+        return f"{v:g}".replace('.', 'p')
+    return f"hv_switch_{dev.split('_')[-1]}_w{n(w_um)}_l{n(l_um)}_cmim{n(cw)}x{n(cl)}_{ring}"
+
+
+def hv_switch(dev='sg13_hv_pmos', w='50u', l=None, boot_cap='cmim:26x26', ring='nwell',
+              layout=None):
+    """The bootstrapped bridge-side switch pair; see the module text. Returns a Cell."""
+    w_um, l_um, cw, cl = _check(dev, w, l, boot_cap, ring)
+    name = cell_name(dev, w_um, l_um, cw, cl, ring)
+    return cached(('hv_switch', name, id(layout)),
+                  lambda: _build(name, dev, w_um, l_um, cw, cl, ring, layout or new_layout()))
+
+
+def spice(name, w_um, l_um, ng, cw, cl):
+    sw = f"w={w_um:g}u l={l_um:g}u ng={ng}"
+    rs = f"w={RESET_W:g}u l={RESET_L:g}u ng=1"
+    cap = f"w={cw:g}u l={cl:g}u"
+    inv_n = f"w={INV_WN:g}u l={INV_L:g}u ng=1"
+    inv_p = f"w={INV_WP:g}u l={INV_L:g}u ng=1"
+    return '\n'.join([
+        f".subckt {name} {' '.join(PORTS)}",
+        "* switches: drain gate source bulk; wells on IN",
+        f"XMA OA GA IN IN sg13_hv_pmos {sw}",
+        f"XMB OB GB IN IN sg13_hv_pmos {sw}",
+        "* reset pair: each gate tied to IN while the other switch is closed",
+        f"XMRA GA GB IN IN sg13_hv_pmos {rs}",
+        f"XMRB GB GA IN IN sg13_hv_pmos {rs}",
+        "* boot capacitors: top plate (TopMetal1) on the gate, bottom plate on the driver",
+        f"XCA GA DA cap_cmim {cap}",
+        f"XCB GB DB cap_cmim {cap}",
+        "* lv inverters: PH1 high pulls DA low and closes switch A",
+        f"XMNA DA PH1 VSS VSS sg13_lv_nmos {inv_n}",
+        f"XMPA DA PH1 VDD VDD sg13_lv_pmos {inv_p}",
+        f"XMNB DB PH2 VSS VSS sg13_lv_nmos {inv_n}",
+        f"XMPB DB PH2 VDD VDD sg13_lv_pmos {inv_p}",
+        ".ends",
+    ]) + '\n'
+
+
+def _strips(cell):
+    """x-ranges (um) of a MOS PCell's Metal1 source/drain strips, left to right."""
+    reg = pya.Region(cell.begin_shapes_rec(layer(cell.layout(), 'Metal1'))).merged()
+    return sorted((b.left * 0.001, b.right * 0.001) for b in (p.bbox() for p in reg.each()))
+
+
+def _gates(cell):
+    reg = pya.Region(cell.begin_shapes_rec(layer(cell.layout(), 'GatPoly'))).merged()
+    return sorted((b.left * 0.001, b.right * 0.001) for b in (p.bbox() for p in reg.each()))
+
+
+def _activ(cell):
+    b = pya.Region(cell.begin_shapes_rec(layer(cell.layout(), 'Activ'))).bbox()
+    return b.left * 0.001, b.bottom * 0.001, b.right * 0.001, b.top * 0.001
+
+
+def _place(parent, child, x, y):
+    parent.insert(pya.CellInstArray(child.cell_index(), pya.Trans(pya.Point(um(x), um(y)))))
+
+
+def _rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer(cell.layout(), name)).insert(box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def _via1_pad(cell, x, y, h=PAD):
+    """A Via1 with Metal1 and Metal2 pads, centred at (x, y)."""
+    via_stack(cell, 'Metal1', 'Metal2', x - PAD / 2, y - h / 2, x + PAD / 2, y + h / 2)
+
+
+def _gate_head(cell, xg1, xg2, y_top_poly, top_metal):
+    """Poly head above a single gate finger ending at y_top_poly, one contact, stack to top_metal."""
+    xc = (xg1 + xg2) / 2
+    _rect(cell, 'GatPoly', xg1, y_top_poly - 0.05, xg2, y_top_poly + 0.52)
+    yc = y_top_poly + 0.30
+    _rect(cell, 'Cont', xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
+    via_stack(cell, 'Metal1', top_metal, xc - PAD / 2, yc - PAD / 2, xc + PAD / 2, yc + PAD / 2)
+    return xc, yc
+
+
+def _build(name, dev, w_um, l_um, cw, cl, ring, ly):
+    ng = max(1, math.ceil(w_um / FINGER_MAX_UM - 1e-9))
+    top = ly.create_cell(name)
+    half = ly.create_cell(name + '_half')
+
+    sw = pcell(ly, dev, w=f"{w_um:g}u", l=f"{l_um:g}u", ng=ng)
+    rst = pcell(ly, dev, w=f"{RESET_W:g}u", l=f"{RESET_L:g}u", ng=1)
+    cap = pcell(ly, 'cap_cmim', w=f"{cw:g}u", l=f"{cl:g}u")
+    nmos = pcell(ly, 'sg13_lv_nmos', w=f"{INV_WN:g}u", l=f"{INV_L:g}u", ng=1)
+    pmos = pcell(ly, 'sg13_lv_pmos', w=f"{INV_WP:g}u", l=f"{INV_L:g}u", ng=1)
+
+    sx1, sy1, sx2, sy2 = _activ(sw)             # switch Activ, origin at its corner
+    s_w, s_h = sx2 - sx1, sy2 - sy1
+    rx1, ry1, rx2, ry2 = _activ(rst)
+    r_w, r_h = rx2 - rx1, ry2 - ry1
+
+    # --- floor plan, half A on the left of the centre line xc --------------
+    ring_w = 0.6
+    margin = 1.2                                 # outer ring to the parts inside
+    cap_gap = 3.0                                # MIM to MIM
+    x_cap = ring_w + margin + 0.6                # MIM left edge (M5 plate 0.6 outside)
+    xc = x_cap + cw + cap_gap / 2                # centre line of the cell
+    y_inv = ring_w + 1.2                         # lv nmos Activ bottom
+    y_pmos = y_inv + INV_WN + 1.4                # lv pmos Activ bottom
+    y_ntap = y_pmos + INV_WP + 0.5               # lv n-well tap, under the VDD rail
+    y_cap = y_ntap + 0.6 + 2.0                   # MIM bottom edge
+    ya = y_cap + cl + 5.6                        # switch Activ bottom
+    yr = ya + 2.0                                # reset pmos Activ bottom
+    xa = xc - 3.5 - s_w                          # switch A Activ left edge
+    x3 = xc - 2.3                                # reset pmos of A (drain on GA)
+    x_stack = xa + s_w / 2 - 0.85                # GA stack to TopMetal1, 1.7 um square
+    x_gap = (xa + s_w + x3) / 2                  # GA's Metal3 riser between switch and reset
+    x_inv = x_cap + cw / 2 - 3.0                 # lv inverter of A
+
+    # --- half A: switch A -------------------------------------------------
+    _place(half, sw, xa - sx1, ya - sy1)
+    strips = [(a + xa - sx1, b + xa - sx1) for a, b in _strips(sw)]
+    gates = [(a + xa - sx1, b + xa - sx1) for a, b in _gates(sw)]
+    # gate bar: poly below the Activ joining every finger, a contact on each
+    _rect(half, 'GatPoly', gates[0][0], ya + BAR_Y1, gates[-1][1], ya + BAR_Y2)
+    for g1, g2 in gates:
+        gc = (g1 + g2) / 2
+        _rect(half, 'Cont', gc - 0.08, ya - 0.52, gc + 0.08, ya - 0.36)
+    bar_x2 = x3 + rx1 + 0.23
+    _rect(half, 'Metal1', gates[0][0], ya - 0.57, bar_x2, ya - 0.31)
+    # source strips (even) to the IN strap, drain strips (odd) to the OA strap
+    for i, (a, b) in enumerate(strips):
+        xm = (a + b) / 2
+        if i % 2 == 0:
+            via_stack(half, 'Metal1', 'Metal2', xm - 0.2, ya + 0.3, xm + 0.2, ya + 1.3)
+        else:
+            via_stack(half, 'Metal1', 'Metal2', xm - 0.2, ya + 3.7, xm + 0.2, ya + 4.7)
+    _rect(half, 'Metal2', strips[1][0] - 0.12, ya + 3.7, strips[-2][1] + 0.12, ya + 4.7)   # OA strap
+
+    # --- reset pmos of A: drain (left strip) on GA, source (right) on IN ----
+    _place(half, rst, x3 - rx1, yr - ry1)
+    rs = [(a + x3 - rx1, b + x3 - rx1) for a, b in _strips(rst)]
+    rg = [(a + x3 - rx1, b + x3 - rx1) for a, b in _gates(rst)][0]
+    _rect(half, 'Metal1', rs[0][0], ya - 0.57, rs[0][1], yr + 0.05)        # drain down to the bar
+    _rect(half, 'Metal1', rs[1][0], ya + 0.6, rs[1][1], yr + 0.05)         # source down to the IN strap
+    _via1_pad(half, (rs[1][0] + rs[1][1]) / 2, ya + 0.8)
+    head_x, head_y = _gate_head(half, rg[0], rg[1], yr + r_h + 0.18, 'Metal4')
+
+    # --- GA: stack from the gate bar up to TopMetal1, then to the boot capacitor
+    # (Metal1 inside the n-well ring, Metal2 across it, the stack below it)
+    via_stack(half, 'Metal1', 'Metal2', x_stack, ya - 1.0, x_stack + 1.7, ya - 0.31)
+    _rect(half, 'Metal2', x_stack, ya - 4.4, x_stack + 1.7, ya - 0.31)
+    via_stack(half, 'Metal2', 'TopMetal1', x_stack, ya - 4.4, x_stack + 1.7, ya - 2.7)
+    _place(half, cap, x_cap, y_cap)
+    _rect(half, 'TopMetal1', x_stack, y_cap + cl - 1.0, x_stack + 1.7, ya - 4.4)
+    # GA to the gate of the other half's reset pmos, on Metal3 (the other way runs on Metal4)
+    _rect(half, 'Metal3', x_stack + 1.0, ya - 3.7, x_gap + 0.15, ya - 3.4)
+    _rect(half, 'Metal3', x_gap - 0.15, ya - 3.7, x_gap + 0.15, ya + 4.55)
+
+    # --- lv inverter of A: PH1 in, DA out to the capacitor's Metal5 plate ---
+    nx1, ny1, nx2, ny2 = _activ(nmos)
+    px1, py1, px2, py2 = _activ(pmos)
+    _place(half, nmos, x_inv - nx1, y_inv - ny1)
+    _place(half, pmos, x_inv - px1, y_pmos - py1)
+    ns = [(a + x_inv - nx1, b + x_inv - nx1) for a, b in _strips(nmos)]
+    ps = [(a + x_inv - px1, b + x_inv - px1) for a, b in _strips(pmos)]
+    ng_ = [(a + x_inv - nx1, b + x_inv - nx1) for a, b in _gates(nmos)][0]
+    # one poly gate through both, a pad with the input contact between them
+    _rect(half, 'GatPoly', ng_[0], y_inv + INV_WN + 0.1, ng_[1], y_pmos - 0.1)
+    _rect(half, 'GatPoly', ng_[0] - 0.45, y_inv + INV_WN + 0.45, ng_[1], y_inv + INV_WN + 0.95)
+    ic_x, ic_y = ng_[0] - 0.22, y_inv + INV_WN + 0.7
+    _rect(half, 'Cont', ic_x - 0.08, ic_y - 0.08, ic_x + 0.08, ic_y + 0.08)
+    via_stack(half, 'Metal1', 'Metal2', ic_x - 0.25, ic_y - 0.2, ic_x + 0.15, ic_y + 0.2)
+    _rect(half, 'Metal2', ring_w + 0.4, ic_y - 0.2, ic_x + 0.15, ic_y + 0.2)   # PH1 to the left edge
+    # drains joined on the right strips; sources to the rails
+    _rect(half, 'Metal1', ns[1][0], y_inv, ns[1][1], y_pmos + INV_WP)
+    _rect(half, 'Metal1', ns[1][0], y_inv + INV_WN + 0.3, x_inv + 3.4, y_inv + INV_WN + 1.1)
+    via_stack(half, 'Metal1', 'Metal5', x_inv + 1.7, y_inv + INV_WN - 0.1, x_inv + 3.4, y_inv + INV_WN + 1.6)
+    _rect(half, 'Metal5', x_inv + 1.7, y_inv + INV_WN - 0.1, x_inv + 3.4, y_cap)
+    _rect(half, 'Metal1', ns[0][0], ring_w - 0.1, ns[0][1], y_inv + 0.1)            # VSS to the ring
+    _rect(half, 'Metal1', ps[0][0], y_pmos + INV_WP - 0.1, ps[0][1], y_ntap + 0.3)  # VDD to the rail
+    # lv n-well tap, joined by the VDD rail drawn in the top cell
+    _rect(half, 'Activ', x_inv - 0.2, y_ntap, x_inv + 1.0, y_ntap + 0.6)
+    contact_row(half, x_inv - 0.2, y_ntap, x_inv + 1.0, y_ntap + 0.6)
+    _rect(half, 'NWell', x_inv - 0.62, y_pmos - 0.62, x_inv + 1.43, y_ntap + 0.9)
+
+    # --- top: both halves, the shared straps, rings and wires ---------------
+    top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(0, False, 0, 0)))
+    top.insert(pya.CellInstArray(half.cell_index(), pya.Trans(pya.Trans.M90, um(2 * xc), 0)))
+    xb_r = 2 * xc - xa                           # right edge of switch B's Activ
+    # hv region: thick oxide, pSD and the n-well ring around all four pmos
+    hv_x1, hv_x2 = xa - 0.62, xb_r + 0.62
+    hv_y1, hv_y2 = ya - 1.0, max(ya + s_h, head_y + 0.3) + 0.62
+    _rect(top, 'ThickGateOx', hv_x1, hv_y1, hv_x2, hv_y2)
+    _rect(top, 'pSD', hv_x1 + 0.2, hv_y1 + 0.2, hv_x2 - 0.2, hv_y2 - 0.2)
+    ring_in = (hv_x1 - 0.6, hv_y1 - 0.6, hv_x2 + 0.6, hv_y2 + 0.6 + 1.2)
+    nr = guard_ring(top, ring, ring_in[0] - ring_w, ring_in[1] - ring_w,
+                    ring_in[2] + ring_w, ring_in[3] + ring_w, ring_w)
+    # IN strap across both switches and the reset sources, onto the ring's sides
+    _rect(top, 'Metal2', ring_in[0] - ring_w, ya + 0.3, ring_in[2] + ring_w, ya + 1.3)
+    for x in (ring_in[0] - ring_w / 2, ring_in[2] + ring_w / 2):
+        via_stack(top, 'Metal1', 'Metal2', x - 0.25, ya + 0.3, x + 0.25, ya + 1.3)
+    # GB (Metal4, from the mirrored half) and GA (Metal3) to the reset gates
+    xh_a, xh_b = head_x, 2 * xc - head_x
+    xg_b = 2 * xc - x_gap
+    _rect(top, 'Metal3', x_gap - 0.15, ya + 4.25, xh_b + 0.15, ya + 4.55)
+    _rect(top, 'Metal3', xh_b - 0.15, head_y, xh_b + 0.15, ya + 4.55)
+    _rect(top, 'Metal4', 2 * xc - x_stack - 1.0, ya - 3.7, xg_b + 0.15, ya - 3.4)
+    _rect(top, 'Metal4', xg_b - 0.15, ya - 3.7, xg_b + 0.15, ya + 5.05)
+    _rect(top, 'Metal4', xh_a - 0.15, ya + 4.75, xg_b + 0.15, ya + 5.05)
+    _rect(top, 'Metal4', xh_a - 0.15, head_y, xh_a + 0.15, ya + 5.05)
+    # VDD rail across both inverters' taps
+    x_rail1, x_rail2 = x_inv - 0.4, 2 * xc - x_inv + 0.4
+    _rect(top, 'Metal1', x_rail1, y_ntap - 0.1, x_rail2, y_ntap + 0.7)
+    # outer p-tap ring on VSS
+    x_out2 = 2 * xc
+    y_out2 = nr[3] + ring_w + 0.31 + margin + ring_w
+    guard_ring(top, 'ptap', 0, 0, x_out2, y_out2, ring_w)
+    _rect(top, 'prBoundary', 0, 0, x_out2, y_out2)
+
+    # --- ports, labelled on metal in the top cell ---------------------------
+    ports = []
+
+    def label(pname, metal, x1, y1, x2, y2):
+        _rect(top, metal + '.pin', x1, y1, x2, y2)
+        for lname in (metal, metal + '.text'):
+            top.shapes(layer(ly, lname)).insert(pya.Text(pname, pya.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
+        ports.append(Port(pname, metal, (x1, y1, x2, y2)))
+
+    label('IN', 'Metal2', ring_in[0] - ring_w, ya + 0.3, ring_in[0], ya + 1.3)
+    ox1 = strips[1][0] - 0.12
+    label('OA', 'Metal2', ox1, ya + 3.7, ox1 + 1.0, ya + 4.7)
+    label('OB', 'Metal2', 2 * xc - ox1 - 1.0, ya + 3.7, 2 * xc - ox1, ya + 4.7)
+    label('PH1', 'Metal2', ring_w + 0.4, ic_y - 0.2, ring_w + 1.2, ic_y + 0.2)
+    label('PH2', 'Metal2', 2 * xc - ring_w - 1.2, ic_y - 0.2, 2 * xc - ring_w - 0.4, ic_y + 0.2)
+    label('VDD', 'Metal1', x_rail1, y_ntap - 0.1, x_rail1 + 0.8, y_ntap + 0.7)
+    label('VSS', 'Metal1', x_out2 / 2 - 0.4, 0, x_out2 / 2 + 0.4, ring_w)
+    ports.sort(key=lambda p: PORTS.index(p.name))
+    return Cell(name, top, spice(name, w_um, l_um, ng, cw, cl), ports)
+
+
+def boot_cap_f(boot_cap):
+    """Drawn boot capacitance (F) of a 'cmim:WxL' value, plate area only."""
+    cw, cl = units.mim_size(boot_cap)
+    return cw * cl * CMIM_F_PER_UM2

@@ -1,0 +1,3 @@
+"""Drawing primitives under the library's calls: via stacks, rings."""
+from .vias import via_stack, contact_row
+from .rings import guard_ring, RING_KINDS

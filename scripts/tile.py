@@ -1,0 +1,47 @@
+# Builds every cell of a block and writes its views into build/:
+#   build/gds/CELL.gds, build/netlists/CELL.spice, build/lef/CELL.lef
+# Run by KLayout, which holds the kit's PCells:
+#   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout PYTHONPATH=. \
+#   klayout -zz -r scripts/tile.py -rd block=bridge_input
+import os
+import sys
+
+sys.path.insert(0, os.getcwd())
+import pya  # noqa: E402
+from gunwale.pdk import new_layout  # noqa: E402
+from gunwale.cells.hv_switch import hv_switch  # noqa: E402
+from gunwale import views  # noqa: E402
+
+# Each block: the role name of every cell it holds, and the library call that draws it.
+BLOCKS = {
+    'bridge_input': {
+        'hv_switch': lambda ly: hv_switch(dev='sg13_hv_pmos', w='50u', l=None,
+                                          boot_cap='cmim:26x26', ring='nwell', layout=ly),
+    },
+}
+
+
+def build(block, out='build'):
+    if block not in BLOCKS:
+        raise SystemExit(f"tile.py: block {block!r} is unknown; known: {', '.join(BLOCKS)}")
+    for sub in ('gds', 'netlists', 'lef'):
+        os.makedirs(os.path.join(out, sub), exist_ok=True)
+    for role, make in BLOCKS[block].items():
+        ly = new_layout()
+        cell = make(ly)
+        spice = views.spice_text(cell, alias=role)
+        lef = views.lef_text(cell, alias=role)
+        cell.layout.name = role
+        cell.layout.write(os.path.join(out, 'gds', role + '.gds'))
+        with open(os.path.join(out, 'netlists', role + '.spice'), 'w') as f:
+            f.write(spice)
+        with open(os.path.join(out, 'lef', role + '.lef'), 'w') as f:
+            f.write(lef)
+        print(f"tile: {role} ({cell.name}) {cell.layout.dbbox().width():.2f} x "
+              f"{cell.layout.dbbox().height():.2f} um")
+
+
+try:
+    build(block)  # noqa: F821 - set by klayout -rd block=NAME
+except NameError:
+    raise SystemExit("tile.py: run as klayout -zz -r scripts/tile.py -rd block=NAME")

@@ -1,0 +1,43 @@
+# gunwale-cells
+
+A Python library of layout primitives for IHP SG13G2 (`gunwale`), proved by one
+block, `bridge_input`: the beyond-the-rails input of a capacitively coupled
+chopper instrumentation amplifier for Wheatstone-bridge readout, after Jiang,
+Nihtianov and Makinwa, *An Energy-Efficient 3.7-nV/sqrt(Hz) Bridge Readout IC
+With a Stable Bridge Offset Compensation Scheme* (IEEE JSSC, 2019).
+
+```python
+from gunwale import hv_switch
+sw = hv_switch(dev='sg13_hv_pmos', w='50u', l=None, boot_cap='cmim:26x26', ring='nwell')
+sw.layout, sw.spice, sw.ports, sw.name
+```
+
+Cells are drawn with KLayout and the kit's SG13_dev PCells, so a call that draws
+runs inside `klayout -zz -r` (see `scripts/tile.py`); argument checks run anywhere.
+
+## Commands
+
+    make signoff     # builds the tile, runs `signoff run signoff/bridge_input.toml`
+    make test        # the tests, the pending list, then the full signoff run
+
+Both work from a fresh clone. `make tile`, `make drc`, `make lvs`, `make pex` and
+`make mc RUNS=40 VDD=1.08` are the steps while working.
+
+## What it needs
+
+- `signoff`, the machine's sign-off command: the project's sign-off. Only a run
+  whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every
+  open item is a row of `signoff/pending`, the list of what is not met yet.
+- KLayout 0.30 with IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic and
+  Netgen (behind `signoff`), Python 3.11 (`make` builds `.venv` from `pyproject.toml`).
+
+## Layout of the repository
+
+    gunwale/            the library: units, Cell, pdk (layers, PCells), primitives/, cells/, views, measure
+    scripts/tile.py     builds every cell of a block into build/ (GDS, SPICE, LEF)
+    netlists/ lef/      generated views, committed, held equal to the built ones by signoff
+    benches/            ngspice decks, one per bench
+    studies/            design studies behind the choices in docs/
+    signoff/            the configuration, the locked specification and the pending list
+    docs/               hv_switch.md (the switch study and cell), review.md (the review table)
+    tests/              pytest; cases/ (inputs the project writes), fixtures/, faults/
