@@ -32,7 +32,9 @@ def build(block, out='build'):
         spice = views.spice_text(cell, alias=role)
         lef = views.lef_text(cell, alias=role)
         cell.layout.name = role
-        cell.layout.write(os.path.join(out, 'gds', role + '.gds'))
+        opts = pya.SaveLayoutOptions()
+        opts.write_context_info = False          # plain GDS: the PCells as drawn cells
+        cell.layout.write(os.path.join(out, 'gds', role + '.gds'), opts)
         with open(os.path.join(out, 'netlists', role + '.spice'), 'w') as f:
             f.write(spice)
         with open(os.path.join(out, 'lef', role + '.lef'), 'w') as f:

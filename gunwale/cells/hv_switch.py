@@ -36,13 +36,13 @@ def _check(dev, w, l, boot_cap, ring):
     if dev not in DEVS:
         raise ValueError(f"dev: got {dev!r}; accepts {', '.join(DEVS)} (the topology study of "
                          f"the architecture, section 3.1, chose the hv pmos in its own well)")
-    w_m = units.si(w, 'w', *W_RANGE, unit='m')
-    l_m = LEAST_LENGTH[dev] * 1e-6 if l is None else units.si(l, 'l', *L_RANGE, unit='m')
+    w_m = units.si(w, 'w', *W_RANGE)
+    l_m = LEAST_LENGTH[dev] * 1e-6 if l is None else units.si(l, 'l', *L_RANGE)
     cw, cl = units.mim_size(boot_cap, 'boot_cap')
     if ring != RINGS[dev]:
         raise ValueError(f"ring: got {ring!r}; accepts {RINGS[dev]!r} for {dev} "
                          f"(an n-well tap ring in the switches' own well)")
-    return w_m * 1e6, l_m * 1e6, cw, cl
+    return round(w_m * 1e6, 6), round(l_m * 1e6, 6), cw, cl
 
 
 def cell_name(dev, w_um, l_um, cw, cl, ring):

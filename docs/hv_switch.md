@@ -1,0 +1,200 @@
+# hv_switch: topology of the bridge-side switch
+
+The topology study of the architecture, section 3.1: on-resistance of the
+bridge-side switch against bridge level, 0 to 3.0 V in 0.5 V steps, at every
+locked corner of the architecture, section 7, for three candidates, with the
+boot ratio and the planted fault `boot_cap_fifth` (design review, finding R5).
+
+Every figure below comes from one command, `bash studies/hv_switch_topology.sh`,
+whose output is kept in `studies/hv_switch_topology.out` (ngspice-45, IHP SG13G2
+0.3.0 models). Each row of a table is the corner it names. The figures are
+on schematics, not on the drawn cell.
+
+Conditions:
+- Corners: tt 27 C; ss_hot ss 125 C and ss_cold ss -40 C with res and cap wcs;
+  ff_hot ff 125 C and ff_cold ff -40 C with res and cap bcs; sf_cold and
+  fs_cold at -40 C, res and cap typical. VDD 1.08 V at every corner (the
+  supply of row ron) unless a table says otherwise.
+- Ideal non-overlapping clocks PH1 and PH2, 0 to VDD, 200 kHz, 20 ns gap.
+  The far terminal sits 10 mV below the bridge-side terminal IN; ron is 10 mV
+  over the mean current in the last 0.4 us of the fourth PH1 phase.
+- eta = gate step / drive step at the PH1 edge = C_boot / (C_boot + C_gate +
+  C_par), and x = eta / (1 - eta) = C_boot / (C_gate + C_par). C_gate is the
+  gate's charge change over that step divided by the step, not C_ox W L. The kit's cap_cmim model
+  has no plate-to-substrate part, so C_par holds only the devices on the gate.
+
+## (b) hv pmos in its own n-well, boot capacitor from lv inverters
+
+Deck `studies/hv_switch_topology.sp`. Two sg13_hv_pmos 50 um / 0.4 um ng=10
+share IN with their n-well tied to IN. C_boot is a cap_cmim 26 um x 26 um:
+top plate on the gate, bottom plate (Metal5) on an lv inverter
+(sg13_lv_nmos 2u/0.13u, sg13_lv_pmos 4u/0.13u, n-well at VDD) whose input is
+PH1 (PH2). A cross-coupled pair of 1 um / 0.4 um hv pmos resets the open gate
+to IN.
+
+ron in ohm, VDD 1.08 V (`bash studies/hv_switch_topology.sh`, lines `b ... vdd=1.08 cboot=26u`):
+
+| corner | 0 V | 0.5 V | 1.0 V | 1.5 V | 2.0 V | 2.5 V | 3.0 V | worst |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 412 | 412 | 412 | 412 | 412 | 412 | 412 | 412 |
+| ss_hot | 492 | 492 | 492 | 492 | 492 | 492 | 492 | 492 |
+| ss_cold | 523 | 523 | 523 | 523 | 523 | 523 | 523 | 523 |
+| ff_hot | 354 | 354 | 354 | 354 | 354 | 354 | 354 | 354 |
+| ff_cold | 330 | 330 | 330 | 330 | 330 | 330 | 330 | 330 |
+| sf_cold | 363 | 363 | 363 | 363 | 363 | 363 | 363 | 363 |
+| fs_cold | 465 | 465 | 465 | 465 | 465 | 465 | 465 | 465 |
+
+The well rides on IN, so ron does not depend on the bridge level. At tt and
+VDD 1.2 V it is 323 ohm at every level (same command, line `b tt ... vdd=1.2`).
+
+Boot ratio, planted fault and the VDD 1.0 V stretch row (`bash
+studies/hv_switch_topology.sh`; the same at every level; vgs_on is the gate
+minus IN at the end of PH1):
+
+| corner | eta | x | vgs_on (V) | ron, C_boot 11.6 um (ohm) | eta, x at 11.6 um | ron, VDD 1.0 V (ohm) |
+|---|---:|---:|---:|---:|---:|---:|
+| tt | 0.940 | 15.6 | -1.014 | 753 | 0.776, 3.5 | 507 |
+| ss_hot | 0.945 | 17.2 | -1.020 | 791 | 0.789, 3.7 | 588 |
+| ss_cold | 0.951 | 19.3 | -1.026 | **1,101** | 0.811, 4.3 | 709 |
+| ff_hot | 0.924 | 12.2 | -0.997 | 584 | 0.727, 2.7 | 407 |
+| ff_cold | 0.931 | 13.5 | -1.005 | 661 | 0.753, 3.0 | 407 |
+| sf_cold | 0.940 | 15.5 | -1.014 | 704 | 0.777, 3.5 | 455 |
+| fs_cold | 0.944 | 16.9 | -1.019 | 992 | 0.791, 3.8 | 612 |
+
+- Row ron (max 1000 ohm): worst 523 ohm, ss_cold.
+- `boot_cap_fifth` (C_boot side 26 / sqrt(5) = 11.6 um): row ron fails at
+  ss_cold alone, 1,101 ohm, 10 % over the limit; fs_cold reads 992 ohm. The
+  fault is caught, by a narrow margin.
+- Stretch row ron_vdd_1v0 (max 1000 ohm): worst 709 ohm, ss_cold.
+- x is 12 to 19, above the 8.5 of finding R5. That bound was worked out for a
+  gate pumped to 2 VDD. This gate is driven by one VDD, so a fifth of C_boot
+  still fails at ss_cold. A drawn gate net adds C_par: x goes down, nominal
+  ron goes up, and faulted ron goes up further.
+- Gate held: in mid PH2 the open gate sits at IN in every run (`vg_open`
+  under 0.1 uV), and the lowest gate level stays within 7 mV of vgs_on. At ff and
+  VDD 1.32 V (the supply of row hv_stress), with C_boot 26 um and 11.6 um and
+  bridge level 0 to 3.0 V, the gate goes down to at most 1.227 V below IN
+  (ff_cold, 26 um). The 11.6 um gate reads 0.969 V below IN at ff_cold and
+  0.942 V at ff_hot. ron is 212 and 257 ohm at 26 um, and 368 and 397 ohm at
+  11.6 um (same command, lines `b ff_... vdd=1.32`). The 2.04 V sink that an
+  earlier check found with clocks that had no gap does not show up with the
+  20 ns gap and inverter drive.
+
+## (a) hv nmos on the substrate, gate pumped about 2 VDD
+
+Deck `studies/hv_switch_topology_nmos2x.sp`. Two sg13_hv_nmos 20 um / 0.45 um
+ng=4 have their bodies on the substrate. The boot has two stages. The first is
+a cross-coupled hv nmos charge pump (cap_cmim 26 um, nodes between VDD and
+2 VDD) driving an hv inverter whose pmos well sits on the pumped node, so its
+output D swings 0 to about 2 VDD. The second stage is C_boot, a cap_cmim
+18 um, from D onto the gate. An hv nmos reset pair holds the open gate at IN.
+
+ron in ohm, VDD 1.08 V (`bash studies/hv_switch_topology.sh`, lines `a ... vdd=1.08`):
+
+| corner | 0 V | 0.5 V | 1.0 V | 1.5 V | 2.0 V | 2.5 V | 3.0 V | worst |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 108 | 116 | 124 | 132 | 141 | 150 | 160 | 160 |
+| ss_hot | 164 | 178 | 192 | 207 | 222 | 238 | 255 | 255 |
+| ss_cold | 86 | 93 | 100 | 108 | 116 | 125 | 134 | 134 |
+| ff_hot | 144 | 155 | 165 | 175 | 185 | 196 | 208 | 208 |
+| ff_cold | 77 | 82 | 86 | 92 | 97 | 103 | 109 | 109 |
+| sf_cold | 84 | 90 | 97 | 104 | 111 | 119 | 128 | 128 |
+| fs_cold | 78 | 84 | 89 | 94 | 100 | 106 | 113 | 113 |
+
+- The pump delivers 1.90 to 1.94 VDD. Stage 2 has eta 0.912 to 0.948 and
+  x 10 to 18, and VGS reaches 1.87 to 1.98 V over all corners and levels.
+- At tt and 1.2 V, ron is 97 to 134 ohm. At ff and 1.32 V the largest gate
+  to IN is 2.34 V (ff_cold), under the 3.3 V of row hv_stress. The gate
+  itself then sits near 5.3 V above the substrate at bridge level 3.0 V.
+- With x above 8.5, finding R5 expects a fifth of C_boot to leave row ron
+  passing here; this was not simulated.
+
+## (c) the kit's isolated nmos
+
+What the kit in `$PDK_ROOT/ihp-sg13g2` holds (paths under `libs.tech/`):
+- Layout: there is no isolated-MOS device. There is an `isolbox` PCell,
+  `klayout/python/sg13g2_pycell_lib/ihp/isolbox_code.py` (nBuLay, an NWell
+  ring, optional PWell:block, Recog:diode and an `isolbox` text), listed in
+  `sg13g2_pycell_lib/__init__.py`. The transistor inside is a plain nmosHV.
+- Model: `ngspice/models/diodes.lib`, `.subckt isolbox isosub NWell bn`, has
+  only diodes: p-well to nBuLay, and nBuLay to substrate. Its header says
+  "initial model", "NO statistics", "bipolar effect NOT taken into account",
+  and that it is meant for reverse bias. The switch is an sg13_hv_nmos with its
+  bulk on the isolated p-well, as in the kit's example
+  `xschem/sg13g2_tests/iso_dc_hv_nmos.sch`.
+- KLayout LVS knows it (from reading the deck; not run here):
+  - `klayout/tech/lvs/rule_decks/general_derivations.lvs` derives `iso_pwell`
+    (nBuLay inside NWell holes) and keeps it out of `pwell_sub`.
+  - `mos_extraction.lvs` takes the bulk of sg13_hv_nmos from `pwell`, so the
+    isolated p-well becomes the body net.
+  - `diode_derivations.lvs`, `diode_extraction.lvs` and
+    `custom_isolbox_extractor.lvs` extract an `isolbox` device (S = isolated
+    p-well, I = nBuLay, Bn = substrate).
+  - `custom_reader.lvs` reads the same device from the schematic.
+- Magic knows it only in part:
+  - `magic/ihp-sg13g2-cifin.tech` reads nBuLay (32/0) as `dnwell`.
+  - The header of `magic/ihp-sg13g2.tech` names "nmosiHV ... Thick-oxide nFET
+    in deep nwell pwell".
+  - `magic/ihp-sg13g2-extract.tech` leaves pwell over dnwell out of the
+    substrate and extracts it as sg13_hv_nmos, but it has no device line for
+    `isolbox`.
+  - `magic/ihp-sg13g2.tcl` lists isolbox in its header, while
+    `ihp-sg13g2-misc.tcl` draws only a bare deep n-well region.
+  - `netgen/ihp-sg13g2_setup.tcl` has no entry for it.
+- A test extraction with Magic, run by the same command (its last two output
+  lines), drew an isolbox PCell with an nmosHV PCell inside.
+  - Flattened: the nmos body lands on its own p-well net, and no isolbox
+    device is extracted.
+  - With the two PCells left as separate cells: Magic merges the nmos body
+    into the global substrate `sub!`.
+  - signoff's LVS extracts with Magic (signoff help, decks). So the
+    isolation diodes, and the nBuLay junction to the substrate at IN, would be
+    missing from every extracted netlist.
+
+The model exists, so the deck `studies/hv_switch_topology_isonmos.sp`
+simulates it. Two sg13_hv_nmos 20 um / 0.45 um ng=4 and their 1 um reset pair
+sit in one isolbox (30 um x 15 um) whose p-well and NWell are both tied to IN.
+C_boot is an 18 um cap_cmim driven 0 to VDD by an lv buffer.
+
+ron in ohm, VDD 1.08 V (`bash studies/hv_switch_topology.sh`, lines `c ... vdd=1.08`):
+
+| corner | 0 V | 0.5 V | 1.0 V | 1.5 V | 2.0 V | 2.5 V | 3.0 V | worst |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 331 | 331 | 331 | 331 | 331 | 331 | 331 | 331 |
+| ss_hot | 528 | 528 | 528 | 528 | 528 | 528 | 528 | 528 |
+| ss_cold | 338 | 338 | 338 | 338 | 338 | 338 | 338 | 338 |
+| ff_hot | 371 | 371 | 371 | 371 | 371 | 371 | 371 | 371 |
+| ff_cold | 212 | 212 | 212 | 212 | 212 | 212 | 212 | 212 |
+| sf_cold | 298 | 298 | 298 | 298 | 298 | 298 | 298 | 298 |
+| fs_cold | 232 | 233 | 233 | 233 | 233 | 233 | 233 | 233 |
+
+eta is 0.926 to 0.950 and x is 12.5 to 19.1. At tt and 1.2 V, ron is
+255 ohm.
+
+## Choice: (b)
+
+(b) is chosen:
+- It meets row ron at every corner, with a worst of 523 ohm at ss_cold, and
+  ron is flat over the bridge level.
+- It meets the stretch row at VDD 1.0 V, with a worst of 709 ohm.
+- Its gate swings only eta VDD, at most 1.23 V, against 3.3 V for row
+  hv_stress. It needs no charge pump.
+- The planted fault fails row ron at ss_cold, so signoff can catch it.
+
+(a) has the lowest ron (255 ohm worst) but costs more:
+- two extra 26 um pump capacitors and pumped hv nodes per switch pair;
+- a gate up to 5.3 V above the substrate (ff, 1.32 V);
+- a planted fault that, by finding R5, row ron would not catch.
+
+(c) would work electrically (528 ohm worst at 20 um) but rests on an
+initial, statistics-free isolbox model. signoff's Magic extraction drops the
+isolbox, and it ties the body to the substrate unless the device and the
+isolbox are in one flat cell.
+
+Open: the far terminal can sit up to about 0.22 V above the well, and the
+resulting junction leakage at 125 C is not simulated here (architecture,
+section 3.1; rows 3 and 4).
+
+## Drawn cell
+
+filled in by the cell's own runs
