@@ -12,9 +12,9 @@ hv_switch on-resistance bench
 * R2 (run ceiling 8 s) and R8 (the switch cell, not the block).
 *
 * Timing, with t0 = 10 us + 5 us x level (two settling periods at level 0 first):
-*   t0 + 0.02 .. 2.50 us  PH1 high, A closed; 10 uA out of OA 1.0 .. 1.5 us,
-*                         averaged 1.1 .. 1.5 us (mid-phase)
-*   t0 + 2.52 .. 5.00 us  PH2 high, B closed; 10 uA out of OB 3.0 .. 3.5 us,
+*   t0 + 0.02 .. 2.50 us  PH1 high, A closed; 10 uA out of OA 1.0 .. 1.55 us
+*                         (50 ns ramps), averaged 1.1 .. 1.5 us (mid-phase)
+*   t0 + 2.52 .. 5.00 us  PH2 high, B closed; 10 uA out of OB 3.0 .. 3.55 us,
 *                         averaged 3.1 .. 3.5 us
 *   t0 + 3.75 us          the level steps, mid-phase-2
 * A switch's gate floats while it is closed, so the level steps only while A is
@@ -30,45 +30,47 @@ Vdd vdd 0 {vdd}
 Vph1 ph1 0 PULSE(0 {vdd} 20n 2n 2n 2.476u 5u)
 Vph2 ph2 0 PULSE(0 {vdd} 2.52u 2n 2n 2.476u 5u)
 
-* Bridge level: a staircase of 31 levels, one chop period each, 2 ns steps.
+* Bridge level: a staircase of 31 levels, one chop period each. A step takes
+* 50 ns, which costs fewer time points than a sharp one; the level then stands
+* still for 1.2 us before A closes on it.
 Vin in 0 PWL(0 0
-+ 13.750u 0.0  13.752u 0.1
-+ 18.750u 0.1  18.752u 0.2
-+ 23.750u 0.2  23.752u 0.3
-+ 28.750u 0.3  28.752u 0.4
-+ 33.750u 0.4  33.752u 0.5
-+ 38.750u 0.5  38.752u 0.6
-+ 43.750u 0.6  43.752u 0.7
-+ 48.750u 0.7  48.752u 0.8
-+ 53.750u 0.8  53.752u 0.9
-+ 58.750u 0.9  58.752u 1.0
-+ 63.750u 1.0  63.752u 1.1
-+ 68.750u 1.1  68.752u 1.2
-+ 73.750u 1.2  73.752u 1.3
-+ 78.750u 1.3  78.752u 1.4
-+ 83.750u 1.4  83.752u 1.5
-+ 88.750u 1.5  88.752u 1.6
-+ 93.750u 1.6  93.752u 1.7
-+ 98.750u 1.7  98.752u 1.8
-+ 103.750u 1.8  103.752u 1.9
-+ 108.750u 1.9  108.752u 2.0
-+ 113.750u 2.0  113.752u 2.1
-+ 118.750u 2.1  118.752u 2.2
-+ 123.750u 2.2  123.752u 2.3
-+ 128.750u 2.3  128.752u 2.4
-+ 133.750u 2.4  133.752u 2.5
-+ 138.750u 2.5  138.752u 2.6
-+ 143.750u 2.6  143.752u 2.7
-+ 148.750u 2.7  148.752u 2.8
-+ 153.750u 2.8  153.752u 2.9
-+ 158.750u 2.9  158.752u 3.0)
++ 13.750u 0.0  13.800u 0.1
++ 18.750u 0.1  18.800u 0.2
++ 23.750u 0.2  23.800u 0.3
++ 28.750u 0.3  28.800u 0.4
++ 33.750u 0.4  33.800u 0.5
++ 38.750u 0.5  38.800u 0.6
++ 43.750u 0.6  43.800u 0.7
++ 48.750u 0.7  48.800u 0.8
++ 53.750u 0.8  53.800u 0.9
++ 58.750u 0.9  58.800u 1.0
++ 63.750u 1.0  63.800u 1.1
++ 68.750u 1.1  68.800u 1.2
++ 73.750u 1.2  73.800u 1.3
++ 78.750u 1.3  78.800u 1.4
++ 83.750u 1.4  83.800u 1.5
++ 88.750u 1.5  88.800u 1.6
++ 93.750u 1.6  93.800u 1.7
++ 98.750u 1.7  98.800u 1.8
++ 103.750u 1.8  103.800u 1.9
++ 108.750u 1.9  108.800u 2.0
++ 113.750u 2.0  113.800u 2.1
++ 118.750u 2.1  118.800u 2.2
++ 123.750u 2.2  123.800u 2.3
++ 128.750u 2.3  128.800u 2.4
++ 133.750u 2.4  133.800u 2.5
++ 138.750u 2.5  138.800u 2.6
++ 143.750u 2.6  143.800u 2.7
++ 148.750u 2.7  148.800u 2.8
++ 153.750u 2.8  153.800u 2.9
++ 158.750u 2.9  158.800u 3.0)
 
 * Test current, 10 uA out of OA (OB) in A's (B's) window of every measured
 * period, none in the two settling periods. It flows from IN into the far
 * terminal, so IN stays the source of the pmos, whose well sits at IN.
 * (A repeating pulse: one period per level makes the windows periodic.)
-Ia oa 0 PULSE(0 10u 11u 10n 10n 0.49u 5u)
-Ib ob 0 PULSE(0 10u 13u 10n 10n 0.49u 5u)
+Ia oa 0 PULSE(0 10u 11u 50n 50n 0.45u 5u)
+Ib ob 0 PULSE(0 10u 13u 50n 50n 0.45u 5u)
 
 * OA and OB have no DC path of their own while their switch is open and no
 * current flows: 1 Gohm to IN holds them at the bridge level. In parallel with
@@ -77,8 +79,9 @@ Rha oa in 1G
 Rhb ob in 1G
 
 .control
-* Steps are left to the sources' breakpoints, at most 20 ns between them.
-tran 20n 164u 0 20n
+* Steps are left to the sources' breakpoints, at most 50 ns between them: on
+* the extracted cell a 20 ns limit costs 8 to 9 s a run, over the 8 s ceiling.
+tran 20n 164u 0 50n
 let vdrop_a = v(in) - v(oa)
 let vdrop_b = v(in) - v(ob)
 let level = 0
@@ -88,7 +91,8 @@ while level < 31
   let ta2 = t0 + 1.5u
   let tb1 = t0 + 3.1u
   let tb2 = t0 + 3.5u
-* a meas that fails leaves -1 here, which the post script rejects
+* a meas that fails leaves -1 here, one past the run's end reads 0: the post
+* script rejects both
   let drop_a = -1
   let drop_b = -1
 * meas's own result line goes to a file, so that only the lines below are figures
