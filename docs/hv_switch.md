@@ -197,4 +197,61 @@ section 3.1; rows 3 and 4).
 
 ## Drawn cell
 
-filled in by the cell's own runs
+`hv_switch(dev='sg13_hv_pmos', w='50u', l=None, boot_cap='cmim:26x26', ring='nwell')`,
+drawn by `make tile` (`scripts/tile.py`, library name
+`hv_switch_pmos_w50_l0p4_cmim26x26_nwell`, role name `hv_switch` in the block).
+Ports `IN OA OB PH1 PH2 VDD VSS`, each labelled on metal in the top cell.
+
+- Circuit (`netlists/hv_switch.spice`): candidate (b). Switches A and B,
+  sg13_hv_pmos 50 um / 0.4 um ng=10, wells on IN; reset pair 1 um / 0.4 um;
+  boot capacitors cap_cmim 26 um x 26 um, top plate (TopMetal1) on the gate so
+  that the plate with the least parasitic loads the boot ratio; lv inverters
+  sg13_lv_nmos 2u/0.13u and sg13_lv_pmos 4u/0.13u from PH1 and PH2.
+- Floor plan, bottom to top: outer p-tap ring (VSS); the two inverters with
+  their n-well tap and the VDD rail; the two boot capacitors side by side; the
+  four hv pmos in one n-well inside an n-tap ring on IN. Half A is one subcell,
+  placed twice, the second mirrored, so the two switches and their gate nets
+  match; the cross-coupled gate wires run on Metal3 (GA) and Metal4 (GB), the
+  one asymmetry. The SG13_dev pmosHV draws no gate contacts: the cell adds a
+  poly bar with one contact per finger below each switch and a poly head with
+  a contact above each reset gate, under ThickGateOx and pSD drawn over the
+  whole hv region.
+- Size 60.00 um x 54.23 um, 3,254 um2; extracted wiring 68.3 fF
+  (`signoff run signoff/bridge_input.toml`, commit ae138fa).
+
+Sign-off of the cell, same run: drc (the kit's KLayout deck, no violation),
+lvs (Magic and Netgen, 10 devices and 7 ports match), pex, lef and rebuilt pass.
+
+Row ron on the extracted cell (`benches/ron.sp`, bridge level 0 to 3.0 V in
+0.1 V steps, 10 uA, worst of switches A and B; `signoff run
+signoff/bridge_input.toml`, commit ae138fa):
+
+| corner | ron_max_ohm, VDD 1.08 V (row ron) | ron_max_ohm, VDD 1.0 V (stretch ron_vdd_1v0) |
+|---|---:|---:|
+| tt | 397 | 488 |
+| ss_hot | 479 | 572 |
+| ss_cold | 503 | 683 |
+| ff_hot | 343 | 394 |
+| ff_cold | 316 | 388 |
+| sf_cold | 349 | 436 |
+| fs_cold | 446 | 586 |
+
+- Row ron (max 1000 ohm): worst 503 ohm at ss_cold, about 2x margin. Passes.
+- Row ron_mc (40 mismatch samples at tt, VDD 1.08 V): 395 to 402 ohm. Passes.
+- Stretch row ron_vdd_1v0: worst 683 ohm at ss_cold. Met.
+- ron at bridge level 0 and 3.0 V differ by under 0.2 % at every corner
+  (`ron_at_cm0_ohm`, `ron_at_cm3_ohm` in the same runs).
+- The extracted cell reads 503 ohm at ss_cold against 523 ohm in the study's
+  schematic (candidate (b) above): the two decks measure differently (10 uA
+  mid-phase here, 10 mV over the last 0.4 us of a phase there); they agree to
+  4 %, which rules out a factor of two or a swapped phase.
+- Run time: one ron deck run on the extracted cell, `signoff sim
+  signoff/bridge_input.toml ron --corner ss_cold --samples 0 --at vdd=1.08`,
+  7.8 s wall and 8.1 CPU-s including extraction, against the 8 s ceiling per
+  run of the architecture, section 7; the whole `signoff run` took 57 s wall
+  and 347 CPU-s on 8 cores (same commit).
+
+Not yet done for the cell: the stress bench (row hv_stress), the planted
+fault `boot_cap_fifth` and its record per corner on the drawn cell, and the
+ring checker; each has its row in `signoff/pending`. The schematic study
+above gives the faulted figures so far: row ron fails at ss_cold alone.

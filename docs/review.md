@@ -1,0 +1,25 @@
+# Review table
+
+Each finding of the *Design review of release 1* (R1 to R11) and of the second
+review of the plan, with the test or run that covers it and its state. A failing
+case stays in its test as a listed miss (`xfail` with its reason) and gets a line
+here.
+
+| id | finding, in short | covered by | state |
+|---|---|---|---|
+| R1 | sampled rows ran at tt only | the locked corner twins; `signoff run signoff/bridge_input.toml` runs row ron at all seven corners and ron_mc over 40 samples at tt | ron/ron_mc: run in CI; offset and cdac twins: with their benches |
+| R2 | the run budget left out faults and understated deck times | ron deck: max step 50 ns, one ngspice thread a run (`set num_threads=1`), measured against the 8 s ceiling in `docs/hv_switch.md`; `docs/budget.md` with the full-run table | ron: measured; the budget table comes with the stress bench (issue "hv switch: stress bench, the boot-capacitor fault, and the run budget") |
+| R3 | work items overran three hours | each issue states its projected run time | in the plan; ron's measured run time in `docs/hv_switch.md` |
+| R4 | offset and ratio decks at default tolerances | a test that reruns one point ten times tighter | open: the offset and ratio benches are not built |
+| R5 | the boot-capacitor fault bounds the boot ratio | `docs/hv_switch.md`: ron with C_boot at a fifth at every corner (schematic, `bash studies/hv_switch_topology.sh`): fails at ss_cold only, 1,101 ohm | study done; the planted patch and its catch by signoff come with the stress bench issue |
+| R6 | the zin "off" case left CDAC2 working; C_p left out C_pf and CDAC2 | the zin bench's stand-in test and its printed C_p | open: not built |
+| R7 | the zin stimulus drove the loop past its output range | a test of the amplifier model's clipping | open: the model is not built |
+| R8 | the ron bench had no current path inside the block | rows ron and ron_mc hold the extracted `hv_switch` cell (`benches/ron.sp`, `cell = "hv_switch"`); the block-level cross-check comes with the drawn block | cell part: run in CI; cross-check: open |
+| R9 | a one-sided offset limit let a signed figure pass | locked min -50 and max 50 on the signed figure; bench tests with a negative and a positive known offset | limits locked; tests open with the offset bench |
+| R10 | the ring checker failed clean cells with no hv device or MIM | the checker's tests and the fault catch | open: the ring checker is not built |
+| R11 | row 5b failed a perfect DAC; the planted unit could miss | a monotonic test on a stand-in holding both zeros; the fault catch | open: the CDACs are not built |
+| S1 | second review, case 1: row 4's compensated case can pass with CDAC2 dead or wired in reverse, since the current that 2 mV adds cancels CDAC2's constant charge | held for the plan by reasoning (not simulated: the CDACs and the zin bench are not built). Rule for the zin bench: the compensated boost is the signed ratio of total mean bridge currents, offset included, at +100 mV and -100 mV; CDAC2 takes the reference line opposite CDAC1's. The case is carried in the pending row `bridge_input:spec:zin_boost` | not built yet |
+
+## Listed misses
+
+None so far: every project test passes.
