@@ -183,7 +183,9 @@ eta is 0.926 to 0.950 and x is 12.5 to 19.1. At tt and 1.2 V, ron is
 
 (a) has the lowest ron (255 ohm worst) but costs more:
 - two extra 26 um pump capacitors and pumped hv nodes per switch pair;
-- a gate up to 5.3 V above the substrate (ff, 1.32 V);
+- a gate up to 5.3 V above the substrate (ff, 1.32 V), across the thick gate
+  oxide to the channel's body: beyond the 3.3 V that row hv_stress allows any
+  terminal pair of an hv device, though that row measures VGS, VGD and VDS only;
 - a planted fault that, by finding R5, row ron would not catch.
 
 (c) would work electrically (528 ohm worst at 20 um) but rests on an
@@ -194,6 +196,9 @@ isolbox are in one flat cell.
 Open: the far terminal can sit up to about 0.22 V above the well, and the
 resulting junction leakage at 125 C is not simulated here (architecture,
 section 3.1; rows 3 and 4).
+
+So `hv_switch` accepts `dev='sg13_hv_pmos'` with `ring='nwell'` only; any other
+device, `sg13_hv_nmos` among them, raises ValueError naming this choice.
 
 ## Drawn cell
 
