@@ -256,7 +256,39 @@ signoff/bridge_input.toml`, commit ae138fa):
   run of the architecture, section 7; the whole `signoff run` took 57 s wall
   and 347 CPU-s on 8 cores (same commit).
 
-Not yet done for the cell: the stress bench (row hv_stress), the planted
-fault `boot_cap_fifth` and its record per corner on the drawn cell, and the
-ring checker; each has its row in `signoff/pending`. The schematic study
-above gives the faulted figures so far: row ron fails at ss_cold alone.
+### Planted fault boot_cap_fifth on the drawn cell
+
+`tests/faults/boot_cap_fifth.patch` draws the block's switch with boot
+capacitors of 11.63 um square, a fifth of the area, in the generator
+(`scripts/tile.py`), so layout and netlist change together and LVS matches;
+signoff re-simulates row ron on the extracted faulted cell. Row ron under the
+fault (`signoff run signoff/bridge_input.toml --only faults`, working tree of
+commit 0a8c6e9 with the patch and configuration of this section):
+
+| corner | ron_max_ohm, clean | ron_max_ohm, boot_cap_fifth |
+|---|---:|---:|
+| tt | 397 | 647 |
+| ss_hot | 479 | 704 |
+| ss_cold | 503 | 921 |
+| ff_hot | 343 | 510 |
+| ff_cold | 316 | 553 |
+| sf_cold | 349 | 594 |
+| fs_cold | 446 | 823 |
+
+Row ron still passes under the fault: worst 921 ohm at ss_cold against
+1000 ohm. The fault is not caught, and stays in `signoff/pending` as a miss
+with this figure; the design stays as it is (design review R5).
+
+Why the study said otherwise: the schematic of the faulted cell reads
+1,051 ohm at ss_cold (`signoff sim signoff/bridge_input.toml ron --corner
+ss_cold --samples 0 --at vdd=1.08 --schematic` on the patched copy), the
+extracted one 901 ohm in the same deck (level 1.0 V). The gate sits 0.882 V
+below IN mid-phase on the schematic and 0.906 V on the extracted cell. The
+kit's hv models add overlap and fringe capacitance (`lov`, `cfrw`) when
+`pre_layout=1`, the default of a schematic, and drop them in the extracted
+netlist, which sets `pre_layout=0` and carries Magic's wiring capacitance
+instead; the gate load falls, the boot ratio at a fifth of C_boot rises from
+about 0.82 to 0.84, and near threshold 24 mV of gate drive is 15 % of ron.
+Two ten-finger forms of the same switch (ng=10 against ten ng=1 devices) give
+the same DC ron to six digits (1,310 ohm at VGS -0.85 V, ss -40 C), so the
+split into fingers is not the cause.
