@@ -263,7 +263,7 @@ capacitors of 11.63 um square, a fifth of the area, in the generator
 (`scripts/tile.py`), so layout and netlist change together and LVS matches;
 signoff re-simulates row ron on the extracted faulted cell. Row ron under the
 fault (`signoff run signoff/bridge_input.toml --only faults`, working tree of
-commit 0a8c6e9 with the patch and configuration of this section):
+commit 608598d with the schematic of LVS taken from build/ and the patch of this section):
 
 | corner | ron_max_ohm, clean | ron_max_ohm, boot_cap_fifth |
 |---|---:|---:|
