@@ -1,4 +1,4 @@
-"""Figures computed from a bench's run log, run as signoff's post script.
+"""Figures computed from what a bench wrote, run as signoff's post script.
 
     python3 -m gunwale.measure ron RUNLOG
 
@@ -12,14 +12,15 @@ line of another form fails with a message and exit status 1.
 
 reads the stress bench's ASCII raw file and its probe list (gunwale.probes).
 It first regenerates the probe list from the schematic netlist and the deck
-that its first line names, paths from the project's root, and fails unless
-both hold the same devices with the same node pairs. It then prints
-`hv_vmax_v`, `lv_vmax_v` and `mim_vmax_v`: the largest abs VGS, VGD or VDS of
-any hv (lv) device, and the largest abs voltage across any mim, over every
-point of the transient; and, as `# worst ...` comment lines, the device and
-pair behind each. A missing or garbled raw file, a probe that names a node the
-raw file lacks, an empty probe list or a value that is not finite fails with a
-message and exit status 1.
+that its first line names (paths from the working folder: the project's root,
+where signoff starts post scripts), and fails unless both hold the same
+devices with the same node pairs. It then prints `hv_vmax_v`, `lv_vmax_v` and
+`mim_vmax_v`: the largest abs VGS, VGD or VDS of any hv (lv) device, and the
+largest abs voltage across any mim, over every point of the transient; and,
+as `# worst hv:` and `# worst lv:` comment lines, the device and pair behind
+the first two. A missing or garbled raw file, a probe that names a node the
+raw file lacks, an empty probe list or a value that is not finite fails with
+a message and exit status 1.
 
 Standard library only: signoff runs it with the system's python3.
 """
@@ -186,17 +187,14 @@ def parse_raw(text, where="raw file"):
     if len(tokens) != points * (count + 1):
         raise MeasureError(f"{where}: {len(tokens)} values for {points} points of "
                            f"{count} vectors ({points * (count + 1)} expected)")
-    columns = {}
-    for column, name in enumerate(names):
-        values = tokens[column + 1::count + 1]
-        try:
-            columns[name] = [float(v) for v in values]
-        except ValueError:
-            bad = next(v for v in values if not _is_float(v))
-            raise MeasureError(f"{where}: {name} holds {bad[:40]!r}, not a number") from None
-    indices = tokens[0::count + 1]
-    if indices != [str(i) for i in range(points)]:
+    try:
+        numbers = list(map(float, tokens))
+    except ValueError:
+        bad = next(v for v in tokens if not _is_float(v))
+        raise MeasureError(f"{where}: {bad[:40]!r} among the values is not a number") from None
+    if tokens[0::count + 1] != [str(i) for i in range(points)]:
         raise MeasureError(f"{where}: point indices are not 0 to {points - 1} in order")
+    columns = {name: numbers[column + 1::count + 1] for column, name in enumerate(names)}
     time = columns["time"]
     if not all(math.isfinite(t) for t in time) or any(b < a for a, b in zip(time, time[1:])):
         raise MeasureError(f"{where}: time is not finite and rising")
