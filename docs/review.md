@@ -8,10 +8,10 @@ here.
 | id | finding, in short | covered by | state |
 |---|---|---|---|
 | R1 | sampled rows ran at tt only | the locked corner twins; `signoff run signoff/bridge_input.toml` runs row ron at all seven corners and ron_mc over 40 samples at tt | ron/ron_mc: run in CI; offset and cdac twins: with their benches |
-| R2 | the run budget left out faults and understated deck times | ron deck: max step 50 ns, one ngspice thread a run (`set num_threads=1`), measured against the 8 s ceiling in `docs/hv_switch.md`; `docs/budget.md` with the full-run table | ron: measured; the budget table comes with the stress bench (issue "hv switch: stress bench, the boot-capacitor fault, and the run budget") |
+| R2 | the run budget left out faults and understated deck times | `docs/budget.md`: per-run CPU of the ron and stress decks against their ceilings, per-check times and the full run under `taskset -c 0,1` from report.json, the boot_cap_fifth fault included | measured for the benches built (ron, stress); updated as each bench lands |
 | R3 | work items overran three hours | each issue states its projected run time | in the plan; ron's measured run time in `docs/hv_switch.md` |
 | R4 | offset and ratio decks at default tolerances | a test that reruns one point ten times tighter | open: the offset and ratio benches are not built |
-| R5 | the boot-capacitor fault bounds the boot ratio | `docs/hv_switch.md`: ron with C_boot at a fifth at every corner (schematic, `bash studies/hv_switch_topology.sh`): fails at ss_cold only, 1,101 ohm | study done; the planted patch and its catch by signoff come with the stress bench issue |
+| R5 | the boot-capacitor fault bounds the boot ratio | `tests/faults/boot_cap_fifth.patch`, run by `signoff run`; `docs/hv_switch.md` records ron under the fault at every corner on the extracted cell and on the schematic | miss: the extracted faulted cell reads at worst 921 ohm (ss_cold), under 1000 ohm, so row ron does not catch the fault; the schematic reads 1,051 ohm. Listed in `signoff/pending` with its figure; the design stays |
 | R6 | the zin "off" case left CDAC2 working; C_p left out C_pf and CDAC2 | the zin bench's stand-in test and its printed C_p | open: not built |
 | R7 | the zin stimulus drove the loop past its output range | a test of the amplifier model's clipping | open: the model is not built |
 | R8 | the ron bench had no current path inside the block | rows ron and ron_mc hold the extracted `hv_switch` cell (`benches/ron.sp`, `cell = "hv_switch"`); the block-level cross-check comes with the drawn block | cell part: run in CI; cross-check: open |
@@ -22,4 +22,11 @@ here.
 
 ## Listed misses
 
-None so far: every project test passes.
+- Fault `boot_cap_fifth` (R5): not caught by row ron; worst faulted ron 921 ohm
+  at ss_cold against 1000 ohm (`signoff run signoff/bridge_input.toml`, commit
+  dd58ba8). A row of `signoff/pending`.
+- Stretch row lv_stress: 1.3251 V at ss_hot against 1.32 V, the inverter
+  outputs overshooting VDD by about 5 mV at the clock edges (same run). A row
+  of `signoff/pending`.
+
+No project test fails.
