@@ -23,13 +23,14 @@ LAYERS = {
     'Metal4.pin': (50, 2), 'Metal4.text': (50, 25), 'Via4': (66, 0), 'Metal5': (67, 0),
     'Metal5.pin': (67, 2), 'Metal5.text': (67, 25), 'TopVia1': (125, 0),
     'TopMetal1': (126, 0), 'TopMetal1.pin': (126, 2), 'TopMetal1.text': (126, 25),
-    'Vmim': (129, 0), 'prBoundary': (189, 4),
+    'Vmim': (129, 0), 'TopVia2': (133, 0), 'TopMetal2': (134, 0), 'TopMetal2.pin': (134, 2),
+    'TopMetal2.text': (134, 25), 'prBoundary': (189, 4),
 }
 
-METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1']
+METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']
 # the via above each metal
 VIA_ABOVE = {'Metal1': 'Via1', 'Metal2': 'Via2', 'Metal3': 'Via3', 'Metal4': 'Via4',
-             'Metal5': 'TopVia1'}
+             'Metal5': 'TopVia1', 'TopMetal1': 'TopVia2'}
 
 # Rules drawn to (um), from the kit's layout rules; names as the rule deck's.
 RULE = {
@@ -42,7 +43,7 @@ RULE = {
 }
 # wires are drawn at least this far apart, which clears every wide-metal rule above
 WIRE_SPACE = {'Metal1': 0.30, 'Metal2': 0.30, 'Metal3': 0.30, 'Metal4': 0.30,
-              'Metal5': 0.30, 'TopMetal1': 1.64}
+              'Metal5': 0.30, 'TopMetal1': 1.64, 'TopMetal2': 2.0}
 
 # Device names are the kit's SPICE names; the PCell that draws each.
 DEVICES = {

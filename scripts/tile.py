@@ -10,6 +10,8 @@ sys.path.insert(0, os.getcwd())
 import pya  # noqa: E402
 from gunwale.pdk import new_layout  # noqa: E402
 from gunwale.cells.hv_switch import hv_switch  # noqa: E402
+from gunwale.primitives.cap_array import cap_array  # noqa: E402
+from gunwale.cells.input_caps import input_caps  # noqa: E402
 from gunwale import views  # noqa: E402
 
 # Each block: the role name of every cell it holds, and the library call that draws it.
@@ -17,6 +19,9 @@ BLOCKS = {
     'bridge_input': {
         'hv_switch': lambda ly: hv_switch(dev='sg13_hv_pmos', w='50u', l=None,
                                           boot_cap='cmim:26x26', ring='nwell', layout=ly),
+        'input_caps': lambda ly: input_caps(n=64, side='10.2u', fb_side='8.16u', rows=8, layout=ly),
+        'lib_cap_array': lambda ly: cap_array(unit='cap_cmim', n=4, pattern='common_centroid',
+                                              dummies=1, side='10.2u', rows=2, layout=ly),
     },
 }
 

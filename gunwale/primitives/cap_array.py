@@ -1,0 +1,374 @@
+"""cap_array: cap_cmim unit arrays with a ring of dummies (architecture, sections 3.2, 3.5, 4).
+
+Patterns (assignment of units to capacitors, pure functions, tested alone):
+- common_centroid: two capacitors A and B of n units each in columns
+  A B B A | A B B A ..., so both centroids sit at the array's centre and a
+  linear gradient in either direction cancels;
+- binary: capacitors of 2**k units (k = bits-1 .. 0) spread over the rows in
+  mirrored pairs about the centre (the CDAC's; drawn with the CDAC).
+
+Drawing of the common-centroid pair, bottom to top in each column:
+- every unit a cap_cmim PCell, top plate (TopMetal1) and bottom plate (Metal5);
+- Metal5: one strip down each column joins the bottom plates of its units;
+  A strips reach up into the gap above the core, B strips down into the gap
+  below, where a Metal4 bus (Via4) joins each group: BA on top, BB at the foot;
+- TopMetal2: a riser over each column joins the top plates (TopVia2 on each
+  unit) and runs past the dummy row to a TopMetal2 bus: TA on top, TB at the
+  foot; risers cross the dummies without touching them;
+- dummies: a ring of units around the core, each top plate tied to its own
+  bottom plate (TopVia1 on a tab outside the MIM) and joined by a Metal5 frame
+  to the p-tap ring (VSS) around the whole array.
+"""
+import math
+
+from .. import units
+from ..pdk import pya, layer, box, um, new_layout, pcell, CMIM_F_PER_UM2
+from .vias import via_stack, cut_array
+from .rings import guard_ring
+
+PATTERNS = ('common_centroid', 'binary')
+UNITS = ('cap_cmim',)
+N_RANGE = (2, 256)
+SIDE_RANGE = (5.0, 30.0)      # um of a unit; large enough for a TopVia2 and the plates' tabs
+
+GAP = 3.0          # MIM to MIM inside the core and the dummy ring (um)
+EDGE_GAP = 6.0     # core to the top and bottom dummy rows: the buses and tabs live here
+M5_OVER = 0.6      # Metal5 enclosure of MIM (MIM.c)
+TM1_IN = 0.4       # the PCell's TopMetal1 plate inset from the MIM edge
+RISER_W = 2.0      # TopMetal2 riser (TM2.a)
+FRAME_W = 1.6      # Metal5 frame of the dummies
+BUS_W = 1.4        # Metal4 bus of the bottom plates
+TM2_BUS_W = 2.4
+
+
+def common_centroid(n, rows):
+    """Column groups for two capacitors of n units each in `rows` rows: 'ABBA' repeated.
+
+    Returns the list of column labels, left to right."""
+    if rows < 1 or (2 * n) % rows:
+        raise ValueError(f"rows: got {rows!r}; accepts a divisor of 2 n = {2 * n}")
+    cols = 2 * n // rows
+    if cols % 4:
+        raise ValueError(f"rows: got {rows!r}; 2 n / rows = {cols} columns, which must be a "
+                         f"multiple of 4 for the A B B A pattern")
+    return [('A', 'B', 'B', 'A')[i % 4] for i in range(cols)]
+
+
+def binary(bits, rows):
+    """Grid (rows x cols) of bit indices for a binary-weighted array of 2**bits - 1 units
+    and one dummy-filled unit (label -1), each bit's units placed in mirrored pairs."""
+    total = 2 ** bits
+    if rows < 1 or total % rows:
+        raise ValueError(f"rows: got {rows!r}; accepts a divisor of {total}")
+    cols = total // rows
+    # cells ordered from the centre outwards; each bit takes its share symmetric about the centre
+    cy, cx = (rows - 1) / 2, (cols - 1) / 2
+    cells = sorted(((r, c) for r in range(rows) for c in range(cols)),
+                   key=lambda rc: ((rc[0] - cy) ** 2 + (rc[1] - cx) ** 2, rc[0], rc[1]))
+    grid = [[None] * cols for _ in range(rows)]
+    # pair each cell with its point mirror so every bit keeps its centroid at the centre
+    pairs, seen = [], set()
+    for r, c in cells:
+        if (r, c) in seen:
+            continue
+        m = (rows - 1 - r, cols - 1 - c)
+        seen.update({(r, c), m})
+        pairs.append(((r, c), m))
+    order = []
+    for b in range(bits - 1, -1, -1):
+        order += [b] * (2 ** b)
+    order.append(-1)
+    flat = [cell for pair in pairs for cell in pair]
+    for (r, c), label in zip(flat, order):
+        grid[r][c] = label
+    return grid
+
+
+def centroid(grid_or_cols, label, rows=None):
+    """Centroid (col, row) of a label in a grid, or in column labels repeated over rows."""
+    pts = []
+    if rows is not None:
+        pts = [(c, r) for c, lab in enumerate(grid_or_cols) if lab == label for r in range(rows)]
+    else:
+        pts = [(c, r) for r, row in enumerate(grid_or_cols) for c, lab in enumerate(row) if lab == label]
+    if not pts:
+        raise ValueError(f"no unit labelled {label!r}")
+    return (sum(p[0] for p in pts) / len(pts), sum(p[1] for p in pts) / len(pts))
+
+
+def check_args(unit, n, pattern, dummies, side, rows):
+    if unit not in UNITS:
+        raise ValueError(f"unit: got {unit!r}; accepts {', '.join(UNITS)}")
+    if isinstance(n, bool) or not isinstance(n, int) or not N_RANGE[0] <= n <= N_RANGE[1]:
+        raise ValueError(f"n: got {n!r}; accepts a whole number of units per capacitor, "
+                         f"{N_RANGE[0]} to {N_RANGE[1]}")
+    if pattern not in PATTERNS:
+        raise ValueError(f"pattern: got {pattern!r}; accepts one of {', '.join(PATTERNS)}")
+    if pattern == 'binary':
+        raise ValueError("pattern: 'binary' is placed by cap_array.binary() and drawn with the "
+                         "CDAC; cap_array draws 'common_centroid'")
+    if dummies not in (0, 1) or isinstance(dummies, bool):
+        raise ValueError(f"dummies: got {dummies!r}; accepts 0 or 1 (rings of dummy units)")
+    a = units.si(side, 'side', SIDE_RANGE[0] * 1e-6, SIDE_RANGE[1] * 1e-6) * 1e6
+    rows = rows or _default_rows(n)
+    common_centroid(n, rows)
+    return round(a, 6), rows
+
+
+def _default_rows(n):
+    """Rows for a near-square core of 2 n units with a multiple of 4 columns."""
+    best = None
+    for rows in range(1, 2 * n + 1):
+        if (2 * n) % rows or (2 * n // rows) % 4:
+            continue
+        cols = 2 * n // rows
+        score = abs(math.log(cols / rows / 2))   # columns about twice the rows: a wide array
+        if best is None or score < best[0]:
+            best = (score, rows)
+    if best is None:
+        raise ValueError(f"n: got {n!r}; 2 n units admit no column count that is a multiple of 4")
+    return best[1]
+
+
+def unit_cap_f(side_um):
+    """Plate capacitance of one unit: area times the kit's 1.5 fF/um2 (perimeter left out)."""
+    return side_um * side_um * CMIM_F_PER_UM2
+
+
+def draw_pair(cell, n, side, rows, dummies, x0, y0, feedback=None):
+    """Draw the common-centroid pair with its dummy ring into `cell`, core corner near (x0, y0).
+
+    feedback: None, or the side (um) of two more units that replace the dummies next
+    to the middle of the top row (A's, 'FA') and of the bottom row (B's, 'FB'),
+    top plate on the group's bottom-plate net, bottom plate on their own nets.
+    Returns a dict of the geometry the caller wires to ports."""
+    ly = cell.layout()
+    cols = common_centroid(n, rows)
+    nx, ny = len(cols), rows
+    a = side
+    pitch = a + GAP
+    unit = pcell(ly, 'cap_cmim', w=f"{a:g}u", l=f"{a:g}u")
+    d = 1 if dummies else 0
+    # x of column c (c = 0 .. nx-1 core, -1 and nx the dummy columns); y of row r likewise
+    def cx(c):
+        return x0 + (c + d) * pitch
+
+    y_core0 = y0 + d * (a + EDGE_GAP)
+
+    def cy(r):
+        if r < 0:
+            return y0
+        if r >= ny:
+            return y_core0 + (ny - 1) * pitch + a + EDGE_GAP
+        return y_core0 + r * pitch
+
+    core_top = cy(ny - 1) + a
+    core_bot = y_core0
+
+    def place(c_cell, x, y):
+        cell.insert(pya.CellInstArray(c_cell.cell_index(), pya.Trans(pya.Point(um(x), um(y)))))
+
+    def rect(name, x1, y1, x2, y2):
+        cell.shapes(layer(ly, name)).insert(box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    geo = {'cols': cols, 'rows': ny, 'pitch': pitch, 'side': a}
+    # --- core units, Metal5 column strips, TopVia2 and TopMetal2 risers ------
+    top_ext = core_top + M5_OVER + 1.6        # A strips end here (Via4 to the BA bus)
+    bot_ext = core_bot - M5_OVER - 1.6
+    for c, group in enumerate(cols):
+        x = cx(c)
+        for r in range(ny):
+            place(unit, x, cy(r))
+            xm, ym = x + a / 2, cy(r) + a / 2
+            cut_array(cell, 'TopVia2', xm - 0.45, ym - 0.45, xm + 0.45, ym + 0.45, 0.9, 1.06, 0.0)
+        y1 = core_bot - M5_OVER if group == 'A' else bot_ext
+        y2 = top_ext if group == 'A' else core_top + M5_OVER
+        rect('Metal5', x - M5_OVER, y1, x + a + M5_OVER, y2)
+        via_y = (core_top + M5_OVER + 0.1, top_ext - 0.1) if group == 'A' else (bot_ext + 0.1, core_bot - M5_OVER - 0.1)
+        cut_array(cell, 'Via4', x, via_y[0], x + a, via_y[1], 0.19, 0.29, 0.05)
+    # buses of the bottom plates on Metal4, in the edge gaps
+    bus_a = (core_top + M5_OVER + 0.1, top_ext - 0.1)
+    bus_b = (bot_ext + 0.1, core_bot - M5_OVER - 0.1)
+    xa1 = cx(cols.index('A')) - M5_OVER
+    xa2 = cx(len(cols) - 1 - cols[::-1].index('A')) + a + M5_OVER
+    xb1 = cx(cols.index('B')) - M5_OVER
+    xb2 = cx(len(cols) - 1 - cols[::-1].index('B')) + a + M5_OVER
+    rect('Metal4', xa1, bus_a[0], xa2, bus_a[1])
+    rect('Metal4', xb1, bus_b[0], xb2, bus_b[1])
+    geo['bus_a'] = (xa1, bus_a[0], xa2, bus_a[1])
+    geo['bus_b'] = (xb1, bus_b[0], xb2, bus_b[1])
+
+    # --- dummy ring ----------------------------------------------------------
+    x_left, x_right = cx(-d), cx(nx - 1 + d) + a
+    y_bottom, y_top = cy(-1) if d else core_bot, (cy(ny) + a) if d else core_top
+    fb = {}
+    if d:
+        fb_cols = {}
+        if feedback:
+            mid = nx // 2
+            # the A column nearest the middle for FA (top row), its mirror for FB (bottom row)
+            ca = min((c for c in range(nx) if cols[c] == 'A'), key=lambda c: abs(c - (nx - 1) / 2))
+            cb = nx - 1 - ca
+            if cols[cb] != 'B':
+                cb = min((c for c in range(nx) if cols[c] == 'B'), key=lambda c: abs(c - (nx - 1) / 2))
+            fb_cols = {('top', ca): 'FA', ('bot', cb): 'FB'}
+            del mid
+        ring = [(c, -1, 'bot') for c in range(-1, nx + 1)] + [(c, ny, 'top') for c in range(-1, nx + 1)]
+        ring += [(-1, r, 'left') for r in range(ny)] + [(nx, r, 'right') for r in range(ny)]
+        for c, r, where in ring:
+            x, y = cx(c), cy(r)
+            key = (where, c)
+            if key in fb_cols:
+                fb[fb_cols[key]] = _feedback_unit(cell, ly, x, y, a, feedback, where, rect, place)
+                continue
+            place(unit, x, y)
+            _tie_dummy(cell, x, y, a, where, rect)
+        # Metal5 frame joining every dummy, outside the ring
+        f = FRAME_W
+        fx1, fx2 = x_left - M5_OVER - 1.0 - f, x_right + M5_OVER + 1.0 + f
+        fy1, fy2 = y_bottom - M5_OVER - 1.0 - f, y_top + M5_OVER + 1.0 + f
+        rect('Metal5', fx1, fy1, fx2, fy1 + f)
+        rect('Metal5', fx1, fy2 - f, fx2, fy2)
+        rect('Metal5', fx1, fy1, fx1 + f, fy2)
+        rect('Metal5', fx2 - f, fy1, fx2, fy2)
+        geo['frame'] = (fx1, fy1, fx2, fy2)
+    else:
+        geo['frame'] = (x_left - M5_OVER - 1.0, y_bottom - M5_OVER - 1.0,
+                        x_right + M5_OVER + 1.0, y_top + M5_OVER + 1.0)
+    geo['fb'] = fb
+
+    # --- TopMetal2 risers and buses of the top plates -----------------------
+    fx1, fy1, fx2, fy2 = geo['frame']
+    tb_top = (fy2 + 2.0, fy2 + 2.0 + TM2_BUS_W)
+    tb_bot = (fy1 - 2.0 - TM2_BUS_W, fy1 - 2.0)
+    for c, group in enumerate(cols):
+        xm = cx(c) + a / 2
+        if group == 'A':
+            rect('TopMetal2', xm - RISER_W / 2, core_bot, xm + RISER_W / 2, tb_top[1])
+        else:
+            rect('TopMetal2', xm - RISER_W / 2, tb_bot[0], xm + RISER_W / 2, core_top)
+    ta = (cx(cols.index('A')) + a / 2 - RISER_W / 2, tb_top[0],
+          cx(len(cols) - 1 - cols[::-1].index('A')) + a / 2 + RISER_W / 2, tb_top[1])
+    tb = (cx(cols.index('B')) + a / 2 - RISER_W / 2, tb_bot[0],
+          cx(len(cols) - 1 - cols[::-1].index('B')) + a / 2 + RISER_W / 2, tb_bot[1])
+    rect('TopMetal2', *ta)
+    rect('TopMetal2', *tb)
+    geo['ta'], geo['tb'] = ta, tb
+    geo['extent'] = (min(fx1, ta[0], tb[0]), tb[0 + 1], max(fx2, ta[2], tb[2]), ta[3])
+    return geo
+
+
+def _tie_dummy(cell, x, y, a, where, rect):
+    """Tie a dummy's top plate to its bottom plate on the ring's outer side, and
+    stretch its Metal5 plate out to the frame."""
+    o = M5_OVER + 1.0 + FRAME_W       # from the MIM edge to the frame's outer edge
+    if where == 'top':
+        rect('Metal5', x - M5_OVER, y + a, x + a + M5_OVER, y + a + o)
+        rect('TopMetal1', x + a / 2 - 0.9, y + a - TM1_IN - 0.5, x + a / 2 + 0.9, y + a + o)
+        cut_array(cell, 'TopVia1', x + a / 2 - 0.9, y + a + 0.9, x + a / 2 + 0.9, y + a + o, 0.42, 0.42, 0.42)
+    elif where == 'bot':
+        rect('Metal5', x - M5_OVER, y - o, x + a + M5_OVER, y)
+        rect('TopMetal1', x + a / 2 - 0.9, y - o, x + a / 2 + 0.9, y + TM1_IN + 0.5)
+        cut_array(cell, 'TopVia1', x + a / 2 - 0.9, y - o, x + a / 2 + 0.9, y - 0.9, 0.42, 0.42, 0.42)
+    elif where == 'left':
+        rect('Metal5', x - o, y - M5_OVER, x, y + a + M5_OVER)
+        rect('TopMetal1', x - o, y + a / 2 - 0.9, x + TM1_IN + 0.5, y + a / 2 + 0.9)
+        cut_array(cell, 'TopVia1', x - o, y + a / 2 - 0.9, x - 0.9, y + a / 2 + 0.9, 0.42, 0.42, 0.42)
+    else:
+        rect('Metal5', x + a, y - M5_OVER, x + a + o, y + a + M5_OVER)
+        rect('TopMetal1', x + a - TM1_IN - 0.5, y + a / 2 - 0.9, x + a + o, y + a / 2 + 0.9)
+        cut_array(cell, 'TopVia1', x + a + 0.9, y + a / 2 - 0.9, x + a + o, y + a / 2 + 0.9, 0.42, 0.42, 0.42)
+
+
+def _feedback_unit(cell, ly, x, y, a, fside, where, rect, place):
+    """A feedback unit of side fside centred in a dummy slot: its top plate reaches
+    the group's Metal5 strip below (above) through TopVia1; its bottom plate leaves
+    on Metal4 to the outside. Returns the Metal4 box of its bottom-plate exit."""
+    u = pcell(ly, 'cap_cmim', w=f"{fside:g}u", l=f"{fside:g}u")
+    xs, ys = x + (a - fside) / 2, y + (a - fside) / 2
+    place(u, xs, ys)
+    xm = x + a / 2
+    s = 1 if where == 'top' else -1
+    inner = ys if s > 0 else ys + fside            # MIM edge facing the core
+    outer = ys + fside if s > 0 else ys
+    # top plate tab toward the core, TopVia1 onto the strip extended up to it
+    strip_end = inner - s * (M5_OVER + 0.7)        # 0.7 from the unit's own Metal5 plate
+    tv_c = strip_end - s * 0.62                     # TopVia1 centre on the strip
+    rect('Metal5', xm - a / 2 - M5_OVER, strip_end - s * 4.0, xm + a / 2 + M5_OVER, strip_end)
+    rect('TopMetal1', xm - 0.9, tv_c - s * 0.85, xm + 0.9, inner + s * (TM1_IN + 0.5))
+    cut_array(cell, 'TopVia1', xm - 0.21, tv_c - 0.21, xm + 0.21, tv_c + 0.21, 0.42, 0.42, 0.0)
+    # bottom plate: Via4 in its Metal5 margin on the outer side, Metal4 out past the frame
+    vy1, vy2 = (outer + 0.1, outer + 0.5) if s > 0 else (outer - 0.5, outer - 0.1)
+    cut_array(cell, 'Via4', xm - 1.0, vy1, xm + 1.0, vy2, 0.19, 0.29, 0.05)
+    ext = M5_OVER + 1.0 + FRAME_W + 6.0
+    m4 = (xm - 1.0, vy1 if s > 0 else outer - ext, xm + 1.0, outer + ext if s > 0 else vy2)
+    rect('Metal4', *m4)
+    return m4
+
+
+def cap_array(unit='cap_cmim', n=64, pattern='common_centroid', dummies=1, side='10.2u',
+              rows=None, layout=None):
+    """A common-centroid pair of cap_cmim capacitors, n units each, with a ring of dummies,
+    in its own p-tap ring. Ports TA TB (top plates), BA BB (bottom plates), VSS."""
+    from ..cell import Cell, Port, cached
+    a, rows = check_args(unit, n, pattern, dummies, side, rows)
+    name = f"cap_array_cc_n{n}_r{rows}_s{f'{a:g}'.replace('.', 'p')}_d{dummies}"
+    return cached(('cap_array', name, id(layout)),
+                  lambda: _build(name, n, a, rows, dummies, layout or new_layout(), Cell, Port))
+
+
+def _build(name, n, a, rows, dummies, ly, Cell, Port):
+    top = ly.create_cell(name)
+    ring_w, margin = 0.6, 1.5
+    x0 = y0 = 0.0
+    geo = draw_pair(top, n, a, rows, dummies, x0, y0)
+    ex = geo['extent']
+    # ports: bottom-plate buses leave left (BA) and right (BB) on Metal4
+    ba, bb = geo['bus_a'], geo['bus_b']
+    ext1, ext2 = ex[0] - margin, ex[2] + margin
+    shapes4 = top.shapes(layer(ly, 'Metal4'))
+    shapes4.insert(box(ext1, ba[1], ba[0] + 0.1, ba[3]))
+    shapes4.insert(box(bb[2] - 0.1, bb[1], ext2, bb[3]))
+    rx1, ry1, rx2, ry2 = ext1 - ring_w, ex[1] - margin - ring_w, ext2 + ring_w, ex[3] + margin + ring_w
+    guard_ring(top, 'ptap', rx1, ry1, rx2, ry2, ring_w)
+    _frame_to_ring(top, geo['frame'], (rx1, ry1, rx2, ry2), ring_w)
+    ports = []
+    _label(top, ports, 'TA', 'TopMetal2', *geo['ta'])
+    _label(top, ports, 'TB', 'TopMetal2', *geo['tb'])
+    _label(top, ports, 'BA', 'Metal4', ext1, ba[1], ext1 + 1.0, ba[3])
+    _label(top, ports, 'BB', 'Metal4', ext2 - 1.0, bb[1], ext2, bb[3])
+    _label(top, ports, 'VSS', 'Metal1', (rx1 + rx2) / 2 - 1, ry1, (rx1 + rx2) / 2 + 1, ry1 + ring_w)
+    top.shapes(layer(ly, 'prBoundary')).insert(box(rx1, ry1, rx2, ry2))
+    c_unit = unit_cap_f(a)
+    spice = '\n'.join([
+        f".subckt {name} TA TB BA BB VSS",
+        f"* {n} units of cap_cmim {a:g} um x {a:g} um each, top plate first; dummies tied to VSS",
+        f"XCA TA BA cap_cmim w={a:g}u l={a:g}u m={n}",
+        f"XCB TB BB cap_cmim w={a:g}u l={a:g}u m={n}",
+        ".ends"]) + '\n'
+    del c_unit
+    return Cell(name, top, spice, ports)
+
+
+def _frame_to_ring(cell, frame, ring, ring_w):
+    """Stacks from the dummies' Metal5 frame down to the p-tap ring at the four corners."""
+    fx1, fy1, fx2, fy2 = frame
+    rx1, ry1, rx2, ry2 = ring
+    ly = cell.layout()
+    for (x, y) in ((fx1, fy1), (fx2 - FRAME_W, fy1), (fx1, fy2 - FRAME_W), (fx2 - FRAME_W, fy2 - FRAME_W)):
+        via_stack(cell, 'Metal1', 'Metal5', x, y, x + FRAME_W, y + FRAME_W)
+    # Metal1 from each corner stack to the ring, on the diagonal's two arms
+    m1 = cell.shapes(layer(ly, 'Metal1'))
+    m1.insert(box(rx1, fy1, fx1 + FRAME_W, fy1 + FRAME_W))
+    m1.insert(box(fx2 - FRAME_W, fy1, rx2, fy1 + FRAME_W))
+    m1.insert(box(rx1, fy2 - FRAME_W, fx1 + FRAME_W, fy2))
+    m1.insert(box(fx2 - FRAME_W, fy2 - FRAME_W, rx2, fy2))
+
+
+def _label(cell, ports, pname, metal, x1, y1, x2, y2):
+    from ..cell import Port
+    ly = cell.layout()
+    cell.shapes(layer(ly, metal + '.pin')).insert(box(x1, y1, x2, y2))
+    for lname in (metal, metal + '.text'):
+        cell.shapes(layer(ly, lname)).insert(pya.Text(pname, pya.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
+    ports.append(Port(pname, metal, (x1, y1, x2, y2)))
