@@ -15,7 +15,7 @@ BENCHES ?= ron
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all tile drc lvs pex mc signoff test venv kit clean
+.PHONY: all tile drc lvs pex mc signoff test venv kit clean ringcheck
 
 all: tile
 
@@ -46,6 +46,18 @@ pex: tile
 # each bench with RUNS mismatch samples at VDD
 mc: tile
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --samples $(RUNS) --at vdd=$(VDD) || exit 1; done
+
+# cells that hold hv devices or MIM arrays (design review R10); the top cell joins once drawn
+RING_CELLS ?= hv_switch input_caps lib_cap_array lib_guard_ring lib_shielded_route
+
+# the ring checker on each listed cell; .venv when present, else $(PYTHON_EXE), which has
+# klayout.db (signoff runs `make tile` and `make ringcheck` in a copy without .venv)
+ringcheck: tile
+	@py=$(PY); test -x "$$py" || py="$(PYTHON_EXE)"; \
+	test -n "$$py" || { echo "ringcheck: no Python: neither $(PY) nor PYTHON_EXE"; exit 1; }; \
+	st=0; for c in $(RING_CELLS); do \
+	  PYTHONPATH=. $$py -m gunwale.ringcheck build/gds/$$c.gds $$c || st=1; \
+	done; exit $$st
 
 signoff: $(PY) tile
 	signoff run $(CONFIG)

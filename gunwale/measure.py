@@ -22,6 +22,20 @@ the first two. A missing or garbled raw file, a probe that names a node the
 raw file lacks, an empty probe list or a value that is not finite fails with
 a message and exit status 1.
 
+    python3 -m gunwale.measure caps RUNLOG
+
+reads the caps bench's lines (`cin_p_pf`, `cin_n_pf`, `cfb_p_ff`, `cfb_n_ff`,
+`ratio_p`, `ratio_n`, `cp_xp_ff`, `cp_xn_ff`, `cfreq_dev_ppm`, each once) and
+prints `ratio_min` and `ratio_max`, the smaller and the larger of the two
+C_in / C_fb ratios, and `cp_max_ff`, the larger C_p of XP and XN; and, as a
+`# sides:` comment line, the side behind each. A log that lacks a figure or
+prints one twice, holds a value that is not a finite positive number (the
+frequency change may be zero), a ratio that its own C_in and C_fb do not give,
+or a line of another form that starts with one of the figures' names fails
+with a message and exit status 1; so does a capacitance that moves by more
+than CAPS_FREQ_DEV_PPM between 20 kHz and 2 MHz, where the cell is then no
+pure capacitance and the figures are not its.
+
 Standard library only: signoff runs it with the system's python3.
 """
 
@@ -97,6 +111,75 @@ def ron_figures(text):
         "ron_at_cm0_ohm": ron_max_ohm([ron["a"][0], ron["b"][0]]),
         "ron_at_cm3_ohm": ron_max_ohm([ron["a"][-1], ron["b"][-1]]),
     }
+
+
+CAPS_FIGURES = ("cin_p_pf", "cin_n_pf", "cfb_p_ff", "cfb_n_ff", "ratio_p", "ratio_n",
+                "cp_xp_ff", "cp_xn_ff", "cfreq_dev_ppm")
+# 100 ppm: a thousandth of the 1 % that the ratio rows allow; the extracted
+# cell, capacitors and 55 mohm plate resistances, moves by about 1e-8 ppm.
+CAPS_FREQ_DEV_PPM = 100.0
+# the ratio is printed to six digits, as are C_in and C_fb: 1e-4 leaves room
+# for the rounding of all three and catches a ratio of other figures
+CAPS_RATIO_TOLERANCE = 1e-4
+
+_CAPS_LINE = re.compile(r"([a-z_]+)\s*=\s*(\S+)")
+_CAPS_PREFIXES = ("cin_", "cfb_", "ratio_", "cp_", "cfreq_")
+
+
+def _positive(value, where, zero_ok=False):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{where}: {value!r} is not a number") from None
+    if not math.isfinite(number) or number < 0 or (number == 0 and not zero_ok):
+        raise MeasureError(f"{where}: {value!r} is not a finite positive number")
+    return number
+
+
+def parse_caps(text):
+    """{figure: value} of the caps bench's nine lines, each checked."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line.startswith(_CAPS_PREFIXES):
+            continue
+        where = f"line {number}"
+        m = _CAPS_LINE.fullmatch(line)
+        if not m or m.group(1) not in CAPS_FIGURES:
+            raise MeasureError(f"{where}: not a caps figure line: {line!r}")
+        name = m.group(1)
+        if name in found:
+            raise MeasureError(f"{where}: {name} printed twice")
+        found[name] = _positive(m.group(2), f"{where}: {name}", zero_ok=name == "cfreq_dev_ppm")
+    missing = [name for name in CAPS_FIGURES if name not in found]
+    if missing:
+        raise MeasureError(f"{len(missing)} of {len(CAPS_FIGURES)} caps figures missing: "
+                           + " ".join(missing))
+    if found["cfreq_dev_ppm"] > CAPS_FREQ_DEV_PPM:
+        raise MeasureError(f"the capacitances move by {found['cfreq_dev_ppm']:g} ppm between "
+                           f"20 kHz and 2 MHz, over {CAPS_FREQ_DEV_PPM:g} ppm: not a pure capacitance")
+    for side in ("p", "n"):
+        # C_in in pF over C_fb in fF is the ratio over 1000
+        expected = 1000 * found[f"cin_{side}_pf"] / found[f"cfb_{side}_ff"]
+        if abs(found[f"ratio_{side}"] / expected - 1) > CAPS_RATIO_TOLERANCE:
+            raise MeasureError(f"ratio_{side} = {found[f'ratio_{side}']:g} is not "
+                               f"cin_{side}_pf / cfb_{side}_ff = {expected:g}")
+    return found
+
+
+def caps_figures(text):
+    """(figures in the order printed, comment lines) of the caps bench's post script."""
+    caps = parse_caps(text)
+    low, high = sorted(("p", "n"), key=lambda side: caps[f"ratio_{side}"])
+    cp_side = max(("xp", "xn"), key=lambda net: caps[f"cp_{net}_ff"])
+    figures = {
+        "ratio_min": caps[f"ratio_{low}"],
+        "ratio_max": caps[f"ratio_{high}"],
+        "cp_max_ff": caps[f"cp_{cp_side}_ff"],
+    }
+    notes = [f"# sides: ratio_min {low.upper()}, ratio_max {high.upper()}, "
+             f"cp_max_ff {cp_side.upper()}"]
+    return figures, notes
 
 
 def read_log(path):
@@ -312,7 +395,12 @@ def ron_main(log_path):
     return ron_figures(read_log(log_path)), []
 
 
-BENCHES = {"ron": (ron_main, "RUNLOG"), "stress": (stress_main, "RAWFILE PROBES")}
+def caps_main(log_path):
+    return caps_figures(read_log(log_path))
+
+
+BENCHES = {"ron": (ron_main, "RUNLOG"), "stress": (stress_main, "RAWFILE PROBES"),
+           "caps": (caps_main, "RUNLOG")}
 
 
 def usage():

@@ -12,6 +12,7 @@ from gunwale.pdk import new_layout  # noqa: E402
 from gunwale.cells.hv_switch import hv_switch  # noqa: E402
 from gunwale.primitives.cap_array import cap_array  # noqa: E402
 from gunwale.cells.input_caps import input_caps  # noqa: E402
+from gunwale.cells.library import lib_guard_ring, lib_shielded_route  # noqa: E402
 from gunwale import views  # noqa: E402
 
 # Each block: the role name of every cell it holds, and the library call that draws it.
@@ -22,6 +23,8 @@ BLOCKS = {
         'input_caps': lambda ly: input_caps(n=64, side='10.2u', fb_side='8.16u', rows=8, layout=ly),
         'lib_cap_array': lambda ly: cap_array(unit='cap_cmim', n=4, pattern='common_centroid',
                                               dummies=1, side='10.2u', rows=2, layout=ly),
+        'lib_guard_ring': lambda ly: lib_guard_ring(layout=ly),
+        'lib_shielded_route': lambda ly: lib_shielded_route(layout=ly),
     },
 }
 

@@ -17,6 +17,7 @@ from .. import units
 from ..cell import Cell, Port, cached
 from ..pdk import (pya, layer, box, um, new_layout, pcell, LEAST_LENGTH, CMIM_F_PER_UM2)
 from ..primitives import via_stack, contact_row, guard_ring
+from ..primitives.mos import gate_head
 
 PORTS = ['IN', 'OA', 'OB', 'PH1', 'PH2', 'VDD', 'VSS']
 DEVS = ('sg13_hv_pmos',)
@@ -115,16 +116,6 @@ def _via1_pad(cell, x, y, h=PAD):
     via_stack(cell, 'Metal1', 'Metal2', x - PAD / 2, y - h / 2, x + PAD / 2, y + h / 2)
 
 
-def _gate_head(cell, xg1, xg2, y_top_poly, top_metal):
-    """Poly head above a single gate finger ending at y_top_poly, one contact, stack to top_metal."""
-    xc = (xg1 + xg2) / 2
-    _rect(cell, 'GatPoly', xg1, y_top_poly - 0.05, xg2, y_top_poly + 0.52)
-    yc = y_top_poly + 0.30
-    _rect(cell, 'Cont', xc - 0.08, yc - 0.08, xc + 0.08, yc + 0.08)
-    via_stack(cell, 'Metal1', top_metal, xc - PAD / 2, yc - PAD / 2, xc + PAD / 2, yc + PAD / 2)
-    return xc, yc
-
-
 def _build(name, dev, w_um, l_um, cw, cl, ring, ly):
     ng = max(1, math.ceil(w_um / FINGER_MAX_UM - 1e-9))
     top = ly.create_cell(name)
@@ -186,7 +177,7 @@ def _build(name, dev, w_um, l_um, cw, cl, ring, ly):
     _rect(half, 'Metal1', rs[0][0], ya - 0.57, rs[0][1], yr + 0.05)        # drain down to the bar
     _rect(half, 'Metal1', rs[1][0], ya + 0.6, rs[1][1], yr + 0.05)         # source down to the IN strap
     _via1_pad(half, (rs[1][0] + rs[1][1]) / 2, ya + 0.8)
-    head_x, head_y = _gate_head(half, rg[0], rg[1], yr + r_h + 0.18, 'Metal4')
+    head_x, head_y = gate_head(half, rg[0], rg[1], yr + r_h + 0.18, 'Metal4')
 
     # --- GA: stack from the gate bar up to TopMetal1, then to the boot capacitor
     # (Metal1 inside the n-well ring, Metal2 across it, the stack below it)

@@ -32,7 +32,8 @@ N_RANGE = (2, 256)
 SIDE_RANGE = (5.0, 30.0)      # um of a unit; large enough for a TopVia2 and the plates' tabs
 
 GAP = 3.0          # MIM to MIM inside the core and the dummy ring (um)
-EDGE_GAP = 6.0     # core to the top and bottom dummy rows: the buses and tabs live here
+EDGE_GAP = 4.6     # core to the top and bottom dummy rows, where the buses and tabs live;
+                   # under the 5 um within which the ring checker counts MIMs as one array
 M5_OVER = 0.6      # Metal5 enclosure of MIM (MIM.c)
 TM1_IN = 0.4       # the PCell's TopMetal1 plate inset from the MIM edge
 RISER_W = 2.0      # TopMetal2 riser (TM2.a)
