@@ -3,13 +3,22 @@
 Calls are imported on first use, so that a measurement module (gunwale.measure)
 runs on a bare Python without KLayout."""
 
-__all__ = ['hv_switch', 'Cell', 'guard_ring']
+__all__ = ['hv_switch', 'cap_array', 'input_caps', 'shielded_route', 'Cell', 'guard_ring']
 
 
 def __getattr__(name):
     if name == 'hv_switch':
         from .cells.hv_switch import hv_switch
         return hv_switch
+    if name == 'cap_array':
+        from .primitives.cap_array import cap_array
+        return cap_array
+    if name == 'input_caps':
+        from .cells.input_caps import input_caps
+        return input_caps
+    if name == 'shielded_route':
+        from .primitives.routes import shielded_route
+        return shielded_route
     if name == 'Cell':
         from .cell import Cell
         return Cell

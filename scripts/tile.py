@@ -20,7 +20,7 @@ BLOCKS = {
     'bridge_input': {
         'hv_switch': lambda ly: hv_switch(dev='sg13_hv_pmos', w='50u', l=None,
                                           boot_cap='cmim:26x26', ring='nwell', layout=ly),
-        'input_caps': lambda ly: input_caps(n=64, side='10.2u', fb_side='8.16u', rows=8, layout=ly),
+        'input_caps': lambda ly: input_caps(n=64, side='10.2u', fb_side='8.13u', rows=8, layout=ly),
         'lib_cap_array': lambda ly: cap_array(unit='cap_cmim', n=4, pattern='common_centroid',
                                               dummies=1, side='10.2u', rows=2, layout=ly),
         'lib_guard_ring': lambda ly: lib_guard_ring(layout=ly),

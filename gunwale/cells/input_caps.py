@@ -4,9 +4,11 @@
 One common-centroid array of cap_cmim units (A B B A columns, a ring of dummies):
 C_in of the P side (A) and of the N side (B), 64 units of 10.2 um each, top plates
 (TopMetal1, the least parasitic) on the chopped input side XP / XN, bottom plates
-(Metal5) on the virtual grounds VGP / VGN. The two C_fb units, 8.16 um square
-(100 fF), take the dummy places next to the middle of the top row (P) and of the
-bottom row (N), so they see the same surroundings as the array: top plate on the
+(Metal5) on the virtual grounds VGP / VGN. The two C_fb units (100 fF) take the dummy places next to the middle of the top row (P) and of the
+bottom row (N), so they see the same surroundings as the array; 8.13 um, not the
+8.16 um of 100 fF by area, because the kit's perimeter term and the extracted wiring
+weigh more on the small unit: 8.16 um left the extracted C_in / C_fb at 99.34 (tt)
+(the characterisation bench, `signoff sim signoff/bridge_input.toml caps`). Top plate on the
 virtual ground, bottom plate on FBP / FBN, the feedback side, which the amplifier
 drives. VGP and VGN leave the array on shielded routes. The whole array sits in its
 own p-tap ring on VSS."""
@@ -20,7 +22,7 @@ from .. import units
 PORTS = ['XP', 'XN', 'VGP', 'VGN', 'FBP', 'FBN', 'VSS']
 
 
-def input_caps(n=64, side='10.2u', fb_side='8.16u', rows=8, layout=None):
+def input_caps(n=64, side='10.2u', fb_side='8.13u', rows=8, layout=None):
     a, rows = check_args('cap_cmim', n, 'common_centroid', 1, side, rows)
     f = round(units.si(fb_side, 'fb_side', 5e-6, a * 1e-6) * 1e6, 6)
     name = (f"input_caps_n{n}_r{rows}_s{f'{a:g}'.replace('.', 'p')}"

@@ -7,8 +7,9 @@ Nihtianov and Makinwa, *An Energy-Efficient 3.7-nV/sqrt(Hz) Bridge Readout IC
 With a Stable Bridge Offset Compensation Scheme* (IEEE JSSC, 2019).
 
 ```python
-from gunwale import hv_switch
-sw = hv_switch(dev='sg13_hv_pmos', w='50u', l=None, boot_cap='cmim:26x26', ring='nwell')
+from gunwale import hv_switch, cap_array
+sw  = hv_switch(dev='sg13_hv_pmos', w='50u', l=None, boot_cap='cmim:26x26', ring='nwell')
+cin = cap_array(unit='cap_cmim', n=64, pattern='common_centroid', dummies=1)
 sw.layout, sw.spice, sw.ports, sw.name
 ```
 
@@ -20,7 +21,8 @@ runs inside `klayout -zz -r` (see `scripts/tile.py`); argument checks run anywhe
     make signoff     # builds the tile, runs `signoff run signoff/bridge_input.toml`
     make test        # the tests, the pending list, then the full signoff run
 
-Both work from a fresh clone. `make tile`, `make drc`, `make lvs`, `make pex` and
+Both work from a fresh clone. `make tile`, `make drc`, `make lvs`, `make pex`,
+`make ringcheck` (every hv device and MIM array in a closed ring of its kind) and
 `make mc RUNS=40 VDD=1.08` are the steps while working.
 
 ## What it needs
@@ -33,7 +35,8 @@ Both work from a fresh clone. `make tile`, `make drc`, `make lvs`, `make pex` an
 
 ## Layout of the repository
 
-    gunwale/            the library: units, Cell, pdk (layers, PCells), primitives/, cells/, views, measure
+    gunwale/            the library: units, Cell, pdk (layers, PCells), primitives/, cells/, views,
+                        measure (bench figures), probes (stress probe list), ringcheck (ring checker)
     scripts/tile.py     builds every cell of a block into build/ (GDS, SPICE, LEF)
     netlists/ lef/      generated views, committed, held equal to the built ones by signoff
     benches/            ngspice decks, one per bench

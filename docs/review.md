@@ -16,7 +16,7 @@ here.
 | R7 | the zin stimulus drove the loop past its output range | a test of the amplifier model's clipping | open: the model is not built |
 | R8 | the ron bench had no current path inside the block | rows ron and ron_mc hold the extracted `hv_switch` cell (`benches/ron.sp`, `cell = "hv_switch"`); the block-level cross-check comes with the drawn block | cell part: run in CI; cross-check: open |
 | R9 | a one-sided offset limit let a signed figure pass | locked min -50 and max 50 on the signed figure; bench tests with a negative and a positive known offset | limits locked; tests open with the offset bench |
-| R10 | the ring checker failed clean cells with no hv device or MIM | the checker's tests and the fault catch | open: the ring checker is not built |
+| R10 | the ring checker failed on clean cells with no hv device or MIM | `tests/test_ringcheck.py` (a gap, a wrong kind, no ring, a ring just past and just inside 20 um, two devices with one ring missing in both orders, MIM arrays with and without a ring, empty and garbled GDS, a listed cell with no device, an absent cell); `make ringcheck` on the Makefile's list `RING_CELLS` of cells that hold hv devices or MIM arrays; fault `guard_ring_deleted` run by `signoff run` | built; the block's top cell joins the list once drawn |
 | R11 | row 5b failed a perfect DAC; the planted unit could miss | a monotonic test on a stand-in holding both zeros; the fault catch | open: the CDACs are not built |
 | S1 | second review, case 1: row 4's compensated case can pass with CDAC2 dead or wired in reverse, since the current that 2 mV adds cancels CDAC2's constant charge | held for the plan by reasoning (not simulated: the CDACs and the zin bench are not built). Rule for the zin bench: the compensated boost is the signed ratio of total mean bridge currents, offset included, at +100 mV and -100 mV; CDAC2 takes the reference line opposite CDAC1's. The case is carried in the pending row `bridge_input:spec:zin_boost` | not built yet |
 
