@@ -58,9 +58,9 @@ Same run (`signoff run signoff/bridge_input.toml`, commit b0b8b5d):
 - C_in against a hand calculation (`tests/test_caps_bench.py`): 64 x (1.5 fF/um2
   x 104.04 um2 + 40 aF/um x 40.8 um) = 10.092 pF; extracted 10.190 pF at tt,
   +0.97 %, the extracted wiring in parallel.
-- C_p at XP and XN differ by 10.6 fF (124.6 against 113.9 fF): the two sides'
-  top-plate buses and exits are not mirror images of each other (XP's bus runs
-  over FBP's Metal4 exit at the top, XN's over FBN's at the foot, but the A and
-  B columns sit at different places under them). Against the 1.2 pF of C_p that
-  row 4 counts with the switches, C_pf and CDAC2, it is a 1 % imbalance; it is
-  open until the C_pf path is drawn and row 4 measures it.
+- C_p at XP and XN differ by 10.6 fF (124.6 against 113.9 fF). The cause is not
+  traced yet: the C_in units are placed common-centroid, but the wiring of the
+  two sides is not a mirror image (the buses run at opposite edges, and the C_fb
+  units and their exits sit above and below different columns). Against the
+  1.2 pF of C_p that row 4 counts with the switches, C_pf and CDAC2 it is a 1 %
+  imbalance; it stays open until the C_pf path is drawn and row 4 measures it.
