@@ -259,11 +259,13 @@ signoff/bridge_input.toml`, commit ae138fa):
 ### Planted fault boot_cap_fifth on the drawn cell
 
 `tests/faults/boot_cap_fifth.patch` draws the block's switch with boot
-capacitors of 11.63 um square, a fifth of the area, in the generator
-(`scripts/tile.py`), so layout and netlist change together and LVS matches;
-signoff re-simulates row ron on the extracted faulted cell. Row ron under the
-fault (`signoff run signoff/bridge_input.toml --only faults`, working tree of
-commit 608598d with the schematic of LVS taken from build/ and the patch of this section):
+capacitors of 11.63 um square, a fifth of the area, in the generator (the
+argument check of `hv_switch`), so layout and netlist change together and LVS
+matches; signoff re-simulates row ron on the extracted faulted cell. Row ron
+under the fault (`signoff run signoff/bridge_input.toml --only faults`, working
+tree of commit 608598d with the schematic of LVS taken from build/ and the
+patch then in `scripts/tile.py`; the same seven figures again from the patch in
+`hv_switch`, `bash .ci/run` on a clean clone of commit 67f6d40):
 
 | corner | ron_max_ohm, clean | ron_max_ohm, boot_cap_fifth |
 |---|---:|---:|
