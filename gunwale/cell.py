@@ -31,6 +31,18 @@ class Cell:
         return b.width() * b.height()
 
 
+def label_port(cell, ports, name, metal, x1, y1, x2, y2):
+    """Label a port on metal in the top cell: a pin shape, the text on the metal and on
+    its text layer, and a Port appended to `ports`."""
+    from .pdk import pya, layer, box, um
+    ly = cell.layout()
+    cell.shapes(layer(ly, metal + '.pin')).insert(box(x1, y1, x2, y2))
+    at = pya.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))
+    for lname in (metal, metal + '.text'):
+        cell.shapes(layer(ly, lname)).insert(pya.Text(name, at))
+    ports.append(Port(name, metal, (x1, y1, x2, y2)))
+
+
 _CACHE = {}
 
 

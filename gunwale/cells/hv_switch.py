@@ -14,7 +14,7 @@ time mirrored about the centre line, so the two switches match.
 import math
 
 from .. import units
-from ..cell import Cell, Port, cached
+from ..cell import Cell, cached, label_port
 from ..pdk import (pya, layer, box, um, new_layout, pcell, LEAST_LENGTH, CMIM_F_PER_UM2)
 from ..primitives import via_stack, contact_row, guard_ring
 from ..primitives.mos import gate_head
@@ -255,10 +255,7 @@ def _build(name, dev, w_um, l_um, cw, cl, ring, ly):
     ports = []
 
     def label(pname, metal, x1, y1, x2, y2):
-        _rect(top, metal + '.pin', x1, y1, x2, y2)
-        for lname in (metal, metal + '.text'):
-            top.shapes(layer(ly, lname)).insert(pya.Text(pname, pya.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
-        ports.append(Port(pname, metal, (x1, y1, x2, y2)))
+        label_port(top, ports, pname, metal, x1, y1, x2, y2)
 
     label('IN', 'Metal2', ring_in[0] - ring_w, ya + 0.3, ring_in[0], ya + 1.3)
     ox1 = strips[1][0] - 0.12

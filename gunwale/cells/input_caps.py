@@ -12,9 +12,9 @@ weigh more on the small unit: 8.16 um left the extracted C_in / C_fb at 99.34 (t
 virtual ground, bottom plate on FBP / FBN, the feedback side, which the amplifier
 drives. VGP and VGN leave the array on shielded routes. The whole array sits in its
 own p-tap ring on VSS."""
-from ..cell import Cell, cached
+from ..cell import Cell, cached, label_port
 from ..pdk import layer, box, new_layout
-from ..primitives.cap_array import draw_pair, _frame_to_ring, _label, check_args
+from ..primitives.cap_array import draw_pair, _frame_to_ring, check_args
 from ..primitives.rings import guard_ring
 from ..primitives.routes import shielded_route
 from .. import units
@@ -68,13 +68,13 @@ def _build(name, n, a, f, rows, ly):
     guard_ring(top, 'ptap', rx1, ry1, rx2, ry2, ring_w)
     _frame_to_ring(top, geo['frame'], (rx1, ry1, rx2, ry2), ring_w)
     ports = []
-    _label(top, ports, 'XP', 'TopMetal2', *geo['ta'])
-    _label(top, ports, 'XN', 'TopMetal2', *geo['tb'])
-    _label(top, ports, 'VGP', 'Metal4', x1, sig_a[1], x1 + 1.0, sig_a[3])
-    _label(top, ports, 'VGN', 'Metal4', x2 - 1.0, sig_b[1], x2, sig_b[3])
-    _label(top, ports, 'FBP', 'Metal4', fa[0], fa[3] - 1.0, fa[2], fa[3])
-    _label(top, ports, 'FBN', 'Metal4', fb[0], fb[1], fb[2], fb[1] + 1.0)
-    _label(top, ports, 'VSS', 'Metal1', (rx1 + rx2) / 2 - 1, ry1, (rx1 + rx2) / 2 + 1, ry1 + ring_w)
+    label_port(top, ports, 'XP', 'TopMetal2', *geo['ta'])
+    label_port(top, ports, 'XN', 'TopMetal2', *geo['tb'])
+    label_port(top, ports, 'VGP', 'Metal4', x1, sig_a[1], x1 + 1.0, sig_a[3])
+    label_port(top, ports, 'VGN', 'Metal4', x2 - 1.0, sig_b[1], x2, sig_b[3])
+    label_port(top, ports, 'FBP', 'Metal4', fa[0], fa[3] - 1.0, fa[2], fa[3])
+    label_port(top, ports, 'FBN', 'Metal4', fb[0], fb[1], fb[2], fb[1] + 1.0)
+    label_port(top, ports, 'VSS', 'Metal1', (rx1 + rx2) / 2 - 1, ry1, (rx1 + rx2) / 2 + 1, ry1 + ring_w)
     ports.sort(key=lambda p: PORTS.index(p.name))
     top.shapes(layer(ly, 'prBoundary')).insert(box(rx1, ry1, rx2, ry2))
     return Cell(name, top, spice(name, n, a, f), ports)

@@ -1,19 +1,11 @@
 """Small library cells, one for each primitive, drawn once at a small size so that
 DRC and LVS judge each primitive on its own (architecture, section 4)."""
-from ..cell import Cell, Port, cached
+from ..cell import Cell, cached, label_port
 from ..pdk import pya, layer, box, um, new_layout, pcell
 from ..primitives.rings import guard_ring
 from ..primitives.routes import shielded_route
 from ..primitives.mos import gate_head
 from ..primitives.vias import via_stack, cut_array
-
-
-def _label(cell, ports, pname, metal, x1, y1, x2, y2):
-    ly = cell.layout()
-    cell.shapes(layer(ly, metal + '.pin')).insert(box(x1, y1, x2, y2))
-    for lname in (metal, metal + '.text'):
-        cell.shapes(layer(ly, lname)).insert(pya.Text(pname, pya.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
-    ports.append(Port(pname, metal, (x1, y1, x2, y2)))
 
 
 def lib_guard_ring(layout=None):
@@ -31,10 +23,10 @@ def lib_guard_ring(layout=None):
         inner = guard_ring(top, 'nwell', -1.82, -1.82, 2.9, 3.3)
         shapes('Metal1').insert(box(0.07, inner[1] - 0.1, 0.23, 0.05))      # source to the well ring
         guard_ring(top, 'ptap', -3.73, -3.73, 4.81, 5.21)
-        _label(top, ports, 'D', 'Metal1', 0.85, 0.1, 1.01, 0.9)
-        _label(top, ports, 'G', 'Metal1', hx - 0.2, hy - 0.2, hx + 0.2, hy + 0.2)
-        _label(top, ports, 'NW', 'Metal1', 0.0, 2.7, 1.0, 3.3)
-        _label(top, ports, 'VSS', 'Metal1', 0.0, -3.73, 1.0, -3.13)
+        label_port(top, ports, 'D', 'Metal1', 0.85, 0.1, 1.01, 0.9)
+        label_port(top, ports, 'G', 'Metal1', hx - 0.2, hy - 0.2, hx + 0.2, hy + 0.2)
+        label_port(top, ports, 'NW', 'Metal1', 0.0, 2.7, 1.0, 3.3)
+        label_port(top, ports, 'VSS', 'Metal1', 0.0, -3.73, 1.0, -3.13)
         shapes('prBoundary').insert(box(-3.73, -3.73, 4.81, 5.21))
         spice = (".subckt lib_guard_ring D G NW VSS\n"
                  "* an hv pmos whose well is the n-tap ring, inside a p-tap ring\n"
@@ -65,8 +57,8 @@ def lib_shielded_route(layout=None):
         guard_ring(top, 'ptap', 30.4, -3.4, 41.6, 7.4)          # the capacitor's own ring
         guard_ring(top, 'ptap', -2.2, -5.3, 43.8, 9.3)
         shapes('Metal1').insert(box(41.6, 1.0, 43.3, 3.0))      # the two rings joined on VSS
-        _label(top, ports, 'SIG', 'Metal4', sig[0], sig[1], sig[0] + 1.0, sig[3])
-        _label(top, ports, 'VSS', 'Metal1', 10.0, -5.3, 12.0, -4.7)
+        label_port(top, ports, 'SIG', 'Metal4', sig[0], sig[1], sig[0] + 1.0, sig[3])
+        label_port(top, ports, 'VSS', 'Metal1', 10.0, -5.3, 12.0, -4.7)
         shapes('prBoundary').insert(box(-2.2, -5.3, 43.8, 9.3))
         spice = (".subckt lib_shielded_route SIG VSS\n"
                  "* a shielded wire into a cap_cmim's bottom plate; top plate first\n"

@@ -25,6 +25,7 @@ from .. import units
 from ..pdk import pya, layer, box, um, new_layout, pcell, CMIM_F_PER_UM2
 from .vias import via_stack, cut_array
 from .rings import guard_ring
+from ..cell import label_port
 
 PATTERNS = ('common_centroid', 'binary')
 UNITS = ('cap_cmim',)
@@ -311,14 +312,14 @@ def cap_array(unit='cap_cmim', n=64, pattern='common_centroid', dummies=1, side=
               rows=None, layout=None):
     """A common-centroid pair of cap_cmim capacitors, n units each, with a ring of dummies,
     in its own p-tap ring. Ports TA TB (top plates), BA BB (bottom plates), VSS."""
-    from ..cell import Cell, Port, cached
+    from ..cell import Cell, cached
     a, rows = check_args(unit, n, pattern, dummies, side, rows)
     name = f"cap_array_cc_n{n}_r{rows}_s{f'{a:g}'.replace('.', 'p')}_d{dummies}"
     return cached(('cap_array', name, id(layout)),
-                  lambda: _build(name, n, a, rows, dummies, layout or new_layout(), Cell, Port))
+                  lambda: _build(name, n, a, rows, dummies, layout or new_layout(), Cell))
 
 
-def _build(name, n, a, rows, dummies, ly, Cell, Port):
+def _build(name, n, a, rows, dummies, ly, Cell):
     top = ly.create_cell(name)
     ring_w, margin = 0.6, 1.5
     x0 = y0 = 0.0
@@ -334,11 +335,11 @@ def _build(name, n, a, rows, dummies, ly, Cell, Port):
     guard_ring(top, 'ptap', rx1, ry1, rx2, ry2, ring_w)
     _frame_to_ring(top, geo['frame'], (rx1, ry1, rx2, ry2), ring_w)
     ports = []
-    _label(top, ports, 'TA', 'TopMetal2', *geo['ta'])
-    _label(top, ports, 'TB', 'TopMetal2', *geo['tb'])
-    _label(top, ports, 'BA', 'Metal4', ext1, ba[1], ext1 + 1.0, ba[3])
-    _label(top, ports, 'BB', 'Metal4', ext2 - 1.0, bb[1], ext2, bb[3])
-    _label(top, ports, 'VSS', 'Metal1', (rx1 + rx2) / 2 - 1, ry1, (rx1 + rx2) / 2 + 1, ry1 + ring_w)
+    label_port(top, ports, 'TA', 'TopMetal2', *geo['ta'])
+    label_port(top, ports, 'TB', 'TopMetal2', *geo['tb'])
+    label_port(top, ports, 'BA', 'Metal4', ext1, ba[1], ext1 + 1.0, ba[3])
+    label_port(top, ports, 'BB', 'Metal4', ext2 - 1.0, bb[1], ext2, bb[3])
+    label_port(top, ports, 'VSS', 'Metal1', (rx1 + rx2) / 2 - 1, ry1, (rx1 + rx2) / 2 + 1, ry1 + ring_w)
     top.shapes(layer(ly, 'prBoundary')).insert(box(rx1, ry1, rx2, ry2))
     c_unit = unit_cap_f(a)
     spice = '\n'.join([
@@ -364,12 +365,3 @@ def _frame_to_ring(cell, frame, ring, ring_w):
     m1.insert(box(fx2 - FRAME_W, fy1, rx2, fy1 + FRAME_W))
     m1.insert(box(rx1, fy2 - FRAME_W, fx1 + FRAME_W, fy2))
     m1.insert(box(fx2 - FRAME_W, fy2 - FRAME_W, rx2, fy2))
-
-
-def _label(cell, ports, pname, metal, x1, y1, x2, y2):
-    from ..cell import Port
-    ly = cell.layout()
-    cell.shapes(layer(ly, metal + '.pin')).insert(box(x1, y1, x2, y2))
-    for lname in (metal, metal + '.text'):
-        cell.shapes(layer(ly, lname)).insert(pya.Text(pname, pya.Trans(um((x1 + x2) / 2), um((y1 + y2) / 2))))
-    ports.append(Port(pname, metal, (x1, y1, x2, y2)))
