@@ -15,7 +15,7 @@ BENCHES ?= ron
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all tile drc lvs pex mc signoff test venv kit clean ringcheck
+.PHONY: all tile drc lvs pex mc signoff test venv kit clean ringcheck clockgen
 
 all: tile
 
@@ -47,6 +47,15 @@ pex: tile
 mc: tile
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --samples $(RUNS) --at vdd=$(VDD) || exit 1; done
 
+# the benches' clock generator: Verilog run in ngspice through d_cosim, built by
+# Verilator with ngspice's vlnggen script (which exits 0 even when Verilator fails)
+clockgen: build/clockgen/clockgen.so
+build/clockgen/clockgen.so: benches/clockgen/clockgen.v benches/clockgen/.spiceinit
+	rm -rf build/clockgen && mkdir -p build/clockgen
+	cd build/clockgen && ngspice vlnggen $(CURDIR)/benches/clockgen/clockgen.v </dev/null >vlnggen.log 2>&1; \
+	  test -f clockgen.so || { tail -20 vlnggen.log; echo "make clockgen: vlnggen left no clockgen.so"; exit 1; }
+	cp benches/clockgen/.spiceinit build/clockgen/
+
 # cells that hold hv devices or MIM arrays (design review R10); the top cell joins once drawn
 RING_CELLS ?= hv_switch input_caps lib_cap_array lib_guard_ring lib_shielded_route
 
@@ -59,10 +68,10 @@ ringcheck: tile
 	  PYTHONPATH=. $$py -m gunwale.ringcheck build/gds/$$c.gds $$c || st=1; \
 	done; exit $$st
 
-signoff: $(PY) tile
+signoff: $(PY) tile clockgen
 	signoff run $(CONFIG)
 
-test: $(PY) tile
+test: $(PY) tile clockgen
 	PYTHONPATH=. $(PY) -m pytest -q
 	@echo "--- signoff/pending: what is not met yet ---"
 	@cat signoff/pending

@@ -1,0 +1,2 @@
+* one thread per ngspice run
+set num_threads=1
