@@ -15,7 +15,7 @@ BENCHES ?= ron
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all tile drc lvs pex mc signoff test venv kit clean ringcheck clockgen
+.PHONY: all tile drc lvs pex mc signoff test venv kit clean ringcheck clockgen osdi
 
 all: tile
 
@@ -44,8 +44,14 @@ pex: tile
 	signoff run $(CONFIG) --only pex
 
 # each bench with RUNS mismatch samples at VDD
-mc: tile
+mc: tile osdi clockgen
 	@for b in $(BENCHES); do signoff sim $(CONFIG) $$b --samples $(RUNS) --at vdd=$(VDD) || exit 1; done
+
+# the amplifier around the block, a Verilog-A model compiled by OpenVAF for ngspice
+osdi: build/osdi/ccia_amp.osdi
+build/osdi/ccia_amp.osdi: benches/models/ccia_amp.va
+	mkdir -p build/osdi
+	openvaf benches/models/ccia_amp.va -o $@
 
 # the benches' clock generator: Verilog run in ngspice through d_cosim, built by
 # Verilator with ngspice's vlnggen script (which exits 0 even when Verilator fails)
@@ -68,10 +74,10 @@ ringcheck: tile
 	  PYTHONPATH=. $$py -m gunwale.ringcheck build/gds/$$c.gds $$c || st=1; \
 	done; exit $$st
 
-signoff: $(PY) tile clockgen
+signoff: $(PY) tile osdi clockgen
 	signoff run $(CONFIG)
 
-test: $(PY) tile clockgen
+test: $(PY) tile osdi clockgen
 	PYTHONPATH=. $(PY) -m pytest -q
 	@echo "--- signoff/pending: what is not met yet ---"
 	@cat signoff/pending

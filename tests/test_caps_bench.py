@@ -17,6 +17,7 @@ import time
 from pathlib import Path
 
 import pytest
+from spice_kit import spice_folder
 
 from gunwale import measure
 
@@ -153,26 +154,12 @@ def test_standin_file_matches_the_hand_values(section):
         assert drawn[pair] == pytest.approx(c, rel=1e-12), pair
 
 
-def _ngspice_and_kit():
-    exe = shutil.which("ngspice")
-    if exe is None:
-        pytest.fail("ngspice is not on PATH: the caps bench cannot be run")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set: the kit's models cannot be found")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        pytest.fail(f"the kit's .spiceinit is missing under PDK_ROOT ({spiceinit})")
-    return exe, spiceinit
-
-
 def run_bench(header, folder, title):
     """Run benches/caps.sp after `header` lines, as signoff would; (stdout, seconds)."""
-    exe, spiceinit = _ngspice_and_kit()
+    exe = spice_folder(folder, "the caps bench")
     body = BENCH.read_text().split("\n", 1)[1]
     (folder / "caps.sp").write_text("\n".join([title] + header + [body]))
     # One thread per run: ngspice's OpenMP default is two, whatever OMP_NUM_THREADS says.
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     start = time.perf_counter()
     proc = subprocess.run([exe, "-b", "caps.sp"], cwd=folder, env=env,

@@ -15,6 +15,7 @@ import time
 from pathlib import Path
 
 import pytest
+from spice_kit import spice_folder
 
 from gunwale import measure
 
@@ -78,22 +79,9 @@ def test_standin_files_match_the_hand_sizes(name):
     assert a == pytest.approx(STANDINS[name][0]) and b == pytest.approx(STANDINS[name][1])
 
 
-def _ngspice_and_kit():
-    exe = shutil.which("ngspice")
-    if exe is None:
-        pytest.fail("ngspice is not on PATH: the ron bench cannot be run")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set: the kit's models cannot be found")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        pytest.fail(f"the kit's .spiceinit is missing under PDK_ROOT ({spiceinit})")
-    return exe, spiceinit
-
-
 def run_bench(standin, folder):
     """Run benches/ron.sp on a stand-in as signoff would; (stdout, seconds)."""
-    exe, spiceinit = _ngspice_and_kit()
+    exe = spice_folder(folder, "the ron bench")
     body = BENCH.read_text().split("\n", 1)[1]
     deck = "\n".join([
         f"ron bench on {standin.name}",
@@ -105,7 +93,6 @@ def run_bench(standin, folder):
     ])
     (folder / "ron.sp").write_text(deck)
     # One thread per run: ngspice's OpenMP default is two, whatever OMP_NUM_THREADS says.
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     start = time.perf_counter()
     proc = subprocess.run([exe, "-b", "ron.sp"], cwd=folder, env=env,

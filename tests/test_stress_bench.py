@@ -19,6 +19,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from spice_kit import spice_folder
 
 from gunwale import measure, probes
 
@@ -188,22 +189,9 @@ def test_generator_cli_fails_on_a_missing_file(tmp_path):
 
 # --- ngspice runs ----------------------------------------------------------
 
-def _ngspice_and_kit():
-    exe = shutil.which("ngspice")
-    if exe is None:
-        pytest.fail("ngspice is not on PATH: the stress decks cannot be run")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set: the kit's models cannot be found")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        pytest.fail(f"the kit's .spiceinit is missing under PDK_ROOT ({spiceinit})")
-    return exe, spiceinit
-
-
 def run_deck(deck, cells, folder, vdd=1.32):
     """Run a deck on a cell netlist at tt, 27 C, as signoff would; its stdout."""
-    exe, spiceinit = _ngspice_and_kit()
+    exe = spice_folder(folder, "the stress decks")
     body = (ROOT / deck).read_text().split("\n", 1)[1]
     text = "\n".join([
         f"{Path(deck).name} on {Path(cells).name}",
@@ -217,7 +205,6 @@ def run_deck(deck, cells, folder, vdd=1.32):
     ])
     (folder / "run.sp").write_text(text)
     # One thread per run: ngspice's OpenMP default is two, whatever OMP_NUM_THREADS says.
-    (folder / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     proc = subprocess.run([exe, "-b", "run.sp"], cwd=folder, env=env,
                           capture_output=True, text=True, timeout=300)

@@ -13,7 +13,7 @@ here.
 | R4 | offset and ratio decks at default tolerances | a test that reruns one point ten times tighter | open: the offset and ratio benches are not built |
 | R5 | the boot-capacitor fault bounds the boot ratio | `tests/faults/boot_cap_fifth.patch`, run by `signoff run`; `docs/hv_switch.md` records ron under the fault at every corner on the extracted cell and on the schematic | miss: the extracted faulted cell reads at worst 921 ohm (ss_cold), under 1000 ohm, so row ron does not catch the fault; the schematic reads 1,051 ohm. Listed in `signoff/pending` with its figure; the design stays |
 | R6 | the zin "off" case left CDAC2 working; C_p left out C_pf and CDAC2 | the zin bench's stand-in test and its printed C_p | open: not built |
-| R7 | the zin stimulus drove the loop past its output range | a test of the amplifier model's clipping | open: the model is not built |
+| R7 | the zin stimulus drove the loop past its output range | `tests/test_ccia_amp.py`: the amplifier model's outputs stop 0.15 V short of either rail (0.1510 V and VDD - 0.1513 V at 1.08 V and 1.32 V), in both directions, and a model without the limit fails; the zin bench drives 2 mV when it is built | model and its clipping test built; zin bench open |
 | R8 | the ron bench had no current path inside the block | rows ron and ron_mc hold the extracted `hv_switch` cell (`benches/ron.sp`, `cell = "hv_switch"`); the block-level cross-check comes with the drawn block | cell part: run in CI; cross-check: open |
 | R9 | a one-sided offset limit let a signed figure pass | locked min -50 and max 50 on the signed figure; bench tests with a negative and a positive known offset | limits locked; tests open with the offset bench |
 | R10 | the ring checker failed on clean cells with no hv device or MIM | `tests/test_ringcheck.py` (a gap, a wrong kind, no ring, a ring just past and just inside 20 um, two devices with one ring missing in both orders, MIM arrays with and without a ring, empty and garbled GDS, a listed cell with no device, an absent cell); `make ringcheck` on the Makefile's list `RING_CELLS` of cells that hold hv devices or MIM arrays; fault `guard_ring_deleted` run by `signoff run` | built; the block's top cell joins the list once drawn |
