@@ -36,6 +36,8 @@ as chosen in benches/clockgen/clockgen.v. Standard library only.
 import math
 import sys
 
+from .textfile import read_text
+
 CLK16_S = 62.5e-9                      # one cycle of the 16 MHz clock
 CHOP_CYCLES = 80                       # 5 us, 200 kHz
 SAMPLE_CYCLES = 8                      # 500 ns, 2 MHz
@@ -139,15 +141,7 @@ def _is_number(text):
 
 
 def read_waveform(path):
-    try:
-        with open(path, encoding="ascii") as f:
-            text = f.read()
-    except OSError as e:
-        raise ClockError(f"{path}: {e.strerror}") from None
-    except UnicodeDecodeError:
-        raise ClockError(f"{path}: not a text waveform") from None
-    return parse_waveform(text, str(path))
-
+    return parse_waveform(read_text(path, ClockError, 'a text waveform', strict=True), str(path))
 
 def vector(wave, name):
     """The vector `name`, also when written as v(name)."""

@@ -27,6 +27,7 @@ Standard library only: signoff runs it with the system's python3.
 import math
 import re
 import sys
+from .textfile import read_text
 
 SETTINGS = ("t_period_s", "t_gain_s", "t_offset_s", "periods", "gate_before_s",
             "gate_after_s", "vin_v")
@@ -165,12 +166,7 @@ def closed_loop_figures(settings, chop, bypass):
 
 
 def _read(path):
-    try:
-        with open(path, encoding="utf-8", errors="replace") as f:
-            return f.read()
-    except OSError as e:
-        raise LoopError(f"cannot read {path}: {e.strerror}") from None
-
+    return read_text(path, LoopError)
 
 def main(argv):
     if len(argv) != 3:

@@ -43,7 +43,8 @@ import math
 import re
 import sys
 
-from gunwale import probes
+from . import probes
+from .textfile import read_text
 
 RON_LEVELS = 31
 RON_SWITCHES = ("a", "b")
@@ -183,15 +184,10 @@ def caps_figures(text):
 
 
 def read_log(path):
-    try:
-        with open(path, encoding="utf-8", errors="replace") as f:
-            text = f.read()
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e.strerror}") from None
+    text = read_text(path, MeasureError)
     if not text.strip():
         raise MeasureError(f"{path} is empty")
     return text
-
 
 class RawFile:
     """The vectors of an ngspice ASCII raw file of one real plot."""
@@ -293,17 +289,10 @@ def _is_float(value):
 
 
 def read_raw(path):
-    try:
-        with open(path, encoding="ascii") as f:
-            text = f.read()
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e.strerror}") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path} is not an ASCII raw file") from None
+    text = read_text(path, MeasureError, 'an ASCII raw file', strict=True)
     if not text.strip():
         raise MeasureError(f"{path} is empty")
     return parse_raw(text, str(path))
-
 
 def read_probes(path):
     """(netlist path, deck path, entries) of a probe list."""

@@ -25,6 +25,7 @@ Standard library only: signoff's post script imports it with the system's python
 
 import re
 import sys
+from .textfile import read_text as _read_text
 
 GROUND = "0"
 GENERATOR = "python3 -m gunwale.probes"
@@ -257,12 +258,7 @@ def parse_probes(text, where="probe list"):
 
 
 def read_text(path):
-    try:
-        with open(path, encoding="utf-8", errors="replace") as f:
-            return f.read()
-    except OSError as e:
-        raise ProbeError(f"cannot read {path}: {e.strerror}") from None
-
+    return _read_text(path, ProbeError)
 
 def main(argv):
     if len(argv) != 2:

@@ -29,3 +29,40 @@ def spice_folder(folder, what="the bench"):
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
     return exe
+
+
+ROOT = Path(__file__).resolve().parent.parent
+AMP_MODEL = ROOT / "benches" / "models" / "ccia_amp.va"
+AMP_BUILT = ROOT / "build" / "osdi" / "ccia_amp.osdi"
+
+
+def tool(name, what="the amplifier model"):
+    """The executable of `name` on PATH; fails the test if it is missing."""
+    exe = shutil.which(name)
+    if exe is None:
+        pytest.fail(f"{name} is not on PATH: {what} cannot be built or run")
+    return exe
+
+
+def compile_model(source_text, folder):
+    """A Verilog-A source compiled by openvaf into folder; the .osdi path."""
+    import subprocess
+    exe = tool("openvaf")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    source = folder / "ccia_amp.va"
+    source.write_text(source_text)
+    target = folder / "ccia_amp.osdi"
+    proc = subprocess.run([exe, str(source), "-o", str(target)], cwd=folder,
+                          capture_output=True, text=True, timeout=300)
+    assert proc.returncode == 0 and target.is_file(), proc.stdout + proc.stderr
+    return target
+
+
+def amp_osdi(folder):
+    """The amplifier model as `make osdi` built it, if newer than its source; else compiled
+    into folder."""
+    tool("openvaf")
+    if AMP_BUILT.is_file() and AMP_BUILT.stat().st_mtime >= AMP_MODEL.stat().st_mtime:
+        return AMP_BUILT
+    return compile_model(AMP_MODEL.read_text(), folder)

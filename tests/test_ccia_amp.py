@@ -14,16 +14,15 @@ openvaf or ngspice fails, never skips.
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+from spice_kit import amp_osdi, compile_model, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MODEL = ROOT / "benches" / "models" / "ccia_amp.va"
-BUILT = ROOT / "build" / "osdi" / "ccia_amp.osdi"
 
 _PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+.\deE]+)", re.MULTILINE)
 _FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
@@ -42,32 +41,9 @@ def dc_gain(p):
     return p["gm1"] * p["r1"] * p["gm2"] * p["r2"]
 
 
-def tool(name):
-    exe = shutil.which(name)
-    if exe is None:
-        pytest.fail(f"{name} is not on PATH: the amplifier model cannot be built or run")
-    return exe
-
-
-def compile_model(source_text, folder):
-    """The model source compiled by openvaf into folder; the .osdi path."""
-    exe = tool("openvaf")
-    folder.mkdir(parents=True, exist_ok=True)
-    source = folder / "ccia_amp.va"
-    source.write_text(source_text)
-    target = folder / "ccia_amp.osdi"
-    proc = subprocess.run([exe, str(source), "-o", str(target)], cwd=folder,
-                          capture_output=True, text=True, timeout=300)
-    assert proc.returncode == 0 and target.is_file(), proc.stdout + proc.stderr
-    return target
-
-
 @pytest.fixture(scope="module")
 def osdi(tmp_path_factory):
-    tool("openvaf")
-    if BUILT.is_file() and BUILT.stat().st_mtime >= MODEL.stat().st_mtime:
-        return BUILT
-    return compile_model(MODEL.read_text(), tmp_path_factory.mktemp("osdi"))
+    return amp_osdi(tmp_path_factory.mktemp("osdi"))
 
 
 def run_deck(text, folder, osdi_path, name="deck.sp"):

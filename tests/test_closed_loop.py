@@ -16,19 +16,18 @@ A missing openvaf or ngspice fails, never skips.
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+from spice_kit import amp_osdi, tool
 
 from gunwale import loop
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "closed_loop.sp"
 MODEL = ROOT / "benches" / "models" / "ccia_amp.va"
-BUILT = ROOT / "build" / "osdi" / "ccia_amp.osdi"
 
 _PARAMETER = re.compile(r"^\s*parameter\s+real\s+(\w+)\s*=\s*([-+.\deE]+)", re.MULTILINE)
 _FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
@@ -69,24 +68,9 @@ TIGHT_GAIN = GAIN_TOLERANCE / 10
 RUN_US = 2 * 60.0  # two transients of 60 us each
 
 
-def tool(name):
-    exe = shutil.which(name)
-    if exe is None:
-        pytest.fail(f"{name} is not on PATH: the closed loop cannot be built or run")
-    return exe
-
-
 @pytest.fixture(scope="module")
 def osdi(tmp_path_factory):
-    exe = tool("openvaf")
-    if BUILT.is_file() and BUILT.stat().st_mtime >= MODEL.stat().st_mtime:
-        return BUILT
-    folder = tmp_path_factory.mktemp("osdi")
-    target = folder / "ccia_amp.osdi"
-    proc = subprocess.run([exe, str(MODEL), "-o", str(target)], cwd=folder,
-                          capture_output=True, text=True, timeout=300)
-    assert proc.returncode == 0 and target.is_file(), proc.stdout + proc.stderr
-    return target
+    return amp_osdi(tmp_path_factory.mktemp("osdi"))
 
 
 def figures_of(text):
