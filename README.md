@@ -22,16 +22,20 @@ runs inside `klayout -zz -r` (see `scripts/tile.py`); argument checks run anywhe
     make test        # the tests, the pending list, then the full signoff run
 
 Both work from a fresh clone. `make tile`, `make drc`, `make lvs`, `make pex`,
-`make ringcheck` (every hv device and MIM array in a closed ring of its kind) and
-`make mc RUNS=40 VDD=1.08` are the steps while working.
+`make ringcheck` (every hv device and MIM array in a closed ring of its kind),
+`make osdi` (the amplifier model, `benches/models/ccia_amp.va`, through OpenVAF),
+`make clockgen` (the benches' clock generator, `benches/clockgen/clockgen.v`,
+through Verilator for ngspice's d_cosim) and `make mc RUNS=40 VDD=1.08` are the
+steps while working.
 
 ## What it needs
 
 - `signoff`, the machine's sign-off command: the project's sign-off. Only a run
   whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every
   open item is a row of `signoff/pending`, the list of what is not met yet.
-- KLayout 0.30 with IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2`, ngspice 45, Magic and
-  Netgen (behind `signoff`), Python 3.11 (`make` builds `.venv` from `pyproject.toml`).
+- KLayout 0.30 with IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with d_cosim,
+  OpenVAF, Verilator, Magic and Netgen (behind `signoff`), Python 3.11 (`make`
+  builds `.venv` from `pyproject.toml`).
 
 ## Layout of the repository
 
@@ -42,5 +46,6 @@ Both work from a fresh clone. `make tile`, `make drc`, `make lvs`, `make pex`,
     benches/            ngspice decks, one per bench
     studies/            design studies behind the choices in docs/
     signoff/            the configuration, the locked specification and the pending list
-    docs/               hv_switch.md (the switch study and cell), review.md (the review table)
+    docs/               hv_switch.md (the switch study and cell), input_caps.md (C_in and C_fb),
+                        budget.md (run times), review.md (the review table)
     tests/              pytest; cases/ (inputs the project writes), fixtures/, faults/

@@ -17,6 +17,7 @@ commit dd58ba8). The figure includes signoff's extraction of the cell
 |---|---:|---:|---:|---:|---:|
 | ron (rows ron, ron_vdd_1v0: 7 each; ron_mc: 40) | 54 | 8 s | 8.1 | 6.4 | about 350 |
 | stress (rows hv_stress, lv_stress share runs) | 7 | 20 s | 9.6 | 7.9 | about 55 |
+| caps (the project's rows on input_caps: 2 corner rows share 7 runs, 2 sampled rows share 40) | 47 | none set | 0.6 (a separate run, `signoff sim signoff/bridge_input.toml caps`, commit b0b8b5d: 47 runs in 29 CPU-s) | 0.6 | about 30 |
 | offset | 47 | 25 s | not built | | |
 | zin | 7 | 40 s | not built | | |
 | cdac | 47 | 8 s | not built | | |
@@ -29,29 +30,40 @@ with signoff's extraction it reaches 8.1 CPU-s on one core.
 ## Per check
 
 `signoff run signoff/bridge_input.toml -v` under `taskset -c 0,1` (two
-cores), commit dd58ba8; seconds from `build/signoff/bridge_input/report.json`,
-which gives wall time per check:
+cores); seconds from `build/signoff/bridge_input/report.json`, which gives wall
+time per check:
 
-| check | wall s on two cores |
-|---|---:|
-| lock | 0.1 |
-| drc (hv_switch) | 28.2 |
-| lvs | 1.0 |
-| pex | 1.0 |
-| lef | 0.1 |
-| spec (ron 54 runs, stress 7 runs) | 211.3 |
-| rebuilt | 0.1 |
-| faults (boot_cap_fifth: make tile in a copy, row ron at 7 corners) | 48.2 |
-| whole run | 261.2 s wall, 447.6 s user, 19.2 s sys |
+| check | commit dd58ba8 (hv_switch; ron, stress) | commit e1a81e9 (five cells; ron, stress, caps) |
+|---|---:|---:|
+| lock | 0.1 | 0.0 |
+| drc | 28.2 | 29 |
+| lvs | 1.0 | 10 |
+| pex | 1.0 | 10 |
+| lef | 0.1 | 1 |
+| spec | 211.3 (61 runs) | 223 (108 runs) |
+| rebuilt | 0.1 | 0.0 |
+| faults | 48.2 (boot_cap_fifth) | 43 (boot_cap_fifth, guard_ring_deleted) |
+| whole run, wall | 261.2 s | 267.8 s |
+| whole run, CPU (user and sys) | 466.8 CPU-s | 501.0 CPU-s |
 
 ## Whole run
 
 | run | wall | CPU |
 |---|---:|---:|
-| `taskset -c 0,1 signoff run signoff/bridge_input.toml -v`, commit dd58ba8 | 261 s | 467 CPU-s (user and sys) |
+| `taskset -c 0,1 signoff run signoff/bridge_input.toml -v`, commit e1a81e9 | 268 s | 501 CPU-s |
+| `taskset -c 0,1 signoff run signoff/bridge_input.toml -v`, commit dd58ba8 | 261 s | 467 CPU-s |
+| `signoff run signoff/bridge_input.toml -v` on 8 cores, commit b0b8b5d | 91 s | 489 CPU-s |
 | the same on 8 cores, commit ae138fa (ron only, no fault planted) | 57 s | 364 CPU-s |
 
-So far the run uses about a tenth of the 4,500 CPU-s budget. Not yet
+So far the run uses about a ninth of the 4,500 CPU-s budget.
+
+## The closed loop, for the offset bench to come
+
+The closed loop on plain capacitors (`benches/closed_loop.sp`, `docs/benches.md`)
+takes 0.0029 CPU-s per simulated microsecond on one thread (0.35 CPU-s for two
+60 us transients, commit e1a81e9) at reltol 1e-6. On the extracted block it will
+be slower; it is measured again before the offset deck is written (architecture,
+section 7). Not yet
 measured: the offset, zin, cdac and ratio benches, the block's DRC, LVS and
 extraction, and the three spec faults on the CDAC and C_pf; each comes with
 its issue, and this table is updated then.
