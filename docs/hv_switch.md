@@ -256,6 +256,39 @@ signoff/bridge_input.toml`, commit ae138fa):
   run of the architecture, section 7; the whole `signoff run` took 57 s wall
   and 347 CPU-s on 8 cores (same commit).
 
+### Stress (rows hv_stress and lv_stress)
+
+Bench `benches/stress.sp`: two cells as the input chopper, INP and INN at 3.0 V
++- 55 mV (100 mV of bridge offset plus 10 mV of signal), 10 pF C_in to virtual
+grounds held at 0.6 V, VDD 1.32 V, from clock start through three chop periods;
+the post script takes the largest abs VGS, VGD and VDS of every device of the
+probe list generated from the schematic (`benches/stress_probes.txt`, by
+`python3 -m gunwale.probes`). Each switch gate starts at its own IN (`.ic`): a
+gate that no clock has driven floats on leakage, and the operating point would
+leave it anywhere. Other starting states tried on the schematic at tt (a gate at
+its on level, XP at 0.6 V) gave at most 2.46 V at the first edge, under 3.3 V.
+
+`signoff run signoff/bridge_input.toml` under `taskset -c 0,1`, commit e1a81e9:
+
+| corner | hv_vmax_v | lv_vmax_v |
+|---|---:|---:|
+| tt | 1.3425 | 1.3242 |
+| ss_hot | 1.3505 | 1.3251 |
+| ss_cold | 1.3586 | 1.3249 |
+| ff_hot | 1.3192 | 1.3239 |
+| ff_cold | 1.3304 | 1.3241 |
+| sf_cold | 1.3436 | 1.3243 |
+| fs_cold | 1.3479 | 1.3249 |
+
+- Row hv_stress (max 3.3 V): worst 1.3586 V at ss_cold, the switch's gate to
+  its far terminal (VGD of `xsw_n.xma`) at a PH1 edge: the gate 1.26 V below IN
+  plus XN 0.11 V above INN. Passes.
+- Stretch row lv_stress (max 1.32 V): missed by 4 to 5 mV at every corner,
+  worst 1.3251 V at ss_hot: VGD of an inverter's nmos as PH1 falls, the
+  inverter's output overshooting VDD through its own gate-drain capacitance at
+  the bench's 2 ns ideal edges. Listed in `signoff/pending` with its figure.
+- The boot capacitors see at most 1.80 V across their plates (`mim_vmax_v`).
+
 ### Planted fault boot_cap_fifth on the drawn cell
 
 `tests/faults/boot_cap_fifth.patch` draws the block's switch with boot
