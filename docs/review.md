@@ -8,7 +8,7 @@ here.
 | id | finding, in short | covered by | state |
 |---|---|---|---|
 | R1 | sampled rows ran at tt only | the locked corner twins; `signoff run signoff/bridge_input.toml` runs row ron at all seven corners and ron_mc over 40 samples at tt | ron/ron_mc: run in CI; offset and cdac twins: with their benches |
-| R2 | the run budget left out faults and understated deck times | `docs/budget.md`: per-run CPU of the ron and stress decks against their ceilings, per-check times and the full run under `taskset -c 0,1` from report.json, the boot_cap_fifth fault included | measured for the benches built (ron, stress); updated as each bench lands |
+| R2 | the run budget left out faults and understated deck times | `docs/budget.md`: per-run CPU of the ron and stress decks against their ceilings, per-check times and the full run under `taskset -c 0,1` from report.json, the boot_cap_fifth fault included | measured for the benches built (ron, stress, caps) and the closed loop's seconds per simulated microsecond; updated as each bench lands |
 | R3 | work items overran three hours | each issue states its projected run time | in the plan; ron's measured run time in `docs/hv_switch.md` |
 | R4 | offset and ratio decks at default tolerances | a test that reruns one point ten times tighter | open: the offset and ratio benches are not built |
 | R5 | the boot-capacitor fault bounds the boot ratio | `tests/faults/boot_cap_fifth.patch`, run by `signoff run`; `docs/hv_switch.md` records ron under the fault at every corner on the extracted cell and on the schematic | miss: the extracted faulted cell reads at worst 921 ohm (ss_cold), under 1000 ohm, so row ron does not catch the fault; the schematic reads 1,051 ohm. Listed in `signoff/pending` with its figure; the design stays |
@@ -28,5 +28,16 @@ here.
 - Stretch row lv_stress: 1.3251 V at ss_hot against 1.32 V, the inverter
   outputs overshooting VDD by about 5 mV at the clock edges (same run). A row
   of `signoff/pending`.
+
+## Found while building, not from a review
+
+- C_p of input_caps differs between the sides: 124.6 fF at XP, 113.9 fF at XN
+  (`signoff run signoff/bridge_input.toml`, commit b0b8b5d, every corner). The
+  cause is not traced; `docs/input_caps.md` carries it until row 4 measures the
+  drawn C_pf path.
+- The study's schematic and the extracted switch disagree on the faulted boot
+  ratio (1,051 against 921 ohm at ss_cold): the kit's hv models add overlap and
+  fringe capacitance only when `pre_layout=1`. Signoff judges the extracted
+  netlist; `docs/hv_switch.md` records both.
 
 No project test fails.
