@@ -66,3 +66,18 @@ def amp_osdi(folder):
     if AMP_BUILT.is_file() and AMP_BUILT.stat().st_mtime >= AMP_MODEL.stat().st_mtime:
         return AMP_BUILT
     return compile_model(AMP_MODEL.read_text(), folder)
+
+
+def run_measure(bench, *paths):
+    """gunwale.measure as signoff's post script runs it, from the project's root."""
+    import subprocess
+    import sys
+    return subprocess.run([sys.executable, "-m", "gunwale.measure", bench, *map(str, paths)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+def figures_of(stdout):
+    """{name: value} of every `name = number` line."""
+    import re
+    return {m.group(1): float(m.group(2))
+            for m in re.finditer(r"^(\w+) = (\S+)$", stdout, re.MULTILINE)}

@@ -17,7 +17,8 @@ import time
 from pathlib import Path
 
 import pytest
-from spice_kit import spice_folder
+from spice_kit import figures_of, spice_folder
+from spice_kit import run_measure as _run_measure
 
 from gunwale import measure
 
@@ -173,14 +174,7 @@ def run_bench(header, folder, title):
 
 
 def run_measure(path):
-    """gunwale.measure as signoff's post script runs it, from the project's root."""
-    return subprocess.run([sys.executable, "-m", "gunwale.measure", "caps", str(path)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def figures_of(stdout):
-    return {m.group(1): float(m.group(2))
-            for m in re.finditer(r"^(\w+) = (\S+)$", stdout, re.MULTILINE)}
+    return _run_measure("caps", path)
 
 
 @pytest.fixture(scope="module")

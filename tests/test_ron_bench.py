@@ -15,7 +15,8 @@ import time
 from pathlib import Path
 
 import pytest
-from spice_kit import spice_folder
+from spice_kit import figures_of, spice_folder
+from spice_kit import run_measure as _run_measure
 
 from gunwale import measure
 
@@ -119,14 +120,7 @@ def bench_runs(tmp_path_factory):
 
 
 def run_measure(path):
-    """gunwale.measure as signoff's post script runs it, from the project's root."""
-    return subprocess.run([sys.executable, "-m", "gunwale.measure", "ron", str(path)],
-                          cwd=ROOT, capture_output=True, text=True, timeout=60)
-
-
-def figures_of(stdout):
-    return {m.group(1): float(m.group(2))
-            for m in re.finditer(r"^(\w+) = (\S+)$", stdout, re.MULTILINE)}
+    return _run_measure("ron", path)
 
 
 def test_bench_prints_only_its_figures(bench_runs):
