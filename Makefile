@@ -15,7 +15,7 @@ BENCHES ?= ron
 export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 export OMP_NUM_THREADS := 1
 
-.PHONY: all tile drc lvs pex mc signoff test venv kit clean ringcheck clockgen osdi
+.PHONY: all tile drc lvs pex mc signoff test venv kit clean ringcheck clockgen osdi isoextract isolvs
 
 all: tile
 
@@ -30,9 +30,32 @@ $(PY): pyproject.toml
 
 venv: $(PY)
 
-# layout and generated views of every cell of the block, into build/
+# layout and generated views of every cell of the block, into build/, and the
+# project's own extraction of the cells that hold the kit's isolbox
 tile: kit
 	PYTHONPATH=. klayout -zz -r scripts/tile.py -rd block=$(BLOCK)
+	@$(MAKE) --no-print-directory isoextract
+
+# cells that hold the kit's isolbox, which Magic does not extract: their netlist for
+# signoff's pex (`extracted` in the configuration) is Magic's devices and wiring with
+# each isolbox taken from the drawing (gunwale.isoextract); .venv when present, else $(PYTHON_EXE)
+ISO_CELLS ?= lib_hv_switch_nmos
+
+isoextract:
+	@py=$(PY); test -x "$$py" || py="$(PYTHON_EXE)"; \
+	test -n "$$py" || { echo "isoextract: no Python: neither $(PY) nor PYTHON_EXE"; exit 1; }; \
+	mkdir -p build/isoextract; \
+	for c in $(ISO_CELLS); do \
+	  PYTHONPATH=. $$py -m gunwale.isoextract extract build/gds/$$c.gds $$c build/isoextract/$$c.spice || exit 1; \
+	done
+
+# the smallest own check beside signoff's LVS, which cannot read a schematic that lists
+# the isolbox (signoff/pending): Magic and Netgen on each such cell, the isolbox included
+isolvs: tile
+	@py=$(PY); test -x "$$py" || py="$(PYTHON_EXE)"; \
+	st=0; for c in $(ISO_CELLS); do \
+	  PYTHONPATH=. $$py -m gunwale.isoextract lvs build/gds/$$c.gds $$c netlists/$$c.spice || st=1; \
+	done; exit $$st
 
 drc: tile
 	signoff run $(CONFIG) --only drc
@@ -63,7 +86,7 @@ build/clockgen/clockgen.so: benches/clockgen/clockgen.v benches/clockgen/.spicei
 	cp benches/clockgen/.spiceinit build/clockgen/
 
 # cells that hold hv devices or MIM arrays (design review R10); the top cell joins once drawn
-RING_CELLS ?= hv_switch input_caps lib_cap_array lib_guard_ring lib_shielded_route
+RING_CELLS ?= hv_switch lib_hv_switch_nmos input_caps lib_cap_array lib_guard_ring lib_shielded_route
 
 # the ring checker on each listed cell; .venv when present, else $(PYTHON_EXE), which has
 # klayout.db (signoff runs `make tile` and `make ringcheck` in a copy without .venv)

@@ -49,7 +49,7 @@ WIRE_SPACE = {'Metal1': 0.30, 'Metal2': 0.30, 'Metal3': 0.30, 'Metal4': 0.30,
 DEVICES = {
     'sg13_hv_pmos': 'pmosHV', 'sg13_hv_nmos': 'nmosHV', 'sg13_lv_nmos': 'nmos',
     'sg13_lv_pmos': 'pmos', 'cap_cmim': 'cmim', 'rppd': 'rppd', 'ptap1': 'ptap1',
-    'ntap1': 'ntap1',
+    'ntap1': 'ntap1', 'isolbox': 'isolbox',
 }
 LEAST_LENGTH = {'sg13_hv_pmos': 0.40, 'sg13_hv_nmos': 0.45, 'sg13_lv_nmos': 0.13,
                 'sg13_lv_pmos': 0.13}

@@ -1,0 +1,153 @@
+"""The project's own extraction and LVS of cells that hold the kit's isolbox
+(gunwale.isoextract), which stand beside signoff's LVS for lib_hv_switch_nmos.
+
+The clean cell must match its schematic; a schematic changed in a net of the
+isolbox, of a switch, in a size or with the isolbox left out must not; Netgen's
+verdicts and the isolbox sizes are read strictly; a missing or garbled GDS, a cell
+without an isolbox, and an isolbox drawn without its taps fail. The drawn cell is
+build/gds/lib_hv_switch_nmos.gds, which `make tile` writes before the tests run."""
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from gunwale import isoextract
+from gunwale.isoextract import IsoError
+
+CELL = 'lib_hv_switch_nmos'
+GDS = Path('build/gds') / f'{CELL}.gds'
+SCHEMATIC = Path('netlists') / f'{CELL}.spice'
+
+
+def test_the_drawn_cell_matches_its_schematic_with_the_isolbox():
+    lines = isoextract.lvs(str(GDS), CELL, str(SCHEMATIC))
+    assert lines[0].startswith('isolbox lvs: match')
+
+
+def test_the_extraction_holds_magics_devices_wiring_and_the_isolbox(tmp_path):
+    out = tmp_path / f'{CELL}.spice'
+    isoextract.extract(str(GDS), CELL, out)
+    text = out.read_text()
+    assert text.startswith('* extracted by python3 -m gunwale.isoextract')
+    assert re.findall(r'^XISO0 (\S+) (\S+) (\S+) isolbox l=(\S+) w=(\S+)$', text, re.M) == \
+        [('IN', 'IN', 'VSS', '21.22u', '13.56u')]
+    # four fingers of each switch, the reset pair, the lv buffers, the boot capacitors
+    assert len(re.findall(r'sg13_hv_nmos', text)) == 10
+    assert len(re.findall(r'sg13_lv_[np]mos', text)) == 8
+    assert len(re.findall(r'cap_cmim', text)) == 2
+    assert all(line.split()[4] == 'IN' for line in text.splitlines() if 'sg13_hv_nmos' in line)
+    assert len(re.findall(r'^C\d+ ', text, re.M)) > 10
+
+
+@pytest.mark.parametrize('old,new', [
+    ('XISO IN IN VSS', 'XISO IN OA VSS'),                  # the NWell ring on another net
+    ('XISO IN IN VSS', 'XISO IN IN VDD'),                  # the substrate on another net
+    ('XMA OA GA IN IN', 'XMA OA GB IN IN'),                # a switch's gate on the other gate
+    ('XMRA GA GB IN IN', 'XMRA GA GB IN OA'),              # a body off IN
+    ('isolbox l=21.22u', 'isolbox l=21.5u'),               # the isolbox 1.3 % longer
+    ('XMA OA GA IN IN sg13_hv_nmos w=20u', 'XMA OA GA IN IN sg13_hv_nmos w=19u'),
+])
+def test_a_changed_schematic_does_not_match(tmp_path, old, new):
+    text = SCHEMATIC.read_text()
+    assert old in text
+    bad = tmp_path / 'changed.spice'
+    bad.write_text(text.replace(old, new, 1))
+    with pytest.raises(IsoError):
+        isoextract.lvs(str(GDS), CELL, str(bad))
+
+
+def test_a_schematic_without_the_isolbox_does_not_match(tmp_path):
+    bad = tmp_path / 'no_isolbox.spice'
+    bad.write_text(re.sub(r'(?m)^XISO .*\n', '', SCHEMATIC.read_text()))
+    with pytest.raises(IsoError):
+        isoextract.lvs(str(GDS), CELL, str(bad))
+
+
+def test_netgen_verdicts():
+    assert isoextract.netgen_verdict('Final result: Circuits match uniquely.\n')
+    assert not isoextract.netgen_verdict('Final result: Circuits match uniquely.\n'
+                                         'The following cells had property errors:\n x\n')
+    assert not isoextract.netgen_verdict('Final result: Top level cell failed pin matching.\n')
+    assert not isoextract.netgen_verdict('Final result: Circuits match uniquely.\n'
+                                         'Final result: Netlists do not match.\n')
+    assert not isoextract.netgen_verdict('Final result: Netlists do not match.\n'
+                                         'Final result: Circuits match uniquely.\n')
+    with pytest.raises(IsoError):
+        isoextract.netgen_verdict('Circuits match uniquely.\n')
+    with pytest.raises(IsoError):
+        isoextract.netgen_verdict('')
+
+
+def test_isolbox_sizes_are_read_in_um():
+    assert isoextract.isolbox_sizes('XISO a b c isolbox l=21.22u w=13.56u\n'
+                                    'XISO1 a b c isolbox w=2e-06 l=3e-06\n') == [(3.0, 2.0), (21.22, 13.56)]
+    with pytest.raises(IsoError):
+        isoextract.isolbox_sizes('XISO a b c isolbox l=21.22u\n')
+
+
+def test_a_missing_or_garbled_gds_fails(tmp_path):
+    with pytest.raises(IsoError, match='cannot read'):
+        isoextract.find_isolboxes(str(tmp_path / 'none.gds'), CELL)
+    garbled = tmp_path / 'garbled.gds'
+    garbled.write_bytes(b'not a layout')
+    with pytest.raises(IsoError, match='cannot read'):
+        isoextract.find_isolboxes(str(garbled), CELL)
+    with pytest.raises(IsoError, match='holds no cell'):
+        isoextract.find_isolboxes(str(GDS), 'nokit_cell')
+
+
+def test_a_cell_without_an_isolbox_fails():
+    with pytest.raises(IsoError, match='holds no isolbox'):
+        isoextract.find_isolboxes('build/gds/hv_switch.gds', 'hv_switch')
+
+
+def _isolbox_drawing(path, ptap=True, hole=True):
+    """An isolbox as the kit draws it (Recog.diode ring with its text, NWell ring with an
+    n-tap and Metal1), with or without a p-tap inside and with or without its hole."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell('iso')
+
+    def put(ld, *boxes):
+        li = ly.layer(*ld)
+        for b in boxes:
+            top.shapes(li).insert(db.Box(*[int(v * 1000) for v in b]))
+
+    def ring(ld, x1, y1, x2, y2, w):
+        put(ld, (x1, y1, x2, y1 + w), (x1, y2 - w, x2, y2), (x1, y1, x1 + w, y2), (x2 - w, y1, x2, y2))
+
+    if hole:
+        ring(isoextract.RECOG_DIODE, 0, 0, 12, 10, 1.05)
+    else:
+        put(isoextract.RECOG_DIODE, (0, 0, 12, 10))
+    ring(isoextract.NWELL, 0, 0, 12, 10, 1.05)
+    for ld in (isoextract.ACTIV, isoextract.METAL1):
+        ring(ld, 0.24, 0.24, 11.76, 9.76, 0.57)
+    if ptap:
+        for ld in (isoextract.ACTIV, isoextract.METAL1, isoextract.PSD):
+            ring(ld, 2, 2, 10, 8, 0.6)
+    top.shapes(ly.layer(*isoextract.TEXT)).insert(db.Text('isolbox', db.Trans(db.Point(6000, 500))))
+    ly.write(str(path))
+    return str(path)
+
+
+def test_a_drawn_isolbox_is_found_with_its_size_and_taps(tmp_path):
+    found = isoextract.find_isolboxes(_isolbox_drawing(tmp_path / 'ok.gds'), 'iso')
+    assert len(found) == 1 and found[0][:2] == (12.0, 10.0)
+
+
+def test_an_isolbox_without_its_p_tap_or_hole_fails(tmp_path):
+    with pytest.raises(IsoError, match='no p-tap'):
+        isoextract.find_isolboxes(_isolbox_drawing(tmp_path / 'noptap.gds', ptap=False), 'iso')
+    with pytest.raises(IsoError, match='no ring'):
+        isoextract.find_isolboxes(_isolbox_drawing(tmp_path / 'nohole.gds', hole=False), 'iso')
+
+
+def test_a_missing_tool_or_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv('PATH', str(tmp_path))
+    with pytest.raises(IsoError, match='magic is not on PATH'):
+        isoextract.extract(str(GDS), CELL, tmp_path / 'x.spice')
+    monkeypatch.delenv('PDK_ROOT')
+    with pytest.raises(IsoError, match='PDK_ROOT'):
+        isoextract.extract(str(GDS), CELL, tmp_path / 'x.spice')
