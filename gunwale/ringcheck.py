@@ -1,4 +1,4 @@
-"""The ring checker (architecture, sections 3.5 and 5.3; design review R10).
+"""The ring checker (architecture, sections 3.1, 3.5 and 5.3; design review R10).
 
     python -m gunwale.ringcheck GDS [CELL...]
 
@@ -16,8 +16,43 @@ in the Metal1 anywhere breaks it. The nearest closed ring of the right kind is
 judged: its inner edge must lie at most 20 um from the device's bounding box on
 each side (the kit's latch-up rules LU.a, LU.b).
 
-One line per finding, ending in `missing ring` or `ring too far (D um)`; a last
-line `ringcheck: N devices, M findings`. Exit status 1 on any finding, on a GDS
+The isolated hv nmos (the kit's HV-iNMOS in its isolbox; architecture 3.1 (c)).
+An NWell ring is a merged NWell polygon with a hole (pieces that touch only at
+a corner do not join); the hole is a p-well walled off from the substrate at
+its sides. The device's p-well is the smallest such hole that holds the whole
+device. An hv nmos is isolated when its channel overlaps nBuLay, even in part,
+or when a closed p-tap ring holding it lies inside its p-well (drawn as
+isolated, whatever the nBuLay). As for any nmos, a closed p-tap ring must hold
+it first; then, for an isolated nmos, the checker asks, in this order, and
+reports the first part it misses, each ending in `missing ring`:
+  1. a p-well (an NWell ring around the device): else
+     `no closed NWell ring over nBuLay around its p-tap ring`;
+  2. a closed p-tap ring holding the device and lying inside the p-well, the
+     well's tie: else `no closed p-tap ring inside its NWell ring`; the nearest
+     such ring is judged for the latch-up distance as above;
+  3. nBuLay over the whole p-well: else `nBuLay missing under the isolated
+     p-well` (none over it) or `nBuLay covers only part of the isolated p-well`;
+  4. nBuLay reaching under the NWell ring all round the p-well, so that well
+     and buried layer meet (the isolbox: 0.65 um; here any overlap, the
+     edges merely touching is too little): else
+     `nBuLay does not reach under its NWell ring`;
+  5. a closed n-tap ring (Activ in NWell, not pSD, under Metal1, with contacts)
+     lying on the NWell polygon that bounds the p-well, its hole holding the
+     p-well: the isolbox draws it so with cont_ring 'O' ('U' leaves its Metal1
+     open, 'nil' draws no contact): else `no closed n-tap ring on its NWell ring`.
+So "a closed NWell ring over nBuLay" is 1, 3, 4 and 5 together. An hv nmos
+with a closed p-tap ring, no nBuLay under its channel and no NWell ring
+around that ring is a substrate nmos and is judged as any nmos; one with an
+NWell ring around its p-tap ring but no nBuLay fails at 3, as does a
+substrate nmos in a double ring (p-tap, then NWell). A substrate p-tap ring
+outside the NWell ring is not asked for. An hv gate whose channel lies over
+nBuLay and, even in part, in NWell without pSD all over (the kit's SVaricap
+draws this) is neither an nmos in a p-well nor a pmos: no ring rule fits it,
+and the finding ends in `unknown device`.
+
+One line per finding, at most one per device, ending in `missing ring`,
+`ring too far (D um)` or `unknown device`; a last line
+`ringcheck: N devices, M findings`. Exit status 1 on any finding, on a GDS
 that cannot be read, on a named cell absent from the GDS, or on a cell in which
 no hv device and no MIM array is found (design review R10); 0 otherwise.
 
@@ -30,7 +65,7 @@ import klayout.db as db
 
 # (gds layer, datatype), as gunwale.pdk
 ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
-PSD, NWELL, MIM, THICKGATEOX = (14, 0), (31, 0), (36, 0), (44, 0)
+PSD, NWELL, NBULAY, MIM, THICKGATEOX = (14, 0), (31, 0), (32, 0), (36, 0), (44, 0)
 
 LATCHUP_UM = 20.0      # LU.a, LU.b: device to tie
 MIM_GROUP_UM = 5.0     # MIM shapes this close are one array
@@ -88,10 +123,11 @@ class Flat:
 
         self.activ, self.poly, self.cont = region(ACTIV), region(GATPOLY), region(CONT)
         self.m1, self.psd, self.nwell = region(METAL1), region(PSD), region(NWELL)
-        self.mim, self.tgo = region(MIM), region(THICKGATEOX)
+        self.mim, self.tgo, self.nbulay = region(MIM), region(THICKGATEOX), region(NBULAY)
 
     def devices(self):
-        """[(what, kind of ring needed, device region)], left to right, then bottom to top."""
+        """[(what, kind of ring needed, device region, channel region)], left to right,
+        then bottom to top; an array's channel is empty."""
         found = []
         channels = self.activ & self.poly
         hv_channels = channels.overlapping(self.tgo)
@@ -99,18 +135,18 @@ class Flat:
             dev = db.Region(poly)
             ch = (dev & hv_channels).merged()
             pmos = (ch - self.nwell).is_empty() and (ch - self.psd).is_empty()
-            found.append(('hv pmos', 'ntap', dev) if pmos else ('hv nmos', 'ptap', dev))
+            found.append(('hv pmos', 'ntap', dev, ch) if pmos else ('hv nmos', 'ptap', dev, ch))
         # MIM arrays: shapes grown by half the grouping distance that touch are one array
         grown = self.mim.sized(int(round(MIM_GROUP_UM / 2 / self.dbu))).merged()
         for g in grown.each():
             units = self.mim.interacting(db.Region(g))
             n = units.count()
-            found.append((f"MIM array of {n}", 'ptap', units))
+            found.append((f"MIM array of {n}", 'ptap', units, db.Region()))
         found.sort(key=lambda f: (f[2].bbox().left, f[2].bbox().bottom, f[0]))
         return found
 
     def rings(self, kind):
-        """Each closed ring of a kind: [(hole region, hole area)] of its tap and Metal1."""
+        """Each closed ring of a kind: [(hole region, hole area, ring region)] of its tap and Metal1."""
         tap = self.activ - self.poly
         if kind == 'ptap':
             tap = (tap & self.psd) - self.nwell
@@ -124,7 +160,16 @@ class Flat:
                 continue
             for i in range(poly.holes()):
                 hole = db.Polygon(list(poly.each_point_hole(i)))
-                holes.append((db.Region(hole), hole.area()))
+                holes.append((db.Region(hole), hole.area(), db.Region(poly)))
+        return holes
+
+    def wells(self):
+        """Each NWell ring: [(hole region, hole area, NWell polygon region)]."""
+        holes = []
+        for poly in self.nwell.merged(True, 0).each():
+            for i in range(poly.holes()):
+                hole = db.Polygon(list(poly.each_point_hole(i)))
+                holes.append((db.Region(hole), hole.area(), db.Region(poly)))
         return holes
 
 
@@ -148,6 +193,40 @@ def _side_gaps(hole, b):
     return gaps
 
 
+def _too_far(ring, b, kind, head, dbu, limit):
+    """The finding for a ring whose inner edge lies past the latch-up distance, or None."""
+    gaps = _side_gaps(ring[0], b)
+    side = max(gaps, key=gaps.get)
+    if gaps[side] > limit:
+        return (f"{head}: {RING_NAME[kind]} ring {side} side: "
+                f"ring too far ({_um(gaps[side], dbu)} um)")
+    return None
+
+
+def _isolation(flat, dev, ch, ptaps, wells, ntaps):
+    """(what is missing or None, the p-tap ring to judge for distance or None) of an hv
+    nmos holding closed p-tap rings `ptaps`, nearest first (module text, steps 1 to 5)."""
+    held = _holding(wells, dev)
+    pwell = held[0] if held else None
+    inner = [r for r in ptaps if pwell is not None and (r[2] - pwell[0]).is_empty()]
+    if (ch & flat.nbulay).is_empty() and not inner:
+        return None, ptaps[0]                   # a substrate nmos
+    if pwell is None:
+        return "no closed NWell ring over nBuLay around its p-tap ring", None
+    if not inner:
+        return "no closed p-tap ring inside its NWell ring", None
+    hole, _, nwell_ring = pwell
+    if not (hole - flat.nbulay).is_empty():
+        if (hole & flat.nbulay).is_empty():
+            return "nBuLay missing under the isolated p-well", inner[0]
+        return "nBuLay covers only part of the isolated p-well", inner[0]
+    if not (hole.sized(1) - flat.nbulay).is_empty():
+        return "nBuLay does not reach under its NWell ring", inner[0]
+    if not any((r[2] - nwell_ring).is_empty() for r in _holding(ntaps, hole)):
+        return "no closed n-tap ring on its NWell ring", inner[0]
+    return None, inner[0]
+
+
 def check_cell(cell):
     """(number of devices, finding lines) of one cell."""
     flat = Flat(cell)
@@ -155,11 +234,16 @@ def check_cell(cell):
     if not devs:
         return 0, [f"{cell.name}: no hv device and no MIM array found: nothing to hold a ring"]
     rings = {k: flat.rings(k) for k in RING_NAME}
+    wells = flat.wells()
     limit = int(round(LATCHUP_UM / flat.dbu))
     lines = []
-    for what, kind, dev in devs:
+    for what, kind, dev, ch in devs:
         b = dev.bbox()
         head = f"{cell.name}: {what} at {_where(b, flat.dbu)}"
+        if what == 'hv nmos' and not (ch & flat.nbulay).is_empty() and not (ch & flat.nwell).is_empty():
+            lines.append(f"{head}: channel in NWell over nBuLay, not in a p-well "
+                         f"(as the kit's SVaricap): no ring rule fits: unknown device")
+            continue
         mine = _holding(rings[kind], dev)
         if not mine:
             other = 'ntap' if kind == 'ptap' else 'ptap'
@@ -170,11 +254,15 @@ def check_cell(cell):
             else:
                 lines.append(f"{head}: no closed {RING_NAME[kind]} ring: missing ring")
             continue
-        gaps = _side_gaps(mine[0][0], b)
-        side = max(gaps, key=gaps.get)
-        if gaps[side] > limit:
-            lines.append(f"{head}: {RING_NAME[kind]} ring {side} side: "
-                         f"ring too far ({_um(gaps[side], flat.dbu)} um)")
+        ring = mine[0]
+        missing = None
+        if what == 'hv nmos':
+            missing, ring = _isolation(flat, dev, ch, mine, wells, rings['ntap'])
+        far = _too_far(ring, b, kind, head, flat.dbu, limit) if ring is not None else None
+        if far:
+            lines.append(far)
+        elif missing:
+            lines.append(f"{head}: {missing}: missing ring")
     return len(devs), lines
 
 

@@ -1,4 +1,4 @@
-"""The ring checker on small drawn cases (architecture, section 8; design review R10).
+"""The ring checker on small drawn cases (architecture, sections 3.1 and 8; design review R10).
 
 Inputs are written by tests/cases/ring_cases.py into the test's tmp folder; each
 case's top cell carries the case's name. Every case that must fail is checked
@@ -37,6 +37,13 @@ def check(cases, name, *cells):
     ('nmos_ptap_20_right', 1),
     ('mim_array_ptap', 1),
     ('hier', 1),
+    ('nmos_nwell_ring_inside_ptap', 1),
+    ('iso_nmos', 1),
+    ('iso_nmos_no_outer_ring', 1),
+    ('iso_nmos_ptap_20_right', 1),
+    ('iso_nmos_nbulay_0p01_under', 1),
+    ('iso_nmos_in_big_nwell_ring_drawn_last', 1),
+    ('iso_nmos_in_big_nwell_ring_drawn_first', 1),
 ])
 def test_clean_ring_passes(cases, name, devices):
     status, lines = check(cases, name)
@@ -55,6 +62,27 @@ def test_clean_ring_passes(cases, name, devices):
     ('nmos_ptap_20p01_right', 'hv nmos at (0, 0; 4, 2) um: p-tap ring right side: ring too far (20.01 um)'),
     ('nmos_ptap_20p01_top', 'hv nmos at (0, 0; 4, 2) um: p-tap ring top side: ring too far (20.01 um)'),
     ('mim_array_none', 'MIM array of 6 at (0, 0; 28, 18) um: no closed p-tap ring: missing ring'),
+    # the isolated hv nmos: each part of its rings missing in turn
+    ('iso_nmos_ptap_gap', 'hv nmos at (0, 0; 4, 2) um: no closed p-tap ring inside its NWell ring: missing ring'),
+    ('iso_nmos_no_ptap',
+     'hv nmos at (0, 0; 4, 2) um: n-tap ring found where a p-tap ring is needed: missing ring'),
+    ('iso_nmos_ptap_20p01_right', 'hv nmos at (0, 0; 4, 2) um: p-tap ring right side: ring too far (20.01 um)'),
+    ('iso_nmos_nwell_gap',
+     'hv nmos at (0, 0; 4, 2) um: no closed NWell ring over nBuLay around its p-tap ring: missing ring'),
+    ('iso_nmos_no_nwell_ring',
+     'hv nmos at (0, 0; 4, 2) um: no closed NWell ring over nBuLay around its p-tap ring: missing ring'),
+    ('iso_nmos_ntap_gap_metal1', 'hv nmos at (0, 0; 4, 2) um: no closed n-tap ring on its NWell ring: missing ring'),
+    ('iso_nmos_no_nbulay', 'hv nmos at (0, 0; 4, 2) um: nBuLay missing under the isolated p-well: missing ring'),
+    ('iso_nmos_nbulay_left_half',
+     'hv nmos at (0, 0; 4, 2) um: nBuLay covers only part of the isolated p-well: missing ring'),
+    ('iso_nmos_nbulay_off_channel',
+     'hv nmos at (0, 0; 4, 2) um: nBuLay covers only part of the isolated p-well: missing ring'),
+    ('iso_nmos_nbulay_0p01_short_right',
+     'hv nmos at (0, 0; 4, 2) um: nBuLay covers only part of the isolated p-well: missing ring'),
+    ('iso_nmos_nbulay_at_well_edge',
+     'hv nmos at (0, 0; 4, 2) um: nBuLay does not reach under its NWell ring: missing ring'),
+    ('nmos_nwell_over_nbulay', 'hv nmos at (0, 0; 4, 2) um: channel in NWell over nBuLay, not in a p-well '
+     "(as the kit's SVaricap): no ring rule fits: unknown device"),
 ])
 def test_bad_ring_fails_with_one_finding(cases, name, ending):
     status, lines = check(cases, name)
@@ -70,6 +98,17 @@ def test_two_devices_finding_names_the_bare_one(cases, name, bare):
     status, lines = check(cases, name)
     assert lines == [f'{name}: hv nmos at {bare} um: no closed p-tap ring: missing ring',
                      SUMMARY.format(2, 1)]
+    assert status == 1
+
+
+@pytest.mark.parametrize('name,bare', [
+    ('two_iso_left_no_nwell', '(0, 0; 4, 2)'),
+    ('two_iso_right_no_nwell', '(40, 0; 44, 2)'),
+])
+def test_two_isolated_devices_finding_names_the_one_without_nwell_ring(cases, name, bare):
+    status, lines = check(cases, name)
+    assert lines == [f'{name}: hv nmos at {bare} um: no closed NWell ring over nBuLay around its p-tap ring: '
+                     'missing ring', SUMMARY.format(2, 1)]
     assert status == 1
 
 
@@ -129,6 +168,8 @@ def test_absent_cell_fails(cases):
     ('nmos_ptap', 0, SUMMARY.format(1, 0)),
     ('nmos_ptap_gap', 1, SUMMARY.format(1, 1)),
     ('garbled', 1, SUMMARY.format(0, 1)),
+    ('iso_nmos', 0, SUMMARY.format(1, 0)),
+    ('iso_nmos_no_nbulay', 1, SUMMARY.format(1, 1)),
 ])
 def test_command_line_exit_status(cases, name, status, last):
     r = subprocess.run([sys.executable, '-m', 'gunwale.ringcheck', str(cases / f'{name}.gds'), name],

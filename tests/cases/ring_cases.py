@@ -4,7 +4,9 @@
 
 writes OUTDIR/NAME.gds for each case below, its top cell named NAME. Clean rings
 are drawn by the library's own guard_ring; broken ones are drawn from it and
-cut. Runs on any Python with klayout.db and the project on PYTHONPATH."""
+cut. The isolated hv nmos's isolbox is drawn by hand with the layers and edges
+of the kit's isolbox PCell (cont_ring 'O'), so the cases run without the kit.
+Runs on any Python with klayout.db and the project on PYTHONPATH."""
 import os
 import random
 import sys
@@ -13,6 +15,7 @@ import klayout.db as db
 
 from gunwale.pdk import layer, box, new_layout
 from gunwale.primitives.rings import guard_ring, RING_WIDTH
+from gunwale.primitives.vias import contact_row
 
 W = RING_WIDTH
 NMOS = (0.0, 0.0, 4.0, 2.0)        # hv device Activ (um); the gate crosses it at x 1.8 to 2.25
@@ -77,6 +80,58 @@ def ntap_frame_ring(cell, b, d=2.0):
     cell.shapes(layer(cell.layout(), 'NWell')).insert(reg)
     for cx in (x1 + W / 2, x2 - W / 2):
         rect(cell, 'Cont', cx - 0.08, (y1 + y2) / 2 - 0.08, cx + 0.08, (y1 + y2) / 2 + 0.08)
+
+
+ISO_NWF1 = 0.62        # p-tap ring's outer edge to the NWell ring's inner edge (NW.f1), as the isolbox study
+ISO_WELL = 1.05        # the isolbox's NWell ring width
+ISO_NBL_UNDER = 0.65   # nBuLay under the NWell ring: the isolbox draws it 0.4 um inside the ring's outer edge
+ISO_OUTER_SPACE = 0.3  # NWell ring to the substrate p-tap ring outside it
+
+
+def frame_region(x1, y1, x2, y2, w):
+    return db.Region(box(x1, y1, x2, y2)) - db.Region(box(x1 + w, y1 + w, x2 - w, y2 - w))
+
+
+def isolbox(cell, hole, nwell=True, ntap=True, nbulay=True, nbl_under=ISO_NBL_UNDER, nbl_box=None):
+    """The kit's isolbox drawn by hand (cont_ring 'O'): an NWell ring whose inner edge is the
+    hole (um), nBuLay reaching nbl_under under it (or over nbl_box), an n+ Activ ring
+    0.24 um inside the NWell's edges and a contacted Metal1 ring 0.28 um wide on it."""
+    ly = cell.layout()
+    x1, y1, x2, y2 = hole
+    r = ISO_WELL
+    if nwell:
+        cell.shapes(layer(ly, 'NWell')).insert(frame_region(x1 - r, y1 - r, x2 + r, y2 + r, r))
+    if nbulay:
+        nb = nbl_box or (x1 - nbl_under, y1 - nbl_under, x2 + nbl_under, y2 + nbl_under)
+        rect(cell, 'nBuLay', *nb)
+    if ntap:
+        a = 0.24
+        cell.shapes(layer(ly, 'Activ')).insert(
+            frame_region(x1 - r + a, y1 - r + a, x2 + r - a, y2 + r - a, r - 2 * a))
+        m1, wm = 0.40, 0.28            # Metal1 from 0.40 to 0.68 um outside the hole
+        mx1, my1, mx2, my2 = x1 - m1 - wm, y1 - m1 - wm, x2 + m1 + wm, y2 + m1 + wm
+        cell.shapes(layer(ly, 'Metal1')).insert(frame_region(mx1, my1, mx2, my2, wm))
+        contact_row(cell, mx1, my1, mx2, my1 + wm, enc=0.06)
+        contact_row(cell, mx1, my2 - wm, mx2, my2, enc=0.06)
+        contact_row(cell, mx1, my1 + wm + 0.2, mx1 + wm, my2 - wm - 0.2, enc=0.06)
+        contact_row(cell, mx2 - wm, my1 + wm + 0.2, mx2, my2 - wm - 0.2, enc=0.06)
+
+
+def iso_nmos(cell, dx=0.0, ptap=True, outer=True, gaps=(2.0, 2.0, 2.0, 2.0), **box_parts):
+    """An isolated hv nmos: the device, its p-tap ring at `gaps` (left, bottom, right, top),
+    an isolbox 0.62 um outside that ring and a substrate p-tap ring 0.3 um outside the
+    NWell. Returns (device box, isolbox hole)."""
+    b = hv_mos(cell, 'nmos', dx=dx)
+    gl, gb, gr, gt = gaps
+    if ptap:
+        ring_around(cell, 'ptap', b, gl, gb, gr, gt)
+    d = W + ISO_NWF1
+    hole = (b[0] - gl - d, b[1] - gb - d, b[2] + gr + d, b[3] + gt + d)
+    isolbox(cell, hole, **box_parts)
+    if outer:
+        o = d + ISO_WELL + ISO_OUTER_SPACE
+        ring_around(cell, 'ptap', b, gl + o, gb + o, gr + o, gt + o)
+    return b, hole
 
 
 # each case: name -> draw(layout, top cell)
@@ -196,6 +251,131 @@ def c_no_device(ly, top):
     """A p-tap ring around a thin-oxide nmos: nothing the checker looks for."""
     lv_nmos(top)
     ring_around(top, 'ptap', (0.0, 0.0, 2.0, 1.0))
+
+
+def c_iso_nmos(ly, top):
+    """The isolated hv nmos as the hv_switch nmos cell draws it: p-tap ring, isolbox, substrate ring."""
+    iso_nmos(top)
+
+
+def c_iso_nmos_no_outer_ring(ly, top):
+    """The substrate p-tap ring outside the isolbox is not asked for."""
+    iso_nmos(top, outer=False)
+
+
+def c_iso_nmos_ptap_gap(ly, top):
+    """A 1 um gap through the right side of the inner p-tap ring; the substrate ring stays."""
+    b, hole = iso_nmos(top)
+    cut(top, ('Activ', 'Metal1', 'pSD', 'Cont'), b[2] + 1.0, 0.5, hole[2] - 0.4, 1.5)
+
+
+def c_iso_nmos_no_ptap(ly, top):
+    """No p-tap ring at all, inside or outside the isolbox."""
+    iso_nmos(top, ptap=False, outer=False)
+
+
+def c_iso_nmos_ptap_20_right(ly, top):
+    iso_nmos(top, gaps=(2.0, 2.0, 20.0, 2.0))
+
+
+def c_iso_nmos_ptap_20p01_right(ly, top):
+    iso_nmos(top, gaps=(2.0, 2.0, 20.01, 2.0))
+
+
+def c_iso_nmos_nwell_gap(ly, top):
+    """A 1 um gap through the right side of the NWell ring, NWell only."""
+    b, hole = iso_nmos(top)
+    cut(top, ('NWell',), hole[2] - 0.2, 0.5, hole[2] + ISO_WELL + 0.2, 1.5)
+
+
+def c_iso_nmos_no_nwell_ring(ly, top):
+    """nBuLay under a device in its p-tap ring, but no NWell ring and no n-tap ring."""
+    iso_nmos(top, nwell=False, ntap=False)
+
+
+def c_iso_nmos_ntap_gap_metal1(ly, top):
+    """The n-tap ring's Metal1 cut on the left side of the NWell ring."""
+    b, hole = iso_nmos(top)
+    cut(top, ('Metal1',), hole[0] - 0.9, 0.5, hole[0] - 0.3, 1.5)
+
+
+def c_iso_nmos_no_nbulay(ly, top):
+    """p-tap ring inside a closed NWell ring with its n-tap, no nBuLay: drawn as isolated."""
+    iso_nmos(top, nbulay=False)
+
+
+def c_iso_nmos_nbulay_left_half(ly, top):
+    """nBuLay under the left half of the p-well only, the channel in part."""
+    b, hole = iso_nmos(top, nbulay=False)
+    rect(top, 'nBuLay', hole[0] - ISO_NBL_UNDER, hole[1] - ISO_NBL_UNDER, 2.0, hole[3] + ISO_NBL_UNDER)
+
+
+def c_iso_nmos_nbulay_off_channel(ly, top):
+    """nBuLay under the right part of the p-well only, not under the channel."""
+    b, hole = iso_nmos(top, nbulay=False)
+    rect(top, 'nBuLay', 3.0, hole[1] - ISO_NBL_UNDER, hole[2] + ISO_NBL_UNDER, hole[3] + ISO_NBL_UNDER)
+
+
+def c_iso_nmos_nbulay_0p01_short_right(ly, top):
+    """nBuLay stops 0.01 um inside the p-well's right edge."""
+    d = W + ISO_NWF1 + 2.0
+    u = ISO_NBL_UNDER
+    iso_nmos(top, nbl_box=(NMOS[0] - d - u, NMOS[1] - d - u, NMOS[2] + d - 0.01, NMOS[3] + d + u))
+
+
+def c_iso_nmos_nbulay_at_well_edge(ly, top):
+    """nBuLay exactly over the p-well: its edges meet the NWell ring's inner edge, no overlap."""
+    iso_nmos(top, nbl_under=0.0)
+
+
+def c_iso_nmos_nbulay_0p01_under(ly, top):
+    """nBuLay reaching 0.01 um under the NWell ring: well and buried layer meet."""
+    iso_nmos(top, nbl_under=0.01)
+
+
+def c_nmos_nwell_over_nbulay(ly, top):
+    """An hv gate over Activ in NWell over nBuLay, no pSD, in a p-tap ring: the SVaricap's layers."""
+    b = hv_mos(top, 'nmos')
+    rect(top, 'NWell', b[0] - 1.0, b[1] - 1.0, b[2] + 1.0, b[3] + 1.0)
+    rect(top, 'nBuLay', b[0] - 0.8, b[1] - 0.8, b[2] + 0.8, b[3] + 0.8)
+    ring_around(top, 'ptap', b)
+
+
+def c_nmos_nwell_ring_inside_ptap(ly, top):
+    """A substrate nmos with an NWell ring between it and its p-tap ring, no nBuLay: not isolated."""
+    b = hv_mos(top, 'nmos')
+    top.shapes(layer(ly, 'NWell')).insert(frame_region(b[0] - 2.5, b[1] - 2.5, b[2] + 2.5, b[3] + 2.5, 1.05))
+    ring_around(top, 'ptap', b, 4.0, 4.0, 4.0, 4.0)
+
+
+def c_two_iso_left_no_nwell(ly, top):
+    """Two isolated devices; the left one, drawn first, has no NWell ring."""
+    iso_nmos(top, nwell=False, ntap=False)
+    iso_nmos(top, dx=40.0)
+
+
+def c_two_iso_right_no_nwell(ly, top):
+    """Two isolated devices; the right one, drawn last, has no NWell ring."""
+    iso_nmos(top)
+    iso_nmos(top, dx=40.0, nwell=False, ntap=False)
+
+
+def big_nwell_ring(cell):
+    """An NWell ring 1 um outside the substrate p-tap ring of iso_nmos, no nBuLay of its own."""
+    e = 2.0 + W + ISO_NWF1 + ISO_WELL + ISO_OUTER_SPACE + W + 1.0 + ISO_WELL
+    cell.shapes(layer(cell.layout(), 'NWell')).insert(
+        frame_region(NMOS[0] - e, NMOS[1] - e, NMOS[2] + e, NMOS[3] + e, ISO_WELL))
+
+
+def c_iso_nmos_in_big_nwell_ring_drawn_last(ly, top):
+    """The isolbox's hole, not the larger one around it, is the device's p-well."""
+    iso_nmos(top)
+    big_nwell_ring(top)
+
+
+def c_iso_nmos_in_big_nwell_ring_drawn_first(ly, top):
+    big_nwell_ring(top)
+    iso_nmos(top)
 
 
 CASES = {k[2:]: v for k, v in list(globals().items()) if k.startswith('c_')}
