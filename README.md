@@ -6,12 +6,25 @@ chopper instrumentation amplifier for Wheatstone-bridge readout, after Jiang,
 Nihtianov and Makinwa, *An Energy-Efficient 3.7-nV/sqrt(Hz) Bridge Readout IC
 With a Stable Bridge Offset Compensation Scheme* (IEEE JSSC, 2019).
 
+The calls as the library's users write them (architecture, section 4):
+
 ```python
-from gunwale import hv_switch, cap_array
-sw  = hv_switch(dev='sg13_hv_pmos', w='50u', l=None, boot_cap='cmim:26x26', ring='nwell')
+from gunwale import hv_switch, cap_array, guard_ring, rdivider
+sw  = hv_switch(dev='sg13_hv_nmos', w='20u', l=None, boot_cap='cmim:12x12', ring='ptap')
 cin = cap_array(unit='cap_cmim', n=64, pattern='common_centroid', dummies=1)
+div = rdivider(dev='rppd', taps=[0.25, 0.125], total='36k')
 sw.layout, sw.spice, sw.ports, sw.name
 ```
+
+- `hv_switch(dev='sg13_hv_nmos', ..., ring='ptap')` draws the isolated hv nmos
+  (the kit's isolbox, its p-well and NWell ring on IN): library cell
+  `lib_hv_switch_nmos`. `hv_switch(dev='sg13_hv_pmos', w='50u', l=None,
+  boot_cap='cmim:26x26', ring='nwell')` draws the hv pmos in its own n-well, the
+  block's switch so far (`hv_switch`). Each device takes its own ring; the other
+  ring raises ValueError. `docs/hv_switch.md` has both.
+- `cap_array` draws the common-centroid pair; the binary pattern is placed but not
+  drawn yet.
+- `rdivider` does not exist yet: a row of `signoff/pending` carries it.
 
 Cells are drawn with KLayout and the kit's SG13_dev PCells, so a call that draws
 runs inside `klayout -zz -r` (see `scripts/tile.py`); argument checks run anywhere.
@@ -23,6 +36,8 @@ runs inside `klayout -zz -r` (see `scripts/tile.py`); argument checks run anywhe
 
 Both work from a fresh clone. `make tile`, `make drc`, `make lvs`, `make pex`,
 `make ringcheck` (every hv device and MIM array in a closed ring of its kind),
+`make isolvs` (Magic and Netgen on the cells that hold the kit's isolbox, which
+signoff's LVS cannot read; `make tile` also writes their own extraction),
 `make osdi` (the amplifier model, `benches/models/ccia_amp.va`, through OpenVAF),
 `make clockgen` (the benches' clock generator, `benches/clockgen/clockgen.v`,
 through Verilator for ngspice's d_cosim) and `make mc RUNS=40 VDD=1.08` are the
@@ -34,14 +49,17 @@ steps while working.
   whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every
   open item is a row of `signoff/pending`, the list of what is not met yet.
 - KLayout 0.30 with IHP SG13G2 in `$PDK_ROOT/ihp-sg13g2`, ngspice 45 with d_cosim,
-  OpenVAF, Verilator, Magic and Netgen (behind `signoff`), Python 3.11 (`make`
+  OpenVAF, Verilator, Magic and Netgen (behind `signoff`, and run by `make tile`
+  and `make isolvs` for the isolbox cells), Python 3.11 (`make`
   builds `.venv` from `pyproject.toml`).
 
 ## Layout of the repository
 
     gunwale/            the library: units, Cell, pdk (layers, PCells), primitives/, cells/, views,
-                        measure (bench figures), probes (stress probe list), ringcheck (ring checker)
+                        measure (bench figures), probes (stress probe list), ringcheck (ring checker),
+                        isoextract (own extraction and LVS of cells that hold the kit's isolbox)
     scripts/tile.py     builds every cell of a block into build/ (GDS, SPICE, LEF)
+    scripts/extract_isolbox.tcl   the Magic extraction that gunwale.isoextract runs
     netlists/ lef/      generated views, committed, held equal to the built ones by signoff
     benches/            ngspice decks, one per bench
     studies/            design studies behind the choices in docs/

@@ -197,8 +197,12 @@ Open: the far terminal can sit up to about 0.22 V above the well, and the
 resulting junction leakage at 125 C is not simulated here (architecture,
 section 3.1; rows 3 and 4).
 
-So `hv_switch` accepts `dev='sg13_hv_pmos'` with `ring='nwell'` only; any other
-device, `sg13_hv_nmos` among them, raises ValueError naming this choice.
+The block's switch stays (b) until the open-switch leakage bench weighs both
+drawn cells (architecture, section 3.1). `hv_switch` draws both: `dev='sg13_hv_pmos'`
+with `ring='nwell'` (below) and, since the user's call asks for it,
+`dev='sg13_hv_nmos'` with `ring='ptap'`, candidate (c) at the user's sizes
+(section "The isolated hv nmos" below). Any other device, or a device with the
+other's ring, raises ValueError.
 
 ## Drawn cell
 
