@@ -331,3 +331,71 @@ about 0.82 to 0.84, and near threshold 24 mV of gate drive is 15 % of ron.
 Two ten-finger forms of the same switch (ng=10 against ten ng=1 devices) give
 the same DC ron to six digits (1,310 ohm at VGS -0.85 V, ss -40 C), so the
 split into fingers is not the cause.
+
+## The isolated hv nmos: `lib_hv_switch_nmos`
+
+The user's call `hv_switch(dev='sg13_hv_nmos', w='20u', l=None,
+boot_cap='cmim:12x12', ring='ptap')`, candidate (c) at the sizes of the study in
+the shared studies (*hv_switch, dev='sg13_hv_nmos': candidates (c) and (a) at
+the user's sizes*), drawn by `make tile` as the library cell
+`lib_hv_switch_nmos` (library name `hv_switch_nmos_w20_l0p45_cmim12x12_ptap`).
+Ports `IN OA OB PH1 PH2 VDD VSS`, as the pmos cell's, each labelled on metal.
+
+- Circuit (`netlists/lib_hv_switch_nmos.spice`): switches A and B,
+  sg13_hv_nmos 20 um / 0.45 um ng=4, bodies on IN; reset pair 1 um / 0.45 um,
+  bodies on IN; boot capacitors cap_cmim 12 um x 12 um, top plate on the gate;
+  each bottom plate driven 0 to VDD by an lv buffer (two inverters of
+  sg13_lv_nmos 2u/0.13u and sg13_lv_pmos 4u/0.13u), so PH1 high pushes GA up
+  by the boot step and closes A. The isolbox is listed as the kit's device
+  (`XISO IN IN VSS isolbox l=21.22u w=13.56u`): its p-well and NWell ring on
+  IN, the substrate on VSS. The p-well to nBuLay diode has 0 V across it;
+  nBuLay to substrate is reverse biased by IN (0 to 3.0 V).
+- Floor plan, bottom to top: the outer p-tap ring (VSS); the two buffers with
+  their n-well taps and the VDD rail; the boot capacitors; the four hv nmos
+  under ThickGateOx inside a p-tap ring on IN (the ring of the call), which
+  ties the isolated p-well; 0.62 um outside it the p-well's edge, the kit's
+  isolbox PCell (nBuLay under it all, an NWell ring 1.05 um wide with an
+  n-tap and a contact ring, `cont_ring='O'`), its ring joined to IN by the IN
+  strap on Metal2. As in the pmos cell, half A is drawn once and mirrored.
+  The cell is flattened before it is written: Magic keeps the nmos bodies on
+  the isolated p-well's net only when the devices and the isolbox are in one
+  cell (section (c) above).
+- Size 32.00 um x 43.26 um, 1,384 um2, against 3,254 um2 for the pmos cell
+  (`signoff run signoff/bridge_input.toml`, working tree of commit c02c79f).
+
+### Sign-off of the cell, and what signoff cannot judge
+
+Same run: drc (the kit's KLayout deck, no violation), lef and rebuilt pass;
+`make ringcheck` finds 5 devices (four hv nmos, each over nBuLay in its p-tap
+ring inside a closed NWell ring with its n-tap; one MIM array of two) and no
+finding.
+
+- **LVS: a 'tool:' row.** A schematic that lists an isolbox makes signoff
+  extract the cell with the kit's KLayout deck, and then its reader of the
+  schematic refuses the line: "in the schematic, XISO uses isolbox, which is
+  neither a defined subcircuit nor a device of the kit". The kit's deck, read
+  as a second opinion (`run_lvs.py --run_mode=deep`, 6 s), extracts the
+  isolbox too, but puts its nBuLay terminal on a net of its own: its rules
+  join nBuLay to nothing but that terminal, not to the NWell ring over it, so
+  it reports `D$19 IN $19 VSS isolbox` against the schematic's `IN IN VSS`.
+  The item stays open in `signoff/pending` as `bridge_input:lvs:lib_hv_switch_nmos`.
+- **The own check beside it: `make isolvs`** (`gunwale.isoextract`, run by the
+  tests too). Magic extracts the flat cell (`scripts/extract_isolbox.tcl`) and
+  Netgen compares it with the schematic under the kit's setup, the isolbox
+  included: it is found in the drawing as the kit's PCell draws it (a
+  Recog.diode ring with the text `isolbox`), its l x w is the ring's outer
+  box, and its nets are those Magic gives to its p-tap (isosub), its ring's
+  n-tap (NWell) and the substrate (bn); Netgen takes it for a black box and
+  compares its nets, the module compares its size within 1 %. Result: match.
+  A schematic with the isolbox's NWell or substrate on another net, a switch
+  gate on the other gate, a body off IN, the isolbox 1.3 % longer, a switch
+  of 19 um, or no isolbox line, each fails (`tests/test_isoextract.py`).
+- **pex: the project's own netlist.** Magic cannot extract the isolbox, so
+  signoff asks for the project's netlist of the cell (`extracted` in
+  `signoff/bridge_input.toml`): `make tile` writes Magic's devices and every
+  wiring capacitance with the isolbox line added
+  (`build/isoextract/lib_hv_switch_nmos.spice`). signoff's pex compares it
+  with the schematic and finds it holds at least half of Magic's wiring:
+  41.6 fF. It passes.
+- Magic's devices carry the bodies on IN: each of the ten sg13_hv_nmos
+  fingers and reset devices has its fourth node on IN.
