@@ -21,7 +21,9 @@ the field's tools:
   n-tap of the ring itself (NWell, which sits on nBuLay) and to the substrate
   (bn);
 - `extract` writes Magic's netlist with capacitances and one line per isolbox:
-  the netlist that signoff simulates (`extracted` of the cell);
+  the netlist that signoff simulates (`extracted` of the cell); its MOS lines
+  take `pre_layout=0`, as signoff gives Magic's netlists, since the wiring they
+  would otherwise estimate is extracted;
 - `lvs` compares Magic's devices with one line per isolbox against the
   schematic with Netgen and the kit's setup, and prints `isolbox lvs: match`.
 
@@ -180,6 +182,11 @@ def extraction(gds, cell_name, folder, which):
     lines = [f"XISO{k} {_plain(nets[f's{k}'])} {_plain(nets[f'i{k}'])} {_plain(substrate)} isolbox "
              f"l={l:g}u w={w:g}u" for k, (l, w, _, _) in enumerate(boxes)]
     text = (folder / f"{cell_name}_{which}.spice").read_text(errors='replace')
+    if which == 'pex':
+        # the wiring is extracted, so the kit's MOS models leave out their own estimate
+        # of it (overlap and fringe capacitance), as signoff does with Magic's netlists
+        text = re.sub(r'(?im)^(x\S*\s.*\bsg13_[lh]v_[np]mos\b(?!.*\bpre_layout=).*?)\s*$',
+                      r'\1 pre_layout=0', text)
     ends = [m.start() for m in re.finditer(r'^\.ends\b', text, re.M)]
     if len(ends) != 1:
         raise IsoError(f"Magic's {cell_name}_{which}.spice holds {len(ends)} .ends lines, not one")

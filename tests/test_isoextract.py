@@ -37,6 +37,8 @@ def test_the_extraction_holds_magics_devices_wiring_and_the_isolbox(tmp_path):
     assert len(re.findall(r'sg13_lv_[np]mos', text)) == 8
     assert len(re.findall(r'cap_cmim', text)) == 2
     assert all(line.split()[4] == 'IN' for line in text.splitlines() if 'sg13_hv_nmos' in line)
+    mos = [line for line in text.splitlines() if re.search(r'sg13_[lh]v_[np]mos', line)]
+    assert len(mos) == 18 and all(line.endswith(' pre_layout=0') for line in mos)
     assert len(re.findall(r'^C\d+ ', text, re.M)) > 10
 
 
