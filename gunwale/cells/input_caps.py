@@ -14,7 +14,7 @@ drives. VGP and VGN leave the array on shielded routes. The whole array sits in 
 own p-tap ring on VSS."""
 from ..cell import Cell, cached, label_port
 from ..pdk import layer, box, new_layout
-from ..primitives.cap_array import draw_pair, _frame_to_ring, check_args
+from ..primitives.cap_array import draw_pair, _frame_to_ring, check_args, dummy_lines
 from ..primitives.rings import guard_ring
 from ..primitives.routes import shielded_route
 from .. import units
@@ -31,7 +31,7 @@ def input_caps(n=64, side='10.2u', fb_side='8.13u', rows=8, layout=None):
                   lambda: _build(name, n, a, f, rows, layout or new_layout()))
 
 
-def spice(name, n, a, f):
+def spice(name, n, a, f, dummies):
     return '\n'.join([
         f".subckt {name} {' '.join(PORTS)}",
         "* C_in: n units each, top plate (first terminal) on the input side",
@@ -40,7 +40,7 @@ def spice(name, n, a, f):
         "* C_fb: top plate on the virtual ground, bottom plate on the feedback side",
         f"XCFBP VGP FBP cap_cmim w={f:g}u l={f:g}u",
         f"XCFBN VGN FBN cap_cmim w={f:g}u l={f:g}u",
-        "* dummies: both plates on VSS",
+        *dummy_lines(dummies, a),
         ".ends"]) + '\n'
 
 
@@ -77,4 +77,4 @@ def _build(name, n, a, f, rows, ly):
     label_port(top, ports, 'VSS', 'Metal1', (rx1 + rx2) / 2 - 1, ry1, (rx1 + rx2) / 2 + 1, ry1 + ring_w)
     ports.sort(key=lambda p: PORTS.index(p.name))
     top.shapes(layer(ly, 'prBoundary')).insert(box(rx1, ry1, rx2, ry2))
-    return Cell(name, top, spice(name, n, a, f), ports)
+    return Cell(name, top, spice(name, n, a, f, geo['dummies']), ports)

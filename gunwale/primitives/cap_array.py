@@ -143,7 +143,8 @@ def draw_pair(cell, n, side, rows, dummies, x0, y0, feedback=None):
     feedback: None, or the side (um) of two more units that replace the dummies next
     to the middle of the top row (A's, 'FA') and of the bottom row (B's, 'FB'),
     top plate on the group's bottom-plate net, bottom plate on their own nets.
-    Returns a dict of the geometry the caller wires to ports."""
+    Returns a dict of the geometry the caller wires to ports, and in 'dummies' the
+    number of dummy units drawn (each a unit of the array's side, both plates on VSS)."""
     ly = cell.layout()
     cols = common_centroid(n, rows)
     nx, ny = len(cols), rows
@@ -173,7 +174,7 @@ def draw_pair(cell, n, side, rows, dummies, x0, y0, feedback=None):
     def rect(name, x1, y1, x2, y2):
         cell.shapes(layer(ly, name)).insert(box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
-    geo = {'cols': cols, 'rows': ny, 'pitch': pitch, 'side': a}
+    geo = {'cols': cols, 'rows': ny, 'pitch': pitch, 'side': a, 'dummies': 0}
     # --- core units, Metal5 column strips, TopVia2 and TopMetal2 risers ------
     top_ext = core_top + M5_OVER + 1.6        # A strips end here (Via4 to the BA bus)
     bot_ext = core_bot - M5_OVER - 1.6
@@ -225,6 +226,7 @@ def draw_pair(cell, n, side, rows, dummies, x0, y0, feedback=None):
                 continue
             place(unit, x, y)
             _tie_dummy(cell, x, y, a, where, rect)
+            geo['dummies'] += 1
         # Metal5 frame joining every dummy, outside the ring
         f = FRAME_W
         fx1, fx2 = x_left - M5_OVER - 1.0 - f, x_right + M5_OVER + 1.0 + f
@@ -341,15 +343,23 @@ def _build(name, n, a, rows, dummies, ly, Cell):
     label_port(top, ports, 'BB', 'Metal4', ext2 - 1.0, bb[1], ext2, bb[3])
     label_port(top, ports, 'VSS', 'Metal1', (rx1 + rx2) / 2 - 1, ry1, (rx1 + rx2) / 2 + 1, ry1 + ring_w)
     top.shapes(layer(ly, 'prBoundary')).insert(box(rx1, ry1, rx2, ry2))
-    c_unit = unit_cap_f(a)
     spice = '\n'.join([
         f".subckt {name} TA TB BA BB VSS",
-        f"* {n} units of cap_cmim {a:g} um x {a:g} um each, top plate first; dummies tied to VSS",
+        f"* {n} units of cap_cmim {a:g} um x {a:g} um each, top plate first",
         f"XCA TA BA cap_cmim w={a:g}u l={a:g}u m={n}",
         f"XCB TB BB cap_cmim w={a:g}u l={a:g}u m={n}",
+        *dummy_lines(geo['dummies'], a),
         ".ends"]) + '\n'
-    del c_unit
     return Cell(name, top, spice, ports)
+
+
+def dummy_lines(count, side):
+    """The dummy units as drawn: one cap_cmim instance each, XCD1 .. XCDcount, both
+    plates on VSS: every drawn device is in the netlist (design review P3)."""
+    if not count:
+        return []
+    return [f"* dummies: {count} units, both plates on VSS"] + [
+        f"XCD{i} VSS VSS cap_cmim w={side:g}u l={side:g}u" for i in range(1, count + 1)]
 
 
 def _frame_to_ring(cell, frame, ring, ring_w):

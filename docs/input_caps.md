@@ -15,7 +15,9 @@
   surroundings; top plate on the virtual ground, bottom plate on FBP / FBN, the
   side the amplifier drives.
 - A ring of 50 dummy units, each top plate tied to its own bottom plate and all
-  joined by a Metal5 frame to the p-tap ring (VSS) that holds the whole array.
+  joined by a Metal5 frame to the p-tap ring (VSS) that holds the whole array;
+  the netlist lists each as a cap_cmim, XCD1 to XCD50, both plates on VSS
+  (design review P3); signoff's lvs then matches 54 devices.
 - VGP and VGN leave on shielded routes: Metal4 with grounded Metal4 neighbours,
   a Metal3 plane below and a Metal5 plane above.
 - Size 265.4 um x 152.9 um, 40,588 um2; extracted wiring 669.8 fF.
