@@ -31,8 +31,10 @@ $(PY): pyproject.toml
 venv: $(PY)
 
 # layout and generated views of every cell of the block, into build/
+# KLayout gets its own temporary folder: the kit's PCell loader writes and deletes <temp>/<module>_pre.py
 tile: kit
-	PYTHONPATH=. klayout -zz -r scripts/tile.py -rd block=$(BLOCK)
+	t=$$(mktemp -d) && TMPDIR=$$t PYTHONPATH=. klayout -zz -r scripts/tile.py -rd block=$(BLOCK); \
+	  st=$$?; test -z "$$t" || rm -rf "$$t"; exit $$st
 
 drc: tile
 	signoff run $(CONFIG) --only drc

@@ -50,10 +50,12 @@ def test_name_is_made_from_the_arguments():
 
 
 def test_same_call_same_cell_inside_klayout(tmp_path):
-    """Inside KLayout (which holds the PCells) one call gives one cell, another call another."""
+    """Inside KLayout (which holds the PCells) one call gives one cell, another call another.
+    KLayout runs with its own TMPDIR, where the kit's PCell loader writes its files."""
     kit = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2', 'libs.tech', 'klayout')
     out = subprocess.run(['klayout', '-zz', '-r', 'tests/cases/same_call.py'],
-                         env={**os.environ, 'KLAYOUT_PATH': kit, 'PYTHONPATH': '.'},
+                         env={**os.environ, 'KLAYOUT_PATH': kit, 'PYTHONPATH': '.',
+                              'TMPDIR': str(tmp_path)},
                          capture_output=True, text=True, timeout=300)
     assert out.returncode == 0, out.stderr
     lines = dict(line.split(' = ', 1) for line in out.stdout.splitlines() if ' = ' in line)
