@@ -70,7 +70,7 @@ def test_private_folder_forms_pass(text):
     # the recipe before the fix: the shared folder
     'PYTHONPATH=. klayout -zz -r scripts/tile.py -rd block=bridge_input\n',
     # a fixed folder, shared by every run
-    'TMPDIR=/var/tmp/k klayout -zz -r scripts/tile.py\n',
+    'TMPDIR=build/klayout_tmp klayout -zz -r scripts/tile.py\n',
     # mktemp in an earlier make line: another shell, $t is empty here
     't=$(mktemp -d)\nTMPDIR=$t klayout -zz -r scripts/tile.py\n',
     # mktemp without -d: a file, not a folder
