@@ -127,7 +127,7 @@ extract all
 quit -noprompt
 TCL
   local rc="$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-  (cd "$dir" && KLAYOUT_PATH="$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" klayout -zz -r draw.py \
+  (cd "$dir" && TMPDIR="$dir" KLAYOUT_PATH="$PDK_ROOT/ihp-sg13g2/libs.tech/klayout" klayout -zz -r draw.py \
      && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile "$rc" flat.tcl \
      && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile "$rc" hier.tcl) > "$dir/run.log" 2>&1 || true
   local body niso merged
