@@ -31,9 +31,11 @@ $(PY): pyproject.toml
 venv: $(PY)
 
 # layout and generated views of every cell of the block, into build/, and the
-# project's own extraction of the cells that hold the kit's isolbox
+# project's own extraction of the cells that hold the kit's isolbox.
+# KLayout gets its own temporary folder: the kit's PCell loader writes and deletes <temp>/<module>_pre.py
 tile: kit
-	PYTHONPATH=. klayout -zz -r scripts/tile.py -rd block=$(BLOCK)
+	t=$$(mktemp -d) && TMPDIR=$$t PYTHONPATH=. klayout -zz -r scripts/tile.py -rd block=$(BLOCK); \
+	  st=$$?; test -z "$$t" || rm -rf "$$t"; exit $$st
 	@$(MAKE) --no-print-directory isoextract
 
 # cells that hold the kit's isolbox, which Magic does not extract: their netlist for
