@@ -289,8 +289,13 @@ its on level, XP at 0.6 V) gave at most 2.46 V at the first edge, under 3.3 V.
   plus XN 0.11 V above INN. Passes.
 - Stretch row lv_stress (max 1.32 V): missed by 4 to 5 mV at every corner,
   worst 1.3251 V at ss_hot: VGD of an inverter's nmos as PH1 falls, the
-  inverter's output overshooting VDD through its own gate-drain capacitance at
-  the bench's 2 ns ideal edges. Listed in `signoff/pending` with its figure.
+  inverter's output overshooting VDD at the bench's 2 ns ideal edges. Listed
+  in `signoff/pending` with its figure. The study of the opening edge (`bash
+  studies/hv_switch_open_edge.sh`, commit a8c8d76; tt, 1.08 V) traces most of the
+  overshoot to coupling from the other half (DA to DB 0.79 fF and GA to GB
+  1.42 fF of extracted wiring): without them the peak above VDD falls from
+  about 4 mV to 1.3 mV. The inverter's own gate-drain capacitance, first named
+  here as the cause, carries the rest.
 - The boot capacitors see at most 1.80 V across their plates (`mim_vmax_v`).
 
 ### Planted fault boot_cap_fifth on the drawn cell

@@ -1,7 +1,7 @@
 # Review table
 
-Each finding of the *Design review of release 1* (R1 to R11) and of the second
-review of the plan, with the test or run that covers it and its state. A failing
+Each finding of the *Design review of release 1* (R1 to R16, P1 to P3) and of
+the second review of the plan, with the test or run that covers it and its state. A failing
 case stays in its test as a listed miss (`xfail` with its reason) and gets a line
 here.
 
@@ -18,6 +18,8 @@ here.
 | R9 | a one-sided offset limit let a signed figure pass | locked min -50 and max 50 on the signed figure; bench tests with a negative and a positive known offset | limits locked; tests open with the offset bench |
 | R10 | the ring checker failed on clean cells with no hv device or MIM | `tests/test_ringcheck.py` (a gap, a wrong kind, no ring, a ring just past and just inside 20 um, two devices with one ring missing in both orders, MIM arrays with and without a ring, empty and garbled GDS, a listed cell with no device, an absent cell); `make ringcheck` on the Makefile's list `RING_CELLS` of cells that hold hv devices or MIM arrays; fault `guard_ring_deleted` run by `signoff run` | built; the block's top cell joins the list once drawn |
 | R11 | row 5b failed a perfect DAC; the planted unit could miss | a monotonic test on a stand-in holding both zeros; the fault catch | open: the CDACs are not built |
+| P1 | the user's call `hv_switch(dev='sg13_hv_nmos', w='20u', l=None, boot_cap='cmim:12x12', ring='ptap')` raised | the call draws the isolated hv nmos, library cell `lib_hv_switch_nmos` (`docs/hv_switch.md`, "The isolated hv nmos"); `tests/test_hv_switch_args.py` runs the exact call inside KLayout (every sg13_hv_nmos with its body on IN, the isolbox on IN, IN and VSS) and the argument errors (`ring='nwell'` with the nmos, `ring='ptap'` with the pmos, `nokit_nmos`, a length just under 0.45 um); `signoff run signoff/bridge_input.toml`: drc, pex (the project's own netlist), lef, rebuilt pass; `make ringcheck` checks the p-tap ring inside a closed NWell ring over nBuLay (`tests/test_ringcheck.py`); the project's rows nmos_* on the extracted cell | built; LVS open as a 'tool:' row of `signoff/pending` with `make isolvs` (Magic and Netgen, the isolbox included, `tests/test_isoextract.py`) beside it; the block's switch is chosen with the leakage bench |
+| P3 | the netlists left the dummy capacitors out | `cap_array` and `input_caps` list every dummy unit (`XCD1 VSS VSS cap_cmim ...`: 16 in `lib_cap_array`, 50 in `input_caps`); `tests/test_mim_count.py` counts the MIM units of each built GDS by size against the cap_cmim lines of its netlist, with a dummy line missing, one too many, one of another size and a wrong `m` failing; signoff's LVS matches 54 and 18 devices (`signoff run ... --only drc,lvs,pex,lef,rebuilt`, branch of commit c7cead9); the caps bench reads the same figures before and after | done. Second opinion: the kit's KLayout deck (`run_lvs.py --run_mode=deep`) reads only M, C, R, Q, L and D elements, so it reads the project's `X...` form as empty subcircuit calls and fails every cell as committed, the three untouched ones too; rewritten to C and M elements in a scratch copy, all five cells match with the new netlists and `lib_cap_array` and `input_caps` fail with the old. So P3's "the other three cells match as committed" held only after such a rewrite |
 | S1 | second review, case 1: row 4's compensated case can pass with CDAC2 dead or wired in reverse, since the current that 2 mV adds cancels CDAC2's constant charge | held for the plan by reasoning (not simulated: the CDACs and the zin bench are not built). Rule for the zin bench: the compensated boost is the signed ratio of total mean bridge currents, offset included, at +100 mV and -100 mV; CDAC2 takes the reference line opposite CDAC1's. The case is carried in the pending row `bridge_input:spec:zin_boost` | not built yet |
 
 ## Listed misses
@@ -30,6 +32,37 @@ here.
   of `signoff/pending`.
 
 ## Found while building, not from a review
+
+- The fault draw's survivor `brief:draw:inverter_pmos_long` (the boot drivers'
+  lv pmos at 0.26 um instead of 0.13 um, in both views) is no defect for the
+  specification: the study `bash studies/hv_switch_open_edge.sh`
+  (`studies/hv_switch_open_edge.out`, commit a8c8d76, the extracted
+  `hv_switch` as the input chopper at every corner) finds the opening switch
+  stopping (its finger's conductance under 1 % of the on-value) 0.26 to 0.52 ns
+  after its phase falls on the clean cell and 0.44 to 0.73 ns with the long
+  pmos, against 22 ns between the phases' 50 % points; break before make holds
+  by at least 21.43 ns (ff_hot) with the fault and 21.79 ns without, 32.88 ns
+  and more with the clock generator's 31.25 ns gap. It moves the missed
+  stretch row lv_stress by 2.1 to 2.8 mV (1.3251 to 1.3272 V at ss_hot) and
+  row ron by 0.4 ohm. The row is dropped from `signoff/pending`; no bench
+  sees the fault, and none needs to.
+- The same study finds most of the lv overshoot behind stretch row lv_stress
+  coming from the other half: with the two extracted coupling capacitances
+  between the halves (DA to DB 0.79 fF, GA to GB 1.42 fF) taken out, the peak
+  above VDD falls from about 4 mV to 1.3 mV (tt, 1.08 V, the study's deck), and
+  what is left comes at the inverter's own input edge.
+- The ring checker and the isolated nmos (`gunwale/ringcheck.py`): a
+  substrate hv nmos in a p-tap ring with an NWell guard ring around it and no
+  nBuLay now fails as `nBuLay missing under the isolated p-well` (the issue's
+  rule; no cell draws it); NWell over a channel without nBuLay is still taken
+  for an nmos that needs a p-tap ring; NWell over a channel over nBuLay (the
+  kit's SVaricap layers) fails as `unknown device`, an ending the
+  architecture's section 5.3 does not name. The isolbox's default
+  `cont_ring='nil'` and `'U'` fail the n-tap ring; the library draws `'O'`.
+- The kit's KLayout LVS deck joins an isolbox's nBuLay terminal to nothing but
+  the nBuLay layer, not to the NWell ring over it, so it reports the isolated
+  nmos cell's isolbox as `IN $19 VSS` against the schematic's `IN IN VSS`
+  (`run_lvs.py --run_mode=deep` on `lib_hv_switch_nmos`); `docs/hv_switch.md`.
 
 - C_p of input_caps differs between the sides: 124.6 fF at XP, 113.9 fF at XN
   (`signoff run signoff/bridge_input.toml`, commit b0b8b5d, every corner). The
