@@ -14,13 +14,21 @@ reads the stress bench's ASCII raw file and its probe list (gunwale.probes).
 It first regenerates the probe list from the schematic netlist and the deck
 that its first line names (paths from the working folder: the project's root,
 where signoff starts post scripts), and fails unless both hold the same
-devices with the same node pairs. It then prints `hv_vmax_v`, `lv_vmax_v` and
-`mim_vmax_v`: the largest abs VGS, VGD or VDS of any hv (lv) device, and the
-largest abs voltage across any mim, over every point of the transient; and,
-as `# worst hv:` and `# worst lv:` comment lines, the device and pair behind
-the first two. A missing or garbled raw file, a probe that names a node the
-raw file lacks, an empty probe list or a value that is not finite fails with
-a message and exit status 1.
+devices with the same node pairs. It then prints, over every point of the
+transient:
+  `hv_vmax_v`, `lv_vmax_v`: the largest abs VGS, VGD or VDS of any hv (lv) device;
+  `mim_vmax_v`: the largest abs voltage across any mim;
+  `hv_soa_margin_v`, `lv_soa_margin_v`: the least, over every hv (lv) device and
+    each of its six pairs (VGS, VGD, VDS, VGB, VDB, VSB), of the pair's limit on
+    the kit's SOA card less its abs voltage; negative where a pair is past it;
+  `iso_fwd_max_v`, where the probe list holds an isolbox: the largest forward
+    bias (p side less n side) of either of its junctions, negative while both
+    stay reversed;
+and, as `# worst hv:`, `# worst lv:`, `# worst hv soa:`, `# worst lv soa:` and
+`# worst iso:` comment lines, the device, pair and time behind each. A missing
+or garbled raw file, a probe that names a node the raw file lacks, an empty
+probe list, a probe list without hv, lv or mim devices or a value that is not
+finite fails with a message and exit status 1.
 
     python3 -m gunwale.measure caps RUNLOG
 
@@ -306,7 +314,7 @@ def check_probes(entries, netlist_path, deck_path):
     """Fails unless the entries are those generated from the netlist and the deck."""
     try:
         expected = probes.generate(probes.read_text(netlist_path), probes.read_text(deck_path),
-                                   netlist_path, deck_path)
+                                   netlist_path, deck_path, probes.project_include)
     except probes.ProbeError as e:
         raise MeasureError(f"the probe list's sources: {e}") from None
     have = {e[1]: e for e in entries}
@@ -343,33 +351,81 @@ def _difference(raw, a, b, where):
     return values
 
 
-def stress_worst(raw, entries):
-    """{kind: (abs volts, instance, pair, node, node, signed volts, time)} over the
-    whole transient, the first probe keeping a tie."""
+# The kit's SOA cards, V: VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX and VSB_MAX
+# of every MOS model card in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/
+# sg13g2_moshv_parm.lib (hv) and sg13g2_moslv_parm.lib (lv).
+SOA_LIMITS_V = {
+    "hv": {"vgs": 3.0, "vgd": 3.0, "vds": 3.0, "vgb": 3.0, "vdb": 1.6, "vsb": 1.6},
+    "lv": {"vgs": 1.6, "vgd": 1.6, "vds": 1.6, "vgb": 1.6, "vdb": 1.6, "vsb": 1.6},
+}
+# the pairs that hv_vmax_v, lv_vmax_v and mim_vmax_v bound
+VMAX_PAIRS = {"hv": ("vgs", "vgd", "vds"), "lv": ("vgs", "vgd", "vds"), "mim": ("vplates",)}
+REQUIRED_KINDS = ("hv", "lv", "mim")
+
+
+def stress_scan(raw, entries):
+    """(vmax, soa, iso) over the whole transient, each pair's voltage computed once,
+    the first probe keeping a tie:
+      vmax {kind: (abs volts, instance, pair, node, node, signed volts, time)}, the
+        largest abs VGS, VGD or VDS (mim: plate voltage) of each kind;
+      soa {kind: (margin volts, instance, pair, node, node, signed volts, time)} for
+        hv and lv, the least of a pair's SOA limit less its abs voltage over every
+        pair of every device of that kind;
+      iso (volts, instance, pair, node, node, time), the largest forward bias (p side
+        less n side, as the probe list orders each junction) of any isolbox junction;
+        None without an isolbox."""
     if not entries:
         raise MeasureError("the probe list holds no probe")
     time = raw.columns["time"]
-    worst = {}
+    vmax, soa, iso = {}, {}, None
     for kind, instance, pairs in entries:
         for pair, a, b in pairs:
             values = _difference(raw, a, b, f"{kind} {instance} {pair}")
+            if kind == "iso":
+                k = max(range(len(values)), key=lambda i: values[i])
+                if iso is None or values[k] > iso[0]:
+                    iso = (values[k], instance, pair, a, b, time[k])
+                continue
             k = max(range(len(values)), key=lambda i: abs(values[i]))
-            if kind not in worst or abs(values[k]) > worst[kind][0]:
-                worst[kind] = (abs(values[k]), instance, pair, a, b, values[k], time[k])
-    return worst
+            peak = (abs(values[k]), instance, pair, a, b, values[k], time[k])
+            if pair in VMAX_PAIRS.get(kind, ()) and (kind not in vmax or peak[0] > vmax[kind][0]):
+                vmax[kind] = peak
+            if kind in SOA_LIMITS_V:
+                limit = SOA_LIMITS_V[kind].get(pair)
+                if limit is None:
+                    raise MeasureError(f"{kind} {instance}: no SOA limit for pair {pair}")
+                if kind not in soa or limit - peak[0] < soa[kind][0]:
+                    soa[kind] = (limit - peak[0],) + peak[1:]
+    return vmax, soa, iso
+
+
+def stress_worst(raw, entries):
+    """The vmax part of stress_scan."""
+    return stress_scan(raw, entries)[0]
 
 
 def stress_figures(raw, entries):
     """(figures in the order printed, comment lines) of the stress bench."""
-    worst = stress_worst(raw, entries)
-    missing = [kind for kind in probes.KINDS if kind not in worst]
+    worst, soa, iso = stress_scan(raw, entries)
+    missing = [kind for kind in REQUIRED_KINDS if kind not in worst]
     if missing:
         raise MeasureError(f"the probe list holds no {' and no '.join(missing)} device")
-    figures = {f"{kind}_vmax_v": worst[kind][0] for kind in probes.KINDS}
+    figures = {f"{kind}_vmax_v": worst[kind][0] for kind in REQUIRED_KINDS}
+    figures.update({f"{kind}_soa_margin_v": soa[kind][0] for kind in ("hv", "lv")})
     notes = []
     for kind in ("hv", "lv"):
         volts, instance, pair, a, b, signed, t = worst[kind]
         notes.append(f"# worst {kind}: {instance} {pair}, {a} - {b} reads {signed:.4f} V "
+                     f"at {t * 1e6:.4f} us")
+    for kind in ("hv", "lv"):
+        margin, instance, pair, a, b, signed, t = soa[kind]
+        notes.append(f"# worst {kind} soa: {instance} {pair}, {a} - {b} reads {signed:.4f} V "
+                     f"at {t * 1e6:.4f} us, margin {margin:.4f} V to its "
+                     f"{SOA_LIMITS_V[kind][pair]} V card")
+    if iso is not None:
+        figures["iso_fwd_max_v"] = iso[0]
+        volts, instance, pair, a, b, t = iso
+        notes.append(f"# worst iso: {instance} {pair}, {a} - {b} reads {volts:.4f} V "
                      f"at {t * 1e6:.4f} us")
     return figures, notes
 

@@ -68,6 +68,22 @@ def amp_osdi(folder):
     return compile_model(AMP_MODEL.read_text(), folder)
 
 
+def deck_body(path):
+    """A deck's text less its title line, each `.include NAME` of a project file
+    (NAME relative to the deck's folder) given its whole path, so that the body
+    runs from a folder of its own, as signoff reads the deck with its includes."""
+    import re
+    path = Path(path)
+    lines = path.read_text().split("\n")[1:]
+    out = []
+    for line in lines:
+        m = re.match(r"(\.inc\w*)\s+(['\"]?)([^'\"\s]+)\2\s*$", line, re.IGNORECASE)
+        if m and (path.parent / m.group(3)).is_file():
+            line = f'{m.group(1)} "{(path.parent / m.group(3)).resolve()}"'
+        out.append(line)
+    return "\n".join(out)
+
+
 def run_measure(bench, *paths):
     """gunwale.measure as signoff's post script runs it, from the project's root."""
     import subprocess

@@ -1,9 +1,11 @@
-"""The ron bench and its post script (Architecture of release 1, section 8).
+"""The ron benches and their post script (Architecture of release 1, section 8).
 
-The deck runs in ngspice on stand-ins of hv_switch made of plain rppd
-resistors of known value (tests/cases/), against a hand calculation; the
-worst-case picks are tried with unequal values in both orders; logs that a
-figure cannot come from must fail. A missing ngspice or kit fails, never skips.
+The decks (benches/ron.sp for hv_switch, benches/nmos_ron.sp for
+lib_hv_switch_nmos, both with benches/ron_stimulus.inc) run in ngspice on
+stand-ins made of plain rppd resistors of known value (tests/cases/), against
+a hand calculation; the worst-case picks are tried with unequal values in both
+orders; logs that a figure cannot come from must fail. A missing ngspice or
+kit fails, never skips.
 """
 
 import os
@@ -14,7 +16,7 @@ import time
 from pathlib import Path
 
 import pytest
-from spice_kit import figures_of, spice_folder
+from spice_kit import deck_body, figures_of, spice_folder
 from spice_kit import run_measure as _run_measure
 
 from gunwale import measure
@@ -22,6 +24,7 @@ from gunwale import measure
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "ron.sp"
+NMOS_BENCH = ROOT / "benches" / "nmos_ron.sp"
 
 # Hand calculation of an rppd stand-in at the typical res corner, 27 C:
 #   R = rsh x L / W + 2 x R_head
@@ -79,17 +82,16 @@ def test_standin_files_match_the_hand_sizes(name):
     assert a == pytest.approx(STANDINS[name][0]) and b == pytest.approx(STANDINS[name][1])
 
 
-def run_bench(standin, folder):
-    """Run benches/ron.sp on a stand-in as signoff would; (stdout, seconds)."""
+def run_bench(standin, folder, bench=BENCH):
+    """Run a ron deck on a stand-in as signoff would; (stdout, seconds)."""
     exe = spice_folder(folder, "the ron bench")
-    body = BENCH.read_text().split("\n", 1)[1]
     deck = "\n".join([
         f"ron bench on {standin.name}",
         ".lib cornerRES.lib res_typ",
         ".param vdd=1.08",
         ".temp 27",
         f".include {standin}",
-        body,
+        deck_body(bench),
     ])
     (folder / "ron.sp").write_text(deck)
     # One thread per run: ngspice's OpenMP default is two, whatever OMP_NUM_THREADS says.
@@ -120,6 +122,42 @@ def bench_runs(tmp_path_factory):
 
 def run_measure(path):
     return _run_measure("ron", path)
+
+
+def nmos_standin(name, folder):
+    """The stand-in `name` as lib_hv_switch_nmos: the same resistors under the
+    nmos cell's name, for benches/nmos_ron.sp."""
+    text = (CASES / name).read_text()
+    assert text.count(".subckt hv_switch ") == 1
+    path = folder / name.replace("ron_standin", "nmos_ron_standin")
+    path.write_text(text.replace(".subckt hv_switch ", ".subckt lib_hv_switch_nmos "))
+    return path
+
+
+@pytest.mark.parametrize("name", ["ron_standin_rppd_a_high.spice", "ron_standin_rppd_b_high.spice"])
+def test_nmos_deck_reads_the_hand_values(tmp_path, name):
+    """benches/nmos_ron.sp drives its current the other way, from the far
+    terminal into IN: each switch still reads its own resistor, positive."""
+    folder = tmp_path / "run"
+    stdout, _ = run_bench(nmos_standin(name, tmp_path), folder, NMOS_BENCH)
+    ron = measure.parse_ron(stdout)
+    hand_a, hand_b = HAND_OHM[name]
+    assert all(close(r, hand_a) for r in ron["a"]), ron["a"]
+    assert all(close(r, hand_b) for r in ron["b"]), ron["b"]
+    result = run_measure(folder / "run.log")
+    assert result.returncode == 0, result.stderr
+    assert close(figures_of(result.stdout)["ron_max_ohm"], 850.0)
+
+
+@pytest.mark.parametrize("bench, sign", [(BENCH, 1), (NMOS_BENCH, -1)])
+def test_current_direction_of_each_deck(bench, sign):
+    """hv_switch: 10 uA from IN into the far terminal; lib_hv_switch_nmos: from
+    the far terminal into IN. In both IN stays the switch's source."""
+    text = bench.read_text()
+    assert re.findall(r"(?im)^\.param\s+itest\s*=\s*(\S+)\s*$", text) == [f"{sign * 10}u"]
+    assert re.findall(r"(?im)^\.include\s+(\S+)\s*$", text) == ["ron_stimulus.inc"]
+    cell = "hv_switch" if sign > 0 else "lib_hv_switch_nmos"
+    assert re.findall(r"(?im)^X\w+\s.*\s(\S+)\s*$", text) == [cell]
 
 
 def test_bench_prints_only_its_figures(bench_runs):

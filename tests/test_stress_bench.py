@@ -1,13 +1,18 @@
-"""The stress bench, its probe list and its measurement (Architecture of release 1,
-sections 6 and 8).
+"""The stress benches, their probe lists and their measurement (Architecture of
+release 1, sections 6 and 8).
 
-The probe list must hold every device of the cell's schematic, once per
-instance, and the committed list must equal the generator's output; a netlist
-with one device more must fail the measurement's check. The measurement runs
-on an ngspice stand-in of known sources (tests/cases/) against a hand
-calculation; the worst-of picks are tried with unequal values in both orders;
-a garbled or missing raw file, an absent node, a non-finite value and an empty
-probe list must fail. A missing ngspice or kit fails, never skips.
+The probe lists of benches stress (hv_switch) and nmos_stress
+(lib_hv_switch_nmos) must hold every device of the cell's schematic, once per
+instance, with the bulk pairs and the isolbox's junctions, and each committed
+list must equal the generator's output; a netlist with one device more, or a
+list of the old format without bulk pairs, must fail the measurement's check.
+The measurement runs on an ngspice stand-in of known sources (tests/cases/)
+against a hand calculation, SOA margins and isolbox bias included; the SOA
+limits must be the kit's cards, and each pair just past its card must read a
+negative margin, just inside a positive one; the worst-of picks are tried with
+unequal values in both orders; a garbled or missing raw file, an absent node, a
+non-finite value and an empty probe list must fail. A missing ngspice or kit
+fails, never skips.
 """
 
 import math
@@ -19,7 +24,7 @@ import sys
 from pathlib import Path
 
 import pytest
-from spice_kit import spice_folder
+from spice_kit import deck_body, spice_folder
 
 from gunwale import measure, probes
 
@@ -32,21 +37,40 @@ EXTRA = "tests/cases/hv_switch_extra_device.spice"
 STANDIN = "tests/cases/stress_standin.spice"
 STANDIN_DECK = "tests/cases/stress_standin.sp"
 STANDIN_PROBES = "tests/cases/stress_standin_probes.txt"
+NMOS_DECK = "benches/nmos_stress.sp"
+NMOS_PROBES = "benches/nmos_stress_probes.txt"
+# the schematic that the committed nmos probe list names in its first line
+NMOS_NETLIST = probes.HEADER.fullmatch(
+    (ROOT / NMOS_PROBES).read_text().splitlines()[0]).group(1)
+SOA_NETLIST = "tests/cases/soa_limits.spice"
+SOA_DECK = "tests/cases/soa_limits.sp"
+SOA_PROBES = "tests/cases/soa_limits_probes.txt"
+KIT_MODELS = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 # Hand values of the stand-in (tests/cases/stress_standin.sp): P = 0.9 + 0.8 sin,
-# Q = 2.4, R = 0.3, S = 1.1 V.
+# Q = 2.4, R = 0.3, S = 1.1, B = 1.5 V; P spans 0.1 to 1.7 V.
 #   hv:  XMH1 VGD = Q - P reaches 2.4 - (0.9 - 0.8) = 2.3 V
 #        (next: Q - R = 2.1 V, XMH1's VGS and XMH2's VDS)
 #   lv:  XML1 VGS = P reaches 0.9 + 0.8 = 1.7 V (next: XML1 VGD, P - R = 1.4 V)
 #   mim: P - S reaches 0.9 - 0.8 - 1.1 = -1.0 V
-HAND_V = {"hv_vmax_v": 2.4 - (0.9 - 0.8), "lv_vmax_v": 0.9 + 0.8, "mim_vmax_v": 1.1 - (0.9 - 0.8)}
+#   hv soa: XMH1 VDB = P - B reaches 0.1 - 1.5 = -1.4 V, 1.6 - 1.4 = 0.2 V
+#        (next: VSB of XMH1 and XMH2, R - B = -1.2 V, 0.4 V)
+#   lv soa: XML1 VGS = 1.7 V, 1.6 - 1.7 = -0.1 V (next: XML2 VSB = -B, 0.1 V)
+#   iso: XI1 p-well over NWell, P - S reaches 1.7 - 1.1 = 0.6 V (the substrate
+#        junction, 0 - S = -1.1 V, stays reversed)
+HAND_V = {"hv_vmax_v": 2.4 - (0.9 - 0.8), "lv_vmax_v": 0.9 + 0.8, "mim_vmax_v": 1.1 - (0.9 - 0.8),
+          "hv_soa_margin_v": 1.6 - (1.5 - (0.9 - 0.8)), "lv_soa_margin_v": 1.6 - (0.9 + 0.8),
+          "iso_fwd_max_v": 0.9 + 0.8 - 1.1}
 # 1 mV: the 10 ns steps read a 100 kHz peak low by 4 uV; a swapped pair reads
-# 2.1 V or 1.4 V, a factor of two 1.15 V or 0.85 V.
+# 2.1 V or 1.4 V, a factor of two 1.15 V or 0.85 V; a wrong card (3.0 V for
+# VDB) moves a margin by 1.4 V.
 TOLERANCE_V = 1e-3
 
 
 def test_hand_values():
-    assert HAND_V == pytest.approx({"hv_vmax_v": 2.3, "lv_vmax_v": 1.7, "mim_vmax_v": 1.0})
+    assert HAND_V == pytest.approx({"hv_vmax_v": 2.3, "lv_vmax_v": 1.7, "mim_vmax_v": 1.0,
+                                    "hv_soa_margin_v": 0.2, "lv_soa_margin_v": -0.1,
+                                    "iso_fwd_max_v": 0.6})
 
 
 def run_module(module, *args):
@@ -64,49 +88,86 @@ def figures_of(stdout):
 
 def _schematic_devices(path):
     """{kind: count} of the X lines of a netlist, read here without gunwale.probes."""
-    counts = {"hv": 0, "lv": 0, "mim": 0}
+    counts = {"hv": 0, "lv": 0, "mim": 0, "iso": 0}
     for line in (ROOT / path).read_text().splitlines():
-        m = re.match(r"X\w+\s.*\s(sg13_hv_\w+|sg13_lv_\w+|cap_cmim)\s", line, re.IGNORECASE)
+        m = re.match(r"X\w+\s.*\s(sg13_hv_\w+|sg13_lv_\w+|cap_cmim|isolbox)\s", line, re.IGNORECASE)
         if m:
             model = m.group(1).lower()
-            counts["mim" if model == "cap_cmim" else model[5:7]] += 1
+            counts[{"cap_cmim": "mim", "isolbox": "iso"}.get(model, model[5:7])] += 1
     return counts
 
 
-def test_probe_list_holds_every_device():
-    per_cell = _schematic_devices(NETLIST)
+# (netlist, deck, probe list, cell, devices per instance by kind, device names)
+CELLS = {
     # 8 MOS (4 hv, 4 lv) and 2 MIM per instance
-    assert per_cell == {"hv": 4, "lv": 4, "mim": 2}
-    instances = re.findall(r"^X\w+\s.*\shv_switch\s*$", (ROOT / DECK).read_text(),
+    "hv_switch": (NETLIST, DECK, PROBES, {"hv": 4, "lv": 4, "mim": 2, "iso": 0},
+                  ("xma", "xmb", "xmra", "xmrb", "xca", "xcb", "xmna", "xmpa", "xmnb", "xmpb")),
+    # 12 MOS (4 hv, 8 lv), 2 MIM and the isolbox per instance
+    "lib_hv_switch_nmos": (NMOS_NETLIST, NMOS_DECK, NMOS_PROBES, {"hv": 4, "lv": 8, "mim": 2, "iso": 1},
+                           ("xma", "xmb", "xmra", "xmrb", "xca", "xcb", "xiso", "xmn1a", "xmp1a",
+                            "xmn2a", "xmp2a", "xmn1b", "xmp1b", "xmn2b", "xmp2b")),
+}
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_probe_list_holds_every_device(cell):
+    netlist, deck, committed, counts, devices = CELLS[cell]
+    per_cell = _schematic_devices(netlist)
+    assert per_cell == counts
+    instances = re.findall(rf"^X\w+\s.*\s{cell}\s*$", (ROOT / deck).read_text(),
                            re.MULTILINE | re.IGNORECASE)
     assert len(instances) == 2
-    _, _, entries = probes.parse_probes((ROOT / PROBES).read_text())
+    _, _, entries = probes.parse_probes((ROOT / committed).read_text())
     kinds = [e[0] for e in entries]
-    assert len(entries) == 20
+    assert len(entries) == 2 * len(devices) == 2 * sum(counts.values())
     assert {k: kinds.count(k) for k in per_cell} == {k: 2 * n for k, n in per_cell.items()}
     names = [e[1] for e in entries]
-    assert len(set(names)) == 20
+    assert len(set(names)) == len(names)
     for instance in ("xsw_p", "xsw_n"):
-        for device in ("xma", "xmb", "xmra", "xmrb", "xca", "xcb", "xmna", "xmpa", "xmnb", "xmpb"):
+        for device in devices:
             assert f"{instance}.{device}" in names
 
 
 def test_probe_pairs_follow_the_schematic():
-    # XMA OA GA IN IN: switch A of Xsw_p joins INP and XP, of Xsw_n INN and XN;
-    # XMNB DB PH2 VSS VSS: its source is ground
+    # XMA OA GA IN IN: switch A of Xsw_p joins INP and XP, of Xsw_n INN and XN,
+    # its well on IN; XMNB DB PH2 VSS VSS: its source and bulk are ground
     _, _, entries = probes.parse_probes((ROOT / PROBES).read_text())
     by_name = {e[1]: e for e in entries}
     assert by_name["xsw_p.xma"] == ("hv", "xsw_p.xma", (
-        ("vgs", "v(xsw_p.ga)", "v(inp)"), ("vgd", "v(xsw_p.ga)", "v(xp)"), ("vds", "v(xp)", "v(inp)")))
+        ("vgs", "v(xsw_p.ga)", "v(inp)"), ("vgd", "v(xsw_p.ga)", "v(xp)"), ("vds", "v(xp)", "v(inp)"),
+        ("vgb", "v(xsw_p.ga)", "v(inp)"), ("vdb", "v(xp)", "v(inp)"), ("vsb", "v(inp)", "v(inp)")))
     assert by_name["xsw_n.xmb"] == ("hv", "xsw_n.xmb", (
-        ("vgs", "v(xsw_n.gb)", "v(inn)"), ("vgd", "v(xsw_n.gb)", "v(xp)"), ("vds", "v(xp)", "v(inn)")))
+        ("vgs", "v(xsw_n.gb)", "v(inn)"), ("vgd", "v(xsw_n.gb)", "v(xp)"), ("vds", "v(xp)", "v(inn)"),
+        ("vgb", "v(xsw_n.gb)", "v(inn)"), ("vdb", "v(xp)", "v(inn)"), ("vsb", "v(inn)", "v(inn)")))
     assert by_name["xsw_p.xmnb"] == ("lv", "xsw_p.xmnb", (
-        ("vgs", "v(ph2)", "0"), ("vgd", "v(ph2)", "v(xsw_p.db)"), ("vds", "v(xsw_p.db)", "0")))
+        ("vgs", "v(ph2)", "0"), ("vgd", "v(ph2)", "v(xsw_p.db)"), ("vds", "v(xsw_p.db)", "0"),
+        ("vgb", "v(ph2)", "0"), ("vdb", "v(xsw_p.db)", "0"), ("vsb", "0", "0")))
+    # XMPA DA PH1 VDD VDD: its bulk is VDD
+    assert by_name["xsw_n.xmpa"][2][3:] == (
+        ("vgb", "v(ph1)", "v(vdd)"), ("vdb", "v(xsw_n.da)", "v(vdd)"), ("vsb", "v(vdd)", "v(vdd)"))
     assert by_name["xsw_n.xca"] == ("mim", "xsw_n.xca", (("vplates", "v(xsw_n.ga)", "v(xsw_n.da)"),))
 
 
-@pytest.mark.parametrize("netlist, deck, committed", [(NETLIST, DECK, PROBES),
-                                                      (STANDIN, STANDIN_DECK, STANDIN_PROBES)])
+def test_nmos_probe_pairs_follow_the_schematic():
+    # XISO IN IN VSS isolbox: the p-well and the NWell ring on IN, the substrate on VSS;
+    # XMN2A DA NA VSS VSS: the buffer's inner node NA
+    _, _, entries = probes.parse_probes((ROOT / NMOS_PROBES).read_text())
+    by_name = {e[1]: e for e in entries}
+    assert by_name["xsw_n.xiso"] == ("iso", "xsw_n.xiso", (
+        ("vpw_nbl", "v(inn)", "v(inn)"), ("vsub_nbl", "0", "v(inn)")))
+    assert by_name["xsw_p.xmb"] == ("hv", "xsw_p.xmb", (
+        ("vgs", "v(xsw_p.gb)", "v(inp)"), ("vgd", "v(xsw_p.gb)", "v(xn)"), ("vds", "v(xn)", "v(inp)"),
+        ("vgb", "v(xsw_p.gb)", "v(inp)"), ("vdb", "v(xn)", "v(inp)"), ("vsb", "v(inp)", "v(inp)")))
+    assert by_name["xsw_p.xmn2a"] == ("lv", "xsw_p.xmn2a", (
+        ("vgs", "v(xsw_p.na)", "0"), ("vgd", "v(xsw_p.na)", "v(xsw_p.da)"), ("vds", "v(xsw_p.da)", "0"),
+        ("vgb", "v(xsw_p.na)", "0"), ("vdb", "v(xsw_p.da)", "0"), ("vsb", "0", "0")))
+
+
+COMMITTED = [(NETLIST, DECK, PROBES), (NMOS_NETLIST, NMOS_DECK, NMOS_PROBES),
+             (STANDIN, STANDIN_DECK, STANDIN_PROBES), (SOA_NETLIST, SOA_DECK, SOA_PROBES)]
+
+
+@pytest.mark.parametrize("netlist, deck, committed", COMMITTED)
 def test_committed_probe_list_is_the_generators_output(netlist, deck, committed):
     result = run_module("probes", netlist, deck)
     assert result.returncode == 0, result.stderr
@@ -115,11 +176,56 @@ def test_committed_probe_list_is_the_generators_output(netlist, deck, committed)
         f"# generated by python3 -m gunwale.probes from {netlist} and {deck}; do not edit")
 
 
-def test_committed_probe_list_passes_the_check(monkeypatch):
-    netlist, deck, entries = measure.read_probes(ROOT / PROBES)
-    assert (netlist, deck) == (NETLIST, DECK)
+@pytest.mark.parametrize("netlist, deck, committed", COMMITTED[:2])
+def test_committed_probe_list_passes_the_check(monkeypatch, netlist, deck, committed):
+    listed_netlist, listed_deck, entries = measure.read_probes(ROOT / committed)
+    assert (listed_netlist, listed_deck) == (netlist, deck)
     monkeypatch.chdir(ROOT)
     measure.check_probes(entries, netlist, deck)
+
+
+def test_nmos_probe_list_names_the_schematic():
+    # generated from the hand copy in build/ until the cell's generator writes the
+    # schematic; the committed netlists/ copy takes its place then
+    assert NMOS_NETLIST in ("build/netlists/lib_hv_switch_nmos.spice",
+                            "netlists/lib_hv_switch_nmos.spice")
+
+
+def _old_format(text):
+    """A probe list as the generator wrote it before the bulk pairs: VGS, VGD and
+    VDS only, and no isolbox."""
+    lines = [l for l in text.splitlines(keepends=True) if not l.startswith("iso ")]
+    return "".join(re.sub(r" vgb=\S+ vdb=\S+ vsb=\S+", "", l) for l in lines)
+
+
+@pytest.mark.parametrize("committed", [PROBES, NMOS_PROBES])
+def test_old_format_probe_list_fails(tmp_path, committed):
+    text = (ROOT / committed).read_text()
+    old = _old_format(text)
+    assert old != text and "vgb=" not in old and "vds=" in old
+    listed = tmp_path / "stress_probes.txt"
+    listed.write_text(old)
+    with pytest.raises(measure.MeasureError, match="not vgs vgd vds vgb vdb vsb"):
+        measure.read_probes(listed)
+    raw = tmp_path / "stress.raw"
+    nodes = _nodes_of(committed)
+    raw.write_text(synthetic_raw([0.0, 1e-6], {n: [0.0, 0.0] for n in nodes}))
+    result = run_module("measure", "stress", raw, listed)
+    assert result.returncode == 1, result.stdout
+    assert "gunwale.measure:" in result.stderr and "hv_vmax_v" not in result.stdout
+    assert "not vgs vgd vds vgb vdb vsb" in result.stderr
+
+
+def test_probe_list_without_the_isolbox_fails_the_check(tmp_path, monkeypatch):
+    # the bulk pairs in place, the isolbox's lines dropped
+    text = "".join(l for l in (ROOT / NMOS_PROBES).read_text().splitlines(keepends=True)
+                   if not l.startswith("iso "))
+    listed = tmp_path / "stress_probes.txt"
+    listed.write_text(text)
+    netlist, deck, entries = measure.read_probes(listed)
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(measure.MeasureError, match="xsw_p.xiso"):
+        measure.check_probes(entries, netlist, deck)
 
 
 def _with_header(text, netlist, deck):
@@ -169,6 +275,8 @@ def test_edited_probe_list_fails_the_check(tmp_path, monkeypatch, change):
     (".subckt c A B\nX1 A B rppd w=1u l=1u\n.ends\n", "neither"),
     (".subckt c A B\nX1 A B A sg13_lv_nmos w=1u l=0.13u\n.ends\n", "not 4"),
     (".subckt c A B\nX1 A B A A cap_cmim w=1u l=1u\n.ends\n", "not 2"),
+    (".subckt c A B\nX1 A B isolbox l=5u w=5u\n.ends\n", "not 3"),
+    (".subckt c A B\nX1 A B A B isolbox l=5u w=5u\n.ends\n", "not 3"),
     (".subckt c A B\nX1 A B cap_cmim w=1u l=1u\n", "no .ends"),
     ("* nothing\n", "no .subckt"),
 ])
@@ -182,6 +290,44 @@ def test_generator_needs_an_instance():
         probes.generate((ROOT / NETLIST).read_text(), "title\nR1 a 0 1k\n.end\n")
 
 
+CELL = ".subckt c A B\nXM A B A B sg13_hv_nmos w=1u l=0.45u\n.ends\n"
+
+
+def test_generator_reads_instances_in_an_include(tmp_path):
+    # an instance in a project file that the deck includes counts as one in the
+    # deck; the kit's model files are not read
+    (tmp_path / "inner.inc").write_text("* no title\nXb n3 n4 c\n.include deeper.inc\n")
+    (tmp_path / "deeper.inc").write_text("Xc n5 n6 c\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nXa n1 n2 c\n.include inner.inc\n"
+                    ".include $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/diodes.lib\n"
+                    ".include diodes.lib\n.end\n")
+    entries = probes.generate(CELL, deck.read_text(), "cell", str(deck), probes.project_include)
+    assert [e[1] for e in entries] == ["xa.xm", "xb.xm", "xc.xm"]
+    # without the include reader, the deck's own line only
+    assert [e[1] for e in probes.generate(CELL, deck.read_text())] == ["xa.xm"]
+
+
+@pytest.mark.parametrize("deck, message", [
+    ("title\nXa n1 n2 c\n.include absent.inc\n.end\n", "absent.inc"),
+    ("title\nXa n1 n2 c\n.include self.sp\n.end\n", "includes itself"),
+])
+def test_generator_fails_on_a_bad_include(tmp_path, deck, message):
+    path = tmp_path / "self.sp"
+    path.write_text(deck)
+    with pytest.raises(probes.ProbeError, match=message):
+        probes.generate(CELL, path.read_text(), "cell", str(path), probes.project_include)
+
+
+def test_bench_decks_keep_their_instance_lines():
+    # the instance lines stand in each stress deck itself; its include holds none
+    for deck, cell in ((DECK, "hv_switch"), (NMOS_DECK, "lib_hv_switch_nmos")):
+        text = (ROOT / deck).read_text()
+        assert re.findall(r"(?im)^\.include\s+(\S+)\s*$", text) == ["stress_stimulus.inc"]
+        assert re.findall(r"(?im)^(X\w+)\s.*\s" + cell + r"\s*$", text) == ["Xsw_p", "Xsw_n"]
+    assert not re.search(r"(?im)^X", (ROOT / "benches" / "stress_stimulus.inc").read_text())
+
+
 def test_generator_cli_fails_on_a_missing_file(tmp_path):
     result = run_module("probes", tmp_path / "absent.spice", DECK)
     assert result.returncode == 1 and "gunwale.probes:" in result.stderr and not result.stdout
@@ -192,16 +338,17 @@ def test_generator_cli_fails_on_a_missing_file(tmp_path):
 def run_deck(deck, cells, folder, vdd=1.32):
     """Run a deck on a cell netlist at tt, 27 C, as signoff would; its stdout."""
     exe = spice_folder(folder, "the stress decks")
-    body = (ROOT / deck).read_text().split("\n", 1)[1]
     text = "\n".join([
         f"{Path(deck).name} on {Path(cells).name}",
         ".lib cornerMOSlv.lib mos_tt",
         ".lib cornerMOShv.lib mos_tt",
         ".lib cornerCAP.lib cap_typ",
+        # the isolbox
+        ".lib cornerDIO.lib dio_tt",
         f".param vdd={vdd}",
         ".temp 27",
         f".include {ROOT / cells}",
-        body,
+        deck_body(ROOT / deck),
     ])
     (folder / "run.sp").write_text(text)
     # One thread per run: ngspice's OpenMP default is two, whatever OMP_NUM_THREADS says.
@@ -230,6 +377,13 @@ def bench_run(tmp_path_factory):
     return folder, stdout
 
 
+@pytest.fixture(scope="module")
+def nmos_bench_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("nmos_stress_schematic")
+    stdout = run_deck(NMOS_DECK, NMOS_NETLIST, folder)
+    return folder, stdout
+
+
 def test_standin_reads_the_hand_values(standin_run):
     result = run_module("measure", "stress", standin_run / "stress.raw", STANDIN_PROBES)
     assert result.returncode == 0, result.stderr
@@ -237,9 +391,15 @@ def test_standin_reads_the_hand_values(standin_run):
     assert sorted(figures) == sorted(HAND_V)
     for name, hand in HAND_V.items():
         assert abs(figures[name] - hand) <= TOLERANCE_V, (name, figures[name], hand)
-    # the device and pair behind each, with the sign of the peak
+    # the device and pair behind each, with the sign of the peak and its time
     assert "# worst hv: xs.xmh1 vgd, v(q) - v(p) reads 2.3" in result.stdout
     assert "# worst lv: xs.xml1 vgs, v(p) - 0 reads 1.7" in result.stdout
+    assert re.search(r"^# worst hv soa: xs\.xmh1 vdb, v\(p\) - v\(b\) reads -1\.4000 V at "
+                     r"1?7\.5\d* us, margin 0\.2000 V to its 1\.6 V card$", result.stdout, re.M)
+    assert re.search(r"^# worst lv soa: xs\.xml1 vgs, v\(p\) - 0 reads 1\.7000 V at 1?2\.5\d* us, "
+                     r"margin -0\.1000 V to its 1\.6 V card$", result.stdout, re.M)
+    assert re.search(r"^# worst iso: xs\.xi1 vpw_nbl, v\(p\) - v\(s\) reads 0\.6000 V at 1?2\.5\d* us$",
+                     result.stdout, re.M)
 
 
 def test_bench_writes_the_probed_nodes(bench_run):
@@ -255,17 +415,60 @@ def test_bench_writes_the_probed_nodes(bench_run):
     result = run_module("measure", "stress", folder / "stress.raw", PROBES)
     assert result.returncode == 0, result.stderr
     figures = figures_of(result.stdout)
-    assert sorted(figures) == ["hv_vmax_v", "lv_vmax_v", "mim_vmax_v"]
+    assert sorted(figures) == ["hv_soa_margin_v", "hv_vmax_v", "lv_soa_margin_v", "lv_vmax_v",
+                               "mim_vmax_v"]
     # an inverter's off device holds the whole supply, 1.32 V
     assert figures["lv_vmax_v"] >= 1.32 - 1e-3
+    # each printed to six digits
+    assert figures["lv_soa_margin_v"] <= 1.6 - figures["lv_vmax_v"] + 1e-5
+    assert figures["hv_soa_margin_v"] <= 3.0 - figures["hv_vmax_v"] + 1e-5
     assert all(math.isfinite(v) and 0 < v < 5 for v in figures.values())
+
+
+def test_nmos_bench_writes_the_probed_nodes(nmos_bench_run):
+    """The schematic run of the nmos bench, isolbox included: every probe names a
+    vector of its raw file, and the measurement runs on it."""
+    folder, stdout = nmos_bench_run
+    assert not re.search(r"^\s*\w+\s*=\s*[-+.\d]", stdout, re.MULTILINE), stdout
+    raw = measure.read_raw(folder / "stress.raw")
+    assert raw.columns["time"][-1] >= 15e-6
+    for node in _nodes_of(NMOS_PROBES):
+        assert node in raw.columns, node
+    result = run_module("measure", "stress", folder / "stress.raw", NMOS_PROBES)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert sorted(figures) == ["hv_soa_margin_v", "hv_vmax_v", "iso_fwd_max_v", "lv_soa_margin_v",
+                               "lv_vmax_v", "mim_vmax_v"]
+    assert figures["lv_vmax_v"] >= 1.32 - 1e-3
+    # the p-well and the NWell ring share IN: that junction reads 0 V, the
+    # substrate junction some 3 V reversed
+    assert figures["iso_fwd_max_v"] == 0.0
+    assert "# worst iso: xsw_p.xiso vpw_nbl, v(inp) - v(inp) reads 0.0000 V" in result.stdout
+    assert all(math.isfinite(v) for v in figures.values())
+
+
+def test_nmos_raw_without_a_probed_node_fails(nmos_bench_run, tmp_path):
+    """A node that the probe list names and the simulated netlist lacks (as an
+    extracted cell without the label would) fails, naming the node."""
+    folder, _ = nmos_bench_run
+    text = (folder / "stress.raw").read_text()
+    assert text.count("\tv(xsw_n.na)\t") == 1
+    raw = tmp_path / "stress.raw"
+    raw.write_text(text.replace("\tv(xsw_n.na)\t", "\tv(xsw_n.other)\t"))
+    result = run_module("measure", "stress", raw, NMOS_PROBES)
+    assert result.returncode == 1
+    assert "v(xsw_n.na)" in result.stderr and "hv_vmax_v" not in result.stdout
 
 
 # --- synthetic raw files ---------------------------------------------------
 
-def _committed_nodes():
-    _, _, entries = probes.parse_probes((ROOT / PROBES).read_text())
+def _nodes_of(committed):
+    _, _, entries = probes.parse_probes((ROOT / committed).read_text())
     return sorted({n for _, _, pairs in entries for _, a, b in pairs for n in (a, b)} - {"0"})
+
+
+def _committed_nodes():
+    return _nodes_of(PROBES)
 
 
 def synthetic_raw(time, vectors, title="synthetic"):
@@ -282,9 +485,11 @@ def synthetic_raw(time, vectors, title="synthetic"):
     return "\n".join(lines) + "\n\n"
 
 
-def standin_vectors(p, s):
-    """v(p), v(q), v(r), v(s) of the stand-in at three instants; q = r = 0."""
-    return {"v(p)": p, "v(q)": [0.0] * 3, "v(r)": [0.0] * 3, "v(s)": s}
+def standin_vectors(p, s, q=None, b=None):
+    """v(p), v(q), v(r), v(s), v(b) of the stand-in at three instants; r = 0, and
+    q and b too unless given."""
+    zero = [0.0] * len(p)
+    return {"v(p)": p, "v(q)": q or zero, "v(r)": zero, "v(s)": s, "v(b)": b or zero}
 
 
 TIME = [0.0, 1e-6, 2e-6]
@@ -302,7 +507,9 @@ def test_worst_device_in_both_orders(tmp_path, order):
     raw.write_text(synthetic_raw(TIME, standin_vectors(p, s)))
     result = run_module("measure", "stress", raw, STANDIN_PROBES)
     assert result.returncode == 0, result.stderr
-    assert figures_of(result.stdout) == {"hv_vmax_v": 2.0, "lv_vmax_v": 2.0, "mim_vmax_v": 2.0}
+    figures = figures_of(result.stdout)
+    assert {k: figures[k] for k in ("hv_vmax_v", "lv_vmax_v", "mim_vmax_v")} == {
+        "hv_vmax_v": 2.0, "lv_vmax_v": 2.0, "mim_vmax_v": 2.0}
     assert f"# worst hv: {hv} " in result.stdout
     assert f"# worst lv: {lv} " in result.stdout
 
@@ -319,6 +526,167 @@ def test_stress_worst_in_both_orders(order):
     assert worst["hv"][:2] == (2.0, hv) and worst["lv"][:2] == (2.0, lv)
 
 
+# SOA: with R = S = B = 0, XMH1's VDB is P and XMH2's is Q, both against the
+# 1.6 V card; the other pairs of either stay inside theirs (VGD of XMH1, Q - P,
+# is 0.05 V; XMH2's VGD and VDS read Q against 3.0 V). XML1's VGS, P, is past
+# the lv card in both: the lv pick is the first of XML1's three equal pairs.
+#   first worse:  P 1.7 (-0.1 V), Q 1.65 (-0.05 V) -> xs.xmh1 vdb, -0.1 V
+#   second worse: P 1.65, Q 1.7 -> xs.xmh2 vdb, -0.1 V
+SOA_ORDERS = {"first worse": ([0.0, 1.7, 0.0], [0.0, 1.65, 0.0], "xs.xmh1"),
+              "second worse": ([0.0, 1.65, 0.0], [0.0, 1.7, 0.0], "xs.xmh2")}
+
+
+@pytest.mark.parametrize("order", sorted(SOA_ORDERS))
+def test_soa_margin_worst_in_both_orders(tmp_path, order):
+    p, q, hv = SOA_ORDERS[order]
+    text = synthetic_raw(TIME, standin_vectors(p, [0.0] * 3, q=q))
+    raw = measure.parse_raw(text)
+    _, _, entries = probes.parse_probes((ROOT / STANDIN_PROBES).read_text())
+    for listed in (entries, list(reversed(entries))):
+        _, soa, _ = measure.stress_scan(raw, listed)
+        assert soa["hv"][:3] == (pytest.approx(-0.1), hv, "vdb")
+        assert soa["hv"][6] == 1e-6
+    path = tmp_path / "stress.raw"
+    path.write_text(text)
+    result = run_module("measure", "stress", path, STANDIN_PROBES)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result.stdout)
+    assert figures["hv_soa_margin_v"] == pytest.approx(-0.1, abs=1e-9)
+    assert figures["lv_soa_margin_v"] == pytest.approx(1.6 - max(p), abs=1e-9)
+    assert f"# worst hv soa: {hv} vdb, " in result.stdout
+    assert f"# worst lv soa: xs.xml1 vgs, v(p) - 0 reads {max(p):.4f}" in result.stdout
+
+
+# The isolbox XI1 (isosub P, NWell S, bn ground): its p-well junction reads
+# P - S, its substrate junction 0 - S.
+#   p-well worse:    P 0.5, S 0     -> vpw_nbl 0.5 V (vsub_nbl 0)
+#   substrate worse: P -0.2, S -0.4 -> vsub_nbl 0.4 V (vpw_nbl 0.2 V)
+#   both reversed:   P 0.5, S 1.0   -> vpw_nbl -0.5 V (vsub_nbl -1.0 V)
+ISO_CASES = {"p-well worse": ([0.0, 0.5, 0.0], [0.0] * 3, 0.5, "vpw_nbl"),
+             "substrate worse": ([0.0, -0.2, 0.0], [0.0, -0.4, 0.0], 0.4, "vsub_nbl"),
+             "both reversed": ([0.5] * 3, [1.0] * 3, -0.5, "vpw_nbl")}
+
+
+@pytest.mark.parametrize("case", sorted(ISO_CASES))
+def test_iso_forward_bias_in_both_orders(tmp_path, case):
+    p, s, hand, pair = ISO_CASES[case]
+    text = synthetic_raw(TIME, standin_vectors(p, s))
+    raw = measure.parse_raw(text)
+    _, _, entries = probes.parse_probes((ROOT / STANDIN_PROBES).read_text())
+    # the junctions in the list's order and reversed
+    flipped = [(k, i, tuple(reversed(pairs)) if k == "iso" else pairs) for k, i, pairs in entries]
+    for listed in (entries, flipped):
+        _, _, iso = measure.stress_scan(raw, listed)
+        assert iso[:3] == (pytest.approx(hand), "xs.xi1", pair)
+    path = tmp_path / "stress.raw"
+    path.write_text(text)
+    result = run_module("measure", "stress", path, STANDIN_PROBES)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["iso_fwd_max_v"] == pytest.approx(hand, abs=1e-9)
+    assert f"# worst iso: xs.xi1 {pair}, " in result.stdout
+
+
+def test_no_isolbox_prints_no_iso_figure(tmp_path):
+    # the hv_switch probe list holds no isolbox: the figure is left out, not zero
+    raw = tmp_path / "stress.raw"
+    raw.write_text(synthetic_raw([0.0, 1e-6], {n: [0.0, 0.0] for n in _committed_nodes()}))
+    result = run_module("measure", "stress", raw, PROBES)
+    assert result.returncode == 0, result.stderr
+    assert "iso_fwd_max_v" not in result.stdout and "# worst iso" not in result.stdout
+
+
+# --- the kit's SOA cards ----------------------------------------------------
+
+_CARD = re.compile(r"\b(V[GDS][SDB]_MAX)\s*=\s*([-+.\deE]+)")
+
+
+def kit_cards(name):
+    """[{pair: volts}] of each model card's SOA limits in the kit's file `name`."""
+    path = KIT_MODELS / name
+    if not path.is_file():
+        pytest.fail(f"the kit's {name} is missing under PDK_ROOT ({path})")
+    cards, current = [], None
+    for line in path.read_text().splitlines():
+        if re.match(r"\s*\.model\b", line, re.IGNORECASE):
+            current = {}
+            cards.append(current)
+        for key, value in _CARD.findall(line):
+            assert current is not None, line
+            current[key[:3].lower()] = float(value)
+    return [card for card in cards if card]
+
+
+@pytest.mark.parametrize("kind, name", [("hv", "sg13g2_moshv_parm.lib"),
+                                        ("lv", "sg13g2_moslv_parm.lib")])
+def test_soa_limits_are_the_kits_cards(kind, name):
+    cards = kit_cards(name)
+    # nmos and pmos, each plain and rf: four cards in each file (five in the lv one)
+    assert len(cards) >= 4
+    for card in cards:
+        assert card == measure.SOA_LIMITS_V[kind]
+
+
+def test_soa_limits_by_hand():
+    assert measure.SOA_LIMITS_V == {
+        "hv": {"vgs": 3.0, "vgd": 3.0, "vds": 3.0, "vgb": 3.0, "vdb": 1.6, "vsb": 1.6},
+        "lv": {"vgs": 1.6, "vgd": 1.6, "vds": 1.6, "vgb": 1.6, "vdb": 1.6, "vsb": 1.6}}
+
+
+# One pair of one device just past or just inside its card (tests/cases/soa_limits.*):
+# the pair's first node at X = limit +- 1 mV and its second at 0 (or the reverse,
+# for a negative pair), the device's two other nodes at X / 2, every other node at
+# 0: each other pair then reads X / 2 or 0, at most 1.5005 V, inside even the
+# 1.6 V cards by 0.0995 V. The margin is -1 mV past the card, +1 mV inside it.
+_TERMINALS = {"vgs": "gs", "vgd": "gd", "vds": "ds", "vgb": "gb", "vdb": "db", "vsb": "sb"}
+LIMIT_CASES = [(kind, pair, step, sign)
+               for kind in ("hv", "lv") for pair in probes.MOS_PAIRS
+               for step in (1e-3, -1e-3) for sign in (1, -1)]
+
+
+def limit_raw(kind, pair, volts):
+    """A raw file of soa_limits with one pair of the `kind` device at `volts`."""
+    prefix = "h" if kind == "hv" else "l"
+    first, second = _TERMINALS[pair]
+    if volts < 0:
+        first, second, volts = second, first, -volts
+    nodes = {t: volts / 2 for t in "dgsb"}
+    nodes[first], nodes[second] = volts, 0.0
+    vectors = {f"v({p}{t})": [0.0, 0.0] for p in "hl" for t in "dgsb"}
+    for t, v in nodes.items():
+        vectors[f"v({prefix}{t})"] = [0.0, v]
+    return synthetic_raw([0.0, 1e-6], vectors)
+
+
+@pytest.mark.parametrize("kind, pair, step, sign", LIMIT_CASES)
+def test_soa_margin_just_past_and_inside_each_card(kind, pair, step, sign):
+    limit = measure.SOA_LIMITS_V[kind][pair]
+    raw = measure.parse_raw(limit_raw(kind, pair, sign * (limit + step)))
+    _, _, entries = probes.parse_probes((ROOT / SOA_PROBES).read_text())
+    figures, notes = measure.stress_figures(raw, entries)
+    margin = figures[f"{kind}_soa_margin_v"]
+    assert margin == pytest.approx(-step, abs=1e-9)
+    assert (margin < 0) == (step > 0)
+    device = "xt.xmh" if kind == "hv" else "xt.xml"
+    assert any(n.startswith(f"# worst {kind} soa: {device} {pair}, ") for n in notes), notes
+    # the other kind rests at 0 V: its whole card is left
+    other = "lv" if kind == "hv" else "hv"
+    assert figures[f"{other}_soa_margin_v"] == pytest.approx(min(measure.SOA_LIMITS_V[other].values()))
+
+
+@pytest.mark.parametrize("pair, volts, margin", [("vgb", 3.001, -1e-3), ("vgb", 2.999, 1e-3),
+                                                 ("vsb", 1.601, -1e-3), ("vsb", 1.599, 1e-3)])
+def test_hv_soa_margin_past_and_inside_the_card(tmp_path, pair, volts, margin):
+    """The cases of the plan, through the post script: VGB 3.0 V + 1 mV and VSB
+    1.6 V + 1 mV read -1 mV, 1 mV under reads +1 mV; the exit status stays 0, the
+    row's min = 0 judges the sign."""
+    raw = tmp_path / "stress.raw"
+    raw.write_text(limit_raw("hv", pair, volts))
+    result = run_module("measure", "stress", raw, SOA_PROBES)
+    assert result.returncode == 0, result.stderr
+    assert figures_of(result.stdout)["hv_soa_margin_v"] == pytest.approx(margin, abs=1e-9)
+    assert f"# worst hv soa: xt.xmh {pair}, " in result.stdout
+
+
 GOOD = synthetic_raw(TIME, standin_vectors([0.0, 2.0, 0.0], [0.0, 0.0, 1.5]))
 
 BAD_RAWS = {
@@ -333,12 +701,13 @@ BAD_RAWS = {
     "garbled bytes": GOOD[:200] + "\x00\x1b[2J" + GOOD[200:],
     "garbled header": GOOD.replace("No. Points: 3", "No. Points: three"),
     "wrong point count": GOOD.replace("No. Points: 3", "No. Points: 4"),
-    "wrong variable count": GOOD.replace("No. Variables: 5", "No. Variables: 6"),
+    "wrong variable count": GOOD.replace("No. Variables: 6", "No. Variables: 7"),
     "point indices out of order": GOOD.replace("\n 1\t", "\n 2\t", 1),
     "time going back": GOOD.replace("1.000000000000000e-06", "3.000000000000000e-06", 1),
     "not time first": GOOD.replace("\t0\ttime\ttime", "\t0\tfreq\tfrequency"),
-    "one point": synthetic_raw([0.0], {"v(p)": [0.0], "v(q)": [0.0], "v(r)": [0.0], "v(s)": [0.0]}),
-    "absent node": synthetic_raw(TIME, {"v(p)": [0.0] * 3, "v(q)": [0.0] * 3, "v(r)": [0.0] * 3}),
+    "one point": synthetic_raw([0.0], {n: [0.0] for n in ("v(p)", "v(q)", "v(r)", "v(s)", "v(b)")}),
+    "absent node": synthetic_raw(TIME, {n: [0.0] * 3 for n in ("v(p)", "v(q)", "v(r)", "v(b)")}),
+    "absent bulk node": synthetic_raw(TIME, {n: [0.0] * 3 for n in ("v(p)", "v(q)", "v(r)", "v(s)")}),
     "nan": synthetic_raw(TIME, standin_vectors([0.0, float("nan"), 0.0], [0.0] * 3)),
     "infinite": synthetic_raw(TIME, standin_vectors([0.0] * 3, [0.0, float("inf"), 0.0])),
 }

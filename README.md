@@ -43,7 +43,7 @@ steps while working.
                         measure (bench figures), probes (stress probe list), ringcheck (ring checker)
     scripts/tile.py     builds every cell of a block into build/ (GDS, SPICE, LEF)
     netlists/ lef/      generated views, committed, held equal to the built ones by signoff
-    benches/            ngspice decks, one per bench
+    benches/            ngspice decks, one per bench; *.inc, the stimulus that two decks share
     studies/            design studies behind the choices in docs/
     signoff/            the configuration, the locked specification and the pending list
     docs/               hv_switch.md (the switch study and cell), input_caps.md (C_in and C_fb),
