@@ -342,6 +342,14 @@ def _build(name, dev, w_um, l_um, cw, cl, ring, ly):
         # one flat cell: Magic keeps the nmos bodies on the isolated p-well's net only
         # when the devices and the isolbox are drawn in the same cell
         top.flatten(-1, True)
+        # the inner nets named on their metal (texts on the drawing layer, no pin): the
+        # project's own extraction takes Magic's names, and the benches probe these nets
+        x_na = x_inv + 1.0
+        for a, b, metal, x, y in (('GA', 'GB', 'Metal2', x_stack + 0.85, ya - 0.65),
+                                  ('NA', 'NB', 'Metal1', x_na, y_inv + INV_WN + 0.7),
+                                  ('DA', 'DB', 'Metal5', x_out + 2.55, (y_inv + INV_WN + 1.6 + y_cap) / 2)):
+            for net, xn in ((a, x), (b, 2 * xc - x)):
+                top.shapes(layer(ly, metal)).insert(pya.Text(net, pya.Trans(um(xn), um(y))))
         return Cell(name, top, spice(name, dev, w_um, l_um, ng, cw, cl,
                                      iso=(round(l_iso, 3), round(w_iso, 3))), ports)
     return Cell(name, top, spice(name, dev, w_um, l_um, ng, cw, cl), ports)
