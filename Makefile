@@ -56,7 +56,7 @@ isoextract:
 isolvs: tile
 	@py=$(PY); test -x "$$py" || py="$(PYTHON_EXE)"; \
 	st=0; for c in $(ISO_CELLS); do \
-	  PYTHONPATH=. $$py -m gunwale.isoextract lvs build/gds/$$c.gds $$c netlists/$$c.spice || st=1; \
+	  PYTHONPATH=. $$py -m gunwale.isoextract lvs build/gds/$$c.gds $$c build/netlists/$$c.spice || st=1; \
 	done; exit $$st
 
 drc: tile

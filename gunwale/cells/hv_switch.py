@@ -200,8 +200,11 @@ def _build(name, dev, w_um, l_um, cw, cl, ring, ly):
     ring_w = 0.6
     margin = 1.2                                 # outer ring to the parts inside
     cap_gap = 3.0                                # MIM to MIM
-    x_cap = ring_w + margin + 0.6                # MIM left edge (M5 plate 0.6 outside)
-    xc = x_cap + cw + cap_gap / 2                # centre line of the cell
+    # centre line of the cell: the boot capacitors' row or the hv devices with their
+    # rings, whichever is wider, inside the outer ring with its margin
+    hv_half = 3.5 + s_w + 0.62 + 0.6 + ring_w + (ISO_SPACE + ISO_RING if iso else 0.31)
+    xc = max(ring_w + margin + 0.6 + cw + cap_gap / 2, ring_w + margin + hv_half)
+    x_cap = xc - cw - cap_gap / 2                # MIM left edge (M5 plate 0.6 outside)
     y_inv = ring_w + 1.2                         # lv nmos Activ bottom
     y_pmos = y_inv + INV_WN + 1.4                # lv pmos Activ bottom
     y_ntap = y_pmos + INV_WP + 0.5               # lv n-well tap, under the VDD rail
