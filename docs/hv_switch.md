@@ -404,3 +404,56 @@ finding.
   41.6 fF. It passes.
 - Magic's devices carry the bodies on IN: each of the ten sg13_hv_nmos
   fingers and reset devices has its fourth node on IN.
+
+### The project's rows on the extracted cell
+
+`signoff run signoff/bridge_input.toml -v`, 8 cores, working tree of commit
+9e0b1b3 (figures from `build/signoff/bridge_input/spec/values.csv`), on the
+project's own extraction. Benches `nmos_ron` and `nmos_stress` are the ron
+and stress benches pointed at this cell (`benches/nmos_ron.sp`,
+`benches/nmos_stress.sp`, the stimulus shared through `benches/*_stimulus.inc`);
+the nmos ron bench drives its 10 uA from the far terminal into IN, so that IN
+stays the source, as on the pmos. The SOA margins are the least, over every
+device, pair and time point, of the kit's card (hv: VGS, VGD, VGB, VDS 3.0 V;
+VDB, VSB 1.6 V; lv: 1.6 V) less the abs voltage.
+
+| corner | nmos_ron (ohm, 1.08 V) | nmos_ron_vdd_1v0 (ohm) | nmos_hv_stress (V) | nmos_lv_stress (V) | nmos_hv_soa (V) | nmos_lv_soa (V) | ron under boot_cap_fifth (ohm) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 449 | 592 | 1.217 | 1.3280 | 0.468 | 0.272 | 4,375 |
+| ss_hot | **700** | **914** | 1.238 | 1.3280 | 0.451 | 0.272 | 4,735 |
+| ss_cold | 488 | 748 | **1.244** | 1.3285 | **0.440** | 0.272 | 56,139 |
+| ff_hot | 481 | 578 | 1.183 | 1.3286 | 0.502 | 0.271 | 2,059 |
+| ff_cold | 290 | 375 | 1.189 | 1.3300 | 0.487 | 0.270 | 2,822 |
+| sf_cold | 430 | 630 | 1.227 | **1.3313** | 0.460 | **0.269** | 42,492 |
+| fs_cold | 316 | 419 | 1.212 | 1.3279 | 0.471 | 0.272 | 3,182 |
+
+- Row nmos_ron (max 1000 ohm): worst 700 ohm at ss_hot. Passes. The schematic
+  reads 653 ohm there (the same bench with `--schematic`): the extracted gate
+  wiring lowers the boot ratio.
+- Row nmos_ron_mc (40 samples at tt): 442 to 460 ohm, mean 451, sigma 4.1.
+  Passes.
+- Stretch row nmos_ron_vdd_1v0: worst 914 ohm at ss_hot. Met, with less
+  margin than the pmos cell's 683 ohm.
+- Row nmos_hv_stress (max 3.3 V): worst 1.244 V. Rows nmos_hv_soa and
+  nmos_lv_soa: margins 0.440 V and 0.269 V; the hv margin is set, as on the pmos
+  cell, by VDB of a reset device, whose drain is the other switch's gate.
+- Stretch row nmos_lv_stress: missed, 1.3279 to 1.3313 V against 1.32 V, the lv
+  buffers overshooting VDD as the pmos cell's inverters do; carried in the
+  pending row of stretch row lv_stress.
+- The boot capacitors see up to 3.06 V across their plates on this cell
+  (`mim_vmax_v`, tt), against 1.80 V on the pmos cell: the top plate rides at
+  IN plus the boot step while the bottom plate swings 0 to VDD. No row bounds
+  it; the kit's documents read so far give no MIM voltage rating.
+- Planted fault `boot_cap_fifth` (the same patch; the generator then draws this
+  cell's boot capacitors 5.37 um square), judged on row nmos_ron by the
+  project's fault entry `boot_cap_fifth_nmos`: caught at every corner, 2,059 to
+  56,139 ohm against 1000 ohm (the study's schematic read 1,485 to 4,722 ohm).
+  On this cell the fault that the pmos cell misses (921 ohm) is caught by a
+  wide margin, as the architecture's section 3.1 expected from its boot ratio.
+- Run cost: the nmos_ron deck 3.7 to 4.1 CPU-s a run and nmos_stress 3.9 to 4.5
+  on the schematic; 54 and 7 runs in a full run.
+
+Before the block can take this switch the open-switch leakage bench has to
+weigh it (architecture, section 3.1), and its floor plan must keep the
+isolbox's keep-outs, which the library cell does not draw: 2.2 um to NWell of
+another net and 3.2 um between the INP and INN nBuLays (the study's section 4).
