@@ -366,7 +366,7 @@ Ports `IN OA OB PH1 PH2 VDD VSS`, as the pmos cell's, each labelled on metal.
   the isolated p-well's net only when the devices and the isolbox are in one
   cell (section (c) above).
 - Size 32.00 um x 43.26 um, 1,384 um2, against 3,254 um2 for the pmos cell
-  (`signoff run signoff/bridge_input.toml`, working tree of commit c02c79f).
+  (`signoff run signoff/bridge_input.toml`, commit e777830).
 
 ### Sign-off of the cell, and what signoff cannot judge
 
@@ -407,8 +407,8 @@ finding.
 
 ### The project's rows on the extracted cell
 
-`signoff run signoff/bridge_input.toml -v`, 8 cores, working tree of commit
-9e0b1b3 (figures from `build/signoff/bridge_input/spec/values.csv`), on the
+`signoff run signoff/bridge_input.toml -v`, 8 cores, commit e777830
+(figures from `build/signoff/bridge_input/spec/values.csv`), on the
 project's own extraction. Benches `nmos_ron` and `nmos_stress` are the ron
 and stress benches pointed at this cell (`benches/nmos_ron.sp`,
 `benches/nmos_stress.sp`, the stimulus shared through `benches/*_stimulus.inc`);
@@ -451,7 +451,9 @@ VDB, VSB 1.6 V; lv: 1.6 V) less the abs voltage.
   On this cell the fault that the pmos cell misses (921 ohm) is caught by a
   wide margin, as the architecture's section 3.1 expected from its boot ratio.
 - Run cost: the nmos_ron deck 3.7 to 4.1 CPU-s a run and nmos_stress 3.9 to 4.5
-  on the schematic; 54 and 7 runs in a full run.
+  on the schematic (`signoff sim signoff/bridge_input.toml nmos_ron --schematic
+  --samples 0 --at vdd=1.08`, and nmos_stress at 1.32 V, one run a corner, commit
+  fafb876); 54 and 7 runs in a full run.
 
 Before the block can take this switch the open-switch leakage bench has to
 weigh it (architecture, section 3.1), and its floor plan must keep the
