@@ -22,7 +22,10 @@ commit dd58ba8). The figure includes signoff's extraction of the cell
 | zin | 7 | 40 s | not built | | |
 | cdac | 47 | 8 s | not built | | |
 | ratio | 7 | 20 s | not built | | |
+| nmos_ron (the project's rows nmos_ron, nmos_ron_vdd_1v0: 7 each; nmos_ron_mc: 40) | 54 | 8 s (row ron's) | 3.7 to 4.1 on the schematic (`signoff sim ... nmos_ron --schematic`, commit fafb876) | | about 220 |
+| nmos_stress (rows nmos_hv_stress, nmos_lv_stress, nmos_hv_soa, nmos_lv_soa share runs) | 7 | 20 s (row hv_stress's) | 3.9 to 4.5 on the schematic (same commit) | | about 30 |
 | faults: boot_cap_fifth on row ron | 7 | 8 s | 5.8 s wall a run, serial | | about 45 |
+| faults: boot_cap_fifth_nmos on row nmos_ron (the project's entry) | 7 | 8 s | | | about 30 |
 
 The ron run, 6.4 CPU-s of deck and post script, is under its 8 s ceiling;
 with signoff's extraction it reaches 8.1 CPU-s on one core.
@@ -33,29 +36,32 @@ with signoff's extraction it reaches 8.1 CPU-s on one core.
 cores); seconds from `build/signoff/bridge_input/report.json`, which gives wall
 time per check:
 
-| check | commit dd58ba8 (hv_switch; ron, stress) | commit e1a81e9 (five cells; ron, stress, caps) |
-|---|---:|---:|
-| lock | 0.1 | 0.0 |
-| drc | 28.2 | 29 |
-| lvs | 1.0 | 10 |
-| pex | 1.0 | 10 |
-| lef | 0.1 | 1 |
-| spec | 211.3 (61 runs) | 223 (108 runs) |
-| rebuilt | 0.1 | 0.0 |
-| faults | 48.2 (boot_cap_fifth) | 43 (boot_cap_fifth, guard_ring_deleted) |
-| whole run, wall | 261.2 s | 267.8 s |
-| whole run, CPU (user and sys) | 466.8 CPU-s | 501.0 CPU-s |
+| check | commit dd58ba8 (hv_switch; ron, stress) | commit e1a81e9 (five cells; ron, stress, caps) | commit 42e6146 (six cells; ron, stress, caps, nmos_ron, nmos_stress) |
+|---|---:|---:|---:|
+| lock | 0.1 | 0.0 | 0.0 |
+| drc | 28.2 | 29 | 19.9 |
+| lvs | 1.0 | 10 | 11.5 |
+| pex | 1.0 | 10 | 11.5 |
+| lef | 0.1 | 1 | 0.3 |
+| spec | 211.3 (61 runs) | 223 (108 runs) | 225.8 (169 runs) |
+| rebuilt | 0.1 | 0.0 | 0.1 |
+| faults | 48.2 (boot_cap_fifth) | 43 (boot_cap_fifth, guard_ring_deleted) | 46.3 (boot_cap_fifth, boot_cap_fifth_nmos, guard_ring_deleted) |
+| whole run, wall | 261.2 s | 267.8 s | 273.6 s |
+| whole run, CPU (user and sys) | 466.8 CPU-s | 501.0 CPU-s | 516.9 CPU-s |
 
 ## Whole run
 
 | run | wall | CPU |
 |---|---:|---:|
+| `taskset -c 0,1 signoff run signoff/bridge_input.toml -v`, commit 42e6146 | 274 s | 517 CPU-s |
 | `taskset -c 0,1 signoff run signoff/bridge_input.toml -v`, commit e1a81e9 | 268 s | 501 CPU-s |
 | `taskset -c 0,1 signoff run signoff/bridge_input.toml -v`, commit dd58ba8 | 261 s | 467 CPU-s |
 | `signoff run signoff/bridge_input.toml -v` on 8 cores, commit b0b8b5d | 91 s | 489 CPU-s |
 | the same on 8 cores, commit ae138fa (ron only, no fault planted) | 57 s | 364 CPU-s |
 
-So far the run uses about a ninth of the 4,500 CPU-s budget.
+So far the run uses about a ninth of the 4,500 CPU-s budget; the isolated-nmos
+cell's two benches added 61 runs and cost little, their decks on the smaller cell
+running about half as long as the pmos cell's.
 
 ## The closed loop, for the offset bench to come
 
