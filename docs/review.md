@@ -59,6 +59,11 @@ here.
   kit's SVaricap layers) fails as `unknown device`, an ending the
   architecture's section 5.3 does not name. The isolbox's default
   `cont_ring='nil'` and `'U'` fail the n-tap ring; the library draws `'O'`.
+- The own extraction of an isolbox cell (`gunwale.isoextract`) reads each
+  isolbox terminal at one point: the first p-tap with Metal1 inside the ring
+  and the first n-tap with Metal1 on it. A p-well tapped to two nets would be
+  read by one of them; the library draws one closed p-tap ring and one contact
+  ring, so it does not arise today. No case covers it.
 - The kit's KLayout LVS deck joins an isolbox's nBuLay terminal to nothing but
   the nBuLay layer, not to the NWell ring over it, so it reports the isolated
   nmos cell's isolbox as `IN $19 VSS` against the schematic's `IN IN VSS`
