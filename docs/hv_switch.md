@@ -443,7 +443,8 @@ VDB, VSB 1.6 V; lv: 1.6 V) less the abs voltage.
 - The boot capacitors see up to 3.06 V across their plates on this cell
   (`mim_vmax_v`, tt), against 1.80 V on the pmos cell: the top plate rides at
   IN plus the boot step while the bottom plate swings 0 to VDD. No row bounds
-  it; the kit's documents read so far give no MIM voltage rating.
+  it; the kit's process specification (section 2.12, MIM Capacitor) gives a
+  breakdown voltage BVMIM of at least 15 V (23 V typical), five times as much.
 - Planted fault `boot_cap_fifth` (the same patch; the generator then draws this
   cell's boot capacitors 5.37 um square), judged on row nmos_ron by the
   project's fault entry `boot_cap_fifth_nmos`: caught at every corner, 2,059 to
