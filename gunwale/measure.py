@@ -44,6 +44,20 @@ with a message and exit status 1; so does a capacitance that moves by more
 than CAPS_FREQ_DEV_PPM between 20 kHz and 2 MHz, where the cell is then no
 pure capacitance and the figures are not its.
 
+    python3 -m gunwale.measure leak RUNLOG
+
+reads the leak bench's eight lines `leak_<a|b>_<p|n>_in<0|3>_na = v`: the mean
+current through open switch A or B, in nA, positive from its far terminal into
+the cell, with the far terminal +0.22 V (p) or -0.22 V (n) from IN, at IN 0 V or
+3.0 V. It prints `leak_max_na`, the largest abs value of the eight, and
+`leak_p_max_na` and `leak_n_max_na`, the largest abs value of the four at each
+sign of dv; and, as `# worst:`, `# worst p:` and `# worst n:` comment lines, the
+switch, sign and level behind each. A log that lacks a figure or prints one
+twice, holds a value that is not a finite number or is exactly zero (what meas
+reads over a window past the run's end), holds a line of another form that
+starts with `leak_`, or holds a control byte or a byte that is not UTF-8
+anywhere fails with a message and exit status 1.
+
 Standard library only: signoff runs it with the system's python3.
 """
 
@@ -188,6 +202,96 @@ def caps_figures(text):
     }
     notes = [f"# sides: ratio_min {low.upper()}, ratio_max {high.upper()}, "
              f"cp_max_ff {cp_side.upper()}"]
+    return figures, notes
+
+
+LEAK_SWITCHES = ("a", "b")
+# the far terminal's offset from IN (V) and the bridge level (V) behind each name part
+LEAK_DV_V = {"p": 0.22, "n": -0.22}
+LEAK_LEVEL_V = {"0": 0.0, "3": 3.0}
+LEAK_KEYS = tuple((sw, sign, level) for level in LEAK_LEVEL_V for sign in LEAK_DV_V
+                  for sw in LEAK_SWITCHES)
+
+_LEAK_LINE = re.compile(r"leak_([ab])_([pn])_in([03])_na\s*=\s*(\S+)")
+
+
+def leak_name(key):
+    sw, sign, level = key
+    return f"leak_{sw}_{sign}_in{level}_na"
+
+
+def _leak_na(value, where):
+    try:
+        na = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{where}: {value!r} is not a number") from None
+    if not math.isfinite(na):
+        raise MeasureError(f"{where}: {value!r} is not a finite current")
+    if na == 0:
+        # meas reads exactly 0 over a window that lies past the run's end
+        raise MeasureError(f"{where}: exactly 0, what meas reads over no time point")
+    return na
+
+
+# no ngspice log holds these: a NUL or other control byte, or a byte that is not UTF-8
+_GARBLED = re.compile(r"[\x00-\x08\x0b\x0c\x0e-\x1f\x7f\ufffd]")
+
+
+def parse_leak(text):
+    """{(switch, sign, level): nA} of the leak bench's eight lines, each checked."""
+    m = _GARBLED.search(text)
+    if m:
+        line = text.count("\n", 0, m.start()) + 1
+        raise MeasureError(f"line {line}: byte {m.group()!r} is no part of a run log: the log is garbled")
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line.startswith("leak_"):
+            continue
+        where = f"line {number}"
+        m = _LEAK_LINE.fullmatch(line)
+        if not m:
+            raise MeasureError(f"{where}: not a leak figure line: {line!r}")
+        key = m.group(1, 2, 3)
+        if key in found:
+            raise MeasureError(f"{where}: {leak_name(key)} printed twice")
+        found[key] = _leak_na(m.group(4), f"{where}: {leak_name(key)}")
+    missing = [leak_name(key) for key in LEAK_KEYS if key not in found]
+    if missing:
+        raise MeasureError(f"{len(missing)} of {len(LEAK_KEYS)} leak figures missing: "
+                           + " ".join(missing))
+    return found
+
+
+def leak_worst(values):
+    """(key, nA) of the largest abs value of {key: nA}; the first in LEAK_KEYS order keeps a tie."""
+    if not values:
+        raise MeasureError("leak: no values")
+    for key, na in values.items():
+        _leak_na(na, leak_name(key))
+    keys = [key for key in LEAK_KEYS if key in values] + [key for key in values if key not in LEAK_KEYS]
+    worst = keys[0]
+    for key in keys[1:]:
+        if abs(values[key]) > abs(values[worst]):
+            worst = key
+    return worst, values[worst]
+
+
+def _leak_note(label, key, na):
+    sw, sign, level = key
+    return (f"# {label}: switch {sw.upper()}, far terminal {LEAK_DV_V[sign]:+.2f} V from IN, "
+            f"IN {LEAK_LEVEL_V[level]:.1f} V: {leak_name(key)} = {na:.6g}")
+
+
+def leak_figures(text):
+    """(figures in the order printed, comment lines) of the leak bench's post script."""
+    leak = parse_leak(text)
+    figures, notes = {}, []
+    for figure, label, sign in (("leak_max_na", "worst", None), ("leak_p_max_na", "worst p", "p"),
+                                ("leak_n_max_na", "worst n", "n")):
+        key, na = leak_worst({k: v for k, v in leak.items() if sign in (None, k[1])})
+        figures[figure] = abs(na)
+        notes.append(_leak_note(label, key, na))
     return figures, notes
 
 
@@ -444,8 +548,12 @@ def caps_main(log_path):
     return caps_figures(read_log(log_path))
 
 
+def leak_main(log_path):
+    return leak_figures(read_log(log_path))
+
+
 BENCHES = {"ron": (ron_main, "RUNLOG"), "stress": (stress_main, "RAWFILE PROBES"),
-           "caps": (caps_main, "RUNLOG")}
+           "caps": (caps_main, "RUNLOG"), "leak": (leak_main, "RUNLOG")}
 
 
 def usage():

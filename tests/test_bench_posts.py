@@ -1,6 +1,6 @@
 """The post scripts of the switch benches exactly as signoff runs them
 (issue 9, item 4: the project's rows on the new cell read a garbled or missing
-log as a failure).
+log as a failure; issue 10, item 1: the leak benches of both cells).
 
 Each test takes a bench's post command from signoff/bridge_input.toml as
 written there, runs it through the shell from the project's root with
@@ -21,8 +21,8 @@ from gunwale import probes
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "bridge_input.toml"
-# the benches of rows nmos_* and, for comparison, of the locked rows on hv_switch
-BENCHES = ["nmos_ron", "nmos_stress", "ron", "stress"]
+# the benches of rows nmos_* and leak_*, and of the locked rows on hv_switch
+BENCHES = ["leak", "nmos_leak", "nmos_ron", "nmos_stress", "ron", "stress"]
 
 
 def bench_entry(name):
@@ -47,6 +47,13 @@ def read_file(name):
     files = re.findall(r"\$SIGNOFF_DIR/(\S+)", bench_entry(name)["post"])
     assert len(files) == 1, files
     return files[0]
+
+
+def kind(name):
+    """The measurement that the bench's post command runs: ron, stress or leak."""
+    words = bench_entry(name)["post"].split()
+    at = words.index("gunwale.measure")
+    return words[at + 1]
 
 
 def probe_list(name):
@@ -79,12 +86,24 @@ def good_raw(name):
     return "\n".join(lines) + "\n\n"
 
 
+def good_leak_log():
+    lines = ["Circuit: open-switch leakage bench"]
+    for level in ("0", "3"):
+        for sign, na in (("p", 12.5), ("n", -0.5)):
+            lines += [f"leak_a_{sign}_in{level}_na = {na}", f"leak_b_{sign}_in{level}_na = {na}"]
+    return "\n".join(lines + [""])
+
+
 def good_input(name):
+    if kind(name) == "leak":
+        return good_leak_log()
     return good_log() if read_file(name) == "run.log" else good_raw(name)
 
 
 def garbled(name):
     text = good_input(name)
+    if kind(name) == "leak":
+        return text.replace("leak_a_p_in3_na = 12.5", "leak_a_p_in3_na = 12#5", 1)
     if read_file(name) == "run.log":
         return text.replace("ron_a_07 = 407", "ron_a_07 = 4#7")
     # one value of the second point
@@ -92,13 +111,16 @@ def garbled(name):
     return head + "Values:" + values.replace("0.000000000000000e+00", "0.0000#0000000000e+00", 1)
 
 
-FIGURE = {"run.log": "ron_max_ohm", "stress.raw": "hv_vmax_v"}
+FIGURE = {"ron": "ron_max_ohm", "stress": "hv_vmax_v", "leak": "leak_max_na"}
 
 
 def test_the_benches_read_what_the_decks_write():
     assert read_file("nmos_ron") == read_file("ron") == "run.log"
     assert read_file("nmos_stress") == read_file("stress") == "stress.raw"
     assert probe_list("nmos_stress") == "benches/nmos_stress_probes.txt"
+    assert read_file("leak") == read_file("nmos_leak") == "run.log"
+    assert kind("leak") == kind("nmos_leak") == "leak"
+    assert kind("ron") == kind("nmos_ron") == "ron"
 
 
 @pytest.mark.parametrize("name", BENCHES)
@@ -106,7 +128,7 @@ def test_post_passes_a_good_input(tmp_path, name):
     (tmp_path / read_file(name)).write_text(good_input(name))
     result = run_post(name, tmp_path)
     assert result.returncode == 0, result.stderr
-    assert FIGURE[read_file(name)] in figures_of(result.stdout)
+    assert FIGURE[kind(name)] in figures_of(result.stdout)
 
 
 @pytest.mark.parametrize("name", BENCHES)
@@ -118,7 +140,7 @@ def test_post_fails_on_a_garbled_input(tmp_path, name):
     assert result.returncode != 0, result.stdout
     assert "gunwale.measure:" in result.stderr
     # the input was what failed, not the probe list or its sources
-    assert "#" in result.stderr and FIGURE[read_file(name)] not in result.stdout
+    assert "#" in result.stderr and FIGURE[kind(name)] not in result.stdout
 
 
 @pytest.mark.parametrize("name", BENCHES)
@@ -126,7 +148,7 @@ def test_post_fails_on_garbage_bytes(tmp_path, name):
     (tmp_path / read_file(name)).write_bytes(b"\x00\x1b[2J\xff\xfe garbage\n")
     result = run_post(name, tmp_path)
     assert result.returncode != 0, result.stdout
-    assert "gunwale.measure:" in result.stderr and FIGURE[read_file(name)] not in result.stdout
+    assert "gunwale.measure:" in result.stderr and FIGURE[kind(name)] not in result.stdout
 
 
 @pytest.mark.parametrize("name", BENCHES)
@@ -135,4 +157,4 @@ def test_post_fails_on_a_missing_input(tmp_path, name):
     assert result.returncode != 0, result.stdout
     assert "gunwale.measure:" in result.stderr
     assert str(tmp_path / read_file(name)) in result.stderr
-    assert FIGURE[read_file(name)] not in result.stdout
+    assert FIGURE[kind(name)] not in result.stdout

@@ -1,0 +1,8 @@
+* Stand-in for hv_switch in the leak bench's test, switch B the leakier: ideal
+* resistors, IN to OA 44 Mohm (switch A), IN to OB 22 Mohm (switch B).
+* PH1, PH2, VDD and VSS are left unused.
+* Hand values: A 0.22 V / 44 Mohm = 5 nA, B 0.22 V / 22 Mohm = 10 nA, the sign of dv.
+.subckt hv_switch IN OA OB PH1 PH2 VDD VSS
+RA IN OA 44Meg
+RB IN OB 22Meg
+.ends hv_switch
