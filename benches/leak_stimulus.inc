@@ -9,7 +9,14 @@ Vph1 ph1 0 PULSE(0 {vdd} 20n 2n 2n 2.476u 5u)
 Vph2 ph2 0 PULSE(0 {vdd} 2.52u 2n 2n 2.476u 5u)
 
 * Bridge level, held: the control block sets 0 V, then 3.0 V.
-Vin in 0 DC 0
+.param level=0
+Vin in 0 DC {level}
+
+* Clock start: each switch gate begins at its idle level, its own IN, as in the
+* stress bench. A gate that no clock has driven floats on leakage alone, and at
+* the cold corners with IN at 3.0 V the operating point then needs ngspice's
+* transient fallback.
+.ic v(xdut.ga)={level} v(xdut.gb)={level}
 
 * Far terminals, relative to IN: dv while their switch is open, 0 while it is
 * closed. Each 10 ns step lies inside a non-overlap gap (2.500 .. 2.520 us and
@@ -40,7 +47,8 @@ let ta2 = 14.95u
 let tb1 = 10.50u
 let tb2 = 12.45u
 foreach level 0 3
-  alter vin dc = $level
+  alterparam level = $level
+  reset
   foreach dv 0.22 -0.22
     set sign = p
     if $dv < 0
