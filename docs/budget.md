@@ -24,6 +24,8 @@ commit dd58ba8). The figure includes signoff's extraction of the cell
 | ratio | 7 | 20 s | not built | | |
 | nmos_ron (the project's rows nmos_ron, nmos_ron_vdd_1v0: 7 each; nmos_ron_mc: 40) | 54 | 8 s (row ron's) | 3.7 to 4.1 on the schematic (`signoff sim ... nmos_ron --schematic`, commit fafb876) | | about 220 |
 | nmos_stress (rows nmos_hv_stress, nmos_lv_stress, nmos_hv_soa, nmos_lv_soa share runs) | 7 | 20 s (row hv_stress's) | 3.9 to 4.5 on the schematic (same commit) | | about 30 |
+| leak (the project's row leak_max_na) | 7 | none set | 1.7 to 2.9, deck alone, on the extracted cell (one core, commit 7cdad73) | | about 20 |
+| nmos_leak (the project's row leak_nmos_max_na) | 7 | none set | 1.3 to 2.2, deck alone, on the project's extraction (same commit) | | about 15 |
 | faults: boot_cap_fifth on row ron | 7 | 8 s | 5.8 s wall a run, serial | | about 45 |
 | faults: boot_cap_fifth_nmos on row nmos_ron (the project's entry) | 7 | 8 s | | | about 30 |
 
