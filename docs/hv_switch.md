@@ -460,3 +460,69 @@ Before the block can take this switch the open-switch leakage bench has to
 weigh it (architecture, section 3.1), and its floor plan must keep the
 isolbox's keep-outs, which the library cell does not draw: 2.2 um to NWell of
 another net and 3.2 um between the INP and INN nBuLays (the study's section 4).
+
+## The open switch under the bridge offset
+
+In the chopper the far terminal of each open switch sits at the other bridge
+output, up to 0.22 V from its own IN (architecture, section 3.1; design review
+P2). Both cells park the open gate at IN, so a far terminal beyond IN on the
+conducting side (above IN for the pmos, below it for the nmos) becomes the
+source at |VGS| = 0.22 V and the open switch conducts below threshold.
+
+Bench `leak` (`benches/leak.sp` on `hv_switch`, `benches/nmos_leak.sp` on
+`lib_hv_switch_nmos`, sharing `benches/leak_stimulus.inc`): the cell clocked as
+in the ron bench, IN at 0 V and at 3.0 V, each far terminal held dv = +0.22 V
+and -0.22 V from IN while its switch is open and at IN while it is closed (the
+steps inside the non-overlap gaps); the mean current through each open switch
+over the settled part of its open phase in the third period. The project's rows
+`leak_max_na` and `leak_nmos_max_na` take the largest of the eight (max 13 nA:
+50 uV of row 3 across a 3.7 kohm bridge arm). `signoff sim
+signoff/bridge_input.toml leak --samples 0` and `nmos_leak`, extracted cells,
+commit 7cdad73 (nA, from the far terminal into the cell; IN 0 V and 3.0 V agree
+to 3 digits, switches A and B to 0.02 %):
+
+| corner | hv_switch, dv +0.22 V | hv_switch, dv -0.22 V | lib_hv_switch_nmos, dv +0.22 V | lib_hv_switch_nmos, dv -0.22 V |
+|---|---:|---:|---:|---:|
+| tt | 11.74 | -0.0025 | 0.0003 | -1.084 |
+| ss_hot | **261.95** | -0.478 | 0.050 | **-21.68** |
+| ss_cold | 0.018 | 0.0001 | 0.0001 | -0.0013 |
+| ff_hot | **2,434.9** | -4.55 | 0.82 | **-349.08** |
+| ff_cold | 1.16 | 0.0000 | -0.0001 | -0.157 |
+| sf_cold | 0.40 | -0.0001 | 0.0001 | -0.0043 |
+| fs_cold | 0.051 | -0.0001 | 0.0001 | -0.047 |
+
+- Both rows are missed at the hot corners: 2,434.9 nA (hv_switch) and
+  349.08 nA (lib_hv_switch_nmos) at ff_hot. Both stand in `signoff/pending`
+  with these figures.
+- The pmos bench reads the shared probe of the review to four digits (262 nA
+  at ss_hot, 2.43 uA at ff_hot, and 10.18 and 103.1 nA at dv 0.11 V against
+  10.2 and 103), by another deck and window.
+- The measurement reads 10.000 nA on a 22 Mohm stand-in at 0.22 V, in all eight
+  figures (`tests/test_leak_bench.py`).
+
+How far beyond IN the open gate must sit (`bash
+studies/hv_switch_leak_margin.sh`, `studies/hv_switch_leak_margin.out`,
+schematics, commit fa2e938): at dv 0.22 V with the gate held 0, 0.1, 0.2 and
+0.3 V beyond IN, the pmos carries 2,435, 438.5, 77.9 and 14.9 nA at ff_hot and
+needs 0.309 V to meet 13 nA (0.178 V at ss_hot); the nmos carries 349, 64.5,
+10.6 and 0.37 nA and needs 0.189 V (0.031 V at ss_hot). A gate parked at the
+far terminal itself still lets the pmos carry 4.5 nA at ff_hot.
+
+What a repair needs. The gate of either cell moves between its open and its
+closed level by the boot step alone, eta x VDD (0.88 x VDD for the nmos cell,
+0.94 x VDD for the pmos cell), and the reset pair fixes the open level at IN.
+Moving the open level beyond IN takes the same amount off the closed drive:
+the sum of the two must fit in eta x VDD. `bash studies/hv_switch_gate_swing.sh`
+(`studies/hv_switch_gate_swing.out`, one switch device, DC, every corner) gives
+the closed drive each device needs: the nmos 20u/0.45u reads 822 ohm at
+|VGS| 0.9 V and 1,345 ohm at 0.8 V at ss_hot; the pmos 50u/0.4u reads 936 ohm at
+0.9 V and 2,044 ohm at 0.8 V at ss_cold. So the nmos needs about 0.19 V + 0.9 V
+= 1.09 V of swing and the pmos 0.31 V + 0.95 V = 1.26 V, against 0.95 V and
+1.02 V at VDD 1.08 V and 1.16 V and 1.24 V at VDD 1.32 V (where the leakage is
+worst). Neither fits: sharing the swing between the two levels fails row ron or
+the leak row at some corner, and neither a narrower nor a longer switch trades
+better, since its off current and its on conductance scale together. A repair
+at the cause therefore needs a gate swing beyond VDD: a boot driver above VDD
+(a local pump, as candidate (a) had), or a reset reference pumped beyond IN
+with its own well, or the well and gate both switched to the far terminal's
+side. None is drawn yet; these are the open part of the leak rows.
