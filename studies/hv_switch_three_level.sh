@@ -1,0 +1,190 @@
+#!/usr/bin/env bash
+# The three-level boot drive of the isolated hv nmos switch (issue 10, item 2),
+# schematic study: the drawn cell lib_hv_switch_nmos (netlists/) and the two
+# attempts of hv_switch_three_level.sp through the project's ron, leak and
+# stress stimuli (benches/*_stimulus.inc) and a levels deck, at the seven locked
+# corners:
+#   ron     VDD 1.08 V                    -> gunwale.measure ron
+#   leak    each corner's own VDD         -> gunwale.measure leak (+ the 8 figures)
+#   stress  VDD 1.32 V, CM 3.0 V +-55 mV  -> gunwale.measure stress on a probe list
+#           from gunwale.probes, and hv_switch_three_level_soa.py (every pair of
+#           every device, junction forward bias)
+#   levels  VDD 1.08 V, and the corner's own VDD where it differs
+#   lockup  the levels deck at tt, ss_hot and ff_hot, 1.08 V, with both gates
+#           started 1 V above IN, read in the twentieth chop period
+#   a1_c16, a1_c20: attempt 1 with pump capacitors of 16 and 20 um, ron and
+#           levels at ss_hot and ss_cold
+# One thread per ngspice run, at most 4 at once. From the project root, pinned:
+#   taskset -c 4,5,6,7 bash studies/hv_switch_three_level.sh > studies/hv_switch_three_level.out
+set -euo pipefail
+root=$(pwd)
+here="$root/studies"
+: "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+test -f "$root/netlists/lib_hv_switch_nmos.spice" || { echo "run from the project root" >&2; exit 1; }
+jobs_max=4
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+export OMP_NUM_THREADS=1 PDK=ihp-sg13g2 PYTHONPATH="$root"
+
+# cell label: netlist, subcircuit, kind (0 drawn, 1 and 2 the attempts)
+declare -A netlist=([drawn]=netlists/lib_hv_switch_nmos.spice
+                    [a1]=studies/hv_switch_three_level.sp [a2]=studies/hv_switch_three_level.sp)
+declare -A subckt=([drawn]=lib_hv_switch_nmos [a1]=hv_switch_3l_a1 [a2]=hv_switch_3l_a2)
+declare -A kind=([drawn]=0 [a1]=1 [a2]=2)
+# attempt 1 with smaller pump capacitors CFA, CFB (24 um in the deck): how much
+# of the closed drive, and of the area, they buy (ron and levels, ss corners)
+for side in 16 20; do
+  netlist[a1_c$side]=studies/hv_switch_three_level.sp
+  subckt[a1_c$side]=hv_switch_3l_a1
+  kind[a1_c$side]=1
+done
+declare -A stim=([ron]=ron_stimulus.inc [leak]=leak_stimulus.inc [stress]=stress_stimulus.inc)
+
+# the locked corners: name process temp res cap vdd
+corners="tt tt 27 typ typ 1.2
+ss_hot ss 125 wcs wcs 1.08
+ss_cold ss -40 wcs wcs 1.08
+ff_hot ff 125 bcs bcs 1.32
+ff_cold ff -40 bcs bcs 1.32
+sf_cold sf -40 typ typ 1.08
+fs_cold fs -40 typ typ 1.08"
+
+# Start conditions. The project's benches set each gate at its IN (leak, stress)
+# or nothing (ron). The three-level cells hold more nodes on capacitors and off
+# devices alone (pump, driver and reset nodes), where the operating point is
+# left to gmin and failed to converge in a first try: they start at their
+# gap-state levels: pump and driver nodes at VDD, gates at IN, reset gates at
+# IN + VDD (the bench starts with both phases low, in a gap).
+# XA and XB start at 0, where their inverters put them: an lv nmos that pulls
+# an isolbox's p-well to ground alone (2 devices) already gives ngspice's first
+# Newton pass a false operating point, the p-well at -0.96 V with 1.3 mA in the
+# nmos; gmin stepping (option noopiter) finds 22 nV.
+# lockup starts the gates 1 V above IN and the reset gates at IN instead (the
+# levels deck otherwise): both gates high at the first gap.
+start_inc() {  # cell bench
+  local cell=$1 bench=$2 r
+  case $cell in a1*) r="r" ;; a2) r="ra rb" ;; *) r="" ;; esac
+  echo "* start conditions of $cell in the $bench deck"
+  # the levels deck measures the third chop period; lockup the twentieth
+  case $bench in levels) echo ".param t0=10u" ;; lockup) echo ".param t0=95u" ;; esac
+  local insts="xdut" ins
+  [ "$bench" = stress ] && insts="xsw_p xsw_n"
+  for x in $insts; do
+    case $bench in
+      ron) ins=0 ;; leak|levels) ins="{level}" ;; lockup) ins="{level}" ;;
+      stress) if [ $x = xsw_p ]; then ins="{vinp}"; else ins="{vinn}"; fi ;;
+    esac
+    local g=$ins
+    [ "$bench" = lockup ] && g="{level+1}"
+    case $bench in
+      levels|lockup) echo ".ic v($x.ga)=$g v($x.gb)=$g" ;;
+      ron) [ "$cell" != drawn ] && echo ".ic v($x.ga)=$g v($x.gb)=$g" ;;
+    esac
+    if [ "$cell" != drawn ]; then
+      echo ".ic v($x.pa)={vdd} v($x.pb)={vdd} v($x.da)={vdd} v($x.db)={vdd} v($x.xa)=0 v($x.xb)=0"
+      # in the gap state the reset gate sits about VDD above IN
+      local bare rs
+      bare=${ins#\{}
+      bare=${bare%\}}
+      rs="{$bare+vdd}"
+      # lockup: the reset gates start at IN, as the hold devices leave them
+      [ "$bench" = lockup ] && rs=$ins
+      for n in $r; do echo ".ic v($x.$n)=$rs"; done
+    fi
+  done
+  return 0
+}
+
+run_case() {  # cell bench corner process temp res cap vdd
+  local cell=$1 bench=$2 corner=$3 proc=$4 temp=$5 res=$6 cap=$7 vdd=$8
+  local dir="$work/${cell}_${bench}_${corner}_$vdd"
+  mkdir -p "$dir"
+  cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
+  echo "set num_threads=1" >> "$dir/.spiceinit"
+  cat > "$dir/corner.inc" <<EOC
+* corner $corner: mos_$proc, res_$res, cap_$cap, $temp C, VDD $vdd V
+.lib cornerMOSlv.lib mos_$proc
+.lib cornerMOShv.lib mos_$proc
+.lib cornerRES.lib res_$res
+.lib cornerCAP.lib cap_$cap
+.include diodes.lib
+.temp $temp
+.param vdd=$vdd
+EOC
+  cp "$root/${netlist[$cell]}" "$dir/cell.spice"
+  case $cell in
+    a1_c*) sed -i "s/^\(XCF[AB] P[AB] K[AB] cap_cmim\) w=24u l=24u/\1 w=${cell#a1_c}u l=${cell#a1_c}u/" "$dir/cell.spice"
+           test "$(grep -c "^XCF[AB] .* w=${cell#a1_c}u l=${cell#a1_c}u" "$dir/cell.spice")" -eq 4 \
+             || { echo "$cell: pump capacitors not resized" > "$dir/result.txt"; return 0; } ;;
+  esac
+  echo ".param tl=${kind[$cell]}" > "$dir/cellkind.inc"
+  if [ "$bench" = stress ]; then
+    printf 'Xsw_p inp xp xn ph1 ph2 vdd 0 %s\nXsw_n inn xn xp ph1 ph2 vdd 0 %s\n' \
+      "${subckt[$cell]}" "${subckt[$cell]}" > "$dir/xdut.inc"
+  else
+    echo "Xdut in oa ob ph1 ph2 vdd 0 ${subckt[$cell]}" > "$dir/xdut.inc"
+  fi
+  if [ -n "${stim[$bench]:-}" ]; then cp "$root/benches/${stim[$bench]}" "$dir/"; fi
+  start_inc "$cell" "$bench" > "$dir/start.inc"
+  case $bench in lockup) deck=levels ;; *) deck=$bench ;; esac
+  cp "$here/hv_switch_three_level_$deck.sp" "$dir/run.sp"
+  (cd "$dir" && /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b run.sp > run.log 2>&1) || true
+  {
+    echo "== $cell $bench $corner vdd=$vdd cpu=$(awk '{print $1 + $2}' "$dir/cpu.txt" 2>/dev/null || echo '?')s"
+    case $bench in
+      ron) (cd "$dir" && python3 -m gunwale.measure ron run.log) 2>&1 ;;
+      leak) grep -E '^leak_[ab]_[pn]_in[03]_na = ' "$dir/run.log" || true
+            (cd "$dir" && python3 -m gunwale.measure leak run.log) 2>&1 ;;
+      levels|lockup) grep -E '^in[03]_[a-z0-9_]+ = ' "$dir/run.log" || echo "$bench: no figure" ;;
+      stress) (cd "$dir" && python3 -m gunwale.probes cell.spice run.sp > probes.txt \
+                && python3 -m gunwale.measure stress stress.raw probes.txt \
+                && python3 "$here/hv_switch_three_level_soa.py" stress.raw probes.txt cell.spice \
+                   > soa.txt && grep -v '^dev ' soa.txt) 2>&1 ;;
+    esac
+  } > "$dir/result.txt"
+}
+
+cases=()
+for cell in drawn a1 a2; do
+  for bench in ron leak stress levels lockup; do
+    while read -r corner proc temp res cap cvdd; do
+      case $bench in
+        ron) vdds=1.08 ;; leak) vdds=$cvdd ;; stress) vdds=1.32 ;;
+        levels) vdds=$(printf '%s\n' 1.08 "$cvdd" | sort -u) ;;
+        lockup) case $corner in tt|ss_hot|ff_hot) vdds=1.08 ;; *) continue ;; esac ;;
+      esac
+      for vdd in $vdds; do
+        while [ "$(jobs -rp | wc -l)" -ge "$jobs_max" ]; do wait -n || true; done
+        run_case "$cell" "$bench" "$corner" "$proc" "$temp" "$res" "$cap" "$vdd" &
+        cases+=("$work/${cell}_${bench}_${corner}_$vdd")
+      done
+    done <<< "$corners"
+  done
+done
+for cell in a1_c16 a1_c20; do
+  while read -r corner proc temp res cap cvdd; do
+    case $corner in ss_hot|ss_cold) ;; *) continue ;; esac
+    for bench in ron levels; do
+      while [ "$(jobs -rp | wc -l)" -ge "$jobs_max" ]; do wait -n || true; done
+      run_case "$cell" "$bench" "$corner" "$proc" "$temp" "$res" "$cap" 1.08 &
+      cases+=("$work/${cell}_${bench}_${corner}_1.08")
+    done
+  done <<< "$corners"
+done
+wait
+
+ver=$(ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9.]*' | head -1)
+echo "# generated by studies/hv_switch_three_level.sh on $(date -u +%Y-%m-%d) at commit $(git rev-parse --short HEAD), $ver, IHP SG13G2 models, schematics; cells: drawn = netlists/lib_hv_switch_nmos.spice, a1 and a2 = hv_switch_three_level.sp (hv_switch_3l_a1, _a2)"
+echo "# levels in V relative to IN unless absolute (vpp, pa, da); currents in nA; ron in ohm"
+for d in "${cases[@]}"; do
+  cat "$d/result.txt"
+done
+# per device, worst over the seven stress runs of each cell
+for cell in drawn a1 a2; do
+  echo "== $cell stress per device, worst of the 7 corners (abs V; least margin to the card, pair, corner; fwd: largest junction forward bias from 5 us on)"
+  args=()
+  while read -r corner _; do
+    args+=("$corner=$work/${cell}_stress_${corner}_1.32/soa.txt")
+  done <<< "$corners"
+  python3 "$here/hv_switch_three_level_soa.py" merge "${args[@]}"
+done
