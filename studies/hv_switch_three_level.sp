@@ -73,7 +73,7 @@ XISOA XA VDD VSS isolbox l=6u w=5u
 XISOB XB VDD VSS isolbox l=6u w=5u
 .ends
 
-* Attempt 2, one change: R split into RA and RB, each held outside the gaps at
+* Attempt 2, one change: R split into RA and RB, each tied, outside the gaps, to
 * the lower of its gate and IN (attempt 1 left the open gate's reset device on:
 * its gate R sat at IN, its source, the open gate, about 0.8 V below).
 .subckt hv_switch_3l_a2 IN OA OB PH1 PH2 VDD VSS
