@@ -67,12 +67,12 @@ and the main isolbox line `XISO IN IN VSS isolbox l=21.22u w=13.56u` are as in
 
 - **Pump.** CFA and CFB are cap_cmim 24 um, boosted by KA and KB, which are
   lv-buffered PH1 and PH2. The cross-coupled hv nmos NFA and NFB (1u/0.45u)
-  restore the other node to VDD. PA sits at about 2 VDD while PH1 is high and
-  near VDD otherwise.
+  restore the other node to VDD. PA sits at 1.75 to 1.83 x VDD while PH1 is
+  high (attempt 1, every corner) and near VDD otherwise.
 - **Driver for DA** (DB likewise, with the phases swapped):
   - P2A, an hv pmos 8u/0.4u from PA, and N2A, an hv nmos 2u/0.45u to XA. Both
     are gated by KB.
-  - DA is at PA (about 2 VDD) in PH1 and at PA (about VDD) in the gaps. It is
+  - DA is at PA (near 2 VDD) in PH1 and at PA (near VDD) in the gaps. It is
     at XA = 0 in PH2.
   - XA follows PH1 but falls slowly (an lv nmos 0.15u/1u). It stays at VDD
     until DA is down from 2 VDD.
@@ -88,8 +88,8 @@ and the main isolbox line `XISO IN IN VSS isolbox l=21.22u w=13.56u` are as in
 Departures from the plan, and why:
 
 - **No holding capacitor.** The driver takes VPP at the pump node PA itself,
-  which is 2 VDD exactly in PH1 and VDD otherwise. That level is what P2A's
-  rail needs.
+  which is near 2 VDD in PH1 only and near VDD otherwise. That is the rail
+  that P2A needs.
   - A DC VPP rail would need a switch from it to DA's rail. That switch needs a
     gate signal in the VDD..VPP domain for each phase. It also needs pump
     clocks without the gap, because with a gap both output devices conduct
