@@ -526,3 +526,35 @@ at the cause therefore needs a gate swing beyond VDD: a boot driver above VDD
 (a local pump, as candidate (a) had), or a reset reference pumped beyond IN
 with its own well, or the well and gate both switched to the far terminal's
 side. None is drawn yet; these are the open part of the leak rows.
+
+### Repair attempts on the isolated nmos (schematic)
+
+`taskset -c 4,5,6,7 bash studies/hv_switch_three_level.sh` (commit 827245e;
+report `studies/hv_switch_three_level.md`, figures per corner in
+`studies/hv_switch_three_level.out`) tries the three-level boot drive on
+`lib_hv_switch_nmos`: a local charge pump to about 2 x VDD (1.976 V at ss_cold,
+VDD 1.08 V), each boot capacitor's bottom plate at the pumped level while its
+switch is closed, at 0 while it is open and at VDD in the gaps, and the gates
+reset to IN only in the gaps. Schematics only; nothing of it is drawn.
+
+| | cell as drawn | attempt 1 | attempt 2 |
+|---|---:|---:|---:|
+| ron, worst at VDD 1.08 V (ohm) | 653 | 728 | 271 |
+| leak, worst (nA, ff_hot) | 349 | **19.2** | 0.29 |
+| least hv SOA margin (V) | 0.419 | 0.178 | **-0.055** |
+| largest junction forward bias at an open edge (V) | 0.11 | 0.73 | 0.84 |
+| rough area (um2) | 1,384 | 3,500 | 3,550 |
+
+- Attempt 1, the scheme as planned: the open gate's own reset device, whose
+  gate sits at IN outside the gaps, pulls the open gate back from 0.45 V to
+  0.150 V below IN by the end of the phase; 0.19 V is needed, and the row is
+  missed at 19.2 nA.
+- Attempt 2, each reset gate held at the lower of its own gate and IN: the leak
+  row and row ron are met, but the closed level floats 1.04 to 1.44 V above IN
+  and a reset device's VDB reaches 1.655 V at ss_hot, 55 mV past the kit's
+  1.6 V card.
+- Both put n+ regions on the open gate 0.73 to 0.84 V below the p-well on IN at
+  each opening edge, a forward bias that no card bounds and that the kit's
+  isolbox model (no bipolar effect) does not simulate.
+- Left for a third attempt, as the study's report names it: each reset device
+  in a floating p-well of its own, and a reset pulse of about 2 V.
