@@ -1,5 +1,5 @@
 * Stimulus and measurement of the open-switch leakage benches benches/leak.sp
-* and benches/nmos_leak.sp, read by each deck's .include after its instance line
+* and benches/pmos_leak.sp, read by each deck's .include after its instance line
 * `Xdut in oa ob ph1 ph2 vdd 0 CELL`.
 Vdd vdd 0 {vdd}
 

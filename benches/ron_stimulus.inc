@@ -1,5 +1,5 @@
 * Stimulus and measurement of the on-resistance benches benches/ron.sp and
-* benches/nmos_ron.sp, read by each deck's .include after its instance line
+* benches/pmos_ron.sp, read by each deck's .include after its instance line
 * `Xdut in oa ob ph1 ph2 vdd 0 CELL`. The deck sets .param itest, the test
 * current from IN into the far terminal (negative: from the far terminal into IN).
 Vdd vdd 0 {vdd}

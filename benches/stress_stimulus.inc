@@ -1,5 +1,5 @@
 * Stimulus and control of the stress benches benches/stress.sp and
-* benches/nmos_stress.sp, read by each deck's .include after its two instance
+* benches/pmos_stress.sp, read by each deck's .include after its two instance
 * lines `Xsw_p inp xp xn ph1 ph2 vdd 0 CELL` and `Xsw_n inn xn xp ph1 ph2 vdd 0 CELL`
 * (CELL with ports IN OA OB PH1 PH2 VDD VSS and switch gates GA and GB).
 

@@ -18,10 +18,11 @@ from gunwale import views  # noqa: E402
 # Each block: the role name of every cell it holds, and the library call that draws it.
 BLOCKS = {
     'bridge_input': {
-        'hv_switch': lambda ly: hv_switch(dev='sg13_hv_pmos', w='50u', l=None,
-                                          boot_cap='cmim:26x26', ring='nwell', layout=ly),
-        'lib_hv_switch_nmos': lambda ly: hv_switch(dev='sg13_hv_nmos', w='20u', l=None,
-                                                   boot_cap='cmim:12x12', ring='ptap', layout=ly),
+        # the block's switch: the isolated hv nmos (docs/hv_switch.md, "The block's switch")
+        'hv_switch': lambda ly: hv_switch(dev='sg13_hv_nmos', w='20u', l=None,
+                                          boot_cap='cmim:12x12', ring='ptap', layout=ly),
+        'lib_hv_switch_pmos': lambda ly: hv_switch(dev='sg13_hv_pmos', w='50u', l=None,
+                                                   boot_cap='cmim:26x26', ring='nwell', layout=ly),
         'input_caps': lambda ly: input_caps(n=64, side='10.2u', fb_side='8.13u', rows=8, layout=ly),
         'lib_cap_array': lambda ly: cap_array(unit='cap_cmim', n=4, pattern='common_centroid',
                                               dummies=1, side='10.2u', rows=2, layout=ly),

@@ -1,6 +1,6 @@
 hv_switch gate swing study: on-resistance of one switch device against its gate drive
 * DC, one device of each cell's switch as drawn: sg13_hv_pmos 50u/0.4u ng=10
-* (hv_switch) and sg13_hv_nmos 20u/0.45u ng=4 (lib_hv_switch_nmos), each with its
+* (lib_hv_switch_pmos) and sg13_hv_nmos 20u/0.45u ng=4 (hv_switch), each with its
 * source and body at 3.0 V and its drain 10 mV away, the gate |VGS| = 0.6 to 1.2 V
 * from the source. ron = 10 mV / drain current. With the leakage study
 * (hv_switch_leak_margin.sh: how far beyond IN the open gate must be parked) it

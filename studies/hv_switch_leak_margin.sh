@@ -18,7 +18,7 @@ here="$root/studies"
 models="$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 limit_na=13
 jobs_max=4
-for cell in hv_switch lib_hv_switch_nmos; do
+for cell in lib_hv_switch_pmos hv_switch; do
   test -f "build/netlists/$cell.spice" || { echo "build/netlists/$cell.spice missing: run make tile first" >&2; exit 1; }
 done
 work=$(mktemp -d)
@@ -55,7 +55,7 @@ run_case() {  # kind cell corner process temp res cap vdd
     # the switch device as the schematic draws it: drain OA, gate GA, source and body IN
     grep -E '^XMA OA GA IN IN sg13_hv_[np]mos ' "build/netlists/$cell.spice" > "$dir/device.inc"
     test "$(wc -l < "$dir/device.inc")" -eq 1 || { echo "$cell: no single XMA line" >&2; return 1; }
-    case $cell in hv_switch) echo ".param gside=1" ;; *) echo ".param gside=-1" ;; esac > "$dir/gside.inc"
+    case $cell in lib_hv_switch_pmos) echo ".param gside=1" ;; *) echo ".param gside=-1" ;; esac > "$dir/gside.inc"
     cp "$here/hv_switch_leak_gate.sp" "$dir/run.sp"
   fi
   (cd "$dir" && /usr/bin/time -f "%U %S" -o cpu.txt ngspice -b run.sp > run.log 2>&1) || true
@@ -65,7 +65,7 @@ corners="ss_hot ss 125 wcs wcs 1.08
 ff_hot ff 125 bcs bcs 1.32"
 cases=()
 for kind in dv gate; do
-  for cell in hv_switch lib_hv_switch_nmos; do
+  for cell in lib_hv_switch_pmos hv_switch; do
     while read -r corner proc temp res cap vdd; do
       while [ "$(jobs -rp | wc -l)" -ge "$jobs_max" ]; do wait -n || true; done
       run_case "$kind" "$cell" "$corner" "$proc" "$temp" "$res" "$cap" "$vdd" &

@@ -57,15 +57,17 @@ set -euo pipefail
 root=$(pwd)
 here="$root/studies"
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
-test -f build/gds/hv_switch.gds || { echo "run make tile first" >&2; exit 1; }
+test -f build/gds/lib_hv_switch_pmos.gds || { echo "run make tile first" >&2; exit 1; }
 jobs_max=2
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 export OMP_NUM_THREADS=1
 
 # --- the two cells ------------------------------------------------------------
-signoff extract signoff/bridge_input.toml hv_switch > "$work/extract_clean.log" 2>&1
-cp build/extracted/hv_switch.spice "$work/clean.spice"
+# the pmos cell, lib_hv_switch_pmos since the block took the isolated nmos; the
+# decks instantiate it under its former role name hv_switch
+signoff extract signoff/bridge_input.toml lib_hv_switch_pmos > "$work/extract_clean.log" 2>&1
+sed 's/^\.subckt lib_hv_switch_pmos /.subckt hv_switch /' build/extracted/lib_hv_switch_pmos.spice > "$work/clean.spice"
 
 mkdir "$work/longp"
 git archive HEAD | tar -x -C "$work/longp"
@@ -73,9 +75,9 @@ gen="$work/longp/gunwale/cells/hv_switch.py"
 sed -i -e 's/inv_p = f"w={INV_WP:g}u l={INV_L:g}u ng=1"/inv_p = f"w={INV_WP:g}u l={2 * INV_L:g}u ng=1"/' \
        -e "s/pmos = pcell(ly, 'sg13_lv_pmos', w=f\"{INV_WP:g}u\", l=f\"{INV_L:g}u\", ng=1)/pmos = pcell(ly, 'sg13_lv_pmos', w=f\"{INV_WP:g}u\", l=f\"{2 * INV_L:g}u\", ng=1)/" "$gen"
 test "$(grep -c '2 \* INV_L' "$gen")" -eq 2 || { echo "longp: the generator's two pmos lines were not found" >&2; exit 1; }
-(cd "$work/longp" && make tile osdi && signoff extract signoff/bridge_input.toml hv_switch) > "$work/longp.log" 2>&1 \
+(cd "$work/longp" && make tile osdi && signoff extract signoff/bridge_input.toml lib_hv_switch_pmos) > "$work/longp.log" 2>&1 \
   || { tail -20 "$work/longp.log" >&2; exit 1; }
-cp "$work/longp/build/extracted/hv_switch.spice" "$work/longp.spice"
+sed 's/^\.subckt lib_hv_switch_pmos /.subckt hv_switch /' "$work/longp/build/extracted/lib_hv_switch_pmos.spice" > "$work/longp.spice"
 for v in clean:0.13u longp:0.26u; do
   n=$(grep -c "sg13_lv_pmos .* l=${v#*:} " "$work/${v%%:*}.spice" || true)
   test "$n" -eq 2 || { echo "${v%%:*}: expected two sg13_lv_pmos with l=${v#*:}, found $n" >&2; exit 1; }

@@ -1,9 +1,9 @@
 * hv_switch_three_level: the isolated hv nmos switch pair with a three-level boot
 * drive (issue 10, item 2), schematic study; run by hv_switch_three_level.sh.
-* Ports as lib_hv_switch_nmos: IN OA OB PH1 PH2 VDD VSS. Kit devices only.
+* Ports as hv_switch (the isolated nmos): IN OA OB PH1 PH2 VDD VSS. Kit devices only.
 *
 * Switches MA, MB (20u/0.45u ng=4) and boot capacitors CA, CB (cap_cmim 12u) as
-* netlists/lib_hv_switch_nmos.spice draws them. What is new:
+* netlists/hv_switch.spice draws them. What is new:
 * - pump: CFA (CFB) is boosted by KA (KB), the lv-buffered PH1 (PH2); the
 *   cross-coupled hv nmos NFA, NFB restore the other node to VDD. PA sits at
 *   about 2 VDD while PH1 is high and near VDD otherwise: it is the VPP of the

@@ -21,8 +21,9 @@ from gunwale import probes
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "bridge_input.toml"
-# the benches of rows nmos_* and leak_*, and of the locked rows on hv_switch
-BENCHES = ["leak", "nmos_leak", "nmos_ron", "nmos_stress", "ron", "stress"]
+# the benches of the locked rows on hv_switch (the block's isolated nmos), of rows
+# leak_*, and of rows pmos_* on the library's pmos cell
+BENCHES = ["leak", "pmos_leak", "pmos_ron", "pmos_stress", "ron", "stress"]
 
 
 def bench_entry(name):
@@ -115,12 +116,12 @@ FIGURE = {"ron": "ron_max_ohm", "stress": "hv_vmax_v", "leak": "leak_max_na"}
 
 
 def test_the_benches_read_what_the_decks_write():
-    assert read_file("nmos_ron") == read_file("ron") == "run.log"
-    assert read_file("nmos_stress") == read_file("stress") == "stress.raw"
-    assert probe_list("nmos_stress") == "benches/nmos_stress_probes.txt"
-    assert read_file("leak") == read_file("nmos_leak") == "run.log"
-    assert kind("leak") == kind("nmos_leak") == "leak"
-    assert kind("ron") == kind("nmos_ron") == "ron"
+    assert read_file("pmos_ron") == read_file("ron") == "run.log"
+    assert read_file("pmos_stress") == read_file("stress") == "stress.raw"
+    assert probe_list("pmos_stress") == "benches/pmos_stress_probes.txt"
+    assert read_file("leak") == read_file("pmos_leak") == "run.log"
+    assert kind("leak") == kind("pmos_leak") == "leak"
+    assert kind("ron") == kind("pmos_ron") == "ron"
 
 
 @pytest.mark.parametrize("name", BENCHES)

@@ -1,11 +1,12 @@
 """The project's own extraction and LVS of cells that hold the kit's isolbox
-(gunwale.isoextract), which stand beside signoff's LVS for lib_hv_switch_nmos.
+(gunwale.isoextract), which stand beside signoff's LVS for hv_switch, the
+block's isolated nmos.
 
 The clean cell must match its schematic; a schematic changed in a net of the
 isolbox, of a switch, in a size or with the isolbox left out must not; Netgen's
 verdicts and the isolbox sizes are read strictly; a missing or garbled GDS, a cell
 without an isolbox, and an isolbox drawn without its taps fail. The drawn cell is
-build/gds/lib_hv_switch_nmos.gds, which `make tile` writes before the tests run."""
+build/gds/hv_switch.gds, which `make tile` writes before the tests run."""
 import re
 from pathlib import Path
 
@@ -15,7 +16,7 @@ import pytest
 from gunwale import isoextract
 from gunwale.isoextract import IsoError
 
-CELL = 'lib_hv_switch_nmos'
+CELL = 'hv_switch'
 GDS = Path('build/gds') / f'{CELL}.gds'
 SCHEMATIC = Path('netlists') / f'{CELL}.spice'
 
@@ -101,7 +102,7 @@ def test_a_missing_or_garbled_gds_fails(tmp_path):
 
 def test_a_cell_without_an_isolbox_fails():
     with pytest.raises(IsoError, match='holds no isolbox'):
-        isoextract.find_isolboxes('build/gds/hv_switch.gds', 'hv_switch')
+        isoextract.find_isolboxes('build/gds/lib_hv_switch_pmos.gds', 'lib_hv_switch_pmos')
 
 
 def _isolbox_drawing(path, ptap=True, hole=True):

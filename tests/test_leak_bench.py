@@ -1,7 +1,8 @@
 """The open-switch leakage benches and their post script (issue 10, item 1).
 
-The decks (benches/leak.sp for hv_switch, benches/nmos_leak.sp for
-lib_hv_switch_nmos, both with benches/leak_stimulus.inc) run in ngspice on
+The decks (benches/leak.sp for hv_switch, the block's isolated nmos, and
+benches/pmos_leak.sp for lib_hv_switch_pmos, both with benches/leak_stimulus.inc)
+run in ngspice on
 stand-ins whose open switches are resistors of known value (tests/cases/),
 against a hand calculation, I = V / R; the worst-case picks are tried with
 unequal values in both orders; logs that a figure cannot come from must fail.
@@ -28,7 +29,7 @@ from gunwale import measure
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BENCH = ROOT / "benches" / "leak.sp"
-NMOS_BENCH = ROOT / "benches" / "nmos_leak.sp"
+PMOS_BENCH = ROOT / "benches" / "pmos_leak.sp"
 STIMULUS = ROOT / "benches" / "leak_stimulus.inc"
 
 DV_V = 0.22
@@ -91,7 +92,7 @@ def test_the_deck_sweeps_what_the_post_script_names():
     assert measure.LEAK_LEVEL_V == {"0": 0.0, "3": 3.0}
 
 
-@pytest.mark.parametrize("bench, cell", [(BENCH, "hv_switch"), (NMOS_BENCH, "lib_hv_switch_nmos")])
+@pytest.mark.parametrize("bench, cell", [(BENCH, "hv_switch"), (PMOS_BENCH, "lib_hv_switch_pmos")])
 def test_each_deck_holds_its_cell_and_the_shared_stimulus(bench, cell):
     text = bench.read_text()
     assert re.findall(r"(?im)^\.include\s+(\S+)\s*$", text) == ["leak_stimulus.inc"]
@@ -196,13 +197,13 @@ def test_unequal_standins_report_the_leakier(bench_runs, name, worse):
     assert f"# worst n: switch {worse}, far terminal -0.22 V from IN, IN 0.0 V" in result.stdout
 
 
-def test_nmos_deck_reads_the_hand_values(tmp_path):
-    """benches/nmos_leak.sp, the same stimulus, on the labels stand-in renamed."""
+def test_pmos_deck_reads_the_hand_values(tmp_path):
+    """benches/pmos_leak.sp, the same stimulus, on the labels stand-in renamed."""
     text = (CASES / "leak_standin_labels.spice").read_text()
     assert text.count(".subckt hv_switch ") == 1
-    standin = tmp_path / "nmos_leak_standin_labels.spice"
-    standin.write_text(text.replace(".subckt hv_switch ", ".subckt lib_hv_switch_nmos "))
-    stdout, _ = run_bench(standin, tmp_path / "run", NMOS_BENCH)
+    standin = tmp_path / "pmos_leak_standin_labels.spice"
+    standin.write_text(text.replace(".subckt hv_switch ", ".subckt lib_hv_switch_pmos "))
+    stdout, _ = run_bench(standin, tmp_path / "run", PMOS_BENCH)
     leak = measure.parse_leak(stdout)
     for key, hand in LABELS_HAND_NA.items():
         assert close(leak[key], hand), (measure.leak_name(key), leak[key], hand)
@@ -366,20 +367,20 @@ def test_missing_log_fails(tmp_path):
 
 
 def test_the_rows_of_both_cells():
-    """Rows leak_max_na and leak_nmos_max_na: at most 13 nA, every corner at its own VDD."""
+    """Rows leak_max_na and leak_pmos_max_na: at most 13 nA, every corner at its own VDD."""
     import tomllib
     with open(ROOT / "signoff" / "bridge_input.toml", "rb") as f:
         config = tomllib.load(f)
     benches = {b["name"]: b for b in config["bench"]}
     assert benches["leak"]["cell"] == "hv_switch"
     assert benches["leak"]["deck"] == "benches/leak.sp"
-    assert benches["nmos_leak"]["cell"] == "lib_hv_switch_nmos"
-    assert benches["nmos_leak"]["deck"] == "benches/nmos_leak.sp"
+    assert benches["pmos_leak"]["cell"] == "lib_hv_switch_pmos"
+    assert benches["pmos_leak"]["deck"] == "benches/pmos_leak.sp"
     rows = {s["name"]: s for s in config["spec"] if s["figure"].split(".")[0] in benches
-            and benches[s["figure"].split(".")[0]]["name"] in ("leak", "nmos_leak")}
-    assert sorted(rows) == ["leak_max_na", "leak_nmos_max_na"]
+            and benches[s["figure"].split(".")[0]]["name"] in ("leak", "pmos_leak")}
+    assert sorted(rows) == ["leak_max_na", "leak_pmos_max_na"]
     assert rows["leak_max_na"]["figure"] == "leak.leak_max_na"
-    assert rows["leak_nmos_max_na"]["figure"] == "nmos_leak.leak_max_na"
+    assert rows["leak_pmos_max_na"]["figure"] == "pmos_leak.leak_max_na"
     for row in rows.values():
         assert row["max"] == 13 and row["unit"] == "nA"
         assert not ({"at", "corners", "samples", "stretch", "min"} & set(row)), row

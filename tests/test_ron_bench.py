@@ -1,7 +1,8 @@
 """The ron benches and their post script (Architecture of release 1, section 8).
 
-The decks (benches/ron.sp for hv_switch, benches/nmos_ron.sp for
-lib_hv_switch_nmos, both with benches/ron_stimulus.inc) run in ngspice on
+The decks (benches/ron.sp for hv_switch, the block's isolated nmos, and
+benches/pmos_ron.sp for lib_hv_switch_pmos, both with benches/ron_stimulus.inc)
+run in ngspice on
 stand-ins made of plain rppd resistors of known value (tests/cases/), against
 a hand calculation; the worst-case picks are tried with unequal values in both
 orders; logs that a figure cannot come from must fail. A missing ngspice or
@@ -23,8 +24,10 @@ from gunwale import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-BENCH = ROOT / "benches" / "ron.sp"
-NMOS_BENCH = ROOT / "benches" / "nmos_ron.sp"
+# the library's pmos cell (current from IN into the far terminal) and the block's
+# switch, the isolated nmos (current from the far terminal into IN)
+BENCH = ROOT / "benches" / "pmos_ron.sp"
+NMOS_BENCH = ROOT / "benches" / "ron.sp"
 
 # Hand calculation of an rppd stand-in at the typical res corner, 27 C:
 #   R = rsh x L / W + 2 x R_head
@@ -85,6 +88,7 @@ def test_standin_files_match_the_hand_sizes(name):
 def run_bench(standin, folder, bench=BENCH):
     """Run a ron deck on a stand-in as signoff would; (stdout, seconds)."""
     exe = spice_folder(folder, "the ron bench")
+    standin = as_cell(standin, folder, deck_cell(bench))
     deck = "\n".join([
         f"ron bench on {standin.name}",
         ".lib cornerRES.lib res_typ",
@@ -124,22 +128,31 @@ def run_measure(path):
     return _run_measure("ron", path)
 
 
-def nmos_standin(name, folder):
-    """The stand-in `name` as lib_hv_switch_nmos: the same resistors under the
-    nmos cell's name, for benches/nmos_ron.sp."""
-    text = (CASES / name).read_text()
+def deck_cell(bench):
+    """The cell that a ron deck instantiates."""
+    cells = re.findall(r"(?im)^X\w+\s.*\s(\S+)\s*$", bench.read_text())
+    assert len(cells) == 1, cells
+    return cells[0]
+
+
+def as_cell(standin, folder, cell):
+    """The stand-in (written as .subckt hv_switch) under the name of the cell that
+    the deck instantiates: the same resistors under another name."""
+    text = standin.read_text()
     assert text.count(".subckt hv_switch ") == 1
-    path = folder / name.replace("ron_standin", "nmos_ron_standin")
-    path.write_text(text.replace(".subckt hv_switch ", ".subckt lib_hv_switch_nmos "))
+    if cell == "hv_switch":
+        return standin
+    path = folder / f"{cell}_{standin.name}"
+    path.write_text(text.replace(".subckt hv_switch ", f".subckt {cell} "))
     return path
 
 
 @pytest.mark.parametrize("name", ["ron_standin_rppd_a_high.spice", "ron_standin_rppd_b_high.spice"])
 def test_nmos_deck_reads_the_hand_values(tmp_path, name):
-    """benches/nmos_ron.sp drives its current the other way, from the far
-    terminal into IN: each switch still reads its own resistor, positive."""
+    """benches/ron.sp (the block's isolated nmos) drives its current the other way,
+    from the far terminal into IN: each switch still reads its own resistor, positive."""
     folder = tmp_path / "run"
-    stdout, _ = run_bench(nmos_standin(name, tmp_path), folder, NMOS_BENCH)
+    stdout, _ = run_bench(CASES / name, folder, NMOS_BENCH)
     ron = measure.parse_ron(stdout)
     hand_a, hand_b = HAND_OHM[name]
     assert all(close(r, hand_a) for r in ron["a"]), ron["a"]
@@ -151,12 +164,13 @@ def test_nmos_deck_reads_the_hand_values(tmp_path, name):
 
 @pytest.mark.parametrize("bench, sign", [(BENCH, 1), (NMOS_BENCH, -1)])
 def test_current_direction_of_each_deck(bench, sign):
-    """hv_switch: 10 uA from IN into the far terminal; lib_hv_switch_nmos: from
-    the far terminal into IN. In both IN stays the switch's source."""
+    """lib_hv_switch_pmos: 10 uA from IN into the far terminal; hv_switch (the
+    isolated nmos): from the far terminal into IN. In both IN stays the switch's
+    source."""
     text = bench.read_text()
     assert re.findall(r"(?im)^\.param\s+itest\s*=\s*(\S+)\s*$", text) == [f"{sign * 10}u"]
     assert re.findall(r"(?im)^\.include\s+(\S+)\s*$", text) == ["ron_stimulus.inc"]
-    cell = "hv_switch" if sign > 0 else "lib_hv_switch_nmos"
+    cell = "lib_hv_switch_pmos" if sign > 0 else "hv_switch"
     assert re.findall(r"(?im)^X\w+\s.*\s(\S+)\s*$", text) == [cell]
 
 

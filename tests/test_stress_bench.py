@@ -1,8 +1,8 @@
 """The stress benches, their probe lists and their measurement (Architecture of
 release 1, sections 6 and 8).
 
-The probe lists of benches stress (hv_switch) and nmos_stress
-(lib_hv_switch_nmos) must hold every device of the cell's schematic, once per
+The probe lists of benches stress (hv_switch, the block's isolated nmos) and
+pmos_stress (lib_hv_switch_pmos) must hold every device of the cell's schematic, once per
 instance, with the bulk pairs and the isolbox's junctions, and each committed
 list must equal the generator's output; a netlist with one device more, or a
 list of the old format without bulk pairs, must fail the measurement's check.
@@ -30,15 +30,17 @@ from gunwale import measure, probes
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-NETLIST = "netlists/hv_switch.spice"
-DECK = "benches/stress.sp"
-PROBES = "benches/stress_probes.txt"
-EXTRA = "tests/cases/hv_switch_extra_device.spice"
+# the library's pmos cell
+NETLIST = "netlists/lib_hv_switch_pmos.spice"
+DECK = "benches/pmos_stress.sp"
+PROBES = "benches/pmos_stress_probes.txt"
+EXTRA = "tests/cases/pmos_switch_extra_device.spice"
 STANDIN = "tests/cases/stress_standin.spice"
 STANDIN_DECK = "tests/cases/stress_standin.sp"
 STANDIN_PROBES = "tests/cases/stress_standin_probes.txt"
-NMOS_DECK = "benches/nmos_stress.sp"
-NMOS_PROBES = "benches/nmos_stress_probes.txt"
+# the block's switch, the isolated nmos
+NMOS_DECK = "benches/stress.sp"
+NMOS_PROBES = "benches/stress_probes.txt"
 # the schematic that the committed nmos probe list names in its first line
 NMOS_NETLIST = probes.HEADER.fullmatch(
     (ROOT / NMOS_PROBES).read_text().splitlines()[0]).group(1)
@@ -100,12 +102,12 @@ def _schematic_devices(path):
 # (netlist, deck, probe list, cell, devices per instance by kind, device names)
 CELLS = {
     # 8 MOS (4 hv, 4 lv) and 2 MIM per instance
-    "hv_switch": (NETLIST, DECK, PROBES, {"hv": 4, "lv": 4, "mim": 2, "iso": 0},
-                  ("xma", "xmb", "xmra", "xmrb", "xca", "xcb", "xmna", "xmpa", "xmnb", "xmpb")),
+    "lib_hv_switch_pmos": (NETLIST, DECK, PROBES, {"hv": 4, "lv": 4, "mim": 2, "iso": 0},
+                           ("xma", "xmb", "xmra", "xmrb", "xca", "xcb", "xmna", "xmpa", "xmnb", "xmpb")),
     # 12 MOS (4 hv, 8 lv), 2 MIM and the isolbox per instance
-    "lib_hv_switch_nmos": (NMOS_NETLIST, NMOS_DECK, NMOS_PROBES, {"hv": 4, "lv": 8, "mim": 2, "iso": 1},
-                           ("xma", "xmb", "xmra", "xmrb", "xca", "xcb", "xiso", "xmn1a", "xmp1a",
-                            "xmn2a", "xmp2a", "xmn1b", "xmp1b", "xmn2b", "xmp2b")),
+    "hv_switch": (NMOS_NETLIST, NMOS_DECK, NMOS_PROBES, {"hv": 4, "lv": 8, "mim": 2, "iso": 1},
+                  ("xma", "xmb", "xmra", "xmrb", "xca", "xcb", "xiso", "xmn1a", "xmp1a",
+                   "xmn2a", "xmp2a", "xmn1b", "xmp1b", "xmn2b", "xmp2b")),
 }
 
 
@@ -185,10 +187,8 @@ def test_committed_probe_list_passes_the_check(monkeypatch, netlist, deck, commi
 
 
 def test_nmos_probe_list_names_the_schematic():
-    # generated from the hand copy in build/ until the cell's generator writes the
-    # schematic; the committed netlists/ copy takes its place then
-    assert NMOS_NETLIST in ("build/netlists/lib_hv_switch_nmos.spice",
-                            "netlists/lib_hv_switch_nmos.spice")
+    # generated from the committed schematic of the block's switch
+    assert NMOS_NETLIST == "netlists/hv_switch.spice"
 
 
 def _old_format(text):
@@ -321,7 +321,7 @@ def test_generator_fails_on_a_bad_include(tmp_path, deck, message):
 
 def test_bench_decks_keep_their_instance_lines():
     # the instance lines stand in each stress deck itself; its include holds none
-    for deck, cell in ((DECK, "hv_switch"), (NMOS_DECK, "lib_hv_switch_nmos")):
+    for deck, cell in ((DECK, "lib_hv_switch_pmos"), (NMOS_DECK, "hv_switch")):
         text = (ROOT / deck).read_text()
         assert re.findall(r"(?im)^\.include\s+(\S+)\s*$", text) == ["stress_stimulus.inc"]
         assert re.findall(r"(?im)^(X\w+)\s.*\s" + cell + r"\s*$", text) == ["Xsw_p", "Xsw_n"]
@@ -587,7 +587,7 @@ def test_iso_forward_bias_in_both_orders(tmp_path, case):
 
 
 def test_no_isolbox_prints_no_iso_figure(tmp_path):
-    # the hv_switch probe list holds no isolbox: the figure is left out, not zero
+    # the pmos cell's probe list holds no isolbox: the figure is left out, not zero
     raw = tmp_path / "stress.raw"
     raw.write_text(synthetic_raw([0.0, 1e-6], {n: [0.0, 0.0] for n in _committed_nodes()}))
     result = run_module("measure", "stress", raw, PROBES)

@@ -1,28 +1,0 @@
-lib_hv_switch_nmos on-resistance bench
-* Measures the on-resistance of both switches of lib_hv_switch_nmos, the
-* isolated hv nmos cell, A (IN to OA, closed while PH1 is high) and B (IN to
-* OB, closed while PH2 is high), as benches/ron.sp does for hv_switch and with
-* its stimulus and measurement (benches/ron_stimulus.inc): 31 bridge levels
-* V(in) = 0, 0.1, ..., 3.0 V, ideal PH1/PH2 at {vdd}, 200 kHz, non-overlapping
-* by 20 ns, 2 ns edges; 10 uA through the closed switch in a window of its
-* closed phase; ron = (V(oa) - V(in)) / 10 uA (V(ob) for B), averaged over the
-* settled part of the window.
-* Prints ron_a_NN and ron_b_NN (NN = level 00..30) and ron_levels; the post
-* script turns them into ron_max_ohm, ron_at_cm0_ohm and ron_at_cm3_ohm.
-* Architecture of release 1, sections 3.1 and 6.
-*
-* The current flows from the far terminal into IN, the reverse of the pmos
-* bench, so that IN stays the source here too. The nmos's gate rides on IN and
-* its body (the isolated p-well) is tied to IN: with the current the other way
-* the far terminal would sit 4 mV below IN and become the source, adding that
-* drop to VGS and biasing the source junction forward by as much. That reads
-* ron low, 409.1 against 415.6 ohm (1.6 %) on the schematic at tt, VDD 1.08 V;
-* with IN as the source the figure is that of the gate drive that the cell
-* gives, the worse of the two directions, as on the pmos.
-
-Xdut in oa ob ph1 ph2 vdd 0 lib_hv_switch_nmos
-* 10 uA from the far terminal into IN: IN stays the nmos's source.
-.param itest=-10u
-.include ron_stimulus.inc
-
-.end

@@ -1,24 +1,0 @@
-lib_hv_switch_nmos stress bench: input chopper at bridge CM 3.0 V
-* benches/stress.sp on the isolated hv nmos cell: drives the input chopper of
-* two lib_hv_switch_nmos cells, as the block would wire them, from clock start
-* through three chop periods, with the stimulus and control of
-* benches/stress_stimulus.inc, and writes every node voltage to stress.raw
-* (ASCII) in the run's folder. The post script reads it with the probe list
-* generated from the cell's schematic (benches/nmos_stress_probes.txt) and
-* prints hv_vmax_v and lv_vmax_v (largest abs VGS, VGD or VDS), hv_soa_margin_v
-* and lv_soa_margin_v (least margin of any pair, bulk pairs included, to the
-* kit's SOA cards) and iso_fwd_max_v (largest forward bias of either junction
-* of the isolbox). Architecture of release 1, sections 3.1 and 6; run at
-* VDD 1.32 V.
-*
-* Conditions: INP = 3.0 V + 55 mV and INN = 3.0 V - 55 mV (100 mV bridge offset
-* plus 10 mV signal, the largest difference), ideal. PH1 joins INP-XP and
-* INN-XN, PH2 crosses them. C_in 10 pF from XP (XN) to virtual grounds held at
-* 0.6 V by ideal sources (bench only). The deck prints no `name = value` line
-* of its own: the figures are the post script's.
-
-Xsw_p inp xp xn ph1 ph2 vdd 0 lib_hv_switch_nmos
-Xsw_n inn xn xp ph1 ph2 vdd 0 lib_hv_switch_nmos
-.include stress_stimulus.inc
-
-.end

@@ -17,11 +17,11 @@ sw.layout, sw.spice, sw.ports, sw.name
 ```
 
 - `hv_switch(dev='sg13_hv_nmos', ..., ring='ptap')` draws the isolated hv nmos
-  (the kit's isolbox, its p-well and NWell ring on IN): library cell
-  `lib_hv_switch_nmos`. `hv_switch(dev='sg13_hv_pmos', w='50u', l=None,
-  boot_cap='cmim:26x26', ring='nwell')` draws the hv pmos in its own n-well, the
-  block's switch so far (`hv_switch`). Each device takes its own ring; the other
-  ring raises ValueError. `docs/hv_switch.md` has both.
+  (the kit's isolbox, its p-well and NWell ring on IN): the block's switch, role
+  `hv_switch`. `hv_switch(dev='sg13_hv_pmos', w='50u', l=None,
+  boot_cap='cmim:26x26', ring='nwell')` draws the hv pmos in its own n-well: the
+  library cell `lib_hv_switch_pmos`. Each device takes its own ring; the other
+  ring raises ValueError. `docs/hv_switch.md` has both and the choice.
 - `cap_array` draws the common-centroid pair; the binary pattern is placed but not
   drawn yet.
 - `rdivider` does not exist yet: a row of `signoff/pending` carries it.

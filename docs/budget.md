@@ -7,6 +7,13 @@ minutes.
 
 ## Per deck run
 
+The rows below name cells and benches as the runs that made them named them:
+until the block took the isolated nmos, `hv_switch` was the pmos cell (now
+`lib_hv_switch_pmos`, benches `pmos_*`) and `lib_hv_switch_nmos` the isolated
+nmos (now `hv_switch`, benches `ron`, `stress`, `leak`); the fault entry
+`boot_cap_fifth_nmos` went with the renaming, since `boot_cap_fifth` now runs on
+the nmos.
+
 One run of each bench on the extracted `hv_switch` at its slowest corner, one
 ngspice thread, pinned to one core (`taskset -c N signoff sim
 signoff/bridge_input.toml BENCH --corner ss_cold --samples 0 --at vdd=V`,

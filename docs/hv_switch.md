@@ -1,5 +1,13 @@
 # hv_switch: topology of the bridge-side switch
 
+Names. The cells were renamed when the block took the isolated nmos (section
+"The block's switch", at the end): the role `hv_switch` is now the isolated
+nmos, the user's call `hv_switch(dev='sg13_hv_nmos', ...)`, and the pmos cell is
+the library cell `lib_hv_switch_pmos`; its benches and rows carry the prefix
+`pmos_` and the nmos's those without one. Before, `hv_switch` was the pmos cell
+and `lib_hv_switch_nmos` the isolated nmos, with benches and rows `nmos_*`. Each
+figure below names cells, benches and rows as the run that made it named them.
+
 The topology study of the architecture, section 3.1: on-resistance of the
 bridge-side switch against bridge level, 0 to 3.0 V in 0.5 V steps, at every
 locked corner of the architecture, section 7, for three candidates, with the
@@ -383,7 +391,7 @@ finding.
   isolbox too, but puts its nBuLay terminal on a net of its own: its rules
   join nBuLay to nothing but that terminal, not to the NWell ring over it, so
   it reports `D$19 IN $19 VSS isolbox` against the schematic's `IN IN VSS`.
-  The item stays open in `signoff/pending` as `bridge_input:lvs:lib_hv_switch_nmos`.
+  The item stays open in `signoff/pending` (now as `bridge_input:lvs:hv_switch`).
 - **The own check beside it: `make isolvs`** (`gunwale.isoextract`, run by the
   tests too). Magic extracts the flat cell (`scripts/extract_isolbox.tcl`) and
   Netgen compares it with the schematic under the kit's setup, the isolbox
@@ -558,3 +566,48 @@ reset to IN only in the gaps. Schematics only; nothing of it is drawn.
   isolbox model (no bipolar effect) does not simulate.
 - Left for a third attempt, as the study's report names it: each reset device
   in a floating p-well of its own, and a reset pulse of about 2 V.
+
+## The block's switch
+
+The block takes the isolated hv nmos: the role `hv_switch` is drawn by
+`hv_switch(dev='sg13_hv_nmos', w='20u', l=None, boot_cap='cmim:12x12',
+ring='ptap')`, and the pmos stays a signed-off library cell,
+`lib_hv_switch_pmos` (architecture, section 3.1: the larger worst-case margin on
+rows 1 to 3 after extraction, with the fault and the sign-off state weighed).
+Both on their extracted cells, every corner (`signoff run
+signoff/bridge_input.toml -v`, commit e777830 for the rows, commit 7cdad73 for
+leak; every figure read again, with the same value, after the renaming: the same
+command on the working tree of commit 39f2674 with the renaming applied):
+
+| | isolated nmos (now `hv_switch`) | pmos (now `lib_hv_switch_pmos`) |
+|---|---:|---:|
+| row ron, worst (ohm, VDD 1.08 V) | 700 (ss_hot) | 503 (ss_cold) |
+| row ron_mc, 40 samples (ohm) | 442 to 460 | 395 to 402 |
+| stretch ron_vdd_1v0, worst (ohm) | 914 | 683 |
+| ron under boot_cap_fifth, least (ohm) | 2,059: caught | 921: not caught |
+| row hv_stress, worst (V) | 1.244 | 1.359 |
+| hv SOA margin, least (V) | 0.440 | 0.339 |
+| lv SOA margin, least (V) | 0.269 | 0.275 |
+| leak, worst (nA, ff_hot; max 13) | 349 | 2,435 |
+| gate beyond IN a repair must reach (V, ff_hot) | 0.19 | 0.31 |
+| area (um2) | 1,384 | 3,254 |
+| sign-off | drc, pex (own netlist), lef, rebuilt pass; LVS a 'tool:' row with `make isolvs` beside it | all pass |
+
+- Row 1: both pass; the pmos keeps more margin (50 % against 30 %), and the
+  nmos meets the stretch row at VDD 1.0 V by 9 %.
+- Row 2 and the SOA cards: both far inside; the nmos keeps more hv margin.
+- Row 3: the open-switch leakage, the figure closest to breaking the
+  residual offset, is seven times lower on the nmos, and its repair needs
+  less gate travel (0.19 V against 0.31 V); neither is repaired yet.
+- The planted fault: the nmos catches `boot_cap_fifth` at every corner; the
+  pmos does not, and would keep it a listed miss.
+- Area: the nmos takes 2.4 times less.
+- Against it: the LVS item stays open as a 'tool:' row (signoff cannot read a
+  schematic that lists the isolbox), so the block's own LVS will lean on `make
+  isolvs` too; the kit's isolbox model is initial and has no statistics; the
+  block's floor plan must keep the isolbox keep-outs (2.2 um to NWell of another
+  net, 3.2 um between the INP and INN nBuLays).
+
+So `boot_cap_fifth` now runs on the block's switch and is caught: under it row
+ron reads 2,059 to 56,139 ohm (the same run), and its pending row
+is dropped. The project's fault entry `boot_cap_fifth_nmos` is gone with it.
