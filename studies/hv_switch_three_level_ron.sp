@@ -1,5 +1,5 @@
 hv_switch_three_level: on-resistance of a switch cell, the project's ron bench
-* benches/nmos_ron.sp with its stimulus and measurement (benches/ron_stimulus.inc):
+* benches/ron.sp (then nmos_ron.sp) with its stimulus and measurement (benches/ron_stimulus.inc):
 * 31 bridge levels 0 .. 3.0 V, ideal PH1/PH2 at {vdd} (200 kHz, 20 ns gaps,
 * 2 ns edges), 10 uA from the far terminal into IN in a window of each closed
 * phase; prints ron_a_NN, ron_b_NN (ohm). hv_switch_three_level.sh writes
@@ -12,7 +12,7 @@ hv_switch_three_level: on-resistance of a switch cell, the project's ron bench
 .include cell.spice
 .include xdut.inc
 .include start.inc
-* 10 uA from the far terminal into IN: IN stays the nmos's source, as in nmos_ron
+* 10 uA from the far terminal into IN: IN stays the nmos's source, as in the ron bench of the nmos
 .param itest=-10u
 .include ron_stimulus.inc
 .end
