@@ -97,3 +97,22 @@ def figures_of(stdout):
     import re
     return {m.group(1): float(m.group(2))
             for m in re.finditer(r"^(\w+) = (\S+)$", stdout, re.MULTILINE)}
+
+
+def run_spice(exe, folder, deck_name, what="the bench"):
+    """Run ngspice in batch on folder/deck_name, one thread, as signoff runs a deck:
+    writes folder/run.log and fails the test on a non-zero exit or an error line.
+    Returns (stdout, seconds)."""
+    import re
+    import subprocess
+    import time
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    start = time.perf_counter()
+    proc = subprocess.run([exe, "-b", deck_name], cwd=folder, env=env,
+                          capture_output=True, text=True, timeout=300)
+    seconds = time.perf_counter() - start
+    (Path(folder) / "run.log").write_text(proc.stdout)
+    errors = [line for line in (proc.stdout + proc.stderr).splitlines()
+              if re.match(r"\s*error", line, re.IGNORECASE)]
+    assert proc.returncode == 0 and not errors, (what, proc.returncode, errors[:5])
+    return proc.stdout, seconds

@@ -14,14 +14,11 @@ far terminal's step would read low by more than the 1 % allowed (19.5 ns of
 the 1.95 us window).
 """
 
-import os
 import re
-import subprocess
-import time
 from pathlib import Path
 
 import pytest
-from spice_kit import deck_body, figures_of, spice_folder
+from spice_kit import deck_body, figures_of, run_spice, spice_folder
 from spice_kit import run_measure as _run_measure
 
 from gunwale import measure
@@ -117,16 +114,8 @@ def run_bench(standin, folder, bench=BENCH, edit=None):
         body,
     ])
     (folder / "leak.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    start = time.perf_counter()
-    proc = subprocess.run([exe, "-b", "leak.sp"], cwd=folder, env=env,
-                          capture_output=True, text=True, timeout=300)
-    seconds = time.perf_counter() - start
-    (folder / "run.log").write_text(proc.stdout)
-    errors = [l for l in (proc.stdout + proc.stderr).splitlines()
-              if re.match(r"\s*error", l, re.IGNORECASE)]
-    assert proc.returncode == 0 and not errors, (proc.returncode, errors[:5])
-    return proc.stdout, seconds
+    # one thread per run, as signoff's: ngspice's OpenMP default is two
+    return run_spice(exe, folder, "leak.sp")
 
 
 @pytest.fixture(scope="module")
