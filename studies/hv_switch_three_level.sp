@@ -134,3 +134,231 @@ XISOP VDD VDD VSS isolbox l=8u w=6u
 XISOA XA VDD VSS isolbox l=6u w=5u
 XISOB XB VDD VSS isolbox l=6u w=5u
 .ends
+
+* Attempt 3, the two changes that attempt 2's report names, on attempt 2:
+* - each reset device and every other device with an n+ region on a gate sits in
+*   a p-well of its own, WA (WB), in its own isolbox (NWell ring on IN), held at
+*   the lower of GA and IN by MWA1 (to GA, gate IN) and MWA2 (to IN, gate GA),
+*   and tied to IN by MWA3 while RA is high: no n+ region on GA is ever above
+*   its p-well, and none sees more than GA - IN across it;
+* - a reset pulse of about 2 VDD: RA and RB are booted by NR, which a gap pump
+*   lifts from 0 to PG, about 2 VDD, in each gap. PG is restored to VDD by NGA
+*   (NGB) while PA (PB) is pumped, boosted by NG through CFG in the gaps; NR is
+*   an inverter on NGN from PG, its nmos N2R in a p-well on NG (own isolbox) so
+*   that no junction on NR sees more than VDD.
+.subckt hv_switch_3l_a3 IN OA OB PH1 PH2 VDD VSS
+* switches: drain gate source bulk; bodies on the isolated p-well, tied to IN
+XMA OA GA IN IN sg13_hv_nmos w=20u l=0.45u ng=4
+XMB OB GB IN IN sg13_hv_nmos w=20u l=0.45u ng=4
+XCA GA DA cap_cmim w=12u l=12u
+XCB GB DB cap_cmim w=12u l=12u
+* gap reset and the hold of RA (RB), as attempt 2, but in the p-well WA (WB)
+XMRA GA RA IN WA sg13_hv_nmos w=1u l=0.45u ng=1
+XMHA1 RA GA IN WA sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMHA2 RA GB GA WA sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMRB GB RB IN WB sg13_hv_nmos w=1u l=0.45u ng=1
+XMHB1 RB GB IN WB sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMHB2 RB GA GB WB sg13_hv_nmos w=0.5u l=0.45u ng=1
+* the p-well WA follows the lower of GA and IN (WB likewise)
+XMWA1 WA IN GA WA sg13_hv_nmos w=1u l=0.45u ng=1
+XMWA2 WA GA IN WA sg13_hv_nmos w=1u l=0.45u ng=1
+XMWA3 WA RA IN WA sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMWB1 WB IN GB WB sg13_hv_nmos w=1u l=0.45u ng=1
+XMWB2 WB GB IN WB sg13_hv_nmos w=1u l=0.45u ng=1
+XMWB3 WB RB IN WB sg13_hv_nmos w=0.5u l=0.45u ng=1
+XCRA RA NR cap_cmim w=6u l=6u
+XCRB RB NR cap_cmim w=6u l=6u
+* gap pump: PG at VDD while either pump node is high, about 2 VDD in the gaps
+XCFG PG NG cap_cmim w=12u l=12u
+XNGA PG PA VDD VDD sg13_hv_nmos w=1u l=0.45u ng=1
+XNGB PG PB VDD VDD sg13_hv_nmos w=1u l=0.45u ng=1
+* NR: PG in the gaps, NG (0) outside them
+XMI1 NGN NG VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMI2 NGN NG VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XP2R NR NGN PG PG sg13_hv_pmos w=4u l=0.4u ng=1
+XN2R NR NGN NG NG sg13_hv_nmos w=2u l=0.45u ng=1
+* gap signal: NOR of PH1, PH2 and their buffered copies KA, KB
+XMG1 NG PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG2 NG PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG3 NG KA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG4 NG KB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG5 G1 PH1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMG6 G2 PH2 G1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMG7 G3 KA G2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMG8 NG KB G3 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* lv buffers, as attempts 1 and 2
+XMK1A NKA PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK2A NKA PH1 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMK3A KA NKA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK4A KA NKA VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XMX1A XA NKA VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XMX2A XA NKA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMK1B NKB PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK2B NKB PH2 VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMK3B KB NKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK4B KB NKB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XMX1B XB NKB VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XMX2B XB NKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* pump: flying capacitors and the cross-coupled restore pair (body on VDD)
+XCFA PA KA cap_cmim w=24u l=24u
+XCFB PB KB cap_cmim w=24u l=24u
+XNFA PA PB VDD VDD sg13_hv_nmos w=1u l=0.45u ng=1
+XNFB PB PA VDD VDD sg13_hv_nmos w=1u l=0.45u ng=1
+* three-level drivers
+XP2A DA KB PA PA sg13_hv_pmos w=8u l=0.4u ng=1
+XN2A DA KB XA XA sg13_hv_nmos w=2u l=0.45u ng=1
+XP2B DB KA PB PB sg13_hv_pmos w=8u l=0.4u ng=1
+XN2B DB KA XB XB sg13_hv_nmos w=2u l=0.45u ng=1
+* isolation: as attempt 2 (the gap pump's NGA, NGB share the pump pair's
+* isolbox on VDD), and three more: WA and WB, each with its NWell ring on IN,
+* and N2R's p-well on NG (ring on VDD). Sizes of the new ones are guesses
+XISO IN IN VSS isolbox l=21.22u w=13.56u
+XISOP VDD VDD VSS isolbox l=8u w=8u
+XISOA XA VDD VSS isolbox l=6u w=5u
+XISOB XB VDD VSS isolbox l=6u w=5u
+XISOWA WA IN VSS isolbox l=8u w=6u
+XISOWB WB IN VSS isolbox l=8u w=6u
+XISOR NG VDD VSS isolbox l=6u w=5u
+.ends
+
+* Attempt 3, variation 1: attempt 3's p-wells; its gap pump removed (its pulse
+* put RA 2.35 V over WA, past the 1.6 V VDB card of MHA1 and MHA2); instead
+* each reset gate is brought to IN before every gap's pulse, so that attempt
+* 2's pulse of VDD from NG suffices in both gaps:
+* - the drivers P2A, N2A (P2B, N2B) take the raw phase PH2 (PH1), the pumps
+*   the buffered KA (KB), whose fall the weak pmos of NKA (NKB) delays by some
+*   ns: at each gap's start the open gate rises to IN while the other gate is
+*   still high, and its hold MHA2 (MHB2) carries RA (RB) up with it;
+* - MWA1 and MWA3 (MWB1, MWB3) are 2 um wide, so that WA follows GA down at
+*   the opening edge and up to IN at the pulse.
+.subckt hv_switch_3l_a3v1 IN OA OB PH1 PH2 VDD VSS
+* switches: drain gate source bulk; bodies on the isolated p-well, tied to IN
+XMA OA GA IN IN sg13_hv_nmos w=20u l=0.45u ng=4
+XMB OB GB IN IN sg13_hv_nmos w=20u l=0.45u ng=4
+XCA GA DA cap_cmim w=12u l=12u
+XCB GB DB cap_cmim w=12u l=12u
+* gap reset and the hold of RA (RB), in the p-well WA (WB)
+XMRA GA RA IN WA sg13_hv_nmos w=1u l=0.45u ng=1
+XMHA1 RA GA IN WA sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMHA2 RA GB GA WA sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMRB GB RB IN WB sg13_hv_nmos w=1u l=0.45u ng=1
+XMHB1 RB GB IN WB sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMHB2 RB GA GB WB sg13_hv_nmos w=0.5u l=0.45u ng=1
+* the p-well WA follows the lower of GA and IN (WB likewise)
+XMWA1 WA IN GA WA sg13_hv_nmos w=2u l=0.45u ng=1
+XMWA2 WA GA IN WA sg13_hv_nmos w=1u l=0.45u ng=1
+XMWA3 WA RA IN WA sg13_hv_nmos w=2u l=0.45u ng=1
+XMWB1 WB IN GB WB sg13_hv_nmos w=2u l=0.45u ng=1
+XMWB2 WB GB IN WB sg13_hv_nmos w=1u l=0.45u ng=1
+XMWB3 WB RB IN WB sg13_hv_nmos w=2u l=0.45u ng=1
+XCRA RA NG cap_cmim w=6u l=6u
+XCRB RB NG cap_cmim w=6u l=6u
+* gap signal: NOR of PH1, PH2 and the delayed buffered copies KA, KB
+XMG1 NG PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG2 NG PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG3 NG KA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG4 NG KB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG5 G1 PH1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMG6 G2 PH2 G1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMG7 G3 KA G2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMG8 NG KB G3 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* lv buffers: NKA rises slowly (weak pmos), so KA falls some ns after PH1
+XMK1A NKA PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK2A NKA PH1 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
+XMK3A KA NKA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK4A KA NKA VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XMX1A XA NKA VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XMX2A XA NKA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMK1B NKB PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK2B NKB PH2 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
+XMK3B KB NKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK4B KB NKB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XMX1B XB NKB VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XMX2B XB NKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* pump: flying capacitors and the cross-coupled restore pair (body on VDD)
+XCFA PA KA cap_cmim w=24u l=24u
+XCFB PB KB cap_cmim w=24u l=24u
+XNFA PA PB VDD VDD sg13_hv_nmos w=1u l=0.45u ng=1
+XNFB PB PA VDD VDD sg13_hv_nmos w=1u l=0.45u ng=1
+* three-level drivers, gated by the raw phases
+XP2A DA PH2 PA PA sg13_hv_pmos w=8u l=0.4u ng=1
+XN2A DA PH2 XA XA sg13_hv_nmos w=2u l=0.45u ng=1
+XP2B DB PH1 PB PB sg13_hv_pmos w=8u l=0.4u ng=1
+XN2B DB PH1 XB XB sg13_hv_nmos w=2u l=0.45u ng=1
+* isolation: as attempt 2, and WA, WB with their NWell rings on IN
+XISO IN IN VSS isolbox l=21.22u w=13.56u
+XISOP VDD VDD VSS isolbox l=8u w=6u
+XISOA XA VDD VSS isolbox l=6u w=5u
+XISOB XB VDD VSS isolbox l=6u w=5u
+XISOWA WA IN VSS isolbox l=8u w=6u
+XISOWB WB IN VSS isolbox l=8u w=6u
+.ends
+
+* Attempt 3, variation 2: variation 1 with MWA1 (MWB1) gated by GB (GA) in
+* place of IN. In variation 1, gated by IN, it turned on only once GA was a
+* threshold below IN, and WA lagged GA at A's opening edge: GA's n+ regions
+* were 0.445 V below WA (ss_cold).
+.subckt hv_switch_3l_a3v2 IN OA OB PH1 PH2 VDD VSS
+* switches: drain gate source bulk; bodies on the isolated p-well, tied to IN
+XMA OA GA IN IN sg13_hv_nmos w=20u l=0.45u ng=4
+XMB OB GB IN IN sg13_hv_nmos w=20u l=0.45u ng=4
+XCA GA DA cap_cmim w=12u l=12u
+XCB GB DB cap_cmim w=12u l=12u
+* gap reset and the hold of RA (RB), in the p-well WA (WB)
+XMRA GA RA IN WA sg13_hv_nmos w=1u l=0.45u ng=1
+XMHA1 RA GA IN WA sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMHA2 RA GB GA WA sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMRB GB RB IN WB sg13_hv_nmos w=1u l=0.45u ng=1
+XMHB1 RB GB IN WB sg13_hv_nmos w=0.5u l=0.45u ng=1
+XMHB2 RB GA GB WB sg13_hv_nmos w=0.5u l=0.45u ng=1
+* the p-well WA follows the lower of GA and IN (WB likewise): MWA1 is gated by
+* the other switch's gate, high while A is open, so it is fully on at A's
+* opening edge, not only once GA is a threshold below IN
+XMWA1 WA GB GA WA sg13_hv_nmos w=2u l=0.45u ng=1
+XMWA2 WA GA IN WA sg13_hv_nmos w=1u l=0.45u ng=1
+XMWA3 WA RA IN WA sg13_hv_nmos w=2u l=0.45u ng=1
+XMWB1 WB GA GB WB sg13_hv_nmos w=2u l=0.45u ng=1
+XMWB2 WB GB IN WB sg13_hv_nmos w=1u l=0.45u ng=1
+XMWB3 WB RB IN WB sg13_hv_nmos w=2u l=0.45u ng=1
+XCRA RA NG cap_cmim w=6u l=6u
+XCRB RB NG cap_cmim w=6u l=6u
+* gap signal: NOR of PH1, PH2 and the delayed buffered copies KA, KB
+XMG1 NG PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG2 NG PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG3 NG KA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG4 NG KB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMG5 G1 PH1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMG6 G2 PH2 G1 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMG7 G3 KA G2 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMG8 NG KB G3 VDD sg13_lv_pmos w=4u l=0.13u ng=1
+* lv buffers: NKA rises slowly (weak pmos), so KA falls some ns after PH1
+XMK1A NKA PH1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK2A NKA PH1 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
+XMK3A KA NKA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK4A KA NKA VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XMX1A XA NKA VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XMX2A XA NKA VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMK1B NKB PH2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK2B NKB PH2 VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1
+XMK3B KB NKB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMK4B KB NKB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1
+XMX1B XB NKB VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1
+XMX2B XB NKB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+* pump: flying capacitors and the cross-coupled restore pair (body on VDD)
+XCFA PA KA cap_cmim w=24u l=24u
+XCFB PB KB cap_cmim w=24u l=24u
+XNFA PA PB VDD VDD sg13_hv_nmos w=1u l=0.45u ng=1
+XNFB PB PA VDD VDD sg13_hv_nmos w=1u l=0.45u ng=1
+* three-level drivers, gated by the raw phases
+XP2A DA PH2 PA PA sg13_hv_pmos w=8u l=0.4u ng=1
+XN2A DA PH2 XA XA sg13_hv_nmos w=2u l=0.45u ng=1
+XP2B DB PH1 PB PB sg13_hv_pmos w=8u l=0.4u ng=1
+XN2B DB PH1 XB XB sg13_hv_nmos w=2u l=0.45u ng=1
+* isolation: as attempt 2, and WA, WB with their NWell rings on IN
+XISO IN IN VSS isolbox l=21.22u w=13.56u
+XISOP VDD VDD VSS isolbox l=8u w=6u
+XISOA XA VDD VSS isolbox l=6u w=5u
+XISOB XB VDD VSS isolbox l=6u w=5u
+XISOWA WA IN VSS isolbox l=8u w=6u
+XISOWB WB IN VSS isolbox l=8u w=6u
+.ends

@@ -30,6 +30,7 @@ Vph2 ph2 0 PULSE(0 {vdd} 2.52u 2n 2n 2.476u 5u)
 Vin in 0 DC {level}
 Voa oa in DC 0
 Vob ob in DC 0
+.option reltol=1e-4
 .csparam tl={tl}
 .csparam t0p={t0}
 
@@ -55,7 +56,10 @@ let t_rb = t0 + 4.98u
 foreach level 0 3
   alterparam level = $level
   reset
-  tran 5n $&tstop 0 20n
+* at most 5 ns a step, at reltol 1e-4 (the .option line above): at 20 ns, on
+* attempt 3's floating p-wells, one step after an edge at times put a gate, its
+* reset gate and its p-well 6 V below IN, a state that a 1 ns run does not show
+  tran 5n $&tstop 0 5n
   let ga = v(xdut.ga) - v(in)
   let gb = v(xdut.gb) - v(in)
   let iin = -i(vin)
