@@ -146,7 +146,7 @@ EOC
   cp "$root/${netlist[$cell]}" "$dir/cell.spice"
   case $cell in
     a1_c*) sed -i "s/^\(XCF[AB] P[AB] K[AB] cap_cmim\) w=24u l=24u/\1 w=${cell#a1_c}u l=${cell#a1_c}u/" "$dir/cell.spice"
-           test "$(grep -c "^XCF[AB] .* w=${cell#a1_c}u l=${cell#a1_c}u" "$dir/cell.spice")" -eq 4 \
+           ! grep -q "^XCF[AB] .* w=24u l=24u" "$dir/cell.spice" \
              || { echo "$cell: pump capacitors not resized" > "$dir/result.txt"; return 0; } ;;
   esac
   echo ".param tl=${kind[$cell]}" > "$dir/cellkind.inc"

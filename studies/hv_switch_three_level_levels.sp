@@ -13,6 +13,8 @@ hv_switch_three_level: gate, pump and reset levels of a switch cell, and its dra
 *     in the gap after PH2 (RA on attempt 2);
 *   r_rest_max_v: its highest level outside the gaps, from 30 ns after a gap
 *     to 20 ns before the next;
+*   ka_fall_delay_ns: KA's fall after PH1's at the end of PH1 (half VDD);
+*   ng_high_ns: how long NG, the reset pulse, is above half VDD in that gap;
 * and iin_na: the mean current that the cell draws from IN over the period (nA).
 * hv_switch_three_level.sh writes corner.inc, cell.spice, xdut.inc,
 * cellkind.inc (.param tl: 0 the drawn cell, 1 and 2 the attempts) and
@@ -33,6 +35,7 @@ Vob ob in DC 0
 .option reltol=1e-4
 .csparam tl={tl}
 .csparam t0p={t0}
+.csparam vddp={vdd}
 
 .control
 * the measured period starts at t0 (start.inc sets it), times below relative to it
@@ -53,6 +56,7 @@ let t_g2a = t0 + 4.99u
 let t_g2b = t0 + 5.03u
 let t_ra = t0 + 2.55u
 let t_rb = t0 + 4.98u
+let vhalf = vddp / 2
 foreach level 0 3
   alterparam level = $level
   reset
@@ -98,6 +102,14 @@ foreach level 0 3
     echo "in{$level}_r_gap_v = $&r_gap"
     echo "in{$level}_r_gap2_v = $&r_gap2"
     echo "in{$level}_r_rest_max_v = $&r_rest_max"
+* the buffered phase's fall after the raw phase's (the pump's release), and
+* how long NG, the reset pulse, stays above VDD/2 in the gap after PH1
+    meas tran ka_fall_delay trig v(ph1) val=$&vhalf fall=1 td=$&t_ph1a targ v(xdut.ka) val=$&vhalf fall=1 td=$&t_ph1a >> levels_meas.log
+    meas tran ng_up trig v(xdut.ng) val=$&vhalf rise=1 td=$&t_g1a targ v(xdut.ng) val=$&vhalf fall=1 td=$&t_g1a >> levels_meas.log
+    let ka_ns = ka_fall_delay * 1e9
+    let ng_ns = ng_up * 1e9
+    echo "in{$level}_ka_fall_delay_ns = $&ka_ns"
+    echo "in{$level}_ng_high_ns = $&ng_ns"
   end
   destroy all
 end
