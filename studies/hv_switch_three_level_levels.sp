@@ -18,8 +18,9 @@ hv_switch_three_level: gate, pump and reset levels of a switch cell, and its dra
 * and iin_na: the mean current that the cell draws from IN over the period (nA).
 * hv_switch_three_level.sh writes corner.inc, cell.spice, xdut.inc,
 * cellkind.inc (.param tl: 0 the drawn cell, 1 and 2 the attempts) and
-* start.inc (.ic of the gates, at IN, or at IN + 1 V for the lock-up check,
-* and of the three-level cells' pump, driver and reset nodes).
+* start.inc (.ic of the gates, at IN, or as the three bad starts of the
+* script's lockup, lockup_r and lockup_lo set them, and of the three-level
+* cells' pump, driver, reset-gate and reset p-well nodes).
 .include corner.inc
 .include cell.spice
 .include xdut.inc
