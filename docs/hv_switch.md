@@ -564,8 +564,31 @@ reset to IN only in the gaps. Schematics only; nothing of it is drawn.
 - Both put n+ regions on the open gate 0.73 to 0.84 V below the p-well on IN at
   each opening edge, a forward bias that no card bounds and that the kit's
   isolbox model (no bipolar effect) does not simulate.
-- Left for a third attempt, as the study's report names it: each reset device
-  in a floating p-well of its own, and a reset pulse of about 2 V.
+- Attempt 3 (the same study, rerun at commit 36244b2, 378 runs; the figures
+  with a finer step, which the floating p-wells need): each reset device in a
+  floating p-well of its own and a 2 V reset pulse from a gap pump. Leak
+  0.117 nA and ron 869 ohm, but the pulse puts the hold devices' drains 2.345 V
+  above their p-well, 0.745 V past the VDB card, and from a bad start the cell
+  stays stuck.
+- Its variation 1 (no gap pump; the drivers take the phases and the boot
+  plates' fall is delayed, so each reset gate starts from IN): every row and
+  card holds at every corner (ron 841 ohm at ss_hot, 860 on the project's
+  deck; leak 0.118 nA; hv SOA margin 0.248 V; hv_stress 2.577 V) and the cell
+  recovers from three bad starts; but the open gate's n+ regions go 0.451 V
+  below their p-well at the opening edge at ss_cold (0.355 V at ss_hot), past
+  the 0.3 V that the study takes as the bound (a reset device carries 0.22 nA
+  at 0.3 V and 1.2 uA at 0.6 V, 125 C; the isolbox model has no bipolar
+  effect).
+- Its variation 2 (the wells' hold devices gated by the other gate) holds that
+  bound too (0.289 V), but reads 968 ohm at ss_hot with a fine step (about
+  1,036 ohm once extracted, by the drawn cell's 7 %), 2.03 Mohm at fs_cold on
+  the project's coarse deck (a false state), and its run from a bad start at
+  ff_hot stops.
+- So no attempt holds every bound. Variation 1 comes closest: it misses only
+  the junction bound, and only where that junction's current is small (about
+  0.002 nA at -40 C); it costs six isolboxes per cell (about 3,900 um2, 2.8
+  times the drawn cell) and is drawn nowhere yet. The leak row stays in
+  `signoff/pending` with the drawn cell's figure.
 
 ## The block's switch
 

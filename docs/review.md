@@ -20,7 +20,7 @@ here.
 | R11 | row 5b failed a perfect DAC; the planted unit could miss | a monotonic test on a stand-in holding both zeros; the fault catch | open: the CDACs are not built |
 | P1 | the user's call `hv_switch(dev='sg13_hv_nmos', w='20u', l=None, boot_cap='cmim:12x12', ring='ptap')` raised | the call draws the isolated hv nmos, library cell `lib_hv_switch_nmos` (`docs/hv_switch.md`, "The isolated hv nmos"); `tests/test_hv_switch_args.py` runs the exact call inside KLayout (every sg13_hv_nmos with its body on IN, the isolbox on IN, IN and VSS) and the argument errors (`ring='nwell'` with the nmos, `ring='ptap'` with the pmos, `nokit_nmos`, a length just under 0.45 um); `signoff run signoff/bridge_input.toml`: drc, pex (the project's own netlist), lef, rebuilt pass; `make ringcheck` checks the p-tap ring inside a closed NWell ring over nBuLay (`tests/test_ringcheck.py`); the project's rows on the extracted cell (`signoff run signoff/bridge_input.toml -v`, commit e777830): nmos_ron worst 700 ohm (ss_hot), nmos_ron_mc 442 to 460 ohm, nmos_hv_stress 1.244 V, nmos_hv_soa and nmos_lv_soa margins 0.440 and 0.269 V; the fault boot_cap_fifth judged on nmos_ron (`boot_cap_fifth_nmos`) is caught at every corner, 2,059 to 56,139 ohm | built; LVS open as a 'tool:' row of `signoff/pending` with `make isolvs` (Magic and Netgen, the isolbox included, `tests/test_isoextract.py`) beside it; the block's switch is now this cell, role `hv_switch` (`docs/hv_switch.md`, "The block's switch"), and fault boot_cap_fifth is caught on it |
 | P3 | the netlists left the dummy capacitors out | `cap_array` and `input_caps` list every dummy unit (`XCD1 VSS VSS cap_cmim ...`: 16 in `lib_cap_array`, 50 in `input_caps`); `tests/test_mim_count.py` counts the MIM units of each built GDS by size against the cap_cmim lines of its netlist, with a dummy line missing, one too many, one of another size and a wrong `m` failing; signoff's LVS matches 54 and 18 devices (`signoff run ... --only drc,lvs,pex,lef,rebuilt`, branch of commit c7cead9); the caps bench reads the same figures before and after | done. Second opinion: the kit's KLayout deck (`run_lvs.py --run_mode=deep`) reads only M, C, R, Q, L and D elements, so it reads the project's `X...` form as empty subcircuit calls and fails every cell as committed, the three untouched ones too; rewritten to C and M elements in a scratch copy, all five cells match with the new netlists and `lib_cap_array` and `input_caps` fail with the old. So P3's "the other three cells match as committed" held only after such a rewrite |
-| P2 | the open pmos switch leaks with the bridge offset across it | bench `leak` on both cells (`benches/leak.sp` on the block's `hv_switch`, `benches/pmos_leak.sp` on `lib_hv_switch_pmos`), the project's rows `leak_max_na` and `leak_pmos_max_na` (max 13 nA) at every corner, IN 0 and 3.0 V, the far terminal 0.22 V to both sides; `tests/test_leak_bench.py` (a 22 Mohm stand-in read as 10.000 nA, unequal values in both orders, garbled and missing logs); the margin study `studies/hv_switch_leak_margin.sh` and the swing study `studies/hv_switch_gate_swing.sh` (`docs/hv_switch.md`, "The open switch under the bridge offset") | miss: 349.08 nA (the isolated nmos, now the block's `hv_switch`) and 2,434.9 nA (the pmos, now `lib_hv_switch_pmos`) at ff_hot; both rows in `signoff/pending` with their figures. Not repaired: the boot step is too small to park the open gate beyond IN and keep row ron; a repair needs a swing beyond VDD. Two attempts on the isolated nmos's schematic (`studies/hv_switch_three_level.sh`: a pumped three-level boot drive) miss by 19.2 nA against 13, and by 55 mV past a VDB card, and forward-bias the open gate's n+ regions by up to 0.84 V at each opening edge. The stress bench holds the bridge offset (INP and INN 110 mV apart); the ron bench does not put it across the open switch |
+| P2 | the open pmos switch leaks with the bridge offset across it | bench `leak` on both cells (`benches/leak.sp` on the block's `hv_switch`, `benches/pmos_leak.sp` on `lib_hv_switch_pmos`), the project's rows `leak_max_na` and `leak_pmos_max_na` (max 13 nA) at every corner, IN 0 and 3.0 V, the far terminal 0.22 V to both sides; `tests/test_leak_bench.py` (a 22 Mohm stand-in read as 10.000 nA, unequal values in both orders, garbled and missing logs); the margin study `studies/hv_switch_leak_margin.sh` and the swing study `studies/hv_switch_gate_swing.sh` (`docs/hv_switch.md`, "The open switch under the bridge offset") | miss: 349.08 nA (the isolated nmos, now the block's `hv_switch`) and 2,434.9 nA (the pmos, now `lib_hv_switch_pmos`) at ff_hot; both rows in `signoff/pending` with their figures. Not repaired: the boot step is too small to park the open gate beyond IN and keep row ron; a repair needs a swing beyond VDD. Three attempts on the isolated nmos's schematic (`studies/hv_switch_three_level.sh`: a pumped three-level boot drive; `docs/hv_switch.md`, "Repair attempts on the isolated nmos"): 19.2 nA; 0.29 nA with a VDB card 55 mV past; 0.117 nA with a VDB card 0.745 V past; a variation of the third holds every row and card but forward-biases the open gate's n+ regions by 0.451 V at -40 C (0.355 V at 125 C), past the 0.3 V bound the study takes. Not drawn. The stress bench holds the bridge offset (INP and INN 110 mV apart); the ron bench does not put it across the open switch |
 | S1 | second review, case 1: row 4's compensated case can pass with CDAC2 dead or wired in reverse, since the current that 2 mV adds cancels CDAC2's constant charge | held for the plan by reasoning (not simulated: the CDACs and the zin bench are not built). Rule for the zin bench: the compensated boost is the signed ratio of total mean bridge currents, offset included, at +100 mV and -100 mV; CDAC2 takes the reference line opposite CDAC1's. The case is carried in the pending row `bridge_input:spec:zin_boost` | not built yet |
 
 ## Listed misses
