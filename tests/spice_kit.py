@@ -116,3 +116,17 @@ def run_spice(exe, folder, deck_name, what="the bench"):
               if re.match(r"\s*error", line, re.IGNORECASE)]
     assert proc.returncode == 0 and not errors, (what, proc.returncode, errors[:5])
     return proc.stdout, seconds
+
+
+def cached_runs(tmp_path_factory, run_bench, cases):
+    """A getter that runs a bench once per stand-in file of `cases` in a folder of its
+    own and keeps (stdout, seconds, run.log path) for the module's other tests."""
+    runs = {}
+
+    def get(name):
+        if name not in runs:
+            folder = tmp_path_factory.mktemp(name.replace(".spice", ""))
+            stdout, seconds = run_bench(Path(cases) / name, folder)
+            runs[name] = (stdout, seconds, folder / "run.log")
+        return runs[name]
+    return get

@@ -18,7 +18,7 @@ import re
 from pathlib import Path
 
 import pytest
-from spice_kit import deck_body, figures_of, run_spice, spice_folder
+from spice_kit import cached_runs, deck_body, figures_of, run_spice, spice_folder
 from spice_kit import run_measure as _run_measure
 
 from gunwale import measure
@@ -120,15 +120,7 @@ def run_bench(standin, folder, bench=BENCH, edit=None):
 
 @pytest.fixture(scope="module")
 def bench_runs(tmp_path_factory):
-    runs = {}
-
-    def get(name):
-        if name not in runs:
-            folder = tmp_path_factory.mktemp(name.replace(".spice", ""))
-            stdout, seconds = run_bench(CASES / name, folder)
-            runs[name] = (stdout, seconds, folder / "run.log")
-        return runs[name]
-    return get
+    return cached_runs(tmp_path_factory, run_bench, CASES)
 
 
 def run_measure(path):
