@@ -31,6 +31,7 @@ from ..primitives.mos import gate_head
 
 PORTS = ['IN', 'OA', 'OB', 'PH1', 'PH2', 'VDD', 'VSS']
 DEVS = ('sg13_hv_pmos', 'sg13_hv_nmos')
+DRIVES = ('two_level', 'three_level')
 # the ring of the call: the tap ring that ties the switches' body to IN
 RINGS = {'sg13_hv_pmos': 'nwell', 'sg13_hv_nmos': 'ptap'}
 RING_WHY = {'sg13_hv_pmos': "an n-tap ring in the switches' own n-well",
@@ -70,11 +71,30 @@ def cell_name(dev, w_um, l_um, cw, cl, ring):
     return f"hv_switch_{dev.split('_')[-1]}_w{n(w_um)}_l{n(l_um)}_cmim{n(cw)}x{n(cl)}_{ring}"
 
 
+def _drive(dev, drive):
+    """The boot drive: 'three_level' (the isolated nmos's default, gunwale.cells.hv_switch_3l)
+    or 'two_level' (the pmos's only one; on the nmos it parks the open gate at IN)."""
+    if drive is None:
+        return 'three_level' if dev == 'sg13_hv_nmos' else 'two_level'
+    if drive not in DRIVES:
+        raise ValueError(f"drive: got {drive!r}; accepts {', '.join(DRIVES)}")
+    if drive == 'three_level' and dev != 'sg13_hv_nmos':
+        raise ValueError(f"drive: got 'three_level' with {dev}; it is drawn for sg13_hv_nmos only "
+                         f"(its open gate is pushed below IN inside the isolated p-well)")
+    return drive
+
+
 def hv_switch(dev='sg13_hv_pmos', w='50u', l=None, boot_cap='cmim:26x26', ring='nwell',
-              layout=None):
+              drive=None, layout=None):
     """The bootstrapped bridge-side switch pair; see the module text. Returns a Cell."""
     w_um, l_um, cw, cl = _check(dev, w, l, boot_cap, ring)
+    drive = _drive(dev, drive)
     name = cell_name(dev, w_um, l_um, cw, cl, ring)
+    if drive == 'three_level':
+        from .hv_switch_3l import build
+        name += '_3l'
+        return cached(('hv_switch', name, id(layout)),
+                      lambda: build(name, w_um, l_um, cw, cl, layout or new_layout()))
     return cached(('hv_switch', name, id(layout)),
                   lambda: _build(name, dev, w_um, l_um, cw, cl, ring, layout or new_layout()))
 
