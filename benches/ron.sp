@@ -22,6 +22,13 @@ hv_switch on-resistance bench
 * gives, the worse of the two directions, as on the pmos.
 
 Xdut in oa ob ph1 ph2 vdd 0 hv_switch
+* Start state of the three-level drive's inner nodes, which only capacitors and
+* open devices hold (docs/hv_switch.md, "The three-level boot drive"): pump nodes
+* and boot plates at VDD, XA and XB at 0 V, each reset gate VDD above IN (the gap
+* state) and each reset p-well at IN.
+.ic v(xdut.ga)=0 v(xdut.gb)=0 v(xdut.pa)={vdd} v(xdut.pb)={vdd} v(xdut.da)={vdd} v(xdut.db)={vdd}
+.ic v(xdut.xa)=0 v(xdut.xb)=0 v(xdut.ra)={vdd} v(xdut.rb)={vdd} v(xdut.wa)=0 v(xdut.wb)=0
+
 * 10 uA from the far terminal into IN: IN stays the nmos's source.
 .param itest=-10u
 .include ron_stimulus.inc

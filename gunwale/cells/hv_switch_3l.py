@@ -32,7 +32,8 @@ import re
 
 SW_BOOT = 'cmim'
 CR_SIDE = 6.0          # reset capacitor CRA, CRB (um)
-CF_SIDE = 24.0         # pump capacitor CFA, CFB (um)
+CF_W, CF_L = 24.0, 44.0   # pump capacitor CFA, CFB (um, x by y): 1.58 pF, so that the pump node
+                          # keeps its level under the boot capacitor's charge
 CMIM_TM1_IN = 0.48     # the cap_cmim PCell's TopMetal1 plate inside its MIM
 CR_GAP = 1.45          # CRA's MIM to CA's: their TopMetal1 plates 1.64 um apart (TM1.b)
 
@@ -73,8 +74,8 @@ def spice(name, w_um, l_um, ng, cw, cl, iso_main, reset_lines, driver_lines, log
               f"XCRA RA NG cap_cmim w={CR_SIDE:g}u l={CR_SIDE:g}u",
               f"XCRB RB NG cap_cmim w={CR_SIDE:g}u l={CR_SIDE:g}u",
               "* pump capacitors, boosted by the buffered phases",
-              f"XCFA PA KA cap_cmim w={CF_SIDE:g}u l={CF_SIDE:g}u",
-              f"XCFB PB KB cap_cmim w={CF_SIDE:g}u l={CF_SIDE:g}u",
+              f"XCFA PA KA cap_cmim w={CF_W:g}u l={CF_L:g}u",
+              f"XCFB PB KB cap_cmim w={CF_W:g}u l={CF_L:g}u",
               "* three-level drivers of the boot capacitors, gated by the raw other phase;"
               " the pump restore pair"]
     lines += list(driver_lines) + [mirror_line(x, DRIVER_B) for x in driver_lines]
@@ -211,7 +212,7 @@ def build(name, w_um, l_um, cw, cl, ly):
     sw = pcell(ly, 'sg13_hv_nmos', w=f"{w_um:g}u", l=f"{l_um:g}u", ng=ng)
     cap = pcell(ly, 'cap_cmim', w=f"{cw:g}u", l=f"{cl:g}u")
     cap_r = pcell(ly, 'cap_cmim', w=f"{CR_SIDE:g}u", l=f"{CR_SIDE:g}u")
-    cap_f = pcell(ly, 'cap_cmim', w=f"{CF_SIDE:g}u", l=f"{CF_SIDE:g}u")
+    cap_f = pcell(ly, 'cap_cmim', w=f"{CF_W:g}u", l=f"{CF_L:g}u")
     rw_w, rw_h = rw.dbbox().width(), rw.dbbox().height()
     dv_w, dv_h = dv.dbbox().width(), dv.dbbox().height()
     lg_w, lg_h = lg.dbbox().width(), lg.dbbox().height()
@@ -220,30 +221,38 @@ def build(name, w_um, l_um, cw, cl, ly):
 
     # --- columns (x, half A; half B mirrored about xc) ------------------------
     x_ch = [RING_W + MARGIN + 0.2 + k * PITCH for k in range(3)]   # side channel: NG, PH, XA
-    x_cf = x_ch[-1] + WIRE / 2 + 1.0 + M5_EXT                        # pump MIM left edge
+    x_cf = x_ch[-1] + WIRE / 2 + 1.0 + M5_EXT                        # pump MIM left edge, at least
     x_drv = None
     # centre line: the pump row (two MIMs and the centre channel) or the hv row,
     # whichever is wider
     hv_half = SW_INNER + s_w + 0.62 + 0.6 + RING_W + ISO_SPACE + ISO_RING
-    xc = max(x_cf + CF_SIDE + M5_EXT + 1.4,
+    xc = max(x_cf + CF_W + M5_EXT + 1.4,
              hv_half + 2.0 + rw_w + x_ch[-1] + 0.6,
+             x_ch[-1] + WIRE / 2 + 1.0 + M5_EXT + CR_SIDE + CR_GAP + cw + 1.5,
              lg_w / 2 + RING_W + 0.6)
     xc = math.ceil(xc * 20) / 20
     d = _Draw(top, xc)
+    x_cf = xc - 1.4 - M5_EXT - CF_W             # pump MIM left edge: at the centre channel
     # driver: its DA pin under the boot capacitor, its PB pin at the centre channel
     x_drv = xc - 2.9 - dv_w
     xa = xc - SW_INNER - s_w                       # switch A Activ left edge
     x_stack = xa + s_w / 2 - STACK / 2             # GA riser and its stack to TopMetal1
-    x_cap = xc - cw - 1.5                          # CA MIM left edge (3 um between CA and CB)
+    # CA MIM left edge: 3 um between CA and CB, moved so that the gate's stack lands on
+    # CA's TopMetal1 plate; at least 1.5 um between them (TM1.b between the plates, M5.b)
+    x_cap = min(max(xc - cw - 1.5, x_stack + STACK + CMIM_TM1_IN - cw),
+                x_stack - CMIM_TM1_IN, xc - cw - 0.75)
     x_rw = xc - hv_half - 2.0 - rw_w               # reset well A left edge
+    if not x_cap + CMIM_TM1_IN - 1e-9 <= x_stack <= x_cap + cw - CMIM_TM1_IN - STACK + 1e-9:
+        raise ValueError(f"w, boot_cap: the gate's stack does not land on "
+                         f"the boot capacitor (switch {s_w:.2f} um, capacitor {cw:g} um)")
 
     # --- rows (y) ---------------------------------------------------------------
     y_lg = RING_W                                  # logic row on the ring's bottom side
     y_lt = y_lg + lg_h
     y_b1 = [y_lt + 0.6 + k * PITCH for k in range(3)]    # band above the logic
     y_cf = y_b1[-1] + WIRE / 2 + 0.5 + M5_EXT + 0.2      # pump MIM bottom
-    y_s = y_cf + CF_SIDE + M5_EXT + 0.6                  # PA stack bottom
-    y_bar = y_cf + CF_SIDE + M5_EXT + 0.3                # p-tap bar on VSS across the cell
+    y_s = y_cf + CF_L + M5_EXT + 0.6                  # PA stack bottom
+    y_bar = y_cf + CF_L + M5_EXT + 0.3                # p-tap bar on VSS across the cell
     y_t = [y_s + STACK + 0.5 + k * PITCH for k in range(3)]   # band under the drivers
     y_drv = y_t[-1] + WIRE / 2 + 0.5
     y_ca = y_drv + dv_h + 1.5                      # CA MIM bottom
@@ -251,8 +260,8 @@ def build(name, w_um, l_um, cw, cl, ly):
     iso = ISO_SPACE + ISO_RING
     ya = y_ca + cl + 5.6 + iso                     # switch Activ bottom
     y_rw = ya - 5.52                               # reset well bottom: its GB pin at ya - 1
-    y_cr_top = y_rw - STACK                        # CRA MIM top ... under the RA stack
-    y_cr_top -= 1.2
+    y_rs = y_rw - 0.3 - STACK                      # RA stack bottom, its top 0.3 under the reset well
+    y_cr_top = y_rs - 1.2                          # CRA MIM top
 
     # ========================= the switches (centre) ===========================
     ox = xa - sx1
@@ -310,21 +319,27 @@ def build(name, w_um, l_um, cw, cl, ly):
         via_stack(top, 'Metal2', 'Metal3', x - 0.25, ya - 0.25, x + 0.25, ya + 0.25)
     d.rect('Metal2', xr + 0.3, ya - 0.25, xr + 0.8, ya + 1.3, both=True)
     d.rect('Metal2', xr + 0.3, ya + 0.3, strap[0] + 0.1, ya + 1.3, both=True)
-    # GA to its own reset well: Metal3 over switch A onto the riser (GB likewise)
+    # GA to its own reset well (GB likewise): Metal3 out of the pin, down the gap and
+    # under switch A's gate bar onto the riser; not over the IN strap, which would
+    # load the gate and take from the boot ratio
     x_ga = x_stack + STACK / 2
-    d.rect('Metal3', xr - 0.3, ya + 0.6, x_ga + 0.2, ya + 1.2, both=True)
-    d.v3(x_ga, ya + 0.9, ya - 1.0, both=True)
+    x_gv = xr + 1.35
+    d.rect('Metal3', xr - 0.3, ya + 0.7, x_gv + WIRE / 2, ya + 1.1, both=True)
+    d.v3(x_gv, ya + 0.9, ya - 1.0, both=True)
+    d.rect('Metal3', x_gv, ya - 1.2, x_ga + WIRE / 2, ya - 0.8, both=True)
     d.via('Metal2', 'Metal3', x_ga, ya - 1.0, both=True)
-    # GB to reset well A's GB pin on Metal4 at ya - 1; GA to reset well B's on Metal4 at ya - 1.7
+    # the crossed gates, on Metal4 and 0.8 um apart: GB from reset well A's GB pin
+    # along ya - 2.4 onto switch B's riser, GA from switch A's riser along ya - 3.2
+    # to reset well B's GB pin
     x_gb = 2 * xc - x_ga
-    d.via('Metal3', 'Metal4', xr - 0.35, ya - 1.0)
-    d.h4(ya - 1.0, xr - 0.35, x_gb)
-    d.via('Metal2', 'Metal4', x_gb, ya - 1.0)
-    d.via('Metal2', 'Metal4', x_ga, ya - 1.7)
-    d.h4(ya - 1.7, x_ga, 2 * xc - xr - 0.6)
-    d.via('Metal3', 'Metal4', 2 * xc - xr - 0.6, ya - 1.7)
-    d.v3(2 * xc - xr - 0.6, ya - 1.7, ya - 1.0)
-    d.rect('Metal3', 2 * xc - xr - 0.8, ya - 1.2, 2 * xc - xr + 0.3, ya - 0.8)
+    for x_pin, y_run, x_riser in ((xr, ya - 2.4, x_gb), (2 * xc - xr, ya - 3.2, x_ga)):
+        sgn = 1.0 if x_pin < xc else -1.0           # from the pin towards the centre
+        x_in, x_out = x_pin - sgn * 0.35, x_pin + sgn * 0.35
+        d.via('Metal3', 'Metal4', x_in, ya - 1.0)
+        d.h4(ya - 1.0, x_in, x_out)
+        d.rect('Metal4', x_out - WIRE / 2, y_run, x_out + WIRE / 2, ya - 1.0)
+        d.h4(y_run, x_out, x_riser)
+        d.via('Metal2', 'Metal4', x_riser, y_run)
     # RA: a stack under its pin, TopMetal1 down onto CRA's top plate. CRA as near CA
     # as TopMetal1's space allows (TM1.b between the plates), under the reset well; the
     # stack slides inside CRA's top plate (0.48 um inside the MIM) while it holds the pin
@@ -332,10 +347,18 @@ def build(name, w_um, l_um, cw, cl, ly):
     x_ra = x_rw + (rax1 + rax2) / 2
     x_cr = min(x_ra - CR_SIDE / 2, x_cap - CR_SIDE - CR_GAP)
     x_rs = min(max(x_ra, x_cr + CMIM_TM1_IN + STACK / 2), x_cr + CR_SIDE - CMIM_TM1_IN - STACK / 2)
-    if abs(x_rs - x_ra) > STACK / 2 - (rax2 - rax1) / 2 + 1e-9:
-        raise ValueError("hv_switch three-level: the RA stack cannot both hold the pin and sit on CRA")
-    d.via('Metal3', 'TopMetal1', x_rs, y_rw - STACK / 2, both=True, w=STACK, h=STACK)
-    d.rect('TopMetal1', x_rs - STACK / 2, y_cr_top - 1.0, x_rs + STACK / 2, y_rw - STACK, both=True)
+    # the pin's Metal3 down, Metal4 over to the stack where it had to slide
+    if abs(x_rs - x_ra) <= STACK / 2 - (rax2 - rax1) / 2 + 1e-9:
+        # the pin's Metal3 straight down into the stack's
+        d.rect('Metal3', x_rw + rax1, y_rw - 0.5, x_rw + rax2, y_rw + ray1 + 0.1, both=True)
+        d.via('Metal3', 'TopMetal1', x_rs, y_rs + STACK / 2, both=True, w=STACK, h=STACK)
+    else:
+        # the pin's Metal3 down, a Via3 under it, Metal4 over to a stack from Metal4 up
+        d.rect('Metal3', x_rw + rax1, y_rw - 0.7, x_rw + rax2, y_rw + ray1 + 0.1, both=True)
+        d.via('Metal3', 'Metal4', x_ra, y_rw - 0.5, both=True)
+        d.h4(y_rw - 0.5, x_ra, x_rs, both=True)
+        d.via('Metal4', 'TopMetal1', x_rs, y_rs + STACK / 2, both=True, w=STACK, h=STACK)
+    d.rect('TopMetal1', x_rs - STACK / 2, y_cr_top - 1.0, x_rs + STACK / 2, y_rs, both=True)
     y_cr = y_cr_top - CR_SIDE
     _place(top, cap_r, x_cr, y_cr)
     _place(top, cap_r, 2 * xc - x_cr - CR_SIDE, y_cr)
@@ -349,19 +372,21 @@ def build(name, w_um, l_um, cw, cl, ly):
         return x_drv + x1, y_drv + y1, x_drv + x2, y_drv + y2
 
     # DA: Metal3 up from the pin into CA's bottom plate (Via4 in its Metal5 margin)
+    # (on Metal4 to under the plate where the pin lies beside it)
     x1, _, x2, y2 = dpin('DA')
     x_da = (x1 + x2) / 2
-    if not x_cap - M5_EXT + 0.25 < x_da < x_cap + cw + M5_EXT - 0.25:
-        raise ValueError("hv_switch three-level: the driver's DA pin is not under CA's plate")
+    x_dp = min(max(x_da, x_cap - M5_EXT + 0.3), x_cap + cw + M5_EXT - 0.3)
     d.v3(x_da, y2 - 0.3, y_ca - 0.3, both=True)
-    d.via('Metal3', 'Metal5', x_da, y_ca - 0.3, both=True)
+    d.via('Metal3', 'Metal4', x_da, y_ca - 0.3, both=True)
+    d.h4(y_ca - 0.3, x_da, x_dp, both=True)
+    d.via('Metal4', 'Metal5', x_dp, y_ca - 0.3, both=True)
     # pump capacitors, PA's stack over CFA's top plate, Metal3 up to the driver's PA pin
     _place(top, cap_f, x_cf, y_cf)
-    _place(top, cap_f, 2 * xc - x_cf - CF_SIDE, y_cf)
+    _place(top, cap_f, 2 * xc - x_cf - CF_W, y_cf)
     x1, y1, x2, _ = dpin('PA')
     x_pa = (x1 + x2) / 2
     d.via('Metal3', 'TopMetal1', x_pa, y_s + STACK / 2, both=True, w=STACK, h=STACK)
-    d.rect('TopMetal1', x_pa - STACK / 2, y_cf + CF_SIDE - 1.0, x_pa + STACK / 2, y_s, both=True)
+    d.rect('TopMetal1', x_pa - STACK / 2, y_cf + CF_L - 1.0, x_pa + STACK / 2, y_s, both=True)
     d.rect('Metal3', x1, y_s + STACK - 0.1, x2, y1 + 0.1, both=True)
     # the pump pair crossed: PA onto driver B's PB pin, PB onto driver A's
     x1, y1, x2, y2 = dpin('PB')
@@ -424,7 +449,7 @@ def build(name, w_um, l_um, cw, cl, ly):
         d.via('Metal3', 'Metal4', x_ch[ch], y_t[k], both=True)
     # KA: straight up into CFA's bottom plate (Via4 in its Metal5 margin)
     x_ka = lx('KA')
-    if not x_cf - M5_EXT + 0.25 < x_ka < x_cf + CF_SIDE + M5_EXT - 0.25:
+    if not x_cf - M5_EXT + 0.25 < x_ka < x_cf + CF_W + M5_EXT - 0.25:
         raise ValueError("hv_switch three-level: gap_logic's KA pin is not under CFA's plate")
     d.v3(x_ka, y_lp, y_cf - 0.3, both=True)
     d.via('Metal3', 'Metal5', x_ka, y_cf - 0.3, both=True)
@@ -470,7 +495,7 @@ def build(name, w_um, l_um, cw, cl, ly):
     for net, x in (('GA', x_ga), ('GB', x_gb)):
         top.shapes(m2).insert(pya.Text(net, pya.Trans(um(x), um(y_st + STACK + 0.5))))
     m5 = layer(ly, 'Metal5')
-    for net, x in (('DA', x_da), ('DB', 2 * xc - x_da)):
+    for net, x in (('DA', x_dp), ('DB', 2 * xc - x_dp)):
         top.shapes(m5).insert(pya.Text(net, pya.Trans(um(x), um(y_ca - 0.3))))
     for net, x in (('KA', x_ka), ('KB', 2 * xc - x_ka)):
         top.shapes(m5).insert(pya.Text(net, pya.Trans(um(x), um(y_cf - 0.3))))
