@@ -192,9 +192,12 @@ EOC
             (cd "$dir" && python3 -m gunwale.measure leak run.log) 2>&1 ;;
       levels|lockup*) grep -E '^in[03]_[a-z0-9_]+ = ' "$dir/run.log" || echo "$bench: no figure" ;;
       junction) grep -E '^jfwd_[0-9]+_na = ' "$dir/run.log" || echo "$bench: no figure" ;;
-      stress) (cd "$dir" && python3 -m gunwale.probes cell.spice run.sp > probes.txt \
+      # the probes of the extracted cell come from its schematic: the same nets and devices
+      stress) (cd "$dir" && if [ "$cell" = a3v1_drawn ]; then cp "$root/netlists/hv_switch.spice" probe_cell.spice
+                            else cp cell.spice probe_cell.spice; fi \
+                && python3 -m gunwale.probes probe_cell.spice run.sp > probes.txt \
                 && python3 -m gunwale.measure stress stress.raw probes.txt \
-                && python3 "$here/hv_switch_three_level_soa.py" stress.raw probes.txt cell.spice \
+                && python3 "$here/hv_switch_three_level_soa.py" stress.raw probes.txt probe_cell.spice \
                    > soa.txt && grep -v '^dev ' soa.txt) 2>&1 ;;
     esac
   } > "$dir/result.txt"

@@ -31,15 +31,26 @@ def test_the_extraction_holds_magics_devices_wiring_and_the_isolbox(tmp_path):
     isoextract.extract(str(GDS), CELL, out)
     text = out.read_text()
     assert text.startswith('* extracted by python3 -m gunwale.isoextract')
-    assert re.findall(r'^XISO0 (\S+) (\S+) (\S+) isolbox l=(\S+) w=(\S+)$', text, re.M) == \
-        [('IN', 'IN', 'VSS', '21.22u', '13.56u')]
-    # four fingers of each switch, the reset pair, the lv buffers, the boot capacitors
-    assert len(re.findall(r'sg13_hv_nmos', text)) == 10
-    assert len(re.findall(r'sg13_lv_[np]mos', text)) == 8
-    assert len(re.findall(r'cap_cmim', text)) == 2
-    assert all(line.split()[4] == 'IN' for line in text.splitlines() if 'sg13_hv_nmos' in line)
+    isos = re.findall(r'^XISO\d+ (\S+) (\S+) (\S+) isolbox l=(\S+) w=(\S+)$', text, re.M)
+    # the switches' p-well on IN, the reset wells WA and WB (rings on IN), the
+    # drivers' XA and XB and the pump devices' p-wells (rings on VDD)
+    assert sorted(i[:3] for i in isos) == sorted([
+        ('IN', 'IN', 'VSS'), ('WA', 'IN', 'VSS'), ('WB', 'IN', 'VSS'), ('XA', 'VDD', 'VSS'),
+        ('XB', 'VDD', 'VSS'), ('VDD', 'VDD', 'VSS'), ('VDD', 'VDD', 'VSS')])
+    assert ('IN', 'IN', 'VSS', '17.22u', '12.36u') in isos
+    # four fingers of each switch, six reset devices in each well, the drivers'
+    # nmos and the pump pair; two fingers of each driver pmos; the lv logic row;
+    # the boot, reset and pump capacitors
+    assert len(re.findall(r'sg13_hv_nmos', text)) == 8 + 12 + 2 + 2
+    assert len(re.findall(r'sg13_hv_pmos', text)) == 4
+    assert len(re.findall(r'sg13_lv_[np]mos', text)) == 20
+    assert len(re.findall(r'cap_cmim', text)) == 6
+    hv = [line.split() for line in text.splitlines() if 'sg13_hv_nmos' in line]
+    switches = [w for w in hv if {'OA', 'OB'} & set(w[1:4])]
+    assert len(switches) == 8 and all(w[4] == 'IN' for w in switches)
+    assert sorted({w[4] for w in hv}) == ['IN', 'VDD', 'WA', 'WB', 'XA', 'XB']
     mos = [line for line in text.splitlines() if re.search(r'sg13_[lh]v_[np]mos', line)]
-    assert len(mos) == 18 and all(line.endswith(' pre_layout=0') for line in mos)
+    assert len(mos) == 48 and all(line.endswith(' pre_layout=0') for line in mos)
     assert len(re.findall(r'^C\d+ ', text, re.M)) > 10
 
 
@@ -47,8 +58,10 @@ def test_the_extraction_holds_magics_devices_wiring_and_the_isolbox(tmp_path):
     ('XISO IN IN VSS', 'XISO IN OA VSS'),                  # the NWell ring on another net
     ('XISO IN IN VSS', 'XISO IN IN VDD'),                  # the substrate on another net
     ('XMA OA GA IN IN', 'XMA OA GB IN IN'),                # a switch's gate on the other gate
-    ('XMRA GA GB IN IN', 'XMRA GA GB IN OA'),              # a body off IN
-    ('isolbox l=21.22u', 'isolbox l=21.5u'),               # the isolbox 1.3 % longer
+    ('XMRA GA RA IN WA', 'XMRA GA RA IN IN'),              # a reset device's body off its well
+    ('XISO IN IN VSS isolbox l=17.22u', 'XISO IN IN VSS isolbox l=17.5u'),   # the isolbox 1.6 % longer
+    ('XMHA2 RA GB GA WA', 'XMHA2 RA GA GB WA'),            # a hold device's gate and source swapped
+    ('XCFA PA KA', 'XCFA PA KB'),                          # a pump capacitor on the other phase
     ('XMA OA GA IN IN sg13_hv_nmos w=20u', 'XMA OA GA IN IN sg13_hv_nmos w=19u'),
 ])
 def test_a_changed_schematic_does_not_match(tmp_path, old, new):

@@ -104,10 +104,16 @@ CELLS = {
     # 8 MOS (4 hv, 4 lv) and 2 MIM per instance
     "lib_hv_switch_pmos": (NETLIST, DECK, PROBES, {"hv": 4, "lv": 4, "mim": 2, "iso": 0},
                            ("xma", "xmb", "xmra", "xmrb", "xca", "xcb", "xmna", "xmpa", "xmnb", "xmpb")),
-    # 12 MOS (4 hv, 8 lv), 2 MIM and the isolbox per instance
-    "hv_switch": (NMOS_NETLIST, NMOS_DECK, NMOS_PROBES, {"hv": 4, "lv": 8, "mim": 2, "iso": 1},
-                  ("xma", "xmb", "xmra", "xmrb", "xca", "xcb", "xiso", "xmn1a", "xmp1a",
-                   "xmn2a", "xmp2a", "xmn1b", "xmp1b", "xmn2b", "xmp2b")),
+    # the three-level drive: 40 MOS (20 hv, 20 lv), 6 MIM and 7 isolboxes per instance
+    "hv_switch": (NMOS_NETLIST, NMOS_DECK, NMOS_PROBES, {"hv": 20, "lv": 20, "mim": 6, "iso": 7},
+                  (
+                  "xma", "xmb", "xca", "xcb", "xmra", "xmha1", "xmha2", "xmwa1",
+                  "xmwa2", "xmwa3", "xisowa", "xmrb", "xmhb1", "xmhb2", "xmwb1",
+                  "xmwb2", "xmwb3", "xisowb", "xcra", "xcrb", "xcfa", "xcfb", "xp2a",
+                  "xn2a", "xnfa", "xisoxa", "xisopa", "xp2b", "xn2b", "xnfb", "xisoxb",
+                  "xisopb", "xmk1a", "xmk2a", "xmk3a", "xmk4a", "xmx1a", "xmx2a",
+                  "xmk1b", "xmk2b", "xmk3b", "xmk4b", "xmx1b", "xmx2b", "xmg1", "xmg2",
+                  "xmg3", "xmg4", "xmg5", "xmg6", "xmg7", "xmg8", "xiso")),
 }
 
 
@@ -152,17 +158,21 @@ def test_probe_pairs_follow_the_schematic():
 
 def test_nmos_probe_pairs_follow_the_schematic():
     # XISO IN IN VSS isolbox: the p-well and the NWell ring on IN, the substrate on VSS;
-    # XMN2A DA NA VSS VSS: the buffer's inner node NA
+    # XISOWA WA IN VSS isolbox: the reset well WA under its NWell ring on IN;
+    # XN2A DA PH2 XA XA: the driver's nmos in its own p-well XA
     _, _, entries = probes.parse_probes((ROOT / NMOS_PROBES).read_text())
     by_name = {e[1]: e for e in entries}
     assert by_name["xsw_n.xiso"] == ("iso", "xsw_n.xiso", (
         ("vpw_nbl", "v(inn)", "v(inn)"), ("vsub_nbl", "0", "v(inn)")))
+    assert by_name["xsw_n.xisowa"] == ("iso", "xsw_n.xisowa", (
+        ("vpw_nbl", "v(xsw_n.wa)", "v(inn)"), ("vsub_nbl", "0", "v(inn)")))
     assert by_name["xsw_p.xmb"] == ("hv", "xsw_p.xmb", (
         ("vgs", "v(xsw_p.gb)", "v(inp)"), ("vgd", "v(xsw_p.gb)", "v(xn)"), ("vds", "v(xn)", "v(inp)"),
         ("vgb", "v(xsw_p.gb)", "v(inp)"), ("vdb", "v(xn)", "v(inp)"), ("vsb", "v(inp)", "v(inp)")))
-    assert by_name["xsw_p.xmn2a"] == ("lv", "xsw_p.xmn2a", (
-        ("vgs", "v(xsw_p.na)", "0"), ("vgd", "v(xsw_p.na)", "v(xsw_p.da)"), ("vds", "v(xsw_p.da)", "0"),
-        ("vgb", "v(xsw_p.na)", "0"), ("vdb", "v(xsw_p.da)", "0"), ("vsb", "0", "0")))
+    assert by_name["xsw_p.xn2a"] == ("hv", "xsw_p.xn2a", (
+        ("vgs", "v(ph2)", "v(xsw_p.xa)"), ("vgd", "v(ph2)", "v(xsw_p.da)"),
+        ("vds", "v(xsw_p.da)", "v(xsw_p.xa)"), ("vgb", "v(ph2)", "v(xsw_p.xa)"),
+        ("vdb", "v(xsw_p.da)", "v(xsw_p.xa)"), ("vsb", "v(xsw_p.xa)", "v(xsw_p.xa)")))
 
 
 COMMITTED = [(NETLIST, DECK, PROBES), (NMOS_NETLIST, NMOS_DECK, NMOS_PROBES),
@@ -440,10 +450,12 @@ def test_nmos_bench_writes_the_probed_nodes(nmos_bench_run):
     assert sorted(figures) == ["hv_soa_margin_v", "hv_vmax_v", "iso_fwd_max_v", "lv_soa_margin_v",
                                "lv_vmax_v", "mim_vmax_v"]
     assert figures["lv_vmax_v"] >= 1.32 - 1e-3
-    # the p-well and the NWell ring share IN: that junction reads 0 V, the
-    # substrate junction some 3 V reversed
-    assert figures["iso_fwd_max_v"] == 0.0
-    assert "# worst iso: xsw_p.xiso vpw_nbl, v(inp) - v(inp) reads 0.0000 V" in result.stdout
+    # the switches' p-well shares IN with its NWell ring (0 V); a reset well (WA, WB)
+    # rises a few mV over its ring on IN at the edges (13.5 mV on this schematic run),
+    # far below conduction; every substrate junction some volts reversed
+    assert 0.0 <= figures["iso_fwd_max_v"] < 0.1
+    assert re.search(r"^# worst iso: xsw_[pn]\.xisow[ab] vpw_nbl, v\(xsw_[pn]\.w[ab]\) - v\(in[pn]\)",
+                     result.stdout, re.M), result.stdout
     assert all(math.isfinite(v) for v in figures.values())
 
 
@@ -452,12 +464,12 @@ def test_nmos_raw_without_a_probed_node_fails(nmos_bench_run, tmp_path):
     extracted cell without the label would) fails, naming the node."""
     folder, _ = nmos_bench_run
     text = (folder / "stress.raw").read_text()
-    assert text.count("\tv(xsw_n.na)\t") == 1
+    assert text.count("\tv(xsw_n.nka)\t") == 1
     raw = tmp_path / "stress.raw"
-    raw.write_text(text.replace("\tv(xsw_n.na)\t", "\tv(xsw_n.other)\t"))
+    raw.write_text(text.replace("\tv(xsw_n.nka)\t", "\tv(xsw_n.other)\t"))
     result = run_module("measure", "stress", raw, NMOS_PROBES)
     assert result.returncode == 1
-    assert "v(xsw_n.na)" in result.stderr and "hv_vmax_v" not in result.stdout
+    assert "v(xsw_n.nka)" in result.stderr and "hv_vmax_v" not in result.stdout
 
 
 # --- synthetic raw files ---------------------------------------------------

@@ -208,7 +208,12 @@ def build(name, w_um, l_um, cw, cl, ly):
     rw, rw_pins = reset_well(ly)
     dv, dv_pins = boot_driver(ly)
     lg, lg_pins = gap_logic(ly)
+    # the subcells' net names: taken out, and put back in the top cell for both halves
+    # (below) except the ports', which the top cell labels once, on their pins
     rw_texts, dv_texts = _texts_out(rw), _texts_out(dv)
+    for string, li, x, y in _texts_out(lg):
+        if string not in PORTS:
+            lg.shapes(li).insert(pya.Text(string, pya.Trans(um(x), um(y))))
     sw = pcell(ly, 'sg13_hv_nmos', w=f"{w_um:g}u", l=f"{l_um:g}u", ng=ng)
     cap = pcell(ly, 'cap_cmim', w=f"{cw:g}u", l=f"{cl:g}u")
     cap_r = pcell(ly, 'cap_cmim', w=f"{CR_SIDE:g}u", l=f"{CR_SIDE:g}u")
@@ -489,6 +494,8 @@ def build(name, w_um, l_um, cw, cl, ly):
     # the subcells' net names, half B's renamed, put back in the top cell for Magic
     for texts, x0, y0, nets_b in ((rw_texts, x_rw, y_rw, RESET_B), (dv_texts, x_drv, y_drv, DRIVER_B)):
         for string, li, x, y in texts:
+            if string in PORTS:
+                continue
             top.shapes(li).insert(pya.Text(string, pya.Trans(um(x0 + x), um(y0 + y))))
             top.shapes(li).insert(pya.Text(nets_b.get(string, string), pya.Trans(um(2 * xc - x0 - x), um(y0 + y))))
     m2 = layer(ly, 'Metal2')

@@ -8,4 +8,17 @@ RA IN OA 44Meg
 RB IN OB 22Meg
 RGA GA IN 1Meg
 RGB GB IN 1Meg
+* The three-level drive's inner nets, which the nmos decks start by .ic, each
+* tied to IN by 1 Gohm so that the .ic lines find them; no current of the
+* bench's windows flows there.
+RNPA PA IN 1G
+RNPB PB IN 1G
+RNDA DA IN 1G
+RNDB DB IN 1G
+RNXA XA IN 1G
+RNXB XB IN 1G
+RNRA RA IN 1G
+RNRB RB IN 1G
+RNWA WA IN 1G
+RNWB WB IN 1G
 .ends hv_switch

@@ -587,8 +587,88 @@ reset to IN only in the gaps. Schematics only; nothing of it is drawn.
 - So no attempt holds every bound. Variation 1 comes closest: it misses only
   the junction bound, and only where that junction's current is small (about
   0.002 nA at -40 C); it costs six isolboxes per cell (about 3,900 um2, 2.8
-  times the drawn cell) and is drawn nowhere yet. The leak row stays in
-  `signoff/pending` with the drawn cell's figure.
+  times the drawn cell). It is the one drawn (next section).
+
+## The three-level boot drive
+
+The block's switch is now variation 1, drawn: `hv_switch(dev='sg13_hv_nmos',
+w='20u', l=None, boot_cap='cmim:12x12', ring='ptap')` draws it by default
+(`drive='three_level'`, `gunwale/cells/hv_switch_3l.py`); `drive='two_level'`
+still draws the cell above, which is no longer signed off. The circuit is the
+study's `hv_switch_3l_a3v1` with two changes, both for row ron once extracted:
+
+- the pump capacitors CFA, CFB are 24 x 44 um (1.58 pF) where the study had
+  24 x 24 um. On the first drawing (24 x 24 um) the extracted cell read
+  1,069.6 ohm at ss_hot against 822 ohm for its own schematic, both on the
+  project's ron deck; wiring of about 17 fF on each gate and 14 fF on each pump
+  node took 60 mV from the closed drive (0.845 against 0.904 V above IN), and
+  near threshold at ss_hot each mV costs about 4 ohm. A taller pump capacitor
+  lifts the pumped level: 1,001, 952 and 927 ohm at 30, 40 and 48 um (the
+  extracted netlist with only the capacitor's length changed, ss_hot);
+- one isolbox for each pump device (XISOPA, XISOPB) where the study shared one
+  between NFA and NFB, so that the two halves are mirror images.
+
+Drawn parts (each a subcell, flattened into the cell): `reset_well` (MRA,
+MHA1, MHA2, MWA1..3 in the isolbox of WA, its NWell ring on IN); `boot_driver`
+(P2A in an n-well on PA, N2A in the isolbox of XA on a VDD ring, NFA in an
+isolbox on VDD); `gap_logic` (the buffers with the slow fall of KA, XA's
+inverter and NG = NOR(PH1, PH2, KA, KB), one lv row); the switches in the
+isolbox on IN as before; CA, CB, CRA, CRB, CFA, CFB. Half B is half A mirrored
+about the centre line; GA and GB, PA and PB cross on Metal4. A p-tap bar on
+VSS over the pump capacitors keeps every MIM group within 20 um of a ring.
+62.6 x 101.2 um, 6,334 um2: 4.6 times the two-level cell. The benches start
+the drive's inner nodes (pump nodes and boot plates at VDD, XA and XB at 0,
+reset gates VDD above IN, reset p-wells at IN) with `.ic` lines in
+`benches/ron.sp`, `benches/leak.sp` and `benches/stress.sp`.
+
+Sign-off of the cell (`signoff run signoff/bridge_input.toml -v`, commit
+5f97c38, 8 cores, 2 min 53 s): drc (the kit's decks, no violation), pex (the
+project's netlist with seven isolboxes), lef and rebuilt pass; LVS stays the
+'tool:' row, and `make isolvs` matches (53 devices and seven isolboxes; a
+schematic with XMHA2's gate and source swapped fails); `make ringcheck`: 16
+devices, no finding. The rows on the extracted cell, same run, before (the
+two-level cell, commit e777830 for the rows and 7cdad73 for leak) and after:
+
+| row | limit | two-level cell | three-level cell |
+|---|---:|---:|---:|
+| ron, worst (ohm, VDD 1.08 V) | 1000 | 700 (ss_hot) | 943.9 (ss_hot) |
+| ron_mc, 40 samples at tt (ohm) | 3 sigma inside 1000 | 442 to 460 | 652.8 to 730.7 |
+| leak_max_na, worst (nA) | 13 | **349.08** (ff_hot) | 0.117 (ff_hot) |
+| hv_stress (V) | 3.3 | 1.244 | 2.5915 (ss_hot) |
+| hv SOA margin, least (V) | 0 | 0.440 | 0.138 (sf_cold; N2A's VDB, DA over its p-well XA, at the first edge) |
+| lv SOA margin, least (V) | 0 | 0.269 | 0.119 (ss_hot; MX2A's VDS) |
+| stretch ron_vdd_1v0 (ohm) | 1000 | 914 | **1,200.4** (ss_cold) |
+| stretch lv_stress (V) | 1.32 | **1.3313** | **1.4808** (ss_hot) |
+| boot_cap_fifth, ron under the fault (ohm) | caught above 1000 | 2,059 to 56,139 | 66,092 to 208,385 |
+| area (um2) | | 1,384 | 6,334 |
+
+Per corner, same run (ron at VDD 1.08 V; leak the largest of the eight
+figures; hv_stress at VDD 1.32 V):
+
+| corner | ron (ohm) | ron_vdd_1v0 (ohm) | leak (nA) | hv_stress (V) | lv_stress (V) | hv SOA margin (V) | lv SOA margin (V) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 695.2 | 934.9 | 0.0016 | 2.5846 | 1.4407 | 0.155 | 0.159 |
+| ss_hot | 943.9 | 1,177.8 | 0.113 | 2.5915 | 1.4808 | 0.184 | 0.119 |
+| ss_cold | 779.4 | 1,200.4 | 0.0137 | 2.5911 | 1.4282 | 0.174 | 0.172 |
+| ff_hot | 658.0 | 827.7 | 0.117 | 2.5747 | 1.4464 | 0.185 | 0.154 |
+| ff_cold | 463.2 | 581.7 | 0.0003 | 2.5752 | 1.4104 | 0.150 | 0.190 |
+| sf_cold | 754.1 | 1,153.7 | 0.0016 | 2.5848 | 1.4213 | 0.138 | 0.179 |
+| fs_cold | 469.6 | 653.8 | 0.0014 | 2.5833 | 1.4174 | 0.184 | 0.183 |
+
+- Row leak_max_na is met at every corner, by a factor of 110 at ff_hot; its
+  pending row is dropped. Row ron keeps 5.6 % at ss_hot.
+- The price: row ron loses 244 ohm of margin, the SOA margins shrink to 0.14 V
+  (hv) and 0.12 V (lv), the stretch row ron_vdd_1v0 is now missed (1,200 ohm)
+  and lv_stress is missed by more (1.48 V: XA dips 0.16 V below VSS at the
+  drivers' edges). Both stretch rows stand in `signoff/pending` with these
+  figures.
+- What the benches do not bound: at the opening edge the open gate's n+
+  regions go below their p-well (WA) for a few ns, because WA follows GA through
+  MWA1 only once GA is a threshold below IN. The study took 0.3 V as the bound
+  and variation 1's schematic reached 0.451 V at ss_cold (0.355 V at ss_hot).
+  The drawn cell's figure is in the next paragraph; the kit's isolbox model
+  leaves out the parasitic npn (n+ region, WA, nBuLay on IN), so the figure is
+  kept in view rather than met.
 
 ## The block's switch
 
@@ -634,3 +714,26 @@ command on the working tree of commit 39f2674 with the renaming applied):
 So `boot_cap_fifth` now runs on the block's switch and is caught: under it row
 ron reads 2,059 to 56,139 ohm (the same run), and its pending row
 is dropped. The project's fault entry `boot_cap_fifth_nmos` is gone with it.
+
+The choice after the repair. The block's `hv_switch` is now the isolated nmos
+with the three-level boot drive ("The three-level boot drive" above), the
+pmos cell is unchanged, both on their extracted cells (`signoff run
+signoff/bridge_input.toml -v`, commit 5f97c38):
+
+| | isolated nmos, three-level (`hv_switch`) | pmos (`lib_hv_switch_pmos`) |
+|---|---:|---:|
+| row ron, worst (ohm, VDD 1.08 V) | 943.9 (ss_hot) | 503.4 (ss_cold) |
+| row ron_mc, 40 samples (ohm) | 652.8 to 730.7 | up to 401.9 |
+| stretch ron_vdd_1v0, worst (ohm) | 1,200.4: missed | 683.0 |
+| ron under boot_cap_fifth, least (ohm) | 66,092: caught | 921: not caught |
+| row hv_stress, worst (V) | 2.5915 | 1.3586 |
+| hv SOA margin, least (V) | 0.138 | 0.339 |
+| lv SOA margin, least (V) | 0.119 | 0.275 |
+| leak, worst (nA, ff_hot; max 13) | 0.117 | 2,434.9 |
+| area (um2) | 6,334 | 3,254 |
+
+The block keeps the nmos: it is the only cell that meets the leak row, which
+guards row 3, and it catches the boot-capacitor fault. It costs row ron most
+of its margin (5.6 % left at ss_hot), the stretch row at VDD 1.0 V, twice the
+pmos cell's area, and SOA margins of 0.12 to 0.14 V where the pmos keeps 0.27
+to 0.34 V.

@@ -11,7 +11,7 @@ here.
 | R2 | the run budget left out faults and understated deck times | `docs/budget.md`: per-run CPU of the ron and stress decks against their ceilings, per-check times and the full run under `taskset -c 0,1` from report.json, the boot_cap_fifth fault included | measured for the benches built (ron, stress, caps) and the closed loop's seconds per simulated microsecond; updated as each bench lands |
 | R3 | work items overran three hours | each issue states its projected run time | in the plan; ron's measured run time in `docs/hv_switch.md` |
 | R4 | offset and ratio decks at default tolerances | a test that reruns one point ten times tighter | open: the offset and ratio benches are not built |
-| R5 | the boot-capacitor fault bounds the boot ratio | `tests/faults/boot_cap_fifth.patch`, run by `signoff run`; `docs/hv_switch.md` records ron under the fault at every corner on the extracted cell and on the schematic | caught on the block's switch. On the pmos cell the extracted faulted cell reads at worst 921 ohm (ss_cold), under 1000 ohm, so row ron did not catch the fault there (the schematic reads 1,051 ohm). On the isolated nmos, whose boot ratio x is lower, the patch is caught: 2,059 to 56,139 ohm. Since the block took the isolated nmos (`docs/hv_switch.md`, "The block's switch") the fault runs on it and is caught; the pmos's 921 ohm stays recorded for the library cell |
+| R5 | the boot-capacitor fault bounds the boot ratio | `tests/faults/boot_cap_fifth.patch`, run by `signoff run`; `docs/hv_switch.md` records ron under the fault at every corner on the extracted cell and on the schematic | caught on the block's switch. On the pmos cell the extracted faulted cell reads at worst 921 ohm (ss_cold), under 1000 ohm, so row ron did not catch the fault there (the schematic reads 1,051 ohm). On the isolated nmos, whose boot ratio x is lower, the patch is caught: 2,059 to 56,139 ohm on the two-level cell, and 66,092 to 208,385 ohm on the three-level cell now drawn (`signoff run signoff/bridge_input.toml -v`, commit 5f97c38). Since the block took the isolated nmos (`docs/hv_switch.md`, "The block's switch") the fault runs on it and is caught; the pmos's 921 ohm stays recorded for the library cell |
 | R6 | the zin "off" case left CDAC2 working; C_p left out C_pf and CDAC2 | the zin bench's stand-in test and its printed C_p | open: not built |
 | R7 | the zin stimulus drove the loop past its output range | `tests/test_ccia_amp.py`: the amplifier model's outputs stop 0.15 V short of either rail (0.1510 V and VDD - 0.1513 V at 1.08 V and 1.32 V), in both directions, and a model without the limit fails; the zin bench drives 2 mV when it is built | model and its clipping test built; zin bench open |
 | R8 | the ron bench had no current path inside the block | rows ron and ron_mc hold the extracted `hv_switch` cell (the isolated nmos since the block took it) (`benches/ron.sp`, `cell = "hv_switch"`); the block-level cross-check comes with the drawn block | cell part: run in CI; cross-check: open |
@@ -20,18 +20,24 @@ here.
 | R11 | row 5b failed a perfect DAC; the planted unit could miss | a monotonic test on a stand-in holding both zeros; the fault catch | open: the CDACs are not built |
 | P1 | the user's call `hv_switch(dev='sg13_hv_nmos', w='20u', l=None, boot_cap='cmim:12x12', ring='ptap')` raised | the call draws the isolated hv nmos, library cell `lib_hv_switch_nmos` (`docs/hv_switch.md`, "The isolated hv nmos"); `tests/test_hv_switch_args.py` runs the exact call inside KLayout (every sg13_hv_nmos with its body on IN, the isolbox on IN, IN and VSS) and the argument errors (`ring='nwell'` with the nmos, `ring='ptap'` with the pmos, `nokit_nmos`, a length just under 0.45 um); `signoff run signoff/bridge_input.toml`: drc, pex (the project's own netlist), lef, rebuilt pass; `make ringcheck` checks the p-tap ring inside a closed NWell ring over nBuLay (`tests/test_ringcheck.py`); the project's rows on the extracted cell (`signoff run signoff/bridge_input.toml -v`, commit e777830): nmos_ron worst 700 ohm (ss_hot), nmos_ron_mc 442 to 460 ohm, nmos_hv_stress 1.244 V, nmos_hv_soa and nmos_lv_soa margins 0.440 and 0.269 V; the fault boot_cap_fifth judged on nmos_ron (`boot_cap_fifth_nmos`) is caught at every corner, 2,059 to 56,139 ohm | built; LVS open as a 'tool:' row of `signoff/pending` with `make isolvs` (Magic and Netgen, the isolbox included, `tests/test_isoextract.py`) beside it; the block's switch is now this cell, role `hv_switch` (`docs/hv_switch.md`, "The block's switch"), and fault boot_cap_fifth is caught on it |
 | P3 | the netlists left the dummy capacitors out | `cap_array` and `input_caps` list every dummy unit (`XCD1 VSS VSS cap_cmim ...`: 16 in `lib_cap_array`, 50 in `input_caps`); `tests/test_mim_count.py` counts the MIM units of each built GDS by size against the cap_cmim lines of its netlist, with a dummy line missing, one too many, one of another size and a wrong `m` failing; signoff's LVS matches 54 and 18 devices (`signoff run ... --only drc,lvs,pex,lef,rebuilt`, branch of commit c7cead9); the caps bench reads the same figures before and after | done. Second opinion: the kit's KLayout deck (`run_lvs.py --run_mode=deep`) reads only M, C, R, Q, L and D elements, so it reads the project's `X...` form as empty subcircuit calls and fails every cell as committed, the three untouched ones too; rewritten to C and M elements in a scratch copy, all five cells match with the new netlists and `lib_cap_array` and `input_caps` fail with the old. So P3's "the other three cells match as committed" held only after such a rewrite |
-| P2 | the open pmos switch leaks with the bridge offset across it | bench `leak` on both cells (`benches/leak.sp` on the block's `hv_switch`, `benches/pmos_leak.sp` on `lib_hv_switch_pmos`), the project's rows `leak_max_na` and `leak_pmos_max_na` (max 13 nA) at every corner, IN 0 and 3.0 V, the far terminal 0.22 V to both sides; `tests/test_leak_bench.py` (a 22 Mohm stand-in read as 10.000 nA, unequal values in both orders, garbled and missing logs); the margin study `studies/hv_switch_leak_margin.sh` and the swing study `studies/hv_switch_gate_swing.sh` (`docs/hv_switch.md`, "The open switch under the bridge offset") | miss: 349.08 nA (the isolated nmos, now the block's `hv_switch`) and 2,434.9 nA (the pmos, now `lib_hv_switch_pmos`) at ff_hot; both rows in `signoff/pending` with their figures. Not repaired: the boot step is too small to park the open gate beyond IN and keep row ron; a repair needs a swing beyond VDD. Three attempts on the isolated nmos's schematic (`studies/hv_switch_three_level.sh`: a pumped three-level boot drive; `docs/hv_switch.md`, "Repair attempts on the isolated nmos"): 19.2 nA; 0.29 nA with a VDB card 55 mV past; 0.117 nA with a VDB card 0.745 V past; a variation of the third holds every row and card but forward-biases the open gate's n+ regions by 0.451 V at -40 C (0.355 V at 125 C), past the 0.3 V bound the study takes. Not drawn. The stress bench holds the bridge offset (INP and INN 110 mV apart); the ron bench does not put it across the open switch |
+| P2 | the open pmos switch leaks with the bridge offset across it | bench `leak` on both cells (`benches/leak.sp` on the block's `hv_switch`, `benches/pmos_leak.sp` on `lib_hv_switch_pmos`), the project's rows `leak_max_na` and `leak_pmos_max_na` (max 13 nA) at every corner, IN 0 and 3.0 V, the far terminal 0.22 V to both sides; `tests/test_leak_bench.py` (a 22 Mohm stand-in read as 10.000 nA, unequal values in both orders, garbled and missing logs); the margin study `studies/hv_switch_leak_margin.sh` and the swing study `studies/hv_switch_gate_swing.sh` (`docs/hv_switch.md`, "The open switch under the bridge offset") | met on the block's switch: the isolated nmos with the three-level boot drive, variation 1 of the third repair attempt, drawn (`docs/hv_switch.md`, "The three-level boot drive"): 0.117 nA at ff_hot on the extracted cell (`signoff run signoff/bridge_input.toml -v`, commit 5f97c38), row dropped from `signoff/pending`. Before: 349.08 nA with the gate parked at IN. Three attempts on the schematic came first (`studies/hv_switch_three_level.sh`: 19.2 nA; 0.29 nA with a VDB card 55 mV past; 0.117 nA with a VDB card 0.745 V past). The cost: row ron 943.9 ohm at ss_hot (700 before), the stretch row ron_vdd_1v0 missed at 1,200 ohm (914 before), lv_stress 1.48 V, SOA margins 0.138 V (hv) and 0.119 V (lv), 6,334 um2 against 1,384. Open: the open gate's n+ regions go below their p-well at the opening edge (the study's schematic: 0.451 V at -40 C; the drawn cell's figure in `docs/hv_switch.md`), which no bench bounds and the kit's isolbox model (no parasitic npn) does not simulate. The pmos library cell stays a miss, 2,434.9 nA at ff_hot, its row in `signoff/pending`. The stress bench holds the bridge offset (INP and INN 110 mV apart); the ron bench does not put it across the open switch |
 | S1 | second review, case 1: row 4's compensated case can pass with CDAC2 dead or wired in reverse, since the current that 2 mV adds cancels CDAC2's constant charge | held for the plan by reasoning (not simulated: the CDACs and the zin bench are not built). Rule for the zin bench: the compensated boost is the signed ratio of total mean bridge currents, offset included, at +100 mV and -100 mV; CDAC2 takes the reference line opposite CDAC1's. The case is carried in the pending row `bridge_input:spec:zin_boost` | not built yet |
 
 ## Listed misses
 
-- Rows leak_max_na and leak_pmos_max_na (P2): 349.08 nA on the block's
-  isolated nmos and 2,434.9 nA on the pmos library cell at ff_hot, against
-  13 nA; not repaired, two schematic attempts recorded. Rows of
-  `signoff/pending`.
-- Stretch row lv_stress: 1.3313 V at sf_cold on the block's isolated nmos
-  (1.3251 V at ss_hot on the pmos cell) against 1.32 V, the lv drivers'
-  outputs overshooting VDD at the clock edges. A row of `signoff/pending`.
+- Row leak_pmos_max_na (P2): 2,434.9 nA on the pmos library cell at ff_hot,
+  against 13 nA; not repaired. A row of `signoff/pending`. (Row leak_max_na,
+  on the block's switch, is met since the three-level drive is drawn.)
+- Stretch row lv_stress: 1.4808 V at ss_hot on the block's switch with the
+  three-level drive (XA dips below VSS at the drivers' edges; the two-level
+  cell read 1.3313 V), 1.3251 V at ss_hot on the pmos cell, against 1.32 V. A
+  row of `signoff/pending`.
+- Stretch row ron_vdd_1v0: 1,200.4 ohm at ss_cold on the block's switch with
+  the three-level drive, against 1000 ohm (the two-level cell met it at 914
+  ohm). A row of `signoff/pending`.
+- The opening edge of the three-level drive forward-biases the open gate's n+
+  regions against their p-well for a few ns (P2's line above); no bench bounds
+  it.
 - Fault `boot_cap_fifth` on the pmos cell (R5): not caught by row ron there,
   921 ohm at worst (`signoff run signoff/bridge_input.toml`, commit dd58ba8);
   no longer a miss of the block, whose switch is now the isolated nmos, where
