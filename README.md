@@ -17,8 +17,10 @@ sw.layout, sw.spice, sw.ports, sw.name
 ```
 
 - `hv_switch(dev='sg13_hv_nmos', ..., ring='ptap')` draws the isolated hv nmos
-  (the kit's isolbox, its p-well and NWell ring on IN): the block's switch, role
-  `hv_switch`. `hv_switch(dev='sg13_hv_pmos', w='50u', l=None,
+  (the kit's isolbox, its p-well and NWell ring on IN) with the three-level boot
+  drive, which holds the open gate below IN under the bridge offset: the block's
+  switch, role `hv_switch`. `drive='two_level'` draws it without that drive (the
+  cell before the repair; it leaks under the offset). `hv_switch(dev='sg13_hv_pmos', w='50u', l=None,
   boot_cap='cmim:26x26', ring='nwell')` draws the hv pmos in its own n-well: the
   library cell `lib_hv_switch_pmos`. Each device takes its own ring; the other
   ring raises ValueError. `docs/hv_switch.md` has both and the choice.

@@ -39,6 +39,20 @@ commit dd58ba8). The figure includes signoff's extraction of the cell
 The ron run, 6.4 CPU-s of deck and post script, is under its 8 s ceiling;
 with signoff's extraction it reaches 8.1 CPU-s on one core.
 
+Since the block's `hv_switch` has the three-level boot drive (`docs/hv_switch.md`,
+"The three-level boot drive"), its decks run longer. ngspice's CPU per run on the
+extracted cell, deck alone, one thread, four runs at once on four cores
+(`studies/hv_switch_three_level_drawn.out`, the command in its first line):
+
+| bench | CPU-s per run, seven corners | ceiling |
+|---|---:|---:|
+| ron | 7.5 to 9.6 | 8 s: **over it at five corners** |
+| leak | 4.2 to 4.7 | none set |
+| stress | 6.8 to 9.2 | 20 s |
+
+The ron deck over its 8 s ceiling (R2) stands as a listed miss in
+`docs/review.md`; the whole run stays far inside its budget.
+
 ## Per check
 
 `signoff run signoff/bridge_input.toml -v` under `taskset -c 0,1` (two
@@ -62,13 +76,15 @@ time per check:
 
 | run | wall | CPU |
 |---|---:|---:|
+| `signoff run signoff/bridge_input.toml -v` on 8 cores, commit 5f97c38 (the three-level `hv_switch`) | 173 s | 939 CPU-s |
 | `taskset -c 0,1 signoff run signoff/bridge_input.toml -v`, commit 42e6146 | 274 s | 517 CPU-s |
 | `taskset -c 0,1 signoff run signoff/bridge_input.toml -v`, commit e1a81e9 | 268 s | 501 CPU-s |
 | `taskset -c 0,1 signoff run signoff/bridge_input.toml -v`, commit dd58ba8 | 261 s | 467 CPU-s |
 | `signoff run signoff/bridge_input.toml -v` on 8 cores, commit b0b8b5d | 91 s | 489 CPU-s |
 | the same on 8 cores, commit ae138fa (ron only, no fault planted) | 57 s | 364 CPU-s |
 
-So far the run uses about a ninth of the 4,500 CPU-s budget; the isolated-nmos
+With the three-level cell the run uses about a fifth of the 4,500 CPU-s budget
+(939 CPU-s at commit 5f97c38). Before it, about a ninth; the isolated-nmos
 cell's two benches added 61 runs and cost little, their decks on the smaller cell
 running about half as long as the pmos cell's.
 

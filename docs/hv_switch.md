@@ -666,9 +666,31 @@ figures; hv_stress at VDD 1.32 V):
   regions go below their p-well (WA) for a few ns, because WA follows GA through
   MWA1 only once GA is a threshold below IN. The study took 0.3 V as the bound
   and variation 1's schematic reached 0.451 V at ss_cold (0.355 V at ss_hot).
-  The drawn cell's figure is in the next paragraph; the kit's isolbox model
-  leaves out the parasitic npn (n+ region, WA, nBuLay on IN), so the figure is
-  kept in view rather than met.
+  The drawn cell's figure is below; the kit's isolbox model leaves out the
+  parasitic npn (n+ region, WA, nBuLay on IN), so the figure is kept in view
+  rather than met.
+
+The study's decks on the drawn cell, extracted (`make tile && CELLS=a3v1_drawn
+CELLS_PUMP= taskset -c 4,5,6,7 bash studies/hv_switch_three_level.sh >
+studies/hv_switch_three_level_drawn.out`, commit 6e1504a, 61 runs):
+
+- Junction forward bias, fine step, from the second period on: 0.521 V at
+  ss_cold, 0.501 V at sf_cold, 0.452 V at tt, 0.426 V at ss_hot, 0.351 V at
+  ff_hot; on GA's n+ regions in WA (MRA's drain, MHA2's source, MWA1's source)
+  at the opening edge. The schematic read 0.451 V at worst; the drawn cell
+  goes 70 mV further, past the study's 0.3 V at every corner. By the study's
+  junction deck a reset device's junctions carry about 0.01 nA at 0.52 V and
+  -40 C and about 10 nA at 0.43 V and 125 C, for the few ns of the edge.
+- ron with the fine step (reltol 1e-4, at most 5 ns): 916.3 ohm at ss_hot
+  against 943.9 ohm on the project's deck; the project's coarser deck reads
+  higher, so row ron is judged on the worse figure.
+- Bad starts (both gates at IN + 1 V, the reset gates 2 V above IN, every node
+  at 0 V with IN at 3.0 V; tt, ss_hot, ff_hot): the cell is back in every one
+  by the twentieth period, the closed gate 0.80 to 0.88 V above IN, as from
+  the benches' start.
+- Gap levels at ss_hot, VDD 1.08 V: pump node 2.064 V while its phase is high,
+  1.025 V in the gaps; closed gate 0.877 V above IN, open gate 0.569 to
+  0.585 V below it.
 
 ## The block's switch
 

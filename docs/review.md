@@ -8,7 +8,7 @@ here.
 | id | finding, in short | covered by | state |
 |---|---|---|---|
 | R1 | sampled rows ran at tt only | the locked corner twins; `signoff run signoff/bridge_input.toml` runs row ron at all seven corners and ron_mc over 40 samples at tt | ron/ron_mc: run in CI; offset and cdac twins: with their benches |
-| R2 | the run budget left out faults and understated deck times | `docs/budget.md`: per-run CPU of the ron and stress decks against their ceilings, per-check times and the full run under `taskset -c 0,1` from report.json, the boot_cap_fifth fault included | measured for the benches built (ron, stress, caps) and the closed loop's seconds per simulated microsecond; updated as each bench lands |
+| R2 | the run budget left out faults and understated deck times | `docs/budget.md`: per-run CPU of the ron and stress decks against their ceilings, per-check times and the full run under `taskset -c 0,1` from report.json, the boot_cap_fifth fault included | measured for the benches built (ron, stress, caps) and the closed loop's seconds per simulated microsecond; updated as each bench lands. Miss: on the three-level `hv_switch` the ron deck takes 7.5 to 9.6 CPU-s a run, over its 8 s ceiling at five corners (`docs/budget.md`); the whole run, 939 CPU-s, stays inside 4,500 |
 | R3 | work items overran three hours | each issue states its projected run time | in the plan; ron's measured run time in `docs/hv_switch.md` |
 | R4 | offset and ratio decks at default tolerances | a test that reruns one point ten times tighter | open: the offset and ratio benches are not built |
 | R5 | the boot-capacitor fault bounds the boot ratio | `tests/faults/boot_cap_fifth.patch`, run by `signoff run`; `docs/hv_switch.md` records ron under the fault at every corner on the extracted cell and on the schematic | caught on the block's switch. On the pmos cell the extracted faulted cell reads at worst 921 ohm (ss_cold), under 1000 ohm, so row ron did not catch the fault there (the schematic reads 1,051 ohm). On the isolated nmos, whose boot ratio x is lower, the patch is caught: 2,059 to 56,139 ohm on the two-level cell, and 66,092 to 208,385 ohm on the three-level cell now drawn (`signoff run signoff/bridge_input.toml -v`, commit 5f97c38). Since the block took the isolated nmos (`docs/hv_switch.md`, "The block's switch") the fault runs on it and is caught; the pmos's 921 ohm stays recorded for the library cell |
@@ -35,6 +35,8 @@ here.
 - Stretch row ron_vdd_1v0: 1,200.4 ohm at ss_cold on the block's switch with
   the three-level drive, against 1000 ohm (the two-level cell met it at 914
   ohm). A row of `signoff/pending`.
+- The ron deck on the three-level cell runs 7.5 to 9.6 CPU-s, over the 8 s
+  ceiling of the run table (R2; `docs/budget.md`).
 - The opening edge of the three-level drive forward-biases the open gate's n+
   regions against their p-well for a few ns (P2's line above); no bench bounds
   it.
