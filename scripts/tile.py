@@ -13,6 +13,7 @@ from gunwale.cells.hv_switch import hv_switch  # noqa: E402
 from gunwale.primitives.cap_array import cap_array  # noqa: E402
 from gunwale.cells.input_caps import input_caps  # noqa: E402
 from gunwale.cells.library import lib_guard_ring, lib_shielded_route  # noqa: E402
+from gunwale.primitives.pair import pair, mirror  # noqa: E402
 from gunwale import views  # noqa: E402
 
 # Each block: the role name of every cell it holds, and the library call that draws it.
@@ -28,6 +29,17 @@ BLOCKS = {
                                               dummies=1, side='10.2u', rows=2, layout=ly),
         'lib_guard_ring': lambda ly: lib_guard_ring(layout=ly),
         'lib_shielded_route': lambda ly: lib_shielded_route(layout=ly),
+        # matched pairs and mirrors of unit fingers (gunwale.primitives.pair)
+        'lib_pair_lvn_ic': lambda ly: pair('sg13_lv_nmos', w='2u', l='0.5u', nf=8,
+                                           pattern='interdigitated', layout=ly),
+        'lib_pair_lvn_cc': lambda ly: pair('sg13_lv_nmos', w='2u', l='0.5u', nf=8,
+                                           pattern='common_centroid', layout=ly),
+        'lib_pair_lvp_cc': lambda ly: pair('sg13_lv_pmos', w='4u', l='0.5u', nf=8,
+                                           pattern='common_centroid', layout=ly),
+        'lib_mirror_lvn_1to4': lambda ly: mirror('sg13_lv_nmos', w='2u', l='1u', ratio='1:4',
+                                                 layout=ly),
+        'lib_mirror_hvp_1to1': lambda ly: mirror('sg13_hv_pmos', w='4u', l='1u', ratio='1:1', nf=4,
+                                                 pattern='common_centroid', layout=ly),
     },
 }
 
