@@ -3,7 +3,8 @@
 Calls are imported on first use, so that a measurement module (gunwale.measure)
 runs on a bare Python without KLayout."""
 
-__all__ = ['hv_switch', 'cap_array', 'input_caps', 'shielded_route', 'Cell', 'guard_ring']
+__all__ = ['hv_switch', 'cap_array', 'input_caps', 'shielded_route', 'Cell', 'guard_ring', 'pair',
+           'mirror']
 
 
 def __getattr__(name):
@@ -19,6 +20,12 @@ def __getattr__(name):
     if name == 'shielded_route':
         from .primitives.routes import shielded_route
         return shielded_route
+    if name == 'pair':
+        from .primitives.pair import pair
+        return pair
+    if name == 'mirror':
+        from .primitives.pair import mirror
+        return mirror
     if name == 'Cell':
         from .cell import Cell
         return Cell

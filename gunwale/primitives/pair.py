@@ -170,8 +170,6 @@ def check_mirror(dev, w, l, ratio, nf, pattern, dummies, ring):
     if nf % (a + b):
         raise ValueError(f"nf: got {nf!r}; accepts a multiple of a+b = {a + b} for ratio "
                          f"{ratio!r} (unit fingers of both devices together)")
-    if nf > MIRROR_NF_MAX:
-        raise ValueError(f"nf: got {nf!r}; accepts at most {MIRROR_NF_MAX} unit fingers")
     _pattern(pattern)
     na, nb = nf // (a + b) * a, nf // (a + b) * b
     if pattern == 'common_centroid' and (na % 2 or nb % 2):

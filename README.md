@@ -26,6 +26,12 @@ sw.layout, sw.spice, sw.ports, sw.name
   ring raises ValueError. `docs/hv_switch.md` has both and the choice.
 - `cap_array` draws the common-centroid pair; the binary pattern is placed but not
   drawn yet.
+- `pair(dev, w, l, nf, pattern='interdigitated')` and `mirror(dev, w, l,
+  ratio='1:4')` draw matched devices of unit fingers (w and l each finger's),
+  interdigitated or common-centroid, with dummies on the bulk, in the ring of
+  their bulk (`gunwale/primitives/pair.py` has the patterns and bounds); five
+  library cells, `lib_pair_lvn_ic`, `lib_pair_lvn_cc`, `lib_pair_lvp_cc`,
+  `lib_mirror_lvn_1to4` and `lib_mirror_hvp_1to1`, are signed off.
 - `rdivider` does not exist yet: a row of `signoff/pending` carries it.
 
 Cells are drawn with KLayout and the kit's SG13_dev PCells, so a call that draws
