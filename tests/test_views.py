@@ -33,6 +33,11 @@ CELLS = {
     'lib_cap_array': ['TA', 'TB', 'BA', 'BB', 'VSS'],
     'lib_guard_ring': ['D', 'G', 'NW', 'VSS'],
     'lib_shielded_route': ['SIG', 'VSS'],
+    'lib_pair_lvn_ic': ['DA', 'DB', 'GA', 'GB', 'S', 'B'],
+    'lib_pair_lvn_cc': ['DA', 'DB', 'GA', 'GB', 'S', 'B'],
+    'lib_pair_lvp_cc': ['DA', 'DB', 'GA', 'GB', 'S', 'B'],
+    'lib_mirror_lvn_1to4': ['REF', 'OUT', 'S', 'B'],
+    'lib_mirror_hvp_1to1': ['REF', 'OUT', 'S', 'B'],
 }
 
 
