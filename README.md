@@ -43,7 +43,9 @@ signoff's LVS cannot read; `make tile` also writes their own extraction),
 `make osdi` (the amplifier model, `benches/models/ccia_amp.va`, through OpenVAF),
 `make clockgen` (the benches' clock generator, `benches/clockgen/clockgen.v`,
 through Verilator for ngspice's d_cosim) and `make mc RUNS=40 VDD=1.08` are the
-steps while working.
+steps while working. `python3 -m gunwale.fingers build/gds/CELL.gds CELL PATTERN [1:M]`
+prints the rows of gate fingers of a pair or mirror (A, B, D for a dummy) and
+`pattern: ok`, or its findings and exit status 1.
 
 ## What it needs
 
@@ -59,7 +61,8 @@ steps while working.
 
     gunwale/            the library: units, Cell, pdk (layers, PCells), primitives/, cells/, views,
                         measure (bench figures), probes (stress probe list), ringcheck (ring checker),
-                        isoextract (own extraction and LVS of cells that hold the kit's isolbox)
+                        isoextract (own extraction and LVS of cells that hold the kit's isolbox),
+                        fingers (the finger pattern of a pair or mirror, read back from its GDS)
     scripts/tile.py     builds every cell of a block into build/ (GDS, SPICE, LEF)
     scripts/extract_isolbox.tcl   the Magic extraction that gunwale.isoextract runs
     netlists/ lef/      generated views, committed, held equal to the built ones by signoff
