@@ -38,7 +38,7 @@ BLOCKS = {
                                            pattern='common_centroid', layout=ly),
         'lib_mirror_lvn_1to4': lambda ly: mirror('sg13_lv_nmos', w='2u', l='1u', ratio='1:4',
                                                  layout=ly),
-        'lib_mirror_hvp_1to1': lambda ly: mirror('sg13_hv_pmos', w='4u', l='1u', ratio='1:1', nf=4,
+        'lib_mirror_hvp_1to1': lambda ly: mirror('sg13_hv_pmos', w='2u', l='1u', ratio='1:1', nf=8,
                                                  pattern='common_centroid', layout=ly),
     },
 }

@@ -9,8 +9,8 @@ finger moved by a few nm past the 1 nm centroid limit) and the other order of
 each pattern fail with the finding's words; an unreadable, empty or truncated
 GDS, an absent cell, a cell without fingers or labels, and an unknown pattern
 or ratio raise FingerError, and the command exits 1 on each. One row of ABBA
-(2 fingers per device, lib_mirror_hvp_1to1 among them) fails: A's fingers take
-both dummies. The library's cells are read from build/gds, which `make tile`
+(2 fingers per device) fails: A's fingers take both dummies; the library's hv
+mirror is therefore drawn with 4 fingers per device, in two rows. The library's cells are read from build/gds, which `make tile`
 writes before the tests run."""
 import importlib.util
 import os
@@ -332,7 +332,7 @@ LIBRARY = {
     'lib_pair_lvn_cc': ('common_centroid', None, ['DABBAABBAD', 'DBAABBAABD']),
     'lib_pair_lvp_cc': ('common_centroid', None, ['DABBAABBAD', 'DBAABBAABD']),
     'lib_mirror_lvn_1to4': ('interdigitated', '1:4', ['DBBABBD']),
-    'lib_mirror_hvp_1to1': ('common_centroid', '1:1', ['DABBAD']),
+    'lib_mirror_hvp_1to1': ('common_centroid', '1:1', ['DABBAD', 'DBAABD']),
 }
 
 
@@ -342,20 +342,12 @@ def built(cell):
     return str(gds)
 
 
-@pytest.mark.parametrize('cell', [c for c in LIBRARY if c != 'lib_mirror_hvp_1to1'])
+@pytest.mark.parametrize('cell', sorted(LIBRARY))
 def test_library_cell_is_drawn_as_asked(cell):
     pattern, ratio, rows = LIBRARY[cell]
     f, findings = check_pattern(built(cell), cell, pattern, ratio)
     assert f.strings() == rows
     assert f.notes == [] and findings == []
-
-
-def test_library_hv_mirror_in_one_row_gives_a_both_dummies():
-    # 2 fingers per device in one row of ABBA, as asked, but A's fingers take both row ends
-    f, findings = check_pattern(built('lib_mirror_hvp_1to1'), 'lib_mirror_hvp_1to1', 'common_centroid', '1:1')
-    assert f.strings() == ['DABBAD'] and f.notes == []
-    assert findings == ["lib_mirror_hvp_1to1: A's fingers have 2 dummy neighbours, B's 0; a 1:1 asks for as "
-                        "many, which common_centroid of 2 per device (ABBA) cannot give"]
 
 
 # edits of the built cells: (row, finger) indices count from the left, dummies included
@@ -368,16 +360,16 @@ def test_library_hv_mirror_in_one_row_gives_a_both_dummies():
      'row 1 at y 5.55 um: ABABABBA between the dummies, common_centroid 1:1 asks for ABBAABBA'),
     ('lib_mirror_lvn_1to4', ('swap', 0, 2, 3), ['DBABBBD'],
      'row 1 at y 4.55 um: BABBB between the dummies, interdigitated 1:4 asks for BBABB'),
-    ('lib_mirror_hvp_1to1', ('swap', 0, 1, 2), ['DBABAD'],
-     'row 1 at y 5.55 um: BABA between the dummies, common_centroid 1:1 asks for ABBA'),
+    ('lib_mirror_hvp_1to1', ('swap', 0, 1, 2), ['DBABAD', 'DBAABD'],
+     'row 1 at y 4.55 um: BABA between the dummies, common_centroid 1:1 asks for ABBA'),
     ('lib_pair_lvn_ic', ('delete', 0, 17), ['D' + 'AB' * 8],
      'row 1 at y 4.55 um (DABABABABABABABAB): does not end with a dummy'),
     ('lib_pair_lvp_cc', ('delete', 1, 0), ['DABBAABBAD', 'BAABBAABD'],
      'row 2 at y 15.05 um (BAABBAABD): does not start with a dummy'),
     ('lib_mirror_lvn_1to4', ('delete', 0, 0), ['BBABBD'],
      'row 1 at y 4.55 um (BBABBD): does not start with a dummy'),
-    ('lib_mirror_hvp_1to1', ('delete', 0, 5), ['DABBA'],
-     'row 1 at y 5.55 um (DABBA): does not end with a dummy'),
+    ('lib_mirror_hvp_1to1', ('delete', 0, 5), ['DABBA', 'DBAABD'],
+     'row 1 at y 4.55 um (DABBA): does not end with a dummy'),
     # a B finger drawn again as an A
     ('lib_pair_lvn_ic', ('copy', 0, 1, 2), ['DAAABABABABABABABD'],
      'lib_pair_lvn_ic: 9 fingers of A and 7 of B; 1:1 asks for 9 of B'),
@@ -385,8 +377,8 @@ def test_library_hv_mirror_in_one_row_gives_a_both_dummies():
      'lib_pair_lvn_cc: 9 fingers of A and 7 of B; 1:1 asks for 9 of B'),
     ('lib_mirror_lvn_1to4', ('copy', 0, 3, 4), ['DBBAABD'],
      'lib_mirror_lvn_1to4: 2 fingers of A and 3 of B; 1:4 asks for 8 of B'),
-    ('lib_mirror_hvp_1to1', ('copy', 0, 1, 2), ['DAABAD'],
-     'lib_mirror_hvp_1to1: 3 fingers of A and 1 of B; 1:1 asks for 3 of B'),
+    ('lib_mirror_hvp_1to1', ('copy', 0, 1, 2), ['DAABAD', 'DBAABD'],
+     'lib_mirror_hvp_1to1: 5 fingers of A and 3 of B; 1:1 asks for 5 of B'),
     # the centroid 1 nm limit: the mirror's one A finger moved 2 nm, one of the pair's eight 9 nm
     ('lib_mirror_lvn_1to4', ('move', 0, 3, 0.002), ['DBBABBD'],
      "interdigitated 1:4 puts it on A's, within 1 nm"),
