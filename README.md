@@ -9,8 +9,10 @@ With a Stable Bridge Offset Compensation Scheme* (IEEE JSSC, 2019).
 The calls as the library's users write them (architecture, section 4):
 
 ```python
-from gunwale import hv_switch, cap_array, guard_ring, rdivider
+from gunwale import hv_switch, cap_array, guard_ring, rdivider, pair, mirror
 sw  = hv_switch(dev='sg13_hv_nmos', w='20u', l=None, boot_cap='cmim:12x12', ring='ptap')
+dp  = pair(dev='sg13_lv_nmos', w='2u', l='0.5u', nf=8, pattern='common_centroid', dummies=1)
+cm  = mirror(dev='sg13_lv_nmos', w='2u', l='1u', ratio='1:4', pattern='interdigitated', dummies=1)
 cin = cap_array(unit='cap_cmim', n=64, pattern='common_centroid', dummies=1)
 div = rdivider(dev='rppd', taps=[0.25, 0.125], total='36k')
 sw.layout, sw.spice, sw.ports, sw.name
@@ -32,6 +34,8 @@ sw.layout, sw.spice, sw.ports, sw.name
   their bulk (`gunwale/primitives/pair.py` has the patterns and bounds); five
   library cells, `lib_pair_lvn_ic`, `lib_pair_lvn_cc`, `lib_pair_lvp_cc`,
   `lib_mirror_lvn_1to4` and `lib_mirror_hvp_1to1`, are signed off.
+  `python3 -m gunwale.fingers GDS CELL PATTERN [RATIO]` reads a built cell back
+  and checks its finger rows, centroids and dummy neighbours against the pattern.
 - `rdivider` does not exist yet: a row of `signoff/pending` carries it.
 
 Cells are drawn with KLayout and the kit's SG13_dev PCells, so a call that draws
