@@ -34,8 +34,6 @@ sw.layout, sw.spice, sw.ports, sw.name
   their bulk (`gunwale/primitives/pair.py` has the patterns and bounds); five
   library cells, `lib_pair_lvn_ic`, `lib_pair_lvn_cc`, `lib_pair_lvp_cc`,
   `lib_mirror_lvn_1to4` and `lib_mirror_hvp_1to1`, are signed off.
-  `python3 -m gunwale.fingers GDS CELL PATTERN [RATIO]` reads a built cell back
-  and checks its finger rows, centroids and dummy neighbours against the pattern.
 - `rdivider` does not exist yet: a row of `signoff/pending` carries it.
 
 Cells are drawn with KLayout and the kit's SG13_dev PCells, so a call that draws
