@@ -93,3 +93,16 @@ here.
   netlist; `docs/hv_switch.md` records both.
 
 No project test fails.
+- Pairs and mirrors (`gunwale/primitives/pair.py`, `gunwale/fingers.py`): a
+  common-centroid 1:1 of 2 fingers per device is drawn in one row (A B B A)
+  and A's fingers take both row-end dummies, so the finger check
+  (`python3 -m gunwale.fingers`) fails such a cell on the dummy-neighbour rule
+  (its synthetic case `pair_cc2` in `tests/test_fingers.py`); the library's hv
+  mirror was redrawn with 4 fingers of 2 um per device in two rows, and passes.
+  A call of 2 fingers per device still gives the one-row cell.
+- The ring checker judges only cells with an hv device or a MIM array; the four
+  lv pair and mirror cells are not in `make ringcheck` (it would refuse them as
+  "nothing to hold a ring"), so their rings are not checked by it.
+- The pmos pair and mirror cells carry their n-tap ring (the bulk B) and no
+  substrate tie of their own; Magic reports the substrate under them as
+  untied. The cell that places them must tie it.
