@@ -10,8 +10,9 @@ lib_pair_lvn_ic input offset bench
 * There the offset is the threshold mismatch; the current-factor term
 * (ID / gm) x dbeta/beta adds 0.2 % to it in quadrature (docs/primitives.md,
 * "Hand calculation").
-* Rows: match_pair_lvn_ic_sigma, the sigma of offset_mv over 40 mismatch
-* samples at tt (signoff/bridge_input.toml).
+* Rows (signoff/bridge_input.toml): match_pair_lvn_ic_sigma, the sigma of
+* offset_mv over 40 mismatch samples at tt; match_pair_lvn_ic_offset, offset_mv
+* without mismatch at every corner.
 
 Xdut ga gb ga gb 0 0 lib_pair_lvn_ic
 

@@ -9,8 +9,9 @@ lib_pair_lvp_cc input offset bench
 * current of the lv nmos pairs' benches, so that the two kinds compare at one
 * current; the current-factor term adds 0.4 % to the threshold term in
 * quadrature (docs/primitives.md, "Hand calculation").
-* Rows: match_pair_lvp_cc_sigma, the sigma of offset_mv over 40 mismatch
-* samples at tt (signoff/bridge_input.toml).
+* Rows (signoff/bridge_input.toml): match_pair_lvp_cc_sigma, the sigma of
+* offset_mv over 40 mismatch samples at tt; match_pair_lvp_cc_offset, offset_mv
+* without mismatch at every corner.
 
 Xdut ga gb ga gb vdd vdd lib_pair_lvp_cc
 Vdd vdd 0 {vdd}

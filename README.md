@@ -67,5 +67,6 @@ steps while working.
     studies/            design studies behind the choices in docs/
     signoff/            the configuration, the locked specification and the pending list
     docs/               hv_switch.md (the switch study and cell), input_caps.md (C_in and C_fb),
+                        primitives.md (the pairs' and mirrors' benches and hand calculation),
                         budget.md (run times), review.md (the review table)
     tests/              pytest; cases/ (inputs the project writes), fixtures/, faults/
