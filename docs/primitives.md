@@ -152,7 +152,8 @@ signoff's seeds 1..40, and 400 samples of one bench of each kind:
 
     PDK_ROOT=/opt/pdk taskset -c 4,5 python3 studies/match_mismatch.py > studies/match_mismatch.out
 
-(commit 9cb0422, ngspice-45). `studies/match_signoff_sim.sh` runs the rows as
+(commit 9cb0422, ngspice-45; the benches changed after only in comments).
+`studies/match_signoff_sim.sh` (commit eb91e38) runs the rows as
 configured through `signoff sim --schematic` on the same stand-ins, and gives
 the same 40-sample figures to four digits (`studies/match_signoff_sim.out`,
 every row met on the schematic).
