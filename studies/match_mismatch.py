@@ -47,7 +47,7 @@ FINGERS = {
     "pair_lvn": ("sg13_lv_nmos", 2.0, 0.5, 20e-6 / 8, (8, 8)),
     "pair_lvp": ("sg13_lv_pmos", 4.0, 0.5, 20e-6 / 8, (8, 8)),
     "mirror_lvn": ("sg13_lv_nmos", 2.0, 1.0, 10e-6, (1, 4)),
-    "mirror_hvp": ("sg13_hv_pmos", 4.0, 1.0, 5e-6 / 2, (2, 2)),
+    "mirror_hvp": ("sg13_hv_pmos", 2.0, 1.0, 5e-6 / 4, (4, 4)),
 }
 BENCH_OF = {"match_pair_lvn_ic": "pair_lvn", "match_pair_lvn_cc": "pair_lvn",
             "match_pair_lvp_cc": "pair_lvp", "match_mirror_lvn_1to4": "mirror_lvn",
