@@ -78,12 +78,12 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs
 # I / gm of one finger at its bench current, tt, 27 C: the kit's model, dVGS per ln(I)
 # (studies/match_mismatch.out, "One finger at its bench current")
 I_OVER_GM_V = {"pair_lvn": 48.24e-3, "pair_lvp": 58.23e-3, "mirror_lvn": 94.91e-3,
-               "mirror_hvp": 114.26e-3}
+               "mirror_hvp": 113.15e-3}
 # device, finger W and L (um), fingers of A and B (REF and OUT)
 CELLS = {"pair_lvn": ("sg13_lv_nmos", 2.0, 0.5, 8, 8), "pair_lvp": ("sg13_lv_pmos", 4.0, 0.5, 8, 8),
-         "mirror_lvn": ("sg13_lv_nmos", 2.0, 1.0, 1, 4), "mirror_hvp": ("sg13_hv_pmos", 4.0, 1.0, 2, 2)}
+         "mirror_lvn": ("sg13_lv_nmos", 2.0, 1.0, 1, 4), "mirror_hvp": ("sg13_hv_pmos", 2.0, 1.0, 4, 4)}
 # the figures docs/primitives.md and the rows' reasons quote
-HAND = {"pair_lvn": 1.954, "pair_lvp": 0.781, "mirror_lvn": 3.27, "mirror_hvp": 1.98}
+HAND = {"pair_lvn": 1.954, "pair_lvp": 0.781, "mirror_lvn": 3.27, "mirror_hvp": 2.00}
 # the simulation against the hand figure: 40 samples estimate a sigma to +-11 %
 AGREE = 0.25
 
@@ -161,7 +161,7 @@ ROW_LIMITS = {
     "mirror_lvn_1to4_rout": ("match_mirror_lvn_1to4.rout_kohm", 45, None, None, None),
     "mirror_hvp_1to1_err": ("match_mirror_hvp_1to1.ratio_err_pct", -1, 1, None, None),
     "mirror_hvp_1to1_err_mc": ("match_mirror_hvp_1to1.ratio_err_pct", -7.4, 7.4, 40, "3sigma"),
-    "mirror_hvp_1to1_rout": ("match_mirror_hvp_1to1.rout_kohm", 9500, None, None, None),
+    "mirror_hvp_1to1_rout": ("match_mirror_hvp_1to1.rout_kohm", 9300, None, None, None),
 }
 
 
@@ -197,10 +197,13 @@ def test_limits_are_the_hand_figures_with_margin():
 
 
 def test_pending_rows_cover_the_cells_not_drawn():
+    """A cell outside library.cells has its rows pending; a drawn one has none."""
     pending = (ROOT / "signoff" / "pending").read_text()
-    for prefix in ("match_pair_lvn_ic_", "match_pair_lvn_cc_", "match_pair_lvp_cc_",
-                   "mirror_lvn_1to4_", "mirror_hvp_1to1_"):
-        assert f"bridge_input:spec:{prefix}* " in pending, prefix
+    drawn = set(config()["library"]["cells"])
+    for cell, prefix in (("lib_pair_lvn_ic", "match_pair_lvn_ic_"), ("lib_pair_lvn_cc", "match_pair_lvn_cc_"),
+                         ("lib_pair_lvp_cc", "match_pair_lvp_cc_"), ("lib_mirror_lvn_1to4", "mirror_lvn_1to4_"),
+                         ("lib_mirror_hvp_1to1", "mirror_hvp_1to1_")):
+        assert (f"bridge_input:spec:{prefix}* " in pending) != (cell in drawn), cell
 
 
 # --- the stand-ins ------------------------------------------------------------
@@ -231,7 +234,10 @@ def test_mirror_standins_are_the_cells_devices():
     lvn = re.findall(r"(?m)^X\S+ (.*)$", cells["lib_mirror_lvn_1to4"][1])
     assert lvn == ["REF REF S B sg13_lv_nmos w=2u l=1u ng=1"] + ["OUT REF S B sg13_lv_nmos w=2u l=1u ng=1"] * 4
     hvp = re.findall(r"(?m)^X\S+ (.*)$", cells["lib_mirror_hvp_1to1"][1])
-    assert hvp == ["REF REF S B sg13_hv_pmos w=4u l=1u ng=1"] * 2 + ["OUT REF S B sg13_hv_pmos w=4u l=1u ng=1"] * 2
+    assert hvp == ["REF REF S B sg13_hv_pmos w=2u l=1u ng=1"] * 4 + ["OUT REF S B sg13_hv_pmos w=2u l=1u ng=1"] * 4
+    # the drawn cell's netlist, less its dummies (every terminal on B)
+    drawn = re.findall(r"(?m)^X\S+ (.*)$", (ROOT / "netlists" / "lib_mirror_hvp_1to1.spice").read_text())
+    assert [line for line in drawn if not line.startswith("B B B B ")] == hvp
 
 
 # --- running the decks --------------------------------------------------------
