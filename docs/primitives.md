@@ -2,10 +2,10 @@
 
 Five library cells (architecture, section 4, "Primitives under the calls";
 plan item 7), each with a bench and the project's own rows in
-`signoff/bridge_input.toml`. The cells are drawn on branch wt-pair and are not
-in `library.cells` yet: until they are, their rows stand in `signoff/pending`,
-and the benches run on schematic stand-ins with the cells' names, ports and
-device lines (`tests/cases/match_pair_standin.spice`,
+`signoff/bridge_input.toml`. The cells are in `library.cells` (their pending
+rows went in f1cb4d7). The figures below are the schematic's: the benches on
+stand-ins with the cells' names, ports and device lines, less the dummies
+(`tests/cases/match_pair_standin.spice`,
 `tests/cases/match_mirror_standin.spice`).
 
 | cell | devices (each finger its own line, ng=1) | ports |
@@ -14,7 +14,7 @@ device lines (`tests/cases/match_pair_standin.spice`,
 | lib_pair_lvn_cc | the same, common centroid | DA DB GA GB S B |
 | lib_pair_lvp_cc | sg13_lv_pmos 4 um / 0.5 um, 8 fingers a device, common centroid | DA DB GA GB S B |
 | lib_mirror_lvn_1to4 | sg13_lv_nmos 2 um / 1 um, REF 1 finger : OUT 4 | REF OUT S B |
-| lib_mirror_hvp_1to1 | sg13_hv_pmos 4 um / 1 um, 2 fingers : 2, common centroid | REF OUT S B |
+| lib_mirror_hvp_1to1 | sg13_hv_pmos 2 um / 1 um, REF 4 fingers : OUT 4, common centroid in two rows (D A B B A D over D B A A B D) | REF OUT S B |
 
 ## Benches
 
@@ -46,7 +46,7 @@ the hv mirror's r_out read 2.6 % high on the stand-in.
 | mirror_lvn_1to4_err_mc | ratio_err_pct, mean +- 3 sigma of 40 samples | -12 to 12 % | tt |
 | mirror_hvp_1to1_err_mc | ratio_err_pct, mean +- 3 sigma of 40 samples | -7.4 to 7.4 % | tt |
 | mirror_lvn_1to4_rout | rout_kohm | at least 45 kohm | every corner |
-| mirror_hvp_1to1_rout | rout_kohm | at least 9,500 kohm | every corner |
+| mirror_hvp_1to1_rout | rout_kohm | at least 9,300 kohm | every corner |
 
 Why each limit:
 - sigma rows: 1.25 x the hand figure below, rounded down. 40 samples estimate a
@@ -128,50 +128,60 @@ fingers: REF 1 finger, OUT 4, each 2 um2; I / gm = 94.91 mV at 10 uA a finger.
 
 ### lib_mirror_hvp_1to1
 
-REF 2 fingers, OUT 2, each 4 um2; I / gm = 114.26 mV at 2.5 uA a finger.
+REF 4 fingers, OUT 4, each 2 um2 (8 um2 a device); I / gm = 113.15 mV at
+1.25 uA a finger.
 
-    threshold:       4.5 mV um / sqrt(4 um2) x sqrt(1/2 + 1/2)     = 2.250 mV
-    current factor:  114.26 mV x 0.004 um / 2 um                   = 0.229 mV
-    sigma(VSG)     = 2.262 mV; x gm / I 8.75 /V = sigma(error) 1.98 %
-    3 sigma 5.94 %; limit 1.25 x 5.94 = 7.42, so +-7.4 %
+    threshold:       4.5 mV um / sqrt(2 um2) x sqrt(1/4 + 1/4)     = 2.250 mV
+    current factor:  113.15 mV x 0.004 um / sqrt(2 um2) x sqrt(1/2) = 0.226 mV
+    sigma(VSG)     = 2.261 mV; x gm / I 8.84 /V = sigma(error) 2.00 %
+    3 sigma 6.00 %; limit 1.25 x 6.00 = 7.49, so +-7.4 %
+
+Drawn before as 2 fingers : 2 of 4 um / 1 um at 2.5 uA: I / gm 114.26 mV,
+1.98 %, 3 sigma 5.94 %, the same limit. The area of a device is the same, so
+the threshold term is; only I / gm moves, at the same current per square.
 
 ### Output resistance
 
 r_out = r_o of one output finger / output fingers, the finger at the cell's
 own bias with its drain at V(REF) +- 0.1 V, from the kit's model (it has no
 hand form): lv nmos 2 um / 1 um at 10 uA, r_o 260.7 kohm at tt (V_A = 2.6 V),
-r_out 65.17 kohm; hv pmos 4 um / 1 um at 2.5 uA, 28.19 Mohm (70 V), r_out
-14,094 kohm. The lowest corners: lv 56.08 kohm at ff_cold, hv 11,866 kohm at
-ff_hot, so the limits 45 and 9,500 kohm. The stand-ins read the same to the
-printed digits: this checks the deck's arithmetic, not the model.
+r_out 65.17 kohm; hv pmos 2 um / 1 um at 1.25 uA, 54.41 Mohm (68 V), r_out
+13,604 kohm (/ 4). The lowest corners: lv 56.08 kohm at ff_cold, hv 11,602
+kohm at ff_hot, so the limits 45 and 9,300 kohm (0.8 x 11,602 = 9,282; it was
+9,500 from 11,866 kohm with 2 fingers of 4 um). The stand-ins read the same to
+the printed digits: this checks the deck's arithmetic, not the model.
 
 ## Simulation against the hand figure
 
 The benches on the schematic stand-ins, 40 mismatch samples at tt with
 signoff's seeds 1..40, and 400 samples of one bench of each kind:
 
-    PDK_ROOT=/opt/pdk taskset -c 4,5 python3 studies/match_mismatch.py > studies/match_mismatch.out
+    PDK_ROOT=/opt/pdk taskset -c 6,7 python3 studies/match_mismatch.py > studies/match_mismatch.out
 
-(commit 9cb0422, ngspice-45; the benches changed after only in comments).
-`studies/match_signoff_sim.sh` (commit eb91e38) runs the rows as
-configured through `signoff sim --schematic` on the same stand-ins, and gives
-the same 40-sample figures to four digits (`studies/match_signoff_sim.out`,
-every row met on the schematic).
+(script and stand-ins at commit a7e2002, ngspice-45; the pairs' and the lv
+mirror's figures are those of the first run at 9cb0422, digit for digit).
+
+    PDK_ROOT=/opt/pdk taskset -c 6,7 bash studies/match_signoff_sim.sh > studies/match_signoff_sim.out
+
+(script unchanged since eb91e38, run at commit 82a0436, the rows with the
+new limits) runs the rows as configured through `signoff sim --schematic` on
+the same stand-ins, and gives the same 40-sample figures to four digits
+(`studies/match_signoff_sim.out`, every row met on the schematic).
 
 | cell | hand sigma | 40 samples | sim / hand | 400 samples | sim / hand |
 |---|---:|---:|---:|---:|---:|
 | lib_pair_lvn_ic (and _cc: the same schematic) | 1.954 mV | 1.633 mV | 0.836 | 1.784 mV | 0.913 |
 | lib_pair_lvp_cc | 0.781 mV | 0.678 mV | 0.868 | 0.742 mV | 0.950 |
 | lib_mirror_lvn_1to4 | 3.27 % | 3.04 % | 0.929 | 3.08 % | 0.940 |
-| lib_mirror_hvp_1to1 | 1.98 % | 1.54 % | 0.778 | 2.03 % | 1.024 |
+| lib_mirror_hvp_1to1 | 2.00 % | 1.93 % | 0.966 | 2.03 % | 1.014 |
 | pair lvn, 4 fingers a device | 2.763 mV | 2.410 mV | 0.872 | 2.591 mV | 0.938 |
 | pair lvp, 4 fingers a device | 1.104 mV | 1.043 mV | 0.944 | 1.097 mV | 0.993 |
 
 All within 25 %. Half the fingers read 1.475 (lvn) and 1.538 (lvp) times the
 sigma of eight on 40 samples, 1.452 and 1.479 on 400, against sqrt(2) = 1.414.
-The mirrors' 40-sample mean +- 3 sigma: -9.63 to +8.62 % (lv), -4.46 to +4.79
+The mirrors' 40-sample mean +- 3 sigma: -9.63 to +8.62 % (lv), -5.72 to +5.86
 % (hv); without mismatch the rows read 0 at every corner, r_out 56.08 to 77.72
-kohm (lv) and 11,866 to 14,644 kohm (hv).
+kohm (lv) and 11,602 to 14,003 kohm (hv).
 
 Why the lv nmos pair reads low: the model moves VGS by 0.952 mV per mV of
 delvto at this bias (0.995 lv pmos, 0.964 lv nmos mirror, 1.013 hv pmos), not
@@ -187,12 +197,12 @@ pair much worse than its devices, not one of half the area.
 
 ## Open
 
-- The extracted cells are not simulated: the cells are not in this worktree.
-  Their rows stay pending until wt-pair adds the cells to `library.cells` and
-  `signoff run` meets them; then the five rows of `signoff/pending` go.
+- This page has no extracted figures: `signoff run` judges the drawn cells
+  against the same rows; f1cb4d7 records them met at 4e251ff, before
+  mirror_hvp_1to1_rout went from 9,500 to 9,300 kohm.
 - An extraction that merges a device's fingers into one line draws one delvto
   for the device (the same sigma, A_VT / sqrt(W L)) but one dw and dl for all
   fingers, and may draw the 40 samples in another order than the schematic:
   the extracted sigma is another estimate, +-11 %, not the schematic's value.
-- The hv pmos mirror is measured with S on VDD and VSD = VSG (0.83 V at tt);
+- The hv pmos mirror is measured with S on VDD and VSD = VSG (0.82 V at tt);
   at the larger VSD of an hv rail its r_out is not bounded by these rows.
