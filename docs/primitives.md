@@ -3,7 +3,8 @@
 Five library cells (architecture, section 4, "Primitives under the calls";
 plan item 7), each with a bench and the project's own rows in
 `signoff/bridge_input.toml`. The cells are in `library.cells` (their pending
-rows went in f1cb4d7). The figures below are the schematic's: the benches on
+rows went in f1cb4d7). "Drawn cells" has the extracted figures; the figures
+after it are the schematic's: the benches on
 stand-ins with the cells' names, ports and device lines, less the dummies
 (`tests/cases/match_pair_standin.spice`,
 `tests/cases/match_mirror_standin.spice`).
@@ -15,6 +16,52 @@ stand-ins with the cells' names, ports and device lines, less the dummies
 | lib_pair_lvp_cc | sg13_lv_pmos 4 um / 0.5 um, 8 fingers a device, common centroid | DA DB GA GB S B |
 | lib_mirror_lvn_1to4 | sg13_lv_nmos 2 um / 1 um, REF 1 finger : OUT 4 | REF OUT S B |
 | lib_mirror_hvp_1to1 | sg13_hv_pmos 2 um / 1 um, REF 4 fingers : OUT 4, common centroid in two rows (D A B B A D over D B A A B D) | REF OUT S B |
+
+## Drawn cells
+
+`pair()` and `mirror()` (`gunwale/primitives/pair.py`) draw each finger as its
+own kit PCell (ng=1) on its own Activ, all the same way up, dummies on the bulk
+at both ends of each row, gate and drain stubs of one length with one via each
+on the device's own track, and the ring of the bulk. The sizes are those an
+input stage of the next release would start from: an lv nmos or pmos pair of
+16 um / 0.5 um (lv pmos 32 um / 0.5 um) a device, at 20 uA in moderate
+inversion (gm/ID about 20 /V), with the offset sigma near 2 mV that a chopped
+input stage tolerates; a 1:4 lv nmos mirror for its tail; a 1:1 hv pmos mirror
+for a bias that sits on the bridge-side rail.
+
+Finger rows, bottom first (read back from each built GDS by
+`python3 -m gunwale.fingers`, `tests/test_fingers.py`), size and sign-off
+(`signoff run signoff/bridge_input.toml -v`, commit 2c374bd, 8 cores: drc, lvs,
+pex, lef and rebuilt pass for all five; `make ringcheck` passes on the hv
+mirror, the only one with an hv device):
+
+| cell | rows | size (um) | wiring (fF) |
+|---|---|---:|---:|
+| lib_pair_lvn_ic | D A B A B A B A B A B A B A B A B D | 34.44 x 10.10 | 38.5 |
+| lib_pair_lvn_cc | D A B B A A B B A D / D B A A B B A A B D | 26.00 x 17.60 | 52.1 |
+| lib_pair_lvp_cc | D A B B A A B B A D / D B A A B B A A B D | 26.42 x 22.02 | 62.9 |
+| lib_mirror_lvn_1to4 | D B B A B B D | 19.66 x 10.10 | 15.0 |
+| lib_mirror_hvp_1to1 | D A B B A D / D B A A B D | 20.70 x 18.02 | 33.1 |
+
+The rows on the extracted cells, same run (limits in "Rows" below):
+
+| row | extracted | limit |
+|---|---:|---:|
+| match_pair_lvn_ic_sigma (40 samples, tt) | 1.740 mV | 2.4 mV |
+| match_pair_lvn_cc_sigma | 1.981 mV | 2.4 mV |
+| match_pair_lvp_cc_sigma | 0.779 mV | 0.97 mV |
+| match_pair_*_offset (every corner) | 0.0000 mV (lvp: at most 0.0001 mV) | 0.2 mV (lvp 0.08) |
+| mirror_lvn_1to4_err (every corner) | at most 0.0004 % | 1 % |
+| mirror_lvn_1to4_err_mc (mean +- 3 sigma, 40 samples) | -8.48 to +10.14 % | +-12 % |
+| mirror_lvn_1to4_rout (every corner) | 56.08 kohm (ff_cold) to 77.72 | at least 45 kohm |
+| mirror_hvp_1to1_err (every corner) | under 1e-9 % | 1 % |
+| mirror_hvp_1to1_err_mc | -6.52 to +6.52 % | +-7.4 % |
+| mirror_hvp_1to1_rout (every corner) | 11,602 kohm (ff_hot) to 14,003 | at least 9,300 kohm |
+
+The extracted netlists carry wiring capacitance only (no wire resistance:
+`parasitics` is not "rc"), so the corner rows of offset and ratio error read
+the devices' symmetry alone; a source-wire resistance difference, which their
+limits are set against, is not extracted.
 
 ## Benches
 
@@ -197,9 +244,9 @@ pair much worse than its devices, not one of half the area.
 
 ## Open
 
-- This page has no extracted figures: `signoff run` judges the drawn cells
-  against the same rows; f1cb4d7 records them met at 4e251ff, before
-  mirror_hvp_1to1_rout went from 9,500 to 9,300 kohm.
+- The corner rows of offset and ratio error read 0 on the extracted cells too:
+  without wire resistance in the extraction they cannot see the layout's
+  asymmetry they are set against ("Drawn cells").
 - An extraction that merges a device's fingers into one line draws one delvto
   for the device (the same sigma, A_VT / sqrt(W L)) but one dw and dl for all
   fingers, and may draw the 40 samples in another order than the schematic:

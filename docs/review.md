@@ -106,3 +106,9 @@ No project test fails.
 - The pmos pair and mirror cells carry their n-tap ring (the bulk B) and no
   substrate tie of their own; Magic reports the substrate under them as
   untied. The cell that places them must tie it.
+- The pairs' sigma rows (`match_pair_*_sigma`, 40 samples at tt) do not tell a
+  pair drawn with half its fingers from the right one: on the schematic's 40
+  samples the 4-finger lv nmos pair reads 2.410 mV, within 25 % of the
+  8-finger hand figure and 0.4 % past the row's 2.4 mV; 400 samples or the
+  ratio on the same seeds (1.475) do tell them apart (`docs/primitives.md`,
+  "Simulation against the hand figure"). No planted fault tests it.
