@@ -46,7 +46,7 @@ Closed loop of the chopped CCIA on plain capacitors
 *   vos_ungated_uv         (offset window - gain window) / gain, input-referred, signed
 *   vos_bypass_ungated_uv  the same in the bypassed run, over the chopped run's gain
 * and writes V(vop, von) of each run (closed_loop_chop.txt, closed_loop_bypass.txt,
-* wrdata: time and volts); the post script, python3 -m gunwale.loop, takes the
+* wrdata: time and volts); the post script, python3 -m gunwale.bench.loop, takes the
 * same means outside a window around each edge and prints gain, vos_uv and
 * vos_bypass_uv. It reads the timing from the lines echoed below.
 * Run it beside a .spiceinit holding `set num_threads=1` and `osdi` with the

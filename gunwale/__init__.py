@@ -1,6 +1,6 @@
 """gunwale: layout primitives for IHP SG13G2, and the blocks drawn from them.
 
-Calls are imported on first use, so that a measurement module (gunwale.measure)
+Calls are imported on first use, so that a bench post script (gunwale.bench)
 runs on a bare Python without KLayout."""
 
 __all__ = ['hv_switch', 'cap_array', 'input_caps', 'shielded_route', 'Cell', 'guard_ring', 'pair',

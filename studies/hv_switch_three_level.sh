@@ -4,10 +4,10 @@
 # attempts of hv_switch_three_level.sp (a1, a2, a3 and its variations a3v1,
 # a3v2) through the project's ron, leak and stress stimuli
 # (benches/*_stimulus.inc) and a levels deck, at the seven locked corners:
-#   ron     VDD 1.08 V                    -> gunwale.measure ron
-#   leak    each corner's own VDD         -> gunwale.measure leak (+ the 8 figures)
-#   stress  VDD 1.32 V, CM 3.0 V +-55 mV  -> gunwale.measure stress on a probe list
-#           from gunwale.probes, and hv_switch_three_level_soa.py (every pair of
+#   ron     VDD 1.08 V                    -> gunwale.bench.measure ron
+#   leak    each corner's own VDD         -> gunwale.bench.measure leak (+ the 8 figures)
+#   stress  VDD 1.32 V, CM 3.0 V +-55 mV  -> gunwale.bench.measure stress on a probe list
+#           from gunwale.bench.probes, and hv_switch_three_level_soa.py (every pair of
 #           every device, junction forward bias)
 #   ron_fine, leak_fine, stress_fine: the same decks at reltol 1e-4 and at most
 #           5 ns a step (the stimuli allow 50, 20 and 5 ns): attempt 3's floating
@@ -187,16 +187,16 @@ EOC
     # a run that ngspice gave up on says so
     grep -o 'Timestep too small.*' "$dir/run.log" | sed 's/^/# ngspice: /' || true
     case $base in
-      ron) (cd "$dir" && python3 -m gunwale.measure ron run.log) 2>&1 ;;
+      ron) (cd "$dir" && python3 -m gunwale.bench.measure ron run.log) 2>&1 ;;
       leak) grep -E '^leak_[ab]_[pn]_in[03]_na = ' "$dir/run.log" || true
-            (cd "$dir" && python3 -m gunwale.measure leak run.log) 2>&1 ;;
+            (cd "$dir" && python3 -m gunwale.bench.measure leak run.log) 2>&1 ;;
       levels|lockup*) grep -E '^in[03]_[a-z0-9_]+ = ' "$dir/run.log" || echo "$bench: no figure" ;;
       junction) grep -E '^jfwd_[0-9]+_na = ' "$dir/run.log" || echo "$bench: no figure" ;;
       # the probes of the extracted cell come from its schematic: the same nets and devices
       stress) (cd "$dir" && if [ "$cell" = a3v1_drawn ]; then cp "$root/netlists/hv_switch.spice" probe_cell.spice
                             else cp cell.spice probe_cell.spice; fi \
-                && python3 -m gunwale.probes probe_cell.spice run.sp > probes.txt \
-                && python3 -m gunwale.measure stress stress.raw probes.txt \
+                && python3 -m gunwale.bench.probes probe_cell.spice run.sp > probes.txt \
+                && python3 -m gunwale.bench.measure stress stress.raw probes.txt \
                 && python3 "$here/hv_switch_three_level_soa.py" stress.raw probes.txt probe_cell.spice \
                    > soa.txt && grep -v '^dev ' soa.txt) 2>&1 ;;
     esac

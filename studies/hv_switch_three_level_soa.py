@@ -4,16 +4,16 @@
     python3 hv_switch_three_level_soa.py merge LABEL=FILE ...
 
 RAWFILE is the ASCII raw file of hv_switch_three_level_stress.sp, PROBES the
-probe list that `python3 -m gunwale.probes NETLIST DECK` wrote for that run.
+probe list that `python3 -m gunwale.bench.probes NETLIST DECK` wrote for that run.
 For every MOS device prints one line: the largest abs VGS, VGD, VDS, VGB, VDB,
 VSB over the whole transient, its least margin to the card (hv: 3.0 V, and
-1.6 V for VDB and VSB; lv: 1.6 V for all six, as gunwale.measure takes them)
+1.6 V for VDB and VSB; lv: 1.6 V for all six, as gunwale.bench.measure takes them)
 with the pair, and the largest forward bias of its drain or source junction
 (p side less n side: bulk less drain for an nmos, drain less bulk for a pmos)
 from 5 us on (after the first chop period), which no card bounds. Then `name = value` lines: hv_soa_margin_v,
 lv_soa_margin_v, hv_vmax_v, lv_vmax_v (VGS, VGD, VDS only), mim_vmax_v,
-iso_fwd_max_v and mos_fwd_max_v. Uses the project's gunwale.measure and
-gunwale.probes (PYTHONPATH at the project root).
+iso_fwd_max_v and mos_fwd_max_v. Uses the project's gunwale.bench.measure and
+gunwale.bench.probes (PYTHONPATH at the project root).
 
 merge reads the `dev` lines of several such outputs (LABEL names each run, a
 corner) and prints one line per device: the largest abs value of each pair over
@@ -22,7 +22,7 @@ all runs, the least margin with its pair and run, the largest forward bias.
 
 import sys
 
-from gunwale import measure, probes
+from gunwale.bench import measure, probes
 
 
 # the junctions' forward bias is taken from the second chop period on: the first

@@ -85,10 +85,10 @@ def deck_body(path):
 
 
 def run_measure(bench, *paths):
-    """gunwale.measure as signoff's post script runs it, from the project's root."""
+    """gunwale.bench.measure as signoff's post script runs it, from the project's root."""
     import subprocess
     import sys
-    return subprocess.run([sys.executable, "-m", "gunwale.measure", bench, *map(str, paths)],
+    return subprocess.run([sys.executable, "-m", "gunwale.bench.measure", bench, *map(str, paths)],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 

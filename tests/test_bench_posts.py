@@ -17,7 +17,7 @@ from pathlib import Path
 import pytest
 from spice_kit import figures_of
 
-from gunwale import probes
+from gunwale.bench import probes
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "bridge_input.toml"
@@ -53,7 +53,7 @@ def read_file(name):
 def kind(name):
     """The measurement that the bench's post command runs: ron, stress or leak."""
     words = bench_entry(name)["post"].split()
-    at = words.index("gunwale.measure")
+    at = words.index("gunwale.bench.measure")
     return words[at + 1]
 
 
@@ -139,7 +139,7 @@ def test_post_fails_on_a_garbled_input(tmp_path, name):
     (tmp_path / read_file(name)).write_text(text)
     result = run_post(name, tmp_path)
     assert result.returncode != 0, result.stdout
-    assert "gunwale.measure:" in result.stderr
+    assert "gunwale.bench.measure:" in result.stderr
     # the input was what failed, not the probe list or its sources
     assert "#" in result.stderr and FIGURE[kind(name)] not in result.stdout
 
@@ -149,13 +149,13 @@ def test_post_fails_on_garbage_bytes(tmp_path, name):
     (tmp_path / read_file(name)).write_bytes(b"\x00\x1b[2J\xff\xfe garbage\n")
     result = run_post(name, tmp_path)
     assert result.returncode != 0, result.stdout
-    assert "gunwale.measure:" in result.stderr and FIGURE[kind(name)] not in result.stdout
+    assert "gunwale.bench.measure:" in result.stderr and FIGURE[kind(name)] not in result.stdout
 
 
 @pytest.mark.parametrize("name", BENCHES)
 def test_post_fails_on_a_missing_input(tmp_path, name):
     result = run_post(name, tmp_path)
     assert result.returncode != 0, result.stdout
-    assert "gunwale.measure:" in result.stderr
+    assert "gunwale.bench.measure:" in result.stderr
     assert str(tmp_path / read_file(name)) in result.stderr
     assert FIGURE[kind(name)] not in result.stdout

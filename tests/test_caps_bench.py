@@ -19,7 +19,7 @@ import pytest
 from spice_kit import figures_of, spice_folder
 from spice_kit import run_measure as _run_measure
 
-from gunwale import measure
+from gunwale.bench import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -401,7 +401,7 @@ def test_bad_log_fails(tmp_path, case):
         measure.caps_figures(measure.read_log(log))
     result = run_measure(log)
     assert result.returncode != 0
-    assert "gunwale.measure:" in result.stderr
+    assert "gunwale.bench.measure:" in result.stderr
     assert "ratio_min" not in result.stdout
 
 
@@ -411,4 +411,4 @@ def test_missing_log_fails(tmp_path):
         measure.read_log(log)
     result = run_measure(log)
     assert result.returncode != 0
-    assert "gunwale.measure:" in result.stderr and "ratio_min" not in result.stdout
+    assert "gunwale.bench.measure:" in result.stderr and "ratio_min" not in result.stdout

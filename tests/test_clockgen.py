@@ -1,6 +1,6 @@
 """The clock generator and its bench (Architecture of release 1, sections 2
 and 8): clockgen.v built by Verilator through ngspice's vlnggen script, run by
-d_cosim in benches/clockgen/clockgen_tb.sp, measured by gunwale.clocks.
+d_cosim in benches/clockgen/clockgen_tb.sp, measured by gunwale.bench.clocks.
 
 From the generator's own waveform: the gating duty against 62.5 ns / 2.5 us =
 2.5 %, the phases never overlapping, each gap one 16 MHz cycle and under the
@@ -24,7 +24,7 @@ from pathlib import Path
 
 import pytest
 
-from gunwale import clocks
+from gunwale.bench import clocks
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "clockgen"

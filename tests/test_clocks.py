@@ -1,4 +1,4 @@
-"""gunwale.clocks, the clock generator's measurement (Architecture of release 1,
+"""gunwale.bench.clocks, the clock generator's measurement (Architecture of release 1,
 section 8), on synthetic waveforms of known timing.
 
 A model of the generator's decode (as chosen in benches/clockgen/clockgen.v)
@@ -16,7 +16,7 @@ from pathlib import Path
 
 import pytest
 
-from gunwale import clocks
+from gunwale.bench import clocks
 
 ROOT = Path(__file__).resolve().parent.parent
 CLK = 62.5e-9
@@ -401,7 +401,7 @@ def test_runs_that_cannot_be_measured_fail():
 # --- the command line -----------------------------------------------------------
 
 def run_clocks(*args):
-    return subprocess.run([sys.executable, "-m", "gunwale.clocks", *map(str, args)],
+    return subprocess.run([sys.executable, "-m", "gunwale.bench.clocks", *map(str, args)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 

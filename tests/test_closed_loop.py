@@ -3,12 +3,12 @@ release 1, sections 6 and 8; design review of release 1, R4).
 
 benches/closed_loop.sp runs in ngspice, one thread, with the amplifier model
 ccia_amp compiled by OpenVAF (build/osdi/ccia_amp.osdi when it is newer than
-its source, else into the test's own folder); gunwale.loop takes the gated
+its source, else into the test's own folder); gunwale.bench.loop takes the gated
 means. The gain is checked against C_in / C_fb with the model's input
 capacitance and finite gain, the injected offset against its hand value with
 the chopping on (removed) and bypassed (kept); the same checks must reject the
 bench with a chopper phase swapped, C_fb doubled or the output chopping
-bypassed. One run is repeated ten times tighter (R4). Then gunwale.loop on
+bypassed. One run is repeated ten times tighter (R4). Then gunwale.bench.loop on
 its own: a case just past each of its limits, and garbled or missing input.
 A missing openvaf or ngspice fails, never skips.
 """
@@ -23,7 +23,7 @@ from pathlib import Path
 import pytest
 from spice_kit import amp_osdi, tool
 
-from gunwale import loop
+from gunwale.bench import loop
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "closed_loop.sp"
@@ -92,7 +92,7 @@ def run_bench(text, folder, osdi_path):
     errors = [l for l in (proc.stdout + proc.stderr).splitlines()
               if re.match(r"\s*error", l, re.IGNORECASE)]
     assert proc.returncode == 0 and not errors, (proc.returncode, errors[:5])
-    post = subprocess.run([sys.executable, "-m", "gunwale.loop", str(folder / "run.log"),
+    post = subprocess.run([sys.executable, "-m", "gunwale.bench.loop", str(folder / "run.log"),
                            str(folder / "closed_loop_chop.txt"),
                            str(folder / "closed_loop_bypass.txt")],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
@@ -198,7 +198,7 @@ def test_checks_reject_a_broken_loop(osdi, tmp_path, name):
     assert problems(deck, post) != []
 
 
-# --- gunwale.loop on its own ----------------------------------------------------
+# --- gunwale.bench.loop on its own ----------------------------------------------------
 
 T = 5e-6
 BEFORE = 10e-9
@@ -383,7 +383,7 @@ def synthetic_run(folder, gain, vos_v, bypass_vos_v):
 
 
 def run_loop(args):
-    return subprocess.run([sys.executable, "-m", "gunwale.loop", *args], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "gunwale.bench.loop", *args], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -417,5 +417,5 @@ def test_loop_main_fails_on_missing_input(tmp_path, broken):
         args = args[:2]
     result = run_loop(args)
     assert result.returncode == 1
-    assert result.stderr.startswith("gunwale.loop: ")
+    assert result.stderr.startswith("gunwale.bench.loop: ")
     assert "gain =" not in result.stdout

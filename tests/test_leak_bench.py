@@ -21,7 +21,7 @@ import pytest
 from spice_kit import cached_runs, deck_body, figures_of, run_spice, spice_folder
 from spice_kit import run_measure as _run_measure
 
-from gunwale import measure
+from gunwale.bench import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -199,7 +199,7 @@ def test_run_that_ends_before_the_window_fails(tmp_path):
     assert "run_ended_before_the_window" in stdout
     result = run_measure(tmp_path / "run.log")
     assert result.returncode != 0
-    assert "gunwale.measure:" in result.stderr and "leak_max_na" not in result.stdout
+    assert "gunwale.bench.measure:" in result.stderr and "leak_max_na" not in result.stdout
 
 
 # the worst-of picks on synthetic figures, with unequal values in both orders
@@ -334,7 +334,7 @@ def test_bad_log_fails(tmp_path, case):
         measure.leak_figures(measure.read_log(log))
     result = run_measure(log)
     assert result.returncode != 0
-    assert "gunwale.measure:" in result.stderr
+    assert "gunwale.bench.measure:" in result.stderr
     assert "leak_max_na" not in result.stdout
 
 
@@ -344,7 +344,7 @@ def test_missing_log_fails(tmp_path):
         measure.read_log(log)
     result = run_measure(log)
     assert result.returncode != 0
-    assert "gunwale.measure:" in result.stderr and "leak_max_na" not in result.stdout
+    assert "gunwale.bench.measure:" in result.stderr and "leak_max_na" not in result.stdout
 
 
 def test_the_rows_of_both_cells():

@@ -16,7 +16,7 @@ import pytest
 from spice_kit import cached_runs, deck_body, figures_of, run_spice, spice_folder
 from spice_kit import run_measure as _run_measure
 
-from gunwale import measure
+from gunwale.bench import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -274,7 +274,7 @@ def test_bad_log_fails(tmp_path, case):
         measure.ron_figures(measure.read_log(log))
     result = run_measure(log)
     assert result.returncode != 0
-    assert "gunwale.measure:" in result.stderr
+    assert "gunwale.bench.measure:" in result.stderr
     assert "ron_max_ohm" not in result.stdout
 
 
@@ -284,4 +284,4 @@ def test_missing_log_fails(tmp_path):
         measure.read_log(log)
     result = run_measure(log)
     assert result.returncode != 0
-    assert "gunwale.measure:" in result.stderr and "ron_max_ohm" not in result.stdout
+    assert "gunwale.bench.measure:" in result.stderr and "ron_max_ohm" not in result.stdout

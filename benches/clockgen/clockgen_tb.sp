@@ -10,7 +10,7 @@ clockgen bench: chop phases, gate and sample clock from 16 MHz
 * oscillator's edges are events at exact times.
 * Writes clk16, rst, ph1, ph2, clk_s and gate to clockgen_tb.txt (wrdata, one
 * time column, names in the first line) in the folder it runs in; the post
-* script (python3 -m gunwale.clocks clockgen_tb.txt) computes the figures and
+* script (python3 -m gunwale.bench.clocks clockgen_tb.txt) computes the figures and
 * their limits from all of it. The deck prints single readings of its own,
 * from ngspice's meas on the first chop period after reset, as a cross-check:
 * chop_period_us, half_period_us, gap_ns, gate_high_ns, gate_duty_pct and

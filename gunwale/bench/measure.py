@@ -1,6 +1,6 @@
 """Figures computed from what a bench wrote, run as signoff's post script.
 
-    python3 -m gunwale.measure ron RUNLOG
+    python3 -m gunwale.bench.measure ron RUNLOG
 
 reads the ron bench's per-level lines (`ron_a_NN = v`, `ron_b_NN = v`,
 NN = 00..30) and prints `ron_max_ohm`, `ron_at_cm0_ohm` (bridge level 0 V) and
@@ -8,9 +8,9 @@ NN = 00..30) and prints `ron_max_ohm`, `ron_at_cm0_ohm` (bridge level 0 V) and
 a level, holds a value that is not a finite positive number, or holds a `ron_`
 line of another form fails with a message and exit status 1.
 
-    python3 -m gunwale.measure stress RAWFILE PROBES
+    python3 -m gunwale.bench.measure stress RAWFILE PROBES
 
-reads the stress bench's ASCII raw file and its probe list (gunwale.probes).
+reads the stress bench's ASCII raw file and its probe list (gunwale.bench.probes).
 It first regenerates the probe list from the schematic netlist and the deck
 that its first line names (paths from the working folder: the project's root,
 where signoff starts post scripts), and fails unless both hold the same
@@ -30,7 +30,7 @@ or garbled raw file, a probe that names a node the raw file lacks, an empty
 probe list, a probe list without hv, lv or mim devices or a value that is not
 finite fails with a message and exit status 1.
 
-    python3 -m gunwale.measure caps RUNLOG
+    python3 -m gunwale.bench.measure caps RUNLOG
 
 reads the caps bench's lines (`cin_p_pf`, `cin_n_pf`, `cfb_p_ff`, `cfb_n_ff`,
 `ratio_p`, `ratio_n`, `cp_xp_ff`, `cp_xn_ff`, `cfreq_dev_ppm`, each once) and
@@ -44,7 +44,7 @@ with a message and exit status 1; so does a capacitance that moves by more
 than CAPS_FREQ_DEV_PPM between 20 kHz and 2 MHz, where the cell is then no
 pure capacitance and the figures are not its.
 
-    python3 -m gunwale.measure leak RUNLOG
+    python3 -m gunwale.bench.measure leak RUNLOG
 
 reads the leak bench's eight lines `leak_<a|b>_<p|n>_in<0|3>_na = v`: the mean
 current through open switch A or B, in nA, positive from its far terminal into
@@ -432,7 +432,7 @@ def check_probes(entries, netlist_path, deck_path):
             f"the probe list holds {len(entries)} devices, {netlist_path} with {deck_path} "
             f"gives {len(expected)}; missing: {' '.join(missing) or 'none'}; "
             f"not in the netlist: {' '.join(extra) or 'none'} (regenerate it with "
-            f"python3 -m gunwale.probes {netlist_path} {deck_path})")
+            f"python3 -m gunwale.bench.probes {netlist_path} {deck_path})")
     differ = [name for name in want if have[name] != want[name]]
     if differ:
         raise MeasureError(f"the probe list differs from {netlist_path} with {deck_path} "
@@ -557,7 +557,7 @@ BENCHES = {"ron": (ron_main, "RUNLOG"), "stress": (stress_main, "RAWFILE PROBES"
 
 
 def usage():
-    return "usage: " + "; ".join(f"python3 -m gunwale.measure {bench} {args}"
+    return "usage: " + "; ".join(f"python3 -m gunwale.bench.measure {bench} {args}"
                                  for bench, (_, args) in BENCHES.items())
 
 
@@ -578,4 +578,4 @@ if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except MeasureError as e:
-        sys.exit(f"gunwale.measure: {e}")
+        sys.exit(f"gunwale.bench.measure: {e}")

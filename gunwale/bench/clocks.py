@@ -1,6 +1,6 @@
 """Figures of the clock generator, computed from its bench's waveform.
 
-    python3 -m gunwale.clocks WAVEFILE
+    python3 -m gunwale.bench.clocks WAVEFILE
 
 reads what benches/clockgen/clockgen_tb.sp writes with wrdata (`set
 wr_singlescale` and `set wr_vecnames`: a first line of names, `time` first,
@@ -295,7 +295,7 @@ def check(figures):
 
 def main(argv):
     if len(argv) != 1:
-        print("usage: python3 -m gunwale.clocks WAVEFILE", file=sys.stderr)
+        print("usage: python3 -m gunwale.bench.clocks WAVEFILE", file=sys.stderr)
         return 2
     try:
         figures = clockgen_figures(read_waveform(argv[0]))

@@ -1,7 +1,7 @@
 """Means of a chopped loop's output over whole chop periods, outside a window
 around each chop edge, as the gated modulator after the CCIA sees it.
 
-    python3 -m gunwale.loop RUNLOG CHOPDATA BYPASSDATA
+    python3 -m gunwale.bench.loop RUNLOG CHOPDATA BYPASSDATA
 
 reads the closed-loop bench's run log (benches/closed_loop.sp: its timing
 lines `t_period_s`, `t_gain_s`, `t_offset_s`, `periods`, `gate_before_s`,
@@ -170,7 +170,7 @@ def _read(path):
 
 def main(argv):
     if len(argv) != 3:
-        raise LoopError("usage: python3 -m gunwale.loop RUNLOG CHOPDATA BYPASSDATA")
+        raise LoopError("usage: python3 -m gunwale.bench.loop RUNLOG CHOPDATA BYPASSDATA")
     log, chop, bypass = argv
     figures = closed_loop_figures(parse_settings(_read(log)), parse_wave(_read(chop), chop),
                                   parse_wave(_read(bypass), bypass))
@@ -182,4 +182,4 @@ if __name__ == "__main__":
     try:
         main(sys.argv[1:])
     except LoopError as e:
-        sys.exit(f"gunwale.loop: {e}")
+        sys.exit(f"gunwale.bench.loop: {e}")

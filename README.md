@@ -68,9 +68,12 @@ prints the rows of gate fingers of a pair or mirror (A, B, D for a dummy) and
 ## Layout of the repository
 
     gunwale/            the library: units, Cell, pdk (layers, PCells), primitives/, cells/, views,
-                        measure (bench figures), probes (stress probe list), ringcheck (ring checker),
+                        ringcheck (ring checker),
                         isoextract (own extraction and LVS of cells that hold the kit's isolbox),
                         fingers (the finger pattern of a pair or mirror, read back from its GDS)
+    gunwale/bench/      the benches' post scripts, apart from the layout calls: measure (bench
+                        figures), probes (stress probe lists), clocks (the clock generator's
+                        waveform), loop (the closed loop's gated means)
     scripts/tile.py     builds every cell of a block into build/ (GDS, SPICE, LEF)
     scripts/extract_isolbox.tcl   the Magic extraction that gunwale.isoextract runs
     netlists/ lef/      generated views, committed, held equal to the built ones by signoff

@@ -14,7 +14,7 @@ only, PH2 high in 41..79. So `gate` is high exactly while neither phase is, one
 clockgen` (Verilator through ngspice's vlnggen) into `build/clockgen/` for d_cosim.
 
 Its own waveform (`make clockgen; cd build/clockgen; ngspice -b
-../../benches/clockgen/clockgen_tb.sp; python3 -m gunwale.clocks
+../../benches/clockgen/clockgen_tb.sp; python3 -m gunwale.bench.clocks
 build/clockgen/clockgen_tb.txt` from the root, commit e1a81e9):
 
 | figure | measured | by hand |
@@ -28,7 +28,7 @@ build/clockgen/clockgen_tb.txt` from the root, commit e1a81e9):
 
 `tests/test_clockgen.py` rebuilds the generator and two one-line mutants (a
 doubled gate, swapped phases) and fails both; `tests/test_clocks.py` holds the
-measuring module `gunwale/clocks.py` to each limit from both sides.
+measuring module `gunwale/bench/clocks.py` to each limit from both sides.
 
 ## Amplifier model
 
@@ -52,12 +52,12 @@ side, ideal input and feedback choppers (C_fb returns to the chopped virtual
 grounds through CH_fb, as in the block; the model already demodulates, so no
 output chopper), 2 mV on a 2.5 V common mode, VDD 1.08 V, reltol 1e-6 and
 chgtol 1e-18 (design review R4); then 100 uV injected in series with one
-amplifier input. `gunwale/loop.py` averages whole chop periods outside the
+amplifier input. `gunwale/bench/loop.py` averages whole chop periods outside the
 gating window.
 
 Run in a folder holding the deck and a `.spiceinit` (`set num_threads=1`,
 `osdi` of `build/osdi/ccia_amp.osdi`): `ngspice -b closed_loop.sp`, then
-`python3 -m gunwale.loop run.log closed_loop_chop.txt closed_loop_bypass.txt`
+`python3 -m gunwale.bench.loop run.log closed_loop_chop.txt closed_loop_bypass.txt`
 (commit e1a81e9):
 
 | figure | measured | by hand |

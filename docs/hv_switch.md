@@ -275,7 +275,7 @@ Bench `benches/stress.sp`: two cells as the input chopper, INP and INN at 3.0 V
 grounds held at 0.6 V, VDD 1.32 V, from clock start through three chop periods;
 the post script takes the largest abs VGS, VGD and VDS of every device of the
 probe list generated from the schematic (`benches/stress_probes.txt`, by
-`python3 -m gunwale.probes`). Each switch gate starts at its own IN (`.ic`): a
+`python3 -m gunwale.bench.probes`). Each switch gate starts at its own IN (`.ic`): a
 gate that no clock has driven floats on leakage, and the operating point would
 leave it anywhere. Other starting states tried on the schematic at tt (a gate at
 its on level, XP at 0.6 V) gave at most 2.46 V at the first edge, under 3.3 V.
