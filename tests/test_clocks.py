@@ -1,13 +1,16 @@
 """gunwale.bench.clocks, the clock generator's measurement (Architecture of release 1,
-section 8), on synthetic waveforms of known timing.
+section 8; design review of release 1, R15), on synthetic waveforms of known timing.
 
-A model of the generator's decode (as chosen in benches/clockgen/clockgen.v)
-writes wrdata text with 1 ns ramps; the good one must pass every limit with
-the hand values, each fault must fail the figures it moves: a doubled or a
-missing gate pulse, swapped phases, an overlap, a gap of two cycles, a gate a
-cycle late, a long chop period, a wrong sample clock. Every limit is tried
-just inside and just past; where a figure picks a least or greatest, unequal
-values are tried in both orders; an empty, garbled or incomplete file fails.
+A model of the generator (as chosen in benches/clockgen/clockgen.v: the old
+phase falls on a rising edge of clk16, the new one rises on the next falling
+edge, inside a gate one cycle long) writes wrdata text with 1 ns ramps; the
+good one must pass every limit with the hand values, each fault must fail the
+figures it moves: a doubled or a missing gate pulse, swapped phases, an
+overlap, a phase rising after the gate, at its fall (the timing before R15)
+or before it, a gate a cycle late, a long chop period, a wrong sample clock.
+Every limit is tried just inside and just past; where a figure picks a least
+or greatest, unequal values are tried in both orders; an empty, garbled or
+incomplete file fails.
 """
 
 import subprocess
@@ -26,12 +29,15 @@ DELAY = 1e-9
 RESET_CYCLES = 4
 NAMES = ("ph1", "ph2", "clk_s", "gate")
 
-# Hand values of the good model: one cycle of each 80 gated, a one-cycle gap,
-# 2.5 us half periods, clk_s rising 4 cycles after each transition.
+# Hand values of the good model: one cycle of each 40 gated, the new phase
+# rising half a cycle into the gate (a gap of half a cycle, half a cycle of
+# gate left after the rise), 2.5 us half periods, clk_s rising 4 cycles after
+# each transition's start.
 HAND = {
     "gate_duty_pct": 100 * 62.5e-9 / 2.5e-6,
     "gate_high_min_ns": 62.5, "gate_high_max_ns": 62.5, "gate_count_error": 0,
-    "gap_min_ns": 62.5, "gap_max_ns": 62.5, "gap_outside_gate_ns": 0.0, "overlap_ns": 0.0,
+    "gap_min_ns": 31.25, "gap_max_ns": 31.25,
+    "rise_in_gate_min_ns": 31.25, "gate_after_rise_min_ns": 31.25, "overlap_ns": 0.0,
     "chop_period_min_us": 5.0, "chop_period_max_us": 5.0,
     "half_period_min_us": 2.5, "half_period_max_us": 2.5,
     "sample_period_min_ns": 500.0, "sample_period_max_ns": 500.0,
@@ -43,37 +49,46 @@ HAND = {
 def test_hand_values():
     assert HAND["gate_duty_pct"] == pytest.approx(2.5)
     assert clocks.GATE_DUTY_PCT == pytest.approx(2.5)
+    assert clocks.GATE_S == pytest.approx(62.5e-9)
+    assert clocks.GAP_S == pytest.approx(31.25e-9)
     assert clocks.CHOP_PERIOD_S == pytest.approx(5e-6)
     assert clocks.SAMPLE_PERIOD_S == pytest.approx(500e-9)
     assert set(HAND) == set(clocks.LIMITS)
 
 
-def decode(cycle, chop=80):
-    """(ph1, ph2, clk_s, gate) in one cycle of the chop period, as clockgen.v."""
+def decode(step, chop=80):
+    """(ph1, ph2, clk_s, gate) after half-cycle `step`, as clockgen.v: step 2c
+    is the rising edge of clk16 that starts cycle c, step 2c + 1 the falling
+    edge inside it."""
+    cycle, falling = divmod(step, 2)
     c = cycle % chop
     half = chop // 2
-    return (int(0 < c < half), int(c > half), int(c % 8 >= 4), int(c in (0, half)))
+    ph1 = 0 < c < half or (c == 0 and falling)
+    ph2 = c > half or (c == half and falling)
+    return (int(ph1), int(ph2), int(c % 8 >= 4), int(c in (0, half)))
 
 
 def waveform_text(levels=decode, cycles=200, edge_shift=None):
-    """wrdata text: reset for RESET_CYCLES cycles, then `levels(i)` in cycle i.
+    """wrdata text: reset for RESET_CYCLES cycles, then `levels(step)` after
+    each half-cycle step.
 
-    edge_shift(name, i, rising) may return seconds added to one edge."""
-    t_start = RESET_CYCLES * CLK          # first cycle after reset
+    edge_shift(name, step, rising) may return seconds added to one edge."""
+    t_start = RESET_CYCLES * CLK          # first rising edge after reset
     events = {name: [] for name in NAMES}
     state = (0, 0, 0, 1)                  # in reset: phases low, gate high
-    for i in range(cycles):
-        new = levels(i)
+    for step in range(2 * cycles):
+        new = levels(step)
         for k, name in enumerate(NAMES):
             if new[k] != state[k]:
-                t = t_start + i * CLK + DELAY
+                t = t_start + step * CLK / 2 + DELAY
                 if edge_shift:
-                    t += edge_shift(name, i, new[k] == 1)
+                    t += edge_shift(name, step, new[k] == 1)
                 events[name].append((t, new[k]))
         state = new
     t_end = t_start + cycles * CLK
     initial = {"ph1": 0, "ph2": 0, "clk_s": 0, "gate": 1, "rst": 1}
-    events["rst"] = [(t_start - CLK / 2, 0)]
+    # released a quarter cycle before the first rising edge, between two edges
+    events["rst"] = [(t_start - CLK / 4, 0)]
     corners = {0.0, t_end}
     for name in events:
         for t, _ in events[name]:
@@ -116,66 +131,120 @@ def test_good_model_reads_the_hand_values(good):
     assert clocks.check(good) == []
 
 
+def test_good_model_rises_inside_each_gate_by_its_own_edges():
+    # the model's own event list, not the measurement: every phase rise after
+    # the first lies 31.25 ns after a gate rise and 31.25 ns before its fall
+    steps = range(2 * 200)
+    levels = [decode(s) for s in steps]
+    gate_rise = gate_fall = None
+    checked = 0
+    for s in steps[1:]:
+        before, now = levels[s - 1], levels[s]
+        if now[3] and not before[3]:
+            gate_rise = s
+        if before[3] and not now[3]:
+            gate_fall = s
+        for k in (0, 1):
+            if now[k] and not before[k] and s > 1:
+                assert s - gate_rise == 1            # half a cycle into the gate
+                assert levels[s + 1][3] == 0 and s + 1 - gate_rise == 2
+                checked += 1
+    # PH2 at 40.5 and 120.5 cycles, PH1 at 80.5 and 160.5
+    assert gate_fall is not None and checked == 4
+
+
 # --- faults of the generator ------------------------------------------------
 
-def doubled_gate(i):
-    ph1, ph2, clk_s, gate = decode(i)
-    c = i % 80
-    # the gate and the gap take two cycles: 125 ns of 2.5 us, 5 %
-    return (int(ph1 and c != 1), int(ph2 and c != 41), clk_s, int(c in (0, 1, 40, 41)))
+def _cycle(step):
+    return (step // 2) % 80, step % 2
 
 
-def missing_gate(i):
-    ph1, ph2, clk_s, gate = decode(i)
-    return (ph1, ph2, clk_s, 0 if i == 120 else gate)
+def doubled_gate(step):
+    ph1, ph2, clk_s, gate = decode(step)
+    c, _ = _cycle(step)
+    # the gate two cycles long: 125 ns of 2.5 us, 5 %; the phases as they were
+    return (ph1, ph2, clk_s, int(c in (0, 1, 40, 41)))
 
 
-def swapped(i):
-    ph1, ph2, clk_s, gate = decode(i)
+def missing_gate(step):
+    ph1, ph2, clk_s, gate = decode(step)
+    return (ph1, ph2, clk_s, 0 if step // 2 == 120 else gate)
+
+
+def swapped(step):
+    ph1, ph2, clk_s, gate = decode(step)
     return (ph2, ph1, clk_s, gate)
 
 
-def overlapping(i):
-    ph1, ph2, clk_s, gate = decode(i)
-    c = i % 80
-    return (int(ph1 or c in (40, 41)), ph2, clk_s, gate)
+def overlapping(step):
+    ph1, ph2, clk_s, gate = decode(step)
+    c, _ = _cycle(step)
+    # PH1 falls a cycle late, half a cycle after PH2 rose
+    return (int(ph1 or c == 40), ph2, clk_s, gate)
 
 
-def gate_late(i):
-    ph1, ph2, clk_s, gate = decode(i)
-    return (ph1, ph2, clk_s, int(i % 80 in (1, 41)))
+def _rise_late_by(half_cycles):
+    """The new phase rising `half_cycles` after its falling edge in cycle 0 or 40."""
+    def levels(step):
+        ph1, ph2, clk_s, gate = decode(step)
+        c, falling = _cycle(step)
+        at = 2 * c + falling
+        late = (lambda first: first <= at < first + half_cycles)
+        return (int(ph1 and not late(1)), int(ph2 and not late(81)), clk_s, gate)
+    return levels
 
 
-def extra_gate(i):
-    ph1, ph2, clk_s, gate = decode(i)
-    return (ph1, ph2, clk_s, int(gate or i % 80 == 20))
+rises_after_gate = _rise_late_by(2)       # on the falling edge of cycle 1
+rises_at_gate_fall = _rise_late_by(1)     # on the rising edge of cycle 1: before R15
 
 
-def chop_82(i):
+def gate_late(step):
+    ph1, ph2, clk_s, gate = decode(step)
+    c, _ = _cycle(step)
+    return (ph1, ph2, clk_s, int(c in (1, 41)))
+
+
+def extra_gate(step):
+    ph1, ph2, clk_s, gate = decode(step)
+    c, _ = _cycle(step)
+    return (ph1, ph2, clk_s, int(gate or c == 20))
+
+
+def chop_82(step):
     # two cycles long (5.125 us); the sample clock left as it was
-    return decode(i, chop=82)[:2] + decode(i)[2:3] + decode(i, chop=82)[3:]
+    return decode(step, chop=82)[:2] + decode(step)[2:3] + decode(step, chop=82)[3:]
 
 
-def sample_7(i):
-    ph1, ph2, _, gate = decode(i)
-    return (ph1, ph2, int(i % 7 >= 4), gate)
+def sample_7(step):
+    ph1, ph2, _, gate = decode(step)
+    return (ph1, ph2, int((step // 2) % 7 >= 4), gate)
 
 
-def sample_at_transition(i):
-    ph1, ph2, _, gate = decode(i)
-    return (ph1, ph2, int(i % 8 < 4), gate)
+def sample_at_transition(step):
+    ph1, ph2, _, gate = decode(step)
+    return (ph1, ph2, int((step // 2) % 8 < 4), gate)
 
 
 @pytest.mark.parametrize("levels, must_fail, read", [
-    (doubled_gate, {"gate_duty_pct", "gate_high_max_ns", "gap_max_ns"},
-     {"gate_duty_pct": 5.0, "gate_high_max_ns": 125.0}),
-    # one of four pulses missing: 3 x 62.5 ns over 10 us
-    (missing_gate, {"gate_duty_pct", "gate_count_error", "gap_outside_gate_ns"},
-     {"gate_duty_pct": 1.875, "gate_count_error": -1, "gap_outside_gate_ns": 62.5}),
+    (doubled_gate, {"gate_duty_pct", "gate_high_max_ns", "gate_after_rise_min_ns"},
+     {"gate_duty_pct": 5.0, "gate_high_max_ns": 125.0, "gate_after_rise_min_ns": 93.75}),
+    # one of four pulses missing: 3 x 62.5 ns over 10 us; that transition's
+    # nearest pulse is the next one, 39.5 cycles after its rise
+    (missing_gate, {"gate_duty_pct", "gate_count_error", "rise_in_gate_min_ns"},
+     {"gate_duty_pct": 1.875, "gate_count_error": -1, "rise_in_gate_min_ns": -39.5 * 62.5}),
     (swapped, {"first_phase"}, {"first_phase": 2}),
-    # PH1 one cycle into PH2, in cycles 41 and 121: 2 x 62.5 ns
-    (overlapping, {"overlap_ns", "gap_min_ns"}, {"overlap_ns": 125.0, "gap_min_ns": -62.5}),
-    (gate_late, {"gap_outside_gate_ns"}, {"gap_outside_gate_ns": 62.5}),
+    # PH1 into PH2 from 40.5 to 41 and 120.5 to 121 cycles: 2 x 31.25 ns
+    (overlapping, {"overlap_ns", "gap_min_ns"}, {"overlap_ns": 62.5, "gap_min_ns": -31.25}),
+    # the phase rises 31.25 ns after the gate falls
+    (rises_after_gate, {"gate_after_rise_min_ns", "rise_in_gate_min_ns", "gap_min_ns",
+                        "gap_max_ns"},
+     {"gate_after_rise_min_ns": -31.25, "rise_in_gate_min_ns": 93.75, "gap_max_ns": 93.75}),
+    # the phase rises as the gate falls: the spike outside the gate (R15)
+    (rises_at_gate_fall, {"gate_after_rise_min_ns", "rise_in_gate_min_ns", "gap_max_ns"},
+     {"gate_after_rise_min_ns": 0.0, "rise_in_gate_min_ns": 62.5, "gap_max_ns": 62.5}),
+    # the gate rises half a cycle after the phase
+    (gate_late, {"rise_in_gate_min_ns", "gate_after_rise_min_ns"},
+     {"rise_in_gate_min_ns": -31.25, "gate_after_rise_min_ns": 93.75}),
     # mid-PH1 of both whole periods
     (extra_gate, {"gate_count_error", "gate_duty_pct"}, {"gate_count_error": 2}),
     (chop_82, {"chop_period_min_us", "chop_period_max_us", "half_period_min_us",
@@ -234,10 +303,16 @@ def test_a_missing_figure_fails():
 def test_limits_are_the_timing_of_clockgen():
     lim = clocks.LIMITS
     assert lim["gate_duty_pct"] == pytest.approx((2.46, 2.54))
-    assert lim["gap_min_ns"] == pytest.approx((61.5, 63.5))
+    assert lim["gate_high_max_ns"] == pytest.approx((61.5, 63.5))
+    assert lim["gap_min_ns"] == pytest.approx((30.25, 32.25))
+    assert lim["rise_in_gate_min_ns"] == pytest.approx((30.25, 32.25))
+    assert lim["gate_after_rise_min_ns"] == pytest.approx((30.25, 32.25))
+    assert "gap_outside_gate_ns" not in lim
     assert lim["chop_period_max_us"] == pytest.approx((4.999, 5.001))
     assert lim["sample_period_min_ns"] == pytest.approx((499.0, 501.0))
     assert lim["sample_lag_min_ns"] == pytest.approx((249.0, 251.0))
+    # the phase inside the gate means both parts above zero
+    assert lim["rise_in_gate_min_ns"][0] > 0 and lim["gate_after_rise_min_ns"][0] > 0
     # a doubled pulse (5 %) and one missing of four (1.875 %) are far outside
     assert not lim["gate_duty_pct"][0] <= 5.0 <= lim["gate_duty_pct"][1]
     assert not lim["gate_duty_pct"][0] <= 1.875 <= lim["gate_duty_pct"][1]
@@ -246,7 +321,8 @@ def test_limits_are_the_timing_of_clockgen():
 def test_edges_just_inside_and_just_past_through_the_waveform():
     # one gate pulse longer by 0.9 ns passes, by 1.1 ns fails (its fall moved)
     def longer(by):
-        return lambda name, i, rising: by if (name == "gate" and not rising and i == 81) else 0.0
+        return lambda name, step, rising: by if (name == "gate" and not rising
+                                                  and step == 162) else 0.0
     inside = figures_of(waveform_text(edge_shift=longer(0.9e-9)))
     past = figures_of(waveform_text(edge_shift=longer(1.1e-9)))
     assert inside["gate_high_max_ns"] == pytest.approx(63.4)
@@ -255,14 +331,48 @@ def test_edges_just_inside_and_just_past_through_the_waveform():
     assert failed_names(past) == {"gate_high_max_ns"}
 
 
+def _phase_rise_moved(by, step=241):
+    """PH2's rise at `step` (the falling edge in cycle 120) moved by `by` seconds."""
+    return lambda name, s, rising: by if (name == "ph2" and rising and s == step) else 0.0
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_phase_rise_just_inside_and_just_past_through_the_waveform(sign):
+    inside = figures_of(waveform_text(edge_shift=_phase_rise_moved(sign * 0.9e-9)))
+    past = figures_of(waveform_text(edge_shift=_phase_rise_moved(sign * 1.1e-9)))
+    assert clocks.check(inside) == []
+    if sign > 0:
+        # later: less gate after the rise, a longer gap
+        assert inside["gate_after_rise_min_ns"] == pytest.approx(30.35)
+        assert past["gate_after_rise_min_ns"] == pytest.approx(30.15)
+        assert past["rise_in_gate_min_ns"] == pytest.approx(31.25)
+        # and, as any edge 1.1 ns out, the half periods around it and PH2's
+        # chop period
+        assert failed_names(past) == {"gate_after_rise_min_ns", "gap_max_ns",
+                                      "half_period_min_us", "half_period_max_us",
+                                      "chop_period_max_us"}
+    else:
+        # earlier: less gate before the rise, a shorter gap
+        assert inside["rise_in_gate_min_ns"] == pytest.approx(30.35)
+        assert past["rise_in_gate_min_ns"] == pytest.approx(30.15)
+        assert past["gate_after_rise_min_ns"] == pytest.approx(31.25)
+        assert failed_names(past) == {"rise_in_gate_min_ns", "gap_min_ns",
+                                      "half_period_min_us", "half_period_max_us",
+                                      "chop_period_min_us"}
+
+
 # --- worst picks, unequal values in both orders -------------------------------
 
 def _wider_gap_at(first_transition):
-    """The gap at cycle `first_transition` (40 or 80) two cycles long, gate too."""
-    def levels(i):
-        ph1, ph2, clk_s, gate = decode(i)
-        if i == first_transition + 1:
+    """At cycle `first_transition` (40 or 80) the gate two cycles long and the
+    new phase rising a cycle late, still half a cycle before the gate falls."""
+    def levels(step):
+        ph1, ph2, clk_s, gate = decode(step)
+        c, falling = divmod(step, 2)
+        if (c == first_transition and falling) or (c == first_transition + 1 and not falling):
             return (0, 0, clk_s, 1)
+        if c == first_transition + 1:
+            return (ph1, ph2, clk_s, 1)
         return (ph1, ph2, clk_s, gate)
     return levels
 
@@ -270,29 +380,99 @@ def _wider_gap_at(first_transition):
 @pytest.mark.parametrize("wide", [40, 80])
 def test_gap_and_gate_picks_in_both_orders(wide):
     figures = figures_of(waveform_text(_wider_gap_at(wide)))
-    assert figures["gap_min_ns"] == pytest.approx(62.5)
-    assert figures["gap_max_ns"] == pytest.approx(125.0)
+    assert figures["gap_min_ns"] == pytest.approx(31.25)
+    assert figures["gap_max_ns"] == pytest.approx(93.75)
     assert figures["gate_high_min_ns"] == pytest.approx(62.5)
     assert figures["gate_high_max_ns"] == pytest.approx(125.0)
+    assert figures["rise_in_gate_min_ns"] == pytest.approx(31.25)
+    assert figures["gate_after_rise_min_ns"] == pytest.approx(31.25)
     assert {"gap_max_ns", "gate_high_max_ns"} <= failed_names(figures)
+
+
+@pytest.mark.parametrize("first_step, second_step", [(81, 241), (241, 81)])
+def test_rise_in_gate_picks_in_both_orders(first_step, second_step):
+    # two PH2 rises moved by unequal amounts, the larger one first or second
+    def shift(name, step, rising):
+        if name == "ph2" and rising:
+            return {first_step: -3e-9, second_step: -1e-9}.get(step, 0.0)
+        return 0.0
+    early = figures_of(waveform_text(edge_shift=shift))
+    assert early["rise_in_gate_min_ns"] == pytest.approx(28.25)
+    assert early["gate_after_rise_min_ns"] == pytest.approx(31.25)
+    later = figures_of(waveform_text(edge_shift=lambda n, s, r: -shift(n, s, r)))
+    assert later["gate_after_rise_min_ns"] == pytest.approx(28.25)
+    assert later["rise_in_gate_min_ns"] == pytest.approx(31.25)
+    assert "rise_in_gate_min_ns" in failed_names(early)
+    assert "gate_after_rise_min_ns" in failed_names(later)
 
 
 @pytest.mark.parametrize("moved", ["first_early", "last_late"])
 def test_chop_period_picks_in_both_orders(moved):
-    # one PH1 rise a cycle out: periods 5.0625 then 5.0 us, or 5.0 then 5.0625
-    def shift(name, i, rising):
+    # one PH1 rise half a cycle out: periods 5.03125 then 5.0 us, or 5.0 then
+    # 5.03125 (half a cycle: the first rise stays after reset's release)
+    def shift(name, step, rising):
         if name != "ph1" or not rising:
             return 0.0
-        if moved == "first_early" and i == 1:
-            return -CLK
-        if moved == "last_late" and i == 161:
-            return CLK
+        if moved == "first_early" and step == 1:
+            return -CLK / 2
+        if moved == "last_late" and step == 321:
+            return CLK / 2
         return 0.0
     figures = figures_of(waveform_text(edge_shift=shift))
     assert figures["chop_period_min_us"] == pytest.approx(5.0)
-    assert figures["chop_period_max_us"] == pytest.approx(5.0625)
+    assert figures["chop_period_max_us"] == pytest.approx(5.03125)
     assert "chop_period_max_us" in failed_names(figures)
     assert "chop_period_min_us" not in failed_names(figures)
+
+
+# --- the duty and the gap recomputed from the waveform ------------------------
+
+def area(time, values, lo, hi):
+    """Integral of values / 1.2 V over [lo, hi], trapezoids between time
+    points: exact for the ramps, which are straight between their corners.
+    With equal ramps on both edges, a node's area is its time above 0.6 V."""
+    total = 0.0
+    for a, b, va, vb in zip(time, time[1:], values, values[1:]):
+        x, y = max(a, lo), min(b, hi)
+        if y > x:
+            vx = va + (vb - va) * (x - a) / (b - a)
+            vy = va + (vb - va) * (y - a) / (b - a)
+            total += (y - x) * (vx + vy) / 2 / 1.2
+    return total
+
+
+def test_duty_and_gap_recomputed_from_the_waveform(good):
+    wave = clocks.parse_waveform(_good_text())
+    time, gate, ph1, ph2 = (wave[k] for k in ("time", "v(gate)", "v(ph1)", "v(ph2)"))
+    # two chop periods from the first PH1 rise (half a cycle after the first
+    # rising edge, plus the delay and half a ramp)
+    t0 = RESET_CYCLES * CLK + CLK / 2 + DELAY + RAMP / 2
+    t1 = t0 + 2 * 80 * CLK
+    duty = 100 * area(time, gate, t0, t1) / (t1 - t0)
+    assert duty == pytest.approx(2.5, abs=1e-9)
+    assert good["gate_duty_pct"] == pytest.approx(duty, abs=1e-9)
+    # each transition: the time with neither phase high is the window less
+    # both phases' areas in it (a window from 10 ns before the old phase
+    # falls to 10 ns after the new one rises)
+    gaps = []
+    for cycle in (40, 80, 120, 160):
+        start = RESET_CYCLES * CLK + cycle * CLK
+        lo, hi = start - 10e-9, start + CLK / 2 + 10e-9 + 2 * RAMP
+        gaps.append((hi - lo - area(time, ph1, lo, hi) - area(time, ph2, lo, hi)) * 1e9)
+    assert gaps == pytest.approx([31.25] * 4, abs=1e-9)
+    assert good["gap_min_ns"] == pytest.approx(min(gaps), abs=1e-9)
+    assert good["gap_max_ns"] == pytest.approx(max(gaps), abs=1e-9)
+
+
+def test_recomputed_duty_and_gap_see_a_fault():
+    # the timing before R15: gap one cycle, the duty unchanged
+    wave = clocks.parse_waveform(waveform_text(rises_at_gate_fall))
+    time, ph1, ph2 = wave["time"], wave["v(ph1)"], wave["v(ph2)"]
+    start = RESET_CYCLES * CLK + 40 * CLK
+    lo, hi = start - 10e-9, start + CLK + 10e-9 + 2 * RAMP
+    gap_ns = (hi - lo - area(time, ph1, lo, hi) - area(time, ph2, lo, hi)) * 1e9
+    assert gap_ns == pytest.approx(62.5, abs=1e-9)
+    assert figures_of(waveform_text(rises_at_gate_fall))["gap_max_ns"] == pytest.approx(gap_ns)
 
 
 @pytest.mark.parametrize("values", [[3.0, 1.0, 2.0], [1.0, 3.0, 2.0], [2.0, 3.0, 1.0]])
@@ -388,7 +568,7 @@ def test_runs_that_cannot_be_measured_fail():
     with pytest.raises(clocks.ClockError, match="fewer than 2 whole chop periods"):
         figures_of(waveform_text(cycles=120))
     with pytest.raises(clocks.ClockError, match="no phase rises"):
-        figures_of(waveform_text(lambda i: (0, 0, decode(i)[2], 1)))
+        figures_of(waveform_text(lambda step: (0, 0, decode(step)[2], 1)))
     text = _good_text()
     rows = [line.split() for line in text.splitlines()]
     k = rows[0].index("v(rst)")

@@ -15,18 +15,32 @@ by linear interpolation between time points, and only after rst falls:
 
   gate_duty_pct             gate's high time over whole chop periods from the
                             first phase's first rise, per half period: 2.5 %
-  gate_high_min_ns, _max_ns each whole gate pulse in those periods: 62.5 ns
-  gate_count_error          gate pulses less phase transitions there: 0
-  gap_min_ns, _max_ns       one phase's fall to the other's rise: 62.5 ns
-  gap_outside_gate_ns       the largest part of any gap with gate low: 0
+  gate_high_min_ns, _max_ns each whole gate pulse that starts within half a
+                            half period of a transition there: 62.5 ns
+  gate_count_error          those gate pulses less the transitions: 0
+  gap_min_ns, _max_ns       one phase's fall to the other's rise: 31.25 ns
+  rise_in_gate_min_ns       the gate's rise to the new phase's rise, least
+                            over the transitions: 31.25 ns
+  gate_after_rise_min_ns    the new phase's rise to the gate's fall, least
+                            over the transitions: 31.25 ns
   overlap_ns                time with both phases high: 0
   chop_period_min_us, _max_us    rise to rise of each phase: 5 us
   half_period_min_us, _max_us    one phase's rise to the other's: 2.5 us
   sample_period_min_ns, _max_ns  clk_s rise to rise: 500 ns
-  sample_lag_min_ns, _max_ns     a transition (a phase's fall) to the next
-                                 clk_s rise: 250 ns
+  sample_lag_min_ns, _max_ns     a transition (the old phase's fall) to the
+                                 next clk_s rise: 250 ns
   first_phase               the phase that rises first after reset: 1
   order_errors              phase rises that follow one of the same phase: 0
+
+A transition is a phase's rise that follows the other phase's; its gate
+pulse is the whole one whose rise lies nearest the phase's rise. The new
+phase must rise inside that pulse with time to spare on both sides (design
+review of release 1, R15: the charging spike after a switch closes lies
+under the gate): rise_in_gate and gate_after_rise are signed, so a phase
+rising before the gate or after it reads below zero and fails. The part of
+a gap with the gate low (gap_outside_gate_ns while gate and gap were the same
+cycle) is no longer a figure: gap and rise_in_gate, each held to 31.25 ns
++- 1 ns, put the old phase's fall within 2 ns of the gate's rise.
 
 Gating after An Energy-Efficient 3.7-nV/sqrt(Hz) Bridge Readout IC With a
 Stable Bridge Offset Compensation Scheme (JSSC 2019), Section III-C; timing
@@ -41,12 +55,17 @@ from .textfile import read_text
 CLK16_S = 62.5e-9                      # one cycle of the 16 MHz clock
 CHOP_CYCLES = 80                       # 5 us, 200 kHz
 SAMPLE_CYCLES = 8                      # 500 ns, 2 MHz
-GAP_CYCLES = 1                         # break-before-make, gate high
+GATE_CYCLES = 1                        # one gating pulse per transition
+GAP_CYCLES = 0.5                       # old phase falls on a rising edge of
+                                       # clk16, the new one rises on the next
+                                       # (falling) edge, inside the gate
 SAMPLE_LAG_CYCLES = 4                  # clk_s rises midway in its period
 CHOP_PERIOD_S = CHOP_CYCLES * CLK16_S
 HALF_PERIOD_S = CHOP_PERIOD_S / 2
 SAMPLE_PERIOD_S = SAMPLE_CYCLES * CLK16_S
-GATE_DUTY_PCT = 100 * GAP_CYCLES * CLK16_S / HALF_PERIOD_S   # 2.5 %
+GATE_S = GATE_CYCLES * CLK16_S                                # 62.5 ns
+GAP_S = GAP_CYCLES * CLK16_S                                  # 31.25 ns
+GATE_DUTY_PCT = 100 * GATE_S / HALF_PERIOD_S                  # 2.5 %
 
 THRESHOLD_V = 0.6
 # Every edge in the bench is an event at an exact time (d_osc clock, dac
@@ -64,7 +83,9 @@ def _around(nominal, tolerance):
     return (nominal - tolerance, nominal + tolerance)
 
 
-_GATE_NS = _around(GAP_CYCLES * CLK16_S * _NS, TIME_TOL_S * _NS)
+_GATE_NS = _around(GATE_S * _NS, TIME_TOL_S * _NS)
+# the gap, and the gate's two parts on either side of the new phase's rise
+_HALF_GATE_NS = _around(GAP_S * _NS, TIME_TOL_S * _NS)
 _CHOP_US = _around(CHOP_PERIOD_S * _US, TIME_TOL_S * _US)
 _HALF_US = _around(HALF_PERIOD_S * _US, TIME_TOL_S * _US)
 _SAMPLE_NS = _around(SAMPLE_PERIOD_S * _NS, TIME_TOL_S * _NS)
@@ -77,9 +98,12 @@ LIMITS = {
     "gate_high_min_ns": _GATE_NS,
     "gate_high_max_ns": _GATE_NS,
     "gate_count_error": (0, 0),
-    "gap_min_ns": _GATE_NS,
-    "gap_max_ns": _GATE_NS,
-    "gap_outside_gate_ns": (0.0, TIME_TOL_S * _NS),
+    "gap_min_ns": _HALF_GATE_NS,
+    "gap_max_ns": _HALF_GATE_NS,
+    # each above zero: the phase rises inside the gate, 30 ns or more from
+    # either end
+    "rise_in_gate_min_ns": _HALF_GATE_NS,
+    "gate_after_rise_min_ns": _HALF_GATE_NS,
     "overlap_ns": (0.0, 0.0),
     "chop_period_min_us": _CHOP_US,
     "chop_period_max_us": _CHOP_US,
@@ -244,10 +268,20 @@ def clockgen_figures(wave):
         falls = [t for t in ph[na][1] if t > ta]
         if falls:
             gaps.append((falls[0], tb))
-    gate_pulses = [(s, e) for s, e, whole in gate
-                   if whole and s >= t0 - TIME_TOL_S and e <= t1 + TIME_TOL_S]
-    outside = [max(0.0, (rise - fall) - high_time(gate, fall, rise)) for fall, rise in gaps
-               if rise > fall]
+    transition_rises = [rise for _, rise in gaps]
+
+    whole_gates = [(s, e) for s, e, whole in gate if whole]
+    # the gate pulses of the transitions: those starting within half a half
+    # period of a transition's rise (a pulse after reset or mid-phase is
+    # counted once, by the window it falls in)
+    gate_pulses = [(s, e) for s, e in whole_gates
+                   if any(abs(s - rise) < HALF_PERIOD_S / 2 for rise in transition_rises)]
+    rise_in_gate, gate_after_rise = [], []
+    for rise in transition_rises:
+        if whole_gates:
+            s, e = min(whole_gates, key=lambda pulse: abs(pulse[0] - rise))
+            rise_in_gate.append(rise - s)
+            gate_after_rise.append(e - rise)
     lags = []
     for fall, _ in gaps:
         later = [t for t in clk_s_rises if t >= fall - TIME_TOL_S]
@@ -256,6 +290,8 @@ def clockgen_figures(wave):
 
     gate_lo, gate_hi = spread((e - s for s, e in gate_pulses), "whole gate pulse")
     gap_lo, gap_hi = spread((rise - fall for fall, rise in gaps), "phase transition")
+    in_gate_lo, _ = spread(rise_in_gate, "phase rise in a gate pulse")
+    after_rise_lo, _ = spread(gate_after_rise, "phase rise in a gate pulse")
     chop_lo, chop_hi = spread(periods(ph[1][0]) + periods(ph[2][0]), "chop period")
     half_lo, half_hi = spread(periods([t for t, _ in rises]), "half period")
     sample_lo, sample_hi = spread(periods(clk_s_rises), "sample period")
@@ -267,7 +303,8 @@ def clockgen_figures(wave):
         "gate_count_error": len(gate_pulses) - len(gaps),
         "gap_min_ns": gap_lo * _NS,
         "gap_max_ns": gap_hi * _NS,
-        "gap_outside_gate_ns": max(outside, default=0.0) * _NS,
+        "rise_in_gate_min_ns": in_gate_lo * _NS,
+        "gate_after_rise_min_ns": after_rise_lo * _NS,
         "overlap_ns": overlap * _NS,
         "chop_period_min_us": chop_lo * _US,
         "chop_period_max_us": chop_hi * _US,
