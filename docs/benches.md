@@ -7,28 +7,63 @@ loop on plain capacitors that proves them before any chopper is drawn
 ## Clock generator
 
 `benches/clockgen/clockgen.v`, one 0..79 counter on the 16 MHz clock, every
-output registered: cycle 0 gate only, PH1 high in cycles 1..39, cycle 40 gate
-only, PH2 high in 41..79. So `gate` is high exactly while neither phase is, one
-16 MHz cycle at each chop transition (break before make), and the sample clock
-`clk_s` (cycles 4..7 of every 8) falls at each transition. Built by `make
-clockgen` (Verilator through ngspice's vlnggen) into `build/clockgen/` for d_cosim.
+output a register. The new phase rises inside the gating pulse, so the
+charging spike after each switch closes lies under the gate (design review of
+release 1, R15; architecture, section 2):
 
-Its own waveform (`make clockgen; cd build/clockgen; ngspice -b
-../../benches/clockgen/clockgen_tb.sp; python3 -m gunwale.bench.clocks
-build/clockgen/clockgen_tb.txt` from the root, commit e1a81e9):
+| clk16 edge | time in the chop period | outputs |
+|---|---:|---|
+| rising, cycle 0 | 0 | PH2 falls, gate rises |
+| falling, cycle 0 | 31.25 ns | PH1 rises |
+| rising, cycle 1 | 62.5 ns | gate falls |
+| rising, cycle 40 | 2.5 us | PH1 falls, gate rises |
+| falling, cycle 40 | 2.53125 us | PH2 rises |
+| rising, cycle 41 | 2.5625 us | gate falls |
 
-| figure | measured | by hand |
-|---|---:|---:|
-| chop period | 5 us | 80 x 62.5 ns |
-| gating pulse | 62.5 ns at every transition | one 16 MHz cycle |
-| gating duty | 2.5 % | 62.5 ns / 2.5 us |
-| non-overlap gap | 62.5 ns, inside the pulse; no overlap | one cycle |
-| sample period | 500 ns, rising 250 ns after each transition | 8 cycles |
-| first phase after reset | PH1 | |
+So the gate stays one 16 MHz cycle per transition (2.5 % of each half period),
+the chopper still breaks before it makes (31.25 ns with neither phase high,
+at the start of the gate), and each phase is high 39.5 cycles of 40. The
+sample clock `clk_s` (cycles 4..7 of every 8) falls with each gate rise and
+rises 250 ns after it. The phases are registers on both clock edges, so the
+31.25 ns is the clock's high time (the bench's d_osc has a duty of 0.5); in
+reset the counter waits outside 0..79, so a bench may release `rst` anywhere
+between two edges. Built by `make clockgen` (Verilator through ngspice's
+vlnggen) into `build/clockgen/` for d_cosim; its ports are unchanged.
 
-`tests/test_clockgen.py` rebuilds the generator and two one-line mutants (a
-doubled gate, swapped phases) and fails both; `tests/test_clocks.py` holds the
-measuring module `gunwale/bench/clocks.py` to each limit from both sides.
+Its own waveform, from the root (commit 5f3f1e8):
+
+    make clockgen
+    (cd build/clockgen && ngspice -b ../../benches/clockgen/clockgen_tb.sp)
+    python3 -m gunwale.bench.clocks build/clockgen/clockgen_tb.txt
+
+| figure | measured | limit | by hand |
+|---|---:|---:|---:|
+| chop period | 5 us | 5 us +- 1 ns | 80 x 62.5 ns |
+| gating pulse | 62.5 ns at every transition | 62.5 +- 1 ns | one 16 MHz cycle |
+| gating duty | 2.5 % | 2.5 +- 0.04 % | 62.5 ns / 2.5 us |
+| non-overlap gap | 31.25 ns; no overlap | 31.25 +- 1 ns | half a cycle |
+| gate's rise to the phase's rise (`rise_in_gate_min_ns`) | 31.25 ns | 31.25 +- 1 ns | half a cycle |
+| phase's rise to the gate's fall (`gate_after_rise_min_ns`) | 31.25 ns | 31.25 +- 1 ns | half a cycle |
+| sample period | 500 ns, rising 250 ns after each gate rise | 500 / 250 +- 1 ns | 8 / 4 cycles |
+| first phase after reset | PH1 | PH1 | |
+
+The deck's own meas on the first chop period reads the same (gap_ns,
+rise_in_gate_ns and gate_after_rise_ns 31.25). Both in-gate figures are
+signed, so a phase that rises before the gate or after it reads below zero;
+the former `gap_outside_gate_ns` is dropped, since the gap and
+`rise_in_gate_min_ns`, each within 1 ns, put the old phase's fall within 2 ns
+of the gate's rise. R15 puts the output clipped for up to 37.5 ns after a
+switch closes; the gate covers 31.25 ns of that, so a clip that long would
+outlast the gate by about 6 ns.
+
+`tests/test_clockgen.py` rebuilds the generator and four mutants (a doubled
+gate, swapped phases, the new phase rising a cycle late, after the gate, and
+rising as the gate falls, the timing before R15) and fails each; it checks
+each phase's rise against the gate on the waveform itself and recomputes the
+duty and the gaps from the waveform's areas. `tests/test_clocks.py` holds the
+measuring module `gunwale/bench/clocks.py` to each limit from both sides, on
+synthetic waveforms and on single edges moved 0.9 ns (passes) and 1.1 ns
+(fails), and picks each least and greatest in both orders.
 
 ## Amplifier model
 
