@@ -41,7 +41,7 @@ tile: kit
 # cells that hold the kit's isolbox, which Magic does not extract: their netlist for
 # signoff's pex (`extracted` in the configuration) is Magic's devices and wiring with
 # each isolbox taken from the drawing (gunwale.isoextract); .venv when present, else $(PYTHON_EXE)
-ISO_CELLS ?= hv_switch
+ISO_CELLS ?= hv_switch input_chopper
 
 isoextract:
 	@py=$(PY); test -x "$$py" || py="$(PYTHON_EXE)"; \
@@ -89,7 +89,7 @@ build/clockgen/clockgen.so: benches/clockgen/clockgen.v benches/clockgen/.spicei
 
 # cells that hold hv devices or MIM arrays (design review R10); the top cell joins once drawn.
 # The lv pairs and mirrors hold neither, and the checker refuses such a cell
-RING_CELLS ?= hv_switch lib_hv_switch_pmos input_caps lib_cap_array lib_guard_ring lib_shielded_route lib_mirror_hvp_1to1
+RING_CELLS ?= hv_switch input_chopper lib_hv_switch_pmos input_caps lib_cap_array lib_guard_ring lib_shielded_route lib_mirror_hvp_1to1
 
 # the ring checker on each listed cell; .venv when present, else $(PYTHON_EXE), which has
 # klayout.db (signoff runs `make tile` and `make ringcheck` in a copy without .venv)

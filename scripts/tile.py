@@ -12,6 +12,7 @@ from gunwale.pdk import new_layout  # noqa: E402
 from gunwale.cells.hv_switch import hv_switch  # noqa: E402
 from gunwale.primitives.cap_array import cap_array  # noqa: E402
 from gunwale.cells.input_caps import input_caps  # noqa: E402
+from gunwale.cells.input_chopper import input_chopper  # noqa: E402
 from gunwale.cells.library import lib_guard_ring, lib_shielded_route  # noqa: E402
 from gunwale.primitives.pair import pair, mirror  # noqa: E402
 from gunwale import views  # noqa: E402
@@ -25,6 +26,8 @@ BLOCKS = {
         'lib_hv_switch_pmos': lambda ly: hv_switch(dev='sg13_hv_pmos', w='50u', l=None,
                                                    boot_cap='cmim:26x26', ring='nwell', layout=ly),
         'input_caps': lambda ly: input_caps(n=64, side='10.2u', fb_side='8.13u', rows=8, layout=ly),
+        # CH_in (two hv_switch as above), input_caps as above and CH_fb in one flat cell
+        'input_chopper': lambda ly: input_chopper(layout=ly),
         'lib_cap_array': lambda ly: cap_array(unit='cap_cmim', n=4, pattern='common_centroid',
                                               dummies=1, side='10.2u', rows=2, layout=ly),
         'lib_guard_ring': lambda ly: lib_guard_ring(layout=ly),
