@@ -67,6 +67,12 @@ area figure). In the array's frame:
   mirror image about the array's vertical axis with A and B exchanged: the four
   switches and their boot capacitors match, and each A switch sits beside the bus
   of its own output (XP top-left, XN bottom-right).
+- Checked on the built GDS: Xsw_p's box mirrored about the array's vertical axis
+  and Xsw_n's box hold the same Activ, GatPoly, pSD, ThickGateOx, NWell, nBuLay, MIM,
+  Metal5, TopMetal1 and Via4 (no difference); they differ only in wiring, 0.8 um2 of
+  Metal1, 4.2 of Metal2, 19.9 of Metal3 and 26.4 of Metal4 (hv_switch's own GA/GB
+  and PA/PB crossings, which take Metal3 one way and Metal4 the other, its logic
+  row's centre, the IN exit on the A side, the clock stubs).
 - Between each switch and the array: OA and OB on Metal3 into two stacks, and
   TopMetal2 risers to the XP bus (top) and the XN bus (foot), the same length on
   both; IN on TopMetal1 to the top edge (INP) or the foot (INN); VGP (VGN) leaves
