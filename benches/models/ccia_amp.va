@@ -8,8 +8,8 @@
 //
 //   inp, inn     inputs, the virtual grounds VGP and VGN
 //   outp, outn   outputs VOP and VON, after the demodulator (baseband)
-//   ch           chop phase, logic 0 / VDD: high, outp - outn = +A0 (inp - inn);
-//                low, outp - outn = -A0 (inp - inn)
+//   ch           chop phase, logic 0 / VDD: high, outp - outn = +A0 (inp - inn + vos);
+//                low, outp - outn = -A0 (inp - inn + vos)
 //   vdd, vss     supply; they set the output limits and the output common mode
 //                and draw no current
 //
@@ -79,6 +79,11 @@ module ccia_amp(inp, inn, outp, outn, ch, vdd, vss);
     parameter real elim = 0.3 from (0:inf);
     // width of the demodulator's decision around vdd / 2
     parameter real wch = 0.02 from (0:inf);
+    // the amplifier's own input offset, in series with inp behind the input
+    // capacitance: the first stage sees V(inp, inn) + vos. The offset bench
+    // sets it (1 mV) so that chopping has something to remove; 0 leaves the
+    // closed-loop bench and the model's tests as they were
+    parameter real vos = 0.0;
 
     real vid, id, s, vmid, vocm, icm, vhi, vlo;
 
@@ -92,7 +97,7 @@ module ccia_amp(inp, inn, outp, outn, ch, vdd, vss);
         I(inn, vss) <+ cin * ddt(V(inn, vss)) + (V(inn, vss) - vcmi) / rb;
 
         // first stage: differential current, gm1 at balance, itail at most
-        vid = V(inp, inn);
+        vid = V(inp, inn) + vos;
         id = itail * tanh(gm1 * vid / itail);
 
         // demodulator: the stage's output current times +1 (ch high) or -1
