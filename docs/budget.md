@@ -25,7 +25,7 @@ commit dd58ba8). The figure includes signoff's extraction of the cell
 | ron (rows ron, ron_vdd_1v0: 7 each; ron_mc: 40) | 54 | 8 s | 8.1 | 6.4 | about 350 |
 | stress (rows hv_stress, lv_stress share runs) | 7 | 20 s | 9.6 | 7.9 | about 55 |
 | caps (the project's rows on input_caps: 2 corner rows share 7 runs, 2 sampled rows share 40) | 47 | none set | 0.6 (a separate run, `signoff sim signoff/bridge_input.toml caps`, commit b0b8b5d: 47 runs in 29 CPU-s) | 0.6 | about 30 |
-| offset | 47 | 25 s | not built | | |
+| offset (rows offset_corners: 7; offset: 40 samples; the extracted input_chopper for both, R14) | 47 | 25 s | 72 at tt on the extracted cell, one run (`docs/input_chopper.md`); **over the ceiling** | 72 | about 3,400: **over the 1,200 the plan gave the two rows** |
 | zin | 7 | 40 s | not built | | |
 | cdac | 47 | 8 s | not built | | |
 | ratio | 7 | 20 s | not built | | |
@@ -89,13 +89,19 @@ With the three-level cell the run uses about a fifth of the 4,500 CPU-s budget
 cell's two benches added 61 runs and cost little, their decks on the smaller cell
 running about half as long as the pmos cell's.
 
-## The closed loop, for the offset bench to come
+## The closed loop and the offset bench
 
 The closed loop on plain capacitors (`benches/closed_loop.sp`, `docs/benches.md`)
 takes 0.0029 CPU-s per simulated microsecond on one thread (0.35 CPU-s for two
-60 us transients, commit e1a81e9) at reltol 1e-6. On the extracted block it will
-be slower; it is measured again before the offset deck is written (architecture,
-section 7). Not yet
-measured: the offset, zin, cdac and ratio benches, the block's DRC, LVS and
-extraction, and the three spec faults on the CDAC and C_pf; each comes with
-its issue, and this table is updated then.
+60 us transients, commit e1a81e9) at reltol 1e-6.
+
+The offset bench (`benches/offset.sp`, `docs/input_chopper.md`, R14), one
+thread: the chopped run takes about 1.3 CPU-s per simulated microsecond on the
+schematic stand-in and about 2.1 on the extracted input_chopper, nearly all of
+it at the chop transitions (some 2,000 time points each at chgtol 1e-18); a run
+(a 14.4 us static calibration and a 20.45 us chopped run) is 39 to 52 CPU-s on
+the stand-in and 72 CPU-s on the extracted cell at tt. At that, the 47 runs of
+rows offset and offset_corners take about 3,400 CPU-s against the 1,175 of the
+run table above: the full run would pass its 4,500 CPU-s. Open. Not yet
+measured: the zin, cdac and ratio benches, the block's DRC, LVS and extraction,
+and the three spec faults on the CDAC and C_pf.

@@ -1,0 +1,133 @@
+# input_chopper: the residual offset bench (rows offset, offset_corners)
+
+Row 3 of the specification: the chopper's residual offset, input-referred,
+signed, inside +-50 uV at every corner (offset_corners) and as abs(mean) +
+3 sigma over 40 mismatch samples at tt (offset). Architecture of release 1,
+sections 6 and 7; design review of release 1, R4, R9, R13, R14, R15, P2.
+
+## The bench
+
+`benches/offset.sp` holds the cell and the start state of its two three-level
+drives (`.ic`, as `benches/ron.sp`); `benches/offset_stimulus.inc` holds the rest:
+
+- the clock generator (`benches/clockgen/clockgen.v`) through d_cosim, its
+  phases and gate reaching the cell and the post script through matched 2 ns
+  ideal delay lines (a cell edge that starts on a digital event stops ngspice
+  there: timestep too small at the first PH1);
+- a bridge of 4 x 3.7 kohm from V_bias 5 V, its offset set by a source at the
+  foot of each lower arm (each arm stays 3.7 kohm), and the same bridge unloaded
+  beside it for V_off as measured; sensors of the current into INP and INN;
+- the compensation stand-in: per side 1 pF from a chopped ideal source, behind
+  18.85 kohm, so that its charge has the bridge's own time constant (1.85 kohm
+  into the nominal 10.19 pF); it turns with the chop state (set when PH1 closes,
+  reset when PH2 closes), as does the amplifier's demodulator;
+- the amplifier model with its own input offset, 1 mV (`vos`, a new parameter of
+  `benches/models/ccia_amp.va`, default 0).
+
+One sample is two transients (alterparam and reset keep its mismatch):
+
+1. Calibration, choppers held still (PH1 closes once and stays), the model's
+   offset at 0: four static levels averaged over 1 us after 2 us each: balanced;
+   bridge at 4 mV (G = out / vin at the cell's pins); balanced with the
+   stand-in at 40.76 mV (K, V_comp per volt of stand-in); balanced (the drift,
+   removed as a straight line). The deck then sizes the stand-in to
+   (voff - vq) / K: it compensates exactly whatever C_in the corner or the
+   sample has (a tenth either way at the cap corners).
+2. The loop chopping: bridge and stand-in ramp together inside the first PH1 to
+   +100 mV; the next half period lets the switch that was open during the ramp
+   close once at the new level (the first closing after a step of the bridge
+   level reads 46 uV off for that half period, stand-in at tt); one whole chop
+   period is window pos; the same to -100 mV, window neg. 20.45 us.
+
+`python3 -m gunwale.bench.offset RUNLOG WAVEFILE` prints, from whole chop
+periods outside the gate as read from the generator's waveform (R15):
+vos = out / G - (V_off - V_comp), V_comp = K vc (R13), for each sign
+(`vos_pos_uv`, `vos_neg_uv`), the worse of the two signed (`vos_uv`), the same
+ungated (`vos_ungated_uv`), `gain`, `v_comp_*_mv`, `v_off_*_mv`, and `i_dc_na`
+(the worse of `i_dc_pos_na`, `i_dc_neg_na`): half the difference of the mean
+currents into INP and INN over the settled half of each half period, the DC
+current from one bridge output to the other (P2). The deck's tolerances (R4):
+reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18, gear.
+
+Its `[[bench]]` entry waits in `signoff/bridge_input.toml`: signoff stops with an
+ERROR on a bench whose cell it does not know, and input_chopper enters that file
+with its layout (branch wt-chop).
+
+## Rate and budget (R14)
+
+One thread, deck and post script, `taskset -c 4` or `5`:
+
+| cell | transient | CPU-s a run | CPU-s per simulated us |
+|---|---|---:|---:|
+| schematic stand-in (`tests/cases/input_chopper_standin.spice`), tt | calibration 14.4 us + chopped 20.45 us | 39 to 52 | about 1.3 for the chopped run; the calibration, static, about 0.2 |
+| extracted input_chopper (branch wt-chop at 0bafcad, `build/isoextract/input_chopper.spice`), tt | the same | 72 (deck alone); 56 user CPU-s for the whole `signoff sim` at commit 01c3999 | about 2.1 for the chopped run |
+| plain stand-in (`tests/cases/input_chopper_plain.spice`) | the same | 0.25 | |
+
+Almost all of the cost is at the chop transitions: on the stand-in 93 % of the
+time points lie within 62.5 ns of an edge, some 2,000 a transition at chgtol
+1e-18; the tolerance that set the rate was abstol (1e-14 took 4.7 times as long
+as 1e-12, and 1e-10 a further 1.6 times less). The 50 dummy units cost nothing
+(the stand-in without them ran as long).
+
+Where the 40 samples run: the cost is the two switch cells (124 MOS devices
+between them and CH_fb) and their transitions; the arrays are two m = 64 lines
+in the schematic and 128 cap_cmim lines in the extraction, and cost nothing
+measurable. No cell smaller than input_chopper holds the mismatch that sets
+the residual (both switch cells, CH_fb's gates and the two C_in against C_fb),
+so the samples run on the full cell, as the corners do. At the extracted
+cell's 72 CPU-s, rows offset and offset_corners take 47 x 72 = 3,384 CPU-s
+against about 1,200: **over the budget by about 2,200 CPU-s**, and the full run
+past its 4,500 (each sample costs what a corner does: 48 to 56 user CPU-s for `signoff sim` at tt, ff_hot and ss_hot). Not resolved here; `docs/budget.md` carries the figure.
+
+## Figures so far
+
+| run | cell, corner | vos_pos_uv | vos_neg_uv | vos_uv | i_dc_na | gain |
+|---|---|---:|---:|---:|---:|---:|
+| `signoff sim /tmp/offb_sim.toml offset --corner tt --samples 0`, commit 01c3999; the configuration adds `[[cell]] input_chopper` with the layout, schematic and extraction of branch wt-chop at 0bafcad and the `[[bench]]` entry above | extracted, tt | -339.70 | +342.57 | +342.57 | -0.085 | 100.005 |
+| ngspice on the deck of 01c3999 with its delay lines unclamped (`tests/test_offset_bench.py`'s header, a scratch folder) | extracted, tt | -339.11 | +343.15 | +343.15 | -0.085 | 100.005 |
+| the same | schematic stand-in, tt | -254.42 | +254.31 | -254.42 | -0.069 | 100.465 |
+| the same, trapezoidal, abstol 1e-12, vntol 1e-6 | schematic stand-in, tt | -254.11 | +254.40 | +254.40 | -0.069 | 100.465 |
+| `signoff sim /tmp/offb_sim.toml offset --corner ff_hot --samples 0`, commit 01c3999, configuration as for tt | extracted, ff_hot | -152.25 | +159.49 | +159.49 | -0.058 | 99.926 |
+| the same, `--corner ss_hot` | extracted, ss_hot | -918.51 | +921.37 | +921.37 | -0.211 | 100.070 |
+
+The other four corners and the 40 samples have not been run (the budget above;
+a sample run costs what a corner run does). The figures follow the switch's
+on-resistance (ff_hot lowest, ss_hot highest), as the timing of the bridge's
+charge does; the open switch's DC current stays under 0.22 nA at 125 C (P2),
+under 1 uV through the bridge.
+
+Row 3 is not met: the figure is set by when the stand-in's charge reaches the
+virtual ground against when the bridge's does through the switch. The
+closed loop settles with a time constant of 170 ns (`ccia_amp.va`), so the
+62.5 ns gate removes little of the output's response to a charge that the two
+paths deliver at different times, and what is left is odd in the bridge
+offset. Hand figure: 2 V_off dt / (T / 2) = 80 uV per ns of timing difference
+at 100 mV. Measured on the schematic stand-in at tt, the stand-in's source
+resistance scaled:
+
+| stand-in time constant, x 18.85 ns | vos_pos_uv | vos_neg_uv |
+|---:|---:|---:|
+| 1.0 (the bench) | -254.4 | +254.3 |
+| 1.2 | +42.4 | -41.9 |
+| 1.5 | +478.8 | -478.5 |
+
+1,490 uV per unit, 79 uV per ns: the hand figure. The zero lies near 1.17, a
+time constant of (1.85 kohm + about 320 ohm) x C_in: the switch's on-resistance
+(ron at tt) delays the bridge's charge. Ron spans 316 to 944 ohm over the
+corners, 3 to 9.6 ns on C_in, so no one stand-in is right at all corners; the
+drawn CDAC1 (reference taps of some kohm into about 1.7 pF) will not match the
+bridge's time constant either. R15's generator puts the closing inside the
+gate, but with the loop's 170 ns most of the response (about 83 %) still comes
+after it. This is a block question for the architecture (a longer gate, a
+faster loop, or CDAC timing matched to the bridge) and is open; the bench
+measures it as it is. An earlier scheme that measured G and V_comp in the
+chopped loop (windows at 4 mV and at a 4 mV compensation) cancelled this odd
+part, but its G moved by 3e-4 with the windows' placement, 30 uV at 100 mV; it
+was dropped.
+
+Also open: ngspice stops on some runs with `timestep too small` at the
+isolbox's p-well diode (`xp_isowa`, `dinner`, rs 500 kohm) at a chop edge
+with the bridge at +-100 mV: with trapezoidal integration two runs of six on
+the stand-in stopped, with gear none of five; one run with 20 ns delay lines
+stopped. A stop fails the run (signoff voids it); the corners and the samples
+have not been run to see how often.
