@@ -76,9 +76,13 @@ def osdi(tmp_path_factory):
     return amp_osdi(tmp_path_factory.mktemp("osdi"))
 
 
-def run_bench(folder, cell, osdi_path, changes=(), cell_changes=()):
+TRAN = "tran 1n $&t_stop 0 20n"
+
+
+def run_bench(folder, cell, osdi_path, changes=(), cell_changes=(), max_step=None):
     """The deck as signoff runs it, on `cell`, with (old, new) text changes to the
-    stimulus and to the cell; then the post script. ({figure}, CPU s, run log)."""
+    stimulus and to the cell, and both transients at max_step if given; then the
+    post script. ({figure}, CPU s, run log)."""
     if not CLOCKGEN.is_file():
         pytest.fail(f"{CLOCKGEN} is missing: run make clockgen")
     exe = spice_folder(folder, "the offset bench")
@@ -88,6 +92,9 @@ def run_bench(folder, cell, osdi_path, changes=(), cell_changes=()):
     for old, new in changes:
         assert stimulus.count(old) == 1, old
         stimulus = stimulus.replace(old, new)
+    if max_step is not None:
+        assert stimulus.count(TRAN) == 2
+        stimulus = stimulus.replace(TRAN, TRAN.replace(" 20n", f" {max_step}"))
     (folder / "offset_stimulus.inc").write_text(stimulus)
     text = Path(cell).read_text()
     for old, new in cell_changes:
@@ -124,8 +131,10 @@ def plain(tmp_path_factory, osdi):
 
     def get(name, changes=(), cell_changes=()):
         if name not in runs:
+            # 1 ns steps: the plain stand-in has no dynamics of its own to hold the
+            # solver's steps short at the edges, where the delay lines then ring
             runs[name] = run_bench(tmp_path_factory.mktemp(name), PLAIN, osdi, changes,
-                                   cell_changes)[0]
+                                   cell_changes, max_step="1n")[0]
         return runs[name]
     return get
 

@@ -37,7 +37,10 @@ measuring module `gunwale/bench/clocks.py` to each limit from both sides.
 sign from the chop phase `ch`), a Miller second stage gm2 2 mS into 12 kohm with
 10 pF and a 500 ohm nulling resistor; 1.3 pF at each input, 1 Gohm bias
 resistors to 0.6 V, output common mode VDD/2, and outputs that stop 0.15 V
-short of either rail through a smooth limiter (design review R7).
+short of either rail through a smooth limiter (design review R7). Its own input
+offset `vos` (default 0) adds to V(inp, inn) behind the input capacitance; the
+offset bench sets 1 mV, so that chopping has something to remove
+(`docs/input_chopper.md`).
 
 From `PYTHONPATH=. .venv/bin/python -m pytest tests/test_ccia_amp.py` (commit e1a81e9):
 DC gain 1.608e6, 124.1 dB, against gm1 r1 gm2 r2 = 1.608e6 by hand; outputs

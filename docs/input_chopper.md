@@ -47,7 +47,7 @@ ungated (`vos_ungated_uv`), `gain`, `v_comp_*_mv`, `v_off_*_mv`, and `i_dc_na`
 (the worse of `i_dc_pos_na`, `i_dc_neg_na`): half the difference of the mean
 currents into INP and INN over the settled half of each half period, the DC
 current from one bridge output to the other (P2). The deck's tolerances (R4):
-reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18, gear.
+reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18, gear; ten times tighter on the schematic stand-in at tt moves vos by 0.38 uV at most (`tests/test_offset_bench.py::test_ten_times_tighter_agrees`, commit e1373af: -254.24 / +254.58 against -253.86 / +254.25 uV). The plain stand-in's cases run at 1 ns steps: with no dynamics of its own it lets the solver step over the generator's edges, where the delay lines ring past the rails.
 
 Its `[[bench]]` entry waits in `signoff/bridge_input.toml`: signoff stops with an
 ERROR on a bench whose cell it does not know, and input_chopper enters that file
