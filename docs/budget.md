@@ -77,6 +77,8 @@ time per check:
 
 | run | wall | CPU |
 |---|---:|---:|
+| `signoff run signoff/bridge_input.toml -v` on 8 cores, commit f333c63 (input_chopper and the offset bench: 47 closed-loop runs) | 553 s | 3,793 CPU-s |
+| `signoff run signoff/bridge_input.toml -v` on 6 cores, commit 61f561d (input_chopper drawn, no offset bench yet) | 238 s | 1,072 CPU-s |
 | `signoff run signoff/bridge_input.toml -v` on 8 cores, commit 5f97c38 (the three-level `hv_switch`) | 173 s | 939 CPU-s |
 | `taskset -c 0,1 signoff run signoff/bridge_input.toml -v`, commit 42e6146 | 274 s | 517 CPU-s |
 | `taskset -c 0,1 signoff run signoff/bridge_input.toml -v`, commit e1a81e9 | 268 s | 501 CPU-s |
@@ -102,6 +104,9 @@ it at the chop transitions (some 2,000 time points each at chgtol 1e-18); a run
 (a 14.4 us static calibration and a 20.45 us chopped run) is 39 to 52 CPU-s on
 the stand-in and 72 CPU-s on the extracted cell at tt. At that, the 47 runs of
 rows offset and offset_corners take about 3,400 CPU-s against the 1,175 of the
-run table above: the full run would pass its 4,500 CPU-s. Open. Not yet
+run table above. Measured in the whole run (commit f333c63, 8 cores): 3,793
+CPU-s for everything, of which the offset bench is about 2,800; the run is
+inside 4,500 CPU-s now, but the zin, cdac and ratio benches still to come do not
+fit beside the offset bench at this rate. Open (R14). Not yet
 measured: the zin, cdac and ratio benches, the block's DRC, LVS and extraction,
 and the three spec faults on the CDAC and C_pf.

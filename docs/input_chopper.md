@@ -202,8 +202,28 @@ past its 4,500 (each sample costs what a corner does: 48 to 56 user CPU-s for `s
 | `signoff sim /tmp/offb_sim.toml offset --corner ff_hot --samples 0`, commit 01c3999, configuration as for tt | extracted, ff_hot | -152.25 | +159.49 | +159.49 | -0.058 | 99.926 |
 | the same, `--corner ss_hot` | extracted, ss_hot | -918.51 | +921.37 | +921.37 | -0.211 | 100.070 |
 
-The other four corners and the 40 samples have not been run (the budget above;
-a sample run costs what a corner run does). The figures follow the switch's
+Every corner and the 40 samples, the bench as signoff runs it
+(`signoff run signoff/bridge_input.toml -v`, commit f333c63, 8 cores; the whole
+run 553 s wall, 3,793 CPU-s):
+
+| corner | vos_pos_uv | vos_neg_uv | vos_uv (row offset_corners) | i_dc_na |
+|---|---:|---:|---:|---:|
+| tt | -326.79 | +329.35 | +329.35 | -0.050 |
+| ss_hot | -876.41 | +877.57 | +877.57 | -0.151 |
+| ss_cold | -832.66 | +833.25 | +833.25 | -0.123 |
+| ff_hot | -136.73 | +140.46 | +140.46 | -0.025 |
+| ff_cold | -20.36 | +22.14 | +22.14 | -0.008 |
+| sf_cold | -549.92 | +552.23 | +552.23 | -0.079 |
+| fs_cold | -348.93 | +350.54 | +350.54 | -0.051 |
+
+Row offset, 40 samples at tt: 36 runs read vos_uv from -331.7 to +334.2 uV
+(the worse sign flips between samples, since the two offsets are equal and
+opposite to a few uV: mismatch moves the residual by a few uV only); 4 runs
+stop with `timestep too small` at an isolbox's p-well diode on a chop edge
+(samples 3 and three others), so signoff gives the row no value. Both rows are
+missed and stand in `signoff/pending` with these figures.
+
+The figures follow the switch's
 on-resistance (ff_hot lowest, ss_hot highest), as the timing of the bridge's
 charge does; the open switch's DC current stays under 0.22 nA at 125 C (P2),
 under 1 uV through the bridge.
@@ -241,5 +261,5 @@ Also open: ngspice stops on some runs with `timestep too small` at the
 isolbox's p-well diode (`xp_isowa`, `dinner`, rs 500 kohm) at a chop edge
 with the bridge at +-100 mV: with trapezoidal integration two runs of six on
 the stand-in stopped, with gear none of five; one run with 20 ns delay lines
-stopped. A stop fails the run (signoff voids it); the corners and the samples
-have not been run to see how often.
+stopped. A stop fails the run (signoff voids it): 4 of the 40 samples and none
+of the seven corners at commit f333c63.
