@@ -262,4 +262,7 @@ isolbox's p-well diode (`xp_isowa`, `dinner`, rs 500 kohm) at a chop edge
 with the bridge at +-100 mV: with trapezoidal integration two runs of six on
 the stand-in stopped, with gear none of five; one run with 20 ns delay lines
 stopped. A stop fails the run (signoff voids it): 4 of the 40 samples and none
-of the seven corners at commit f333c63.
+of the seven corners at commit f333c63; in a repeat of the same code
+(`signoff sim signoff/bridge_input.toml offset --samples 4`, a clean clone at
+commit 08630dc) sf_cold stopped and the four samples ran, so which run stops
+is not repeatable from run to run.

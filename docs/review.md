@@ -28,6 +28,11 @@ here.
 
 ## Listed misses
 
+- The offset bench's runs stop now and then ("timestep too small" at an isolbox p-well diode on a chop
+  edge), and not always at the same run: the full run at commit f333c63 lost 4 of 40 samples and no
+  corner; a repeat of the same code (`signoff sim signoff/bridge_input.toml offset --samples 4`, a clean
+  clone at commit 08630dc) lost sf_cold, which the full run had read at 552 uV, and no sample. Rows offset
+  and offset_corners are missed anyway; a stopped run leaves them without a value.
 - R4: `tests/test_offset_bench.py::test_ten_times_tighter_agrees` is xfail: with the R15 clock generator the
   schematic stand-in's offset run stops at 10.3 us (timestep too small at an isolbox p-well diode on a chop
   edge); the same stop voids 4 of the 40 sample runs of row offset on the extracted cell.
