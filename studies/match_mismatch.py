@@ -1,7 +1,7 @@
 """Hand calculation and schematic simulation of the match benches (docs/primitives.md).
 
-Run from the project root, pinned, one thread per ngspice run, two at once:
-    PDK_ROOT=/opt/pdk taskset -c 4,5 python3 studies/match_mismatch.py > studies/match_mismatch.out
+Run from the project root with PDK_ROOT set, pinned, one thread per ngspice run, two at once:
+    taskset -c 6,7 python3 studies/match_mismatch.py > studies/match_mismatch.out
 
 1. Reads the kit's mismatch cards (sg13g2_moslv_mismatch.lib, sg13g2_moshv_mismatch.lib).
 2. Sensitivities of one finger of each kind at its bench current, tt, 27 C, on the

@@ -69,7 +69,7 @@ IDEAL_MIRROR = {
     ("match_mirror_lvn_1to4", "low"): _mirror(4, 10e-6, 50e3, 76e-6, 500e3),
     ("match_mirror_hvp_1to1", "low"): _mirror(1, 5e-6, 100e3, 9.6e-6, 5e6),
 }
-# the brief's 1 %: ideal elements read to the six digits that echo prints
+# 1 % (the hand check's bound): ideal elements read to the six digits that echo prints
 IDEAL_TOLERANCE = 0.01
 
 # --- the hand calculation (docs/primitives.md, "Hand calculation") -----------

@@ -195,11 +195,11 @@ past its 4,500 (each sample costs what a corner does: 48 to 56 user CPU-s for `s
 
 | run | cell, corner | vos_pos_uv | vos_neg_uv | vos_uv | i_dc_na | gain |
 |---|---|---:|---:|---:|---:|---:|
-| `signoff sim /tmp/offb_sim.toml offset --corner tt --samples 0`, commit 01c3999; the configuration adds `[[cell]] input_chopper` with the layout, schematic and extraction of branch wt-chop at 0bafcad and the `[[bench]]` entry above | extracted, tt | -339.70 | +342.57 | +342.57 | -0.085 | 100.005 |
+| `signoff sim CONFIG offset --corner tt --samples 0`, commit 01c3999, where CONFIG was a scratch copy of `signoff/bridge_input.toml` (not committed) adding `[[cell]] input_chopper` with the layout, schematic and extraction of branch wt-chop at 0bafcad and the `[[bench]]` entry above | extracted, tt | -339.70 | +342.57 | +342.57 | -0.085 | 100.005 |
 | ngspice on the deck of 01c3999 with its delay lines unclamped (`tests/test_offset_bench.py`'s header, a scratch folder) | extracted, tt | -339.11 | +343.15 | +343.15 | -0.085 | 100.005 |
 | the same | schematic stand-in, tt | -254.42 | +254.31 | -254.42 | -0.069 | 100.465 |
 | the same, trapezoidal, abstol 1e-12, vntol 1e-6 | schematic stand-in, tt | -254.11 | +254.40 | +254.40 | -0.069 | 100.465 |
-| `signoff sim /tmp/offb_sim.toml offset --corner ff_hot --samples 0`, commit 01c3999, configuration as for tt | extracted, ff_hot | -152.25 | +159.49 | +159.49 | -0.058 | 99.926 |
+| `signoff sim CONFIG offset --corner ff_hot --samples 0`, commit 01c3999, the same scratch configuration as for tt | extracted, ff_hot | -152.25 | +159.49 | +159.49 | -0.058 | 99.926 |
 | the same, `--corner ss_hot` | extracted, ss_hot | -918.51 | +921.37 | +921.37 | -0.211 | 100.070 |
 
 Every corner and the 40 samples, the bench as signoff runs it

@@ -201,14 +201,14 @@ the printed digits: this checks the deck's arithmetic, not the model.
 ## Simulation against the hand figure
 
 The benches on the schematic stand-ins, 40 mismatch samples at tt with
-signoff's seeds 1..40, and 400 samples of one bench of each kind:
+signoff's seeds 1..40, and 400 samples of one bench of each kind (PDK_ROOT set):
 
-    PDK_ROOT=/opt/pdk taskset -c 6,7 python3 studies/match_mismatch.py > studies/match_mismatch.out
+    taskset -c 6,7 python3 studies/match_mismatch.py > studies/match_mismatch.out
 
 (script and stand-ins at commit a7e2002, ngspice-45; the pairs' and the lv
 mirror's figures are those of the first run at 9cb0422, digit for digit).
 
-    PDK_ROOT=/opt/pdk taskset -c 6,7 bash studies/match_signoff_sim.sh > studies/match_signoff_sim.out
+    taskset -c 6,7 bash studies/match_signoff_sim.sh > studies/match_signoff_sim.out
 
 (script unchanged since eb91e38, run at commit 82a0436, the rows with the
 new limits) runs the rows as configured through `signoff sim --schematic` on
