@@ -55,6 +55,7 @@ import re
 import sys
 
 from .textfile import read_text
+from .clocks import crossings
 
 CAL_LEVELS = 4
 SETTINGS = ("t_pos_s", "t_neg_s", "periods", "vdd_v") + tuple(
@@ -147,20 +148,6 @@ def parse_wave(text, where="waveform"):
 
 
 # --- the waveform's pieces -----------------------------------------------------
-
-def crossings(time, values, threshold):
-    """[(t, rising)] where values cross threshold, interpolated linearly."""
-    found = []
-    high = values[0] >= threshold
-    for i in range(1, len(time)):
-        now = values[i] >= threshold
-        if now == high:
-            continue
-        t0, t1, v0, v1 = time[i - 1], time[i], values[i - 1], values[i]
-        found.append((t0 if t1 == t0 else t0 + (threshold - v0) * (t1 - t0) / (v1 - v0), now))
-        high = now
-    return found
-
 
 def high_intervals(time, values, threshold):
     """[(start, end)] of each stretch above threshold (cut at the waveform's ends)."""

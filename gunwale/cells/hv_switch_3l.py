@@ -99,6 +99,8 @@ from ..cell import Cell, label_port  # noqa: E402
 from ..pdk import pya, layer, box, um, pcell  # noqa: E402
 from ..primitives import via_stack, guard_ring  # noqa: E402
 from ..primitives.vias import cut_array  # noqa: E402
+# the PCell readers and the box drawer of the two-level generator
+from .hv_switch import _rect, _strips, _gates, _activ  # noqa: E402
 
 RING_W = 0.6           # tap rings and bars
 MARGIN = 1.2           # outer ring to the parts inside
@@ -110,26 +112,6 @@ STACK = 1.7            # a Metal2/3 to TopMetal1 stack (TopVia1 with its enclosu
 M5_EXT = 0.6           # a cap_cmim's Metal5 bottom plate beyond its MIM
 SW_INNER = 1.5         # switch Activ to the centre line
 PORTS = ['IN', 'OA', 'OB', 'PH1', 'PH2', 'VDD', 'VSS']
-
-
-def _rect(cell, name, x1, y1, x2, y2):
-    cell.shapes(layer(cell.layout(), name)).insert(
-        box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def _strips(cell):
-    reg = pya.Region(cell.begin_shapes_rec(layer(cell.layout(), 'Metal1'))).merged()
-    return sorted((b.left * 0.001, b.right * 0.001) for b in (p.bbox() for p in reg.each()))
-
-
-def _gates(cell):
-    reg = pya.Region(cell.begin_shapes_rec(layer(cell.layout(), 'GatPoly'))).merged()
-    return sorted((b.left * 0.001, b.right * 0.001) for b in (p.bbox() for p in reg.each()))
-
-
-def _activ(cell):
-    b = pya.Region(cell.begin_shapes_rec(layer(cell.layout(), 'Activ'))).bbox()
-    return b.left * 0.001, b.bottom * 0.001, b.right * 0.001, b.top * 0.001
 
 
 class _Draw:
