@@ -171,6 +171,33 @@ def _plain(net):
     return net.rstrip('!')
 
 
+# a capacitor line, with Magic's comment after it where it writes one ('$ **FLOATING')
+_CAP = re.compile(r'^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*(\$.*)?$')
+
+
+def _canonical_caps(text):
+    """Magic's wiring capacitors in one order whatever the run: Magic writes them in
+    the order of a hash table of its own memory addresses, so two extractions of one
+    drawing list them differently, and ngspice, which orders its matrix by them, gave
+    two builds of one cell two slightly different runs. Each capacitor's two nets are put in
+    name order, the lines sorted by nets and value, and numbered again from C0."""
+    lines = text.split('\n')
+    at = [k for k, line in enumerate(lines) if line.startswith('C')]
+    caps = []
+    for k in at:
+        m = _CAP.match(lines[k])
+        if not m:
+            raise IsoError(f"unread capacitor line in Magic's netlist: {lines[k]!r}")
+        a, b, value, note = m.groups()
+        caps.append((min(a, b), max(a, b), value, f" {note.strip()}" if note else ''))
+    if at and at != list(range(at[0], at[0] + len(at))):
+        raise IsoError("Magic's capacitor lines are not in one block")
+    caps.sort()
+    for n, (k, (a, b, value, note)) in enumerate(zip(at, caps)):
+        lines[k] = f"C{n} {a} {b} {value}{note}"
+    return '\n'.join(lines)
+
+
 def extraction(gds, cell_name, folder, which):
     """The text of Magic's `which` ('lvs' or 'pex') netlist with one line per isolbox."""
     boxes = find_isolboxes(gds, cell_name)
@@ -187,6 +214,8 @@ def extraction(gds, cell_name, folder, which):
         # of it (overlap and fringe capacitance), as signoff does with Magic's netlists
         text = re.sub(r'(?im)^(x\S*\s.*\bsg13_[lh]v_[np]mos\b(?!.*\bpre_layout=).*?)\s*$',
                       r'\1 pre_layout=0', text)
+    if which == 'pex':
+        text = _canonical_caps(text)
     ends = [m.start() for m in re.finditer(r'^\.ends\b', text, re.M)]
     if len(ends) != 1:
         raise IsoError(f"Magic's {cell_name}_{which}.spice holds {len(ends)} .ends lines, not one")

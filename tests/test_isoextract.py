@@ -167,3 +167,35 @@ def test_a_missing_tool_or_kit_fails(tmp_path, monkeypatch):
     monkeypatch.delenv('PDK_ROOT')
     with pytest.raises(IsoError, match='PDK_ROOT'):
         isoextract.extract(str(GDS), CELL, tmp_path / 'x.spice')
+
+
+MAGIC_CAPS = """.subckt cell A B C
+X0 A B C sg13_lv_nmos w=1u l=0.13u
+C0 B A 1.2f
+C1 C A 0.5f $ **FLOATING
+C2 A C 0.3f
+.ends
+"""
+
+
+def test_wiring_capacitors_come_out_in_one_order_whatever_magics():
+    # Magic lists the same capacitors in a different order from run to run; both
+    # orders, and the nets of each capacitor in both orders, give one text
+    shuffled = MAGIC_CAPS.replace("C0 B A 1.2f\nC1 C A 0.5f $ **FLOATING\nC2 A C 0.3f",
+                                  "C0 A C 0.3f\nC1 A C 0.5f $ **FLOATING\nC2 A B 1.2f")
+    one, two = isoextract._canonical_caps(MAGIC_CAPS), isoextract._canonical_caps(shuffled)
+    assert one == two
+    assert one.splitlines()[2:5] == ["C0 A B 1.2f", "C1 A C 0.3f", "C2 A C 0.5f $ **FLOATING"]
+    assert one.splitlines()[1] == "X0 A B C sg13_lv_nmos w=1u l=0.13u"
+
+
+@pytest.mark.parametrize("bad", ["C3 A 1.0f", "C3 A B 1.0f junk"])
+def test_an_unread_capacitor_line_fails(bad):
+    with pytest.raises(IsoError, match="unread capacitor line"):
+        isoextract._canonical_caps(MAGIC_CAPS.replace(".ends", bad + "\n.ends"))
+
+
+def test_capacitor_lines_split_by_another_line_fail():
+    text = MAGIC_CAPS.replace("C1 C A", "X1 A B C sg13_lv_nmos w=1u l=0.13u\nC1 C A")
+    with pytest.raises(IsoError, match="not in one block"):
+        isoextract._canonical_caps(text)
