@@ -82,10 +82,17 @@ Rgate gate 0 50
 
 * the cell's phases; held still, PH1 closes with the generator's first and stays
 Vhold ph1hold 0 PWL(0 0 {tfirst+2n} 0 {tfirst+3n} {vdd})
-* (clamped to the rails: a line's output rings by up to a fifth of VDD after an
-* edge where the solver stepped coarsely over the generator's ramp)
-Bph1 ph1 0 V = (1 - {still}) * min(max(V(ph1g), 0), {vdd}) + {still} * V(ph1hold)
-Bph2 ph2 0 V = (1 - {still}) * min(max(V(ph2g), 0), {vdd})
+* Each phase is the line's output through a smooth limiter, VDD (1 + tanh(8 (v /
+* VDD - 1/2))) / 2: 0.4 mV from either rail at rest, 10 to 90 % in 0.27 ns of the
+* generator's 1 ns ramp. It holds the phases inside the rails where a line rings
+* (by up to a fifth of VDD after an edge where the solver stepped coarsely over
+* the generator's ramp), and it has no corner: with min/max clamps, whose slope
+* jumps at each rail, ngspice stopped at an opening edge (timestep too small at an
+* isolbox's p-well diode) in 6 of 47 runs of the extracted cell at commit b0918cf
+* (tt, ff_hot, fs_cold and three samples); with this limiter each of the six ran
+Bph1 ph1 0 V = (1 - {still}) * {vdd} * (1 + tanh(8 * (V(ph1g) / {vdd} - 0.5))) / 2
++ + {still} * V(ph1hold)
+Bph2 ph2 0 V = (1 - {still}) * {vdd} * (1 + tanh(8 * (V(ph2g) / {vdd} - 0.5))) / 2
 
 * chop state: set as PH1 closes, reset as PH2 closes, held through the gap. It
 * turns the amplifier's demodulator and the stand-in with the input chopper.
