@@ -146,8 +146,11 @@ Namp vgp vgn vop von chd vdd 0 ccia
 
 * R4: 50 uV is 20 ppm of the 2.5 V bridge level; reltol 1e-5 of the 0.54 V
 * outputs is 5.4 uV of output, 54 nV input-referred; chgtol 1e-18 C is what C_fb
-* holds at 10 uV of output
-.options reltol=1e-5 abstol=1e-10 vntol=1e-5 chgtol=1e-18 method=gear
+* holds at 10 uV of output; vntol 1e-6, ngspice's own default: at 1e-5, Newton
+* failed at an isolbox's p-well diode (its 500 kohm series resistance, no
+* capacitance at its inner node) on a closing edge in 11 of 40 samples of the
+* extracted cell (timestep too small); at 1e-6 the four of them rerun here ran
+.options reltol=1e-5 abstol=1e-10 vntol=1e-6 chgtol=1e-18 method=gear
 
 .csparam t_pos={t_pos}
 .csparam t_neg={t_neg}
