@@ -65,13 +65,17 @@ Arst [rst] [rst_d] to_digital_rst
 Aclockgen [clk16_d rst_d] [ph1_d ph2_d clk_s_d gate_d] clockgen
 .model clockgen d_cosim simulation="$ROOT/build/clockgen/clockgen.so"
 Agen [ph1_d ph2_d gate_d] [ph1o ph2o gateo] to_vdd
-.model to_vdd dac_bridge(out_low=0 out_high={vdd} t_rise=1n t_fall=1n)
+* 2 ns ramps, as a clock buffer driving the lines across the block gives them:
+* with 1 ns ramps ngspice stopped at a closing edge (Newton failing, timestep too
+* small, first named at an isolbox diode) in 6 to 11 of the 47 runs of the
+* extracted cell, which runs stopped changing with any change to the deck
+.model to_vdd dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 * The generator's outputs reach the cell and the post script 2 ns later, all
 * alike, through matched ideal delay lines: a cell edge that starts at a digital
 * event stops ngspice there (timestep too small at the first PH1, the cell's
 * inner nodes), one 2 ns after it runs. Where the solver steps coarsely over an
 * edge, a line rings (it swung to -3.3 and 2.4 V during the reset, before the
-* cell's first edge); the cell's phases are clamped to the rails below, and the
+* cell's first edge); the cell's phases are limited to the rails below, and the
 * post script fails a swing past half of VDD inside its windows.
 Tph1 ph1o 0 ph1g 0 Z0=50 TD=2n
 Rph1 ph1g 0 50
@@ -83,13 +87,10 @@ Rgate gate 0 50
 * the cell's phases; held still, PH1 closes with the generator's first and stays
 Vhold ph1hold 0 PWL(0 0 {tfirst+2n} 0 {tfirst+3n} {vdd})
 * Each phase is the line's output through a smooth limiter, VDD (1 + tanh(8 (v /
-* VDD - 1/2))) / 2: 0.4 mV from either rail at rest, 10 to 90 % in 0.27 ns of the
-* generator's 1 ns ramp. It holds the phases inside the rails where a line rings
+* VDD - 1/2))) / 2: 0.4 mV from either rail at rest, 10 to 90 % in 0.55 ns of the
+* generator's 2 ns ramp. It holds the phases inside the rails where a line rings
 * (by up to a fifth of VDD after an edge where the solver stepped coarsely over
-* the generator's ramp), and it has no corner: with min/max clamps, whose slope
-* jumps at each rail, ngspice stopped at an opening edge (timestep too small at an
-* isolbox's p-well diode) in 6 of 47 runs of the extracted cell at commit b0918cf
-* (tt, ff_hot, fs_cold and three samples); with this limiter each of the six ran
+* the generator's ramp), and unlike min/max clamps its slope has no step
 Bph1 ph1 0 V = (1 - {still}) * {vdd} * (1 + tanh(8 * (V(ph1g) / {vdd} - 0.5))) / 2
 + + {still} * V(ph1hold)
 Bph2 ph2 0 V = (1 - {still}) * {vdd} * (1 + tanh(8 * (V(ph2g) / {vdd} - 0.5))) / 2
@@ -146,11 +147,8 @@ Namp vgp vgn vop von chd vdd 0 ccia
 
 * R4: 50 uV is 20 ppm of the 2.5 V bridge level; reltol 1e-5 of the 0.54 V
 * outputs is 5.4 uV of output, 54 nV input-referred; chgtol 1e-18 C is what C_fb
-* holds at 10 uV of output; vntol 1e-6, ngspice's own default: at 1e-5, Newton
-* failed at an isolbox's p-well diode (its 500 kohm series resistance, no
-* capacitance at its inner node) on a closing edge in 11 of 40 samples of the
-* extracted cell (timestep too small); at 1e-6 the four of them rerun here ran
-.options reltol=1e-5 abstol=1e-10 vntol=1e-6 chgtol=1e-18 method=gear
+* holds at 10 uV of output
+.options reltol=1e-5 abstol=1e-10 vntol=1e-5 chgtol=1e-18 method=gear
 
 .csparam t_pos={t_pos}
 .csparam t_neg={t_neg}

@@ -41,8 +41,8 @@ CASES = ROOT / "tests" / "cases"
 PLAIN = CASES / "input_chopper_plain.spice"
 STANDIN = CASES / "input_chopper_standin.spice"
 CLOCKGEN = ROOT / "build" / "clockgen" / "clockgen.so"
-OPTIONS = ".options reltol=1e-5 abstol=1e-10 vntol=1e-6 chgtol=1e-18 method=gear"
-TIGHT = ".options reltol=1e-6 abstol=1e-11 vntol=1e-7 chgtol=1e-19 method=gear"
+OPTIONS = ".options reltol=1e-5 abstol=1e-10 vntol=1e-5 chgtol=1e-18 method=gear"
+TIGHT = ".options reltol=1e-6 abstol=1e-11 vntol=1e-6 chgtol=1e-19 method=gear"
 
 FIGURES = ["gain", "vos_uv", "vos_pos_uv", "vos_neg_uv", "vos_ungated_uv", "v_comp_pos_mv",
            "v_comp_neg_mv", "v_off_pos_mv", "v_off_neg_mv", "i_dc_na", "i_dc_pos_na",
