@@ -74,6 +74,9 @@ def run(deck_dir, work, s):
     sim = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
                          capture_output=True, text=True, timeout=3600)
     (folder / "run.log").write_text(sim.stdout)
+    stop = re.search(r"Timestep too small; time = (\S+),", sim.stdout + sim.stderr)
+    if stop:
+        return {"stopped_s": float(stop.group(1))}
     if sim.returncode != 0:
         fail(f"ngspice failed in {folder}: {sim.stderr.strip().splitlines()[-3:]}")
     post = subprocess.run([sys.executable, "-m", "gunwale.bench.offset", str(folder / "run.log"),
@@ -86,6 +89,15 @@ def run(deck_dir, work, s):
 
 def parts(f):
     return (f["vos_pos_uv"] - f["vos_neg_uv"]) / 2, (f["vos_pos_uv"] + f["vos_neg_uv"]) / 2
+
+
+def row(f):
+    """vos_pos vos_neg worse odd even, or the time at which ngspice stopped."""
+    if "stopped_s" in f:
+        return f"stopped at {f['stopped_s'] * 1e6:.4f} us (timestep too small)"
+    worse = max((f["vos_pos_uv"], f["vos_neg_uv"]), key=abs)
+    odd, even = parts(f)
+    return f"{f['vos_pos_uv']:.2f} {f['vos_neg_uv']:.2f} {worse:.2f} {odd:.2f} {even:.2f}"
 
 
 def main(argv):
@@ -111,35 +123,34 @@ def main(argv):
             probe = dict(zip(CORNERS, pool.map(lambda c: run(decks[c], work, S_PROBE), CORNERS)))
             s0 = {}
             print("\n## 1. the odd part against s (s = 1 is the bench)")
-            print("corner s=1:pos s=1:neg s=1.3:pos s=1.3:neg odd_per_unit_s uv_per_ns s0 r_eff_ohm")
+            print("corner | s=1: pos neg worse odd even | s=1.3: pos neg worse odd even | "
+                  "odd per unit s | uv per ns | s0 | r_eff_ohm")
             for c in CORNERS:
+                if "stopped_s" in base[c] or "stopped_s" in probe[c]:
+                    print(f"{c} | {row(base[c])} | {row(probe[c])} | no s0")
+                    continue
                 o1, o2 = parts(base[c])[0], parts(probe[c])[0]
                 if o2 == o1:
                     fail(f"{c}: the odd part does not move with s")
                 slope = (o2 - o1) / (S_PROBE - 1)
                 s0[c] = 1 - o1 / slope
-                print(f"{c} {base[c]['vos_pos_uv']:.2f} {base[c]['vos_neg_uv']:.2f} "
-                      f"{probe[c]['vos_pos_uv']:.2f} {probe[c]['vos_neg_uv']:.2f} {slope:.1f} "
-                      f"{slope / TAU_NOMINAL_NS:.2f} {s0[c]:.4f} {(s0[c] - 1) * R_HALF:.0f}")
-            others = [c for c in CORNERS if c != "tt"]
-            a1 = dict(zip(others, pool.map(lambda c: run(decks[c], work, s0["tt"]), others)))
-            a1["tt"] = run(decks["tt"], work, s0["tt"])
+                print(f"{c} | {row(base[c])} | {row(probe[c])} | {slope:.1f} | "
+                      f"{slope / TAU_NOMINAL_NS:.2f} | {s0[c]:.4f} | {(s0[c] - 1) * R_HALF:.0f}")
+            if "tt" not in s0:
+                fail("no s0 at tt: attempt A1 has no stand-in")
+            a1 = dict(zip(CORNERS, pool.map(lambda c: run(decks[c], work, s0["tt"]), CORNERS)))
             print(f"\n## 2. attempt A1: every corner at s0(tt) = {s0['tt']:.4f}")
-            print("corner vos_pos_uv vos_neg_uv worse_uv odd even")
+            print("corner | vos_pos_uv vos_neg_uv worse_uv odd even")
             for c in CORNERS:
-                f = a1[c]
-                worse = max((f["vos_pos_uv"], f["vos_neg_uv"]), key=abs)
-                print(f"{c} {f['vos_pos_uv']:.2f} {f['vos_neg_uv']:.2f} {worse:.2f} "
-                      f"{parts(f)[0]:.2f} {parts(f)[1]:.2f}")
+                print(f"{c} | {row(a1[c])}")
+            others = [c for c in CORNERS if c != "tt" and c in s0]
             own = dict(zip(others, pool.map(lambda c: run(decks[c], work, s0[c]), others)))
             own["tt"] = a1["tt"]
             print("\n## 3. the bound: each corner at its own s0")
-            print("corner s0 vos_pos_uv vos_neg_uv worse_uv odd even")
+            print("corner | s0 | vos_pos_uv vos_neg_uv worse_uv odd even")
             for c in CORNERS:
-                f = own[c]
-                worse = max((f["vos_pos_uv"], f["vos_neg_uv"]), key=abs)
-                print(f"{c} {s0[c]:.4f} {f['vos_pos_uv']:.2f} {f['vos_neg_uv']:.2f} {worse:.2f} "
-                      f"{parts(f)[0]:.2f} {parts(f)[1]:.2f}")
+                if c in own:
+                    print(f"{c} | {s0[c]:.4f} | {row(own[c])}")
     finally:
         shutil.rmtree(work, ignore_errors=True)
 
