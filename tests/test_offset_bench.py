@@ -202,11 +202,6 @@ def test_standin_holds_to_its_recipe():
     assert STANDIN.read_text() == input_chopper_standin.standin(ROOT)
 
 
-@pytest.mark.xfail(strict=False, reason=(
-    "listed miss (docs/review.md, R4): with the clock generator of R15 (the new phase rising "
-    "inside the gate) the schematic stand-in's run stops at 10.3 us, ngspice's 'timestep too "
-    "small' at an isolbox p-well diode (xp_isowa) on a chop edge, at the deck's own tolerances; "
-    "the rerun agreed within 0.38 uV with the former generator (commit e1373af)"))
 def test_ten_times_tighter_agrees(tmp_path, osdi):
     """R4: one point of the deck (the schematic stand-in at tt) rerun with every
     tolerance ten times tighter agrees within 5 uV, a tenth of the limit."""

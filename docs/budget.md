@@ -25,7 +25,7 @@ commit dd58ba8). The figure includes signoff's extraction of the cell
 | ron (rows ron, ron_vdd_1v0: 7 each; ron_mc: 40) | 54 | 8 s | 8.1 | 6.4 | about 350 |
 | stress (rows hv_stress, lv_stress share runs) | 7 | 20 s | 9.6 | 7.9 | about 55 |
 | caps (the project's rows on input_caps: 2 corner rows share 7 runs, 2 sampled rows share 40) | 47 | none set | 0.6 (a separate run, `signoff sim signoff/bridge_input.toml caps`, commit b0b8b5d: 47 runs in 29 CPU-s) | 0.6 | about 30 |
-| offset (rows offset_corners: 7; offset: 40 samples; the extracted input_chopper for both, R14) | 47 | 25 s | 72 at tt on the extracted cell, one run (`docs/input_chopper.md`); **over the ceiling** | 72 | about 3,400: **over the 1,200 the plan gave the two rows** |
+| offset (rows offset_corners: 7; offset: 40 samples; the extracted input_chopper for both, R14) | 47 | 25 s | 62.5 a run on average (`signoff sim signoff/bridge_input.toml offset --samples 40 -j 7`, commit 12c41d6: 47 runs, two of them stopped part way, 2,939 user CPU-s); **over the ceiling** | about 60 | about 2,940: **over the 1,200 the plan gave the two rows** |
 | zin | 7 | 40 s | not built | | |
 | cdac | 47 | 8 s | not built | | |
 | ratio | 7 | 20 s | not built | | |
@@ -107,6 +107,9 @@ rows offset and offset_corners take about 3,400 CPU-s against the 1,175 of the
 run table above. Measured in the whole run (commit f333c63, 8 cores): 3,793
 CPU-s for everything, of which the offset bench is about 2,800; the run is
 inside 4,500 CPU-s now, but the zin, cdac and ratio benches still to come do not
-fit beside the offset bench at this rate. Open (R14). Not yet
+fit beside the offset bench at this rate. Open (R14). With the generator's edges
+at 2 ns (commit 12c41d6) the 47 runs took 2,939 user CPU-s in all (`signoff sim
+signoff/bridge_input.toml offset --samples 40 -j 7`, 7 cores, 450 s wall), two of
+them stopping part way. Not yet
 measured: the zin, cdac and ratio benches, the block's DRC, LVS and extraction,
 and the three spec faults on the CDAC and C_pf.

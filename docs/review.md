@@ -10,7 +10,7 @@ here.
 | R1 | sampled rows ran at tt only | the locked corner twins; `signoff run signoff/bridge_input.toml` runs row ron at all seven corners and ron_mc over 40 samples at tt | ron/ron_mc: run in CI; offset and cdac twins: with their benches |
 | R2 | the run budget left out faults and understated deck times | `docs/budget.md`: per-run CPU of the ron and stress decks against their ceilings, per-check times and the full run under `taskset -c 0,1` from report.json, the boot_cap_fifth fault included | measured for the benches built (ron, stress, caps) and the closed loop's seconds per simulated microsecond; updated as each bench lands. Miss: on the three-level `hv_switch` the ron deck takes 7.5 to 9.6 CPU-s a run, over its 8 s ceiling at five corners (`docs/budget.md`); the whole run, 939 CPU-s, stays inside 4,500 |
 | R3 | work items overran three hours | each issue states its projected run time | in the plan; ron's measured run time in `docs/hv_switch.md` |
-| R4 | offset and ratio decks at default tolerances | `benches/offset_stimulus.inc` sets reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18 (gear); `tests/test_offset_bench.py::test_ten_times_tighter_agrees` reruns the schematic stand-in at tt with each ten times tighter and holds vos within 5 uV (at e1373af: vos_pos_uv -254.24 and -253.86, vos_neg_uv +254.58 and +254.25; 35.6 and 86.0 CPU-s) | offset: met on the stand-in, 0.38 uV apart; ratio: open, not built. Listed miss since the clock generator of R15 came in (commit 5f3f1e8): the schematic stand-in's run at the deck's own tolerances stops at 10.3 us (ngspice: timestep too small at an isolbox p-well diode on a chop edge), so the test is marked xfail with that reason; the same stop voids 4 of the 40 sample runs of row offset on the extracted cell (commit f333c63) |
+| R4 | offset and ratio decks at default tolerances | `benches/offset_stimulus.inc` sets reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18 (gear); `tests/test_offset_bench.py::test_ten_times_tighter_agrees` reruns the schematic stand-in at tt with each ten times tighter and holds vos within 5 uV (commit 12c41d6, the generator's 2 ns edges: vos_pos_uv -249.61 and -249.73, vos_neg_uv +249.76 and +249.78; 38.6 and 68.2 CPU-s; at e1373af, before the R15 generator: -254.24 / +254.58 against -253.86 / +254.25) | offset: met on the stand-in, 0.12 uV apart; ratio: open, not built. The test was xfail from commit 5f3f1e8 to 12c41d6 (the stand-in's run stopped on a chop edge); with the generator's edges at 2 ns it runs and passes |
 | R5 | the boot-capacitor fault bounds the boot ratio | `tests/faults/boot_cap_fifth.patch`, run by `signoff run`; `docs/hv_switch.md` records ron under the fault at every corner on the extracted cell and on the schematic | caught on the block's switch. On the pmos cell the extracted faulted cell reads at worst 921 ohm (ss_cold), under 1000 ohm, so row ron did not catch the fault there (the schematic reads 1,051 ohm). On the isolated nmos, whose boot ratio x is lower, the patch is caught: 2,059 to 56,139 ohm on the two-level cell, and 66,092 to 208,385 ohm on the three-level cell now drawn (`signoff run signoff/bridge_input.toml -v`, commit 5f97c38). Since the block took the isolated nmos (`docs/hv_switch.md`, "The block's switch") the fault runs on it and is caught; the pmos's 921 ohm stays recorded for the library cell |
 | R6 | the zin "off" case left CDAC2 working; C_p left out C_pf and CDAC2 | the zin bench's stand-in test and its printed C_p | open: not built |
 | R7 | the zin stimulus drove the loop past its output range | `tests/test_ccia_amp.py`: the amplifier model's outputs stop 0.15 V short of either rail (0.1510 V and VDD - 0.1513 V at 1.08 V and 1.32 V), in both directions, and a model without the limit fails; the zin bench drives 2 mV when it is built | model and its clipping test built; zin bench open |
