@@ -66,9 +66,10 @@ Aclockgen [clk16_d rst_d] [ph1_d ph2_d clk_s_d gate_d] clockgen
 .model clockgen d_cosim simulation="$ROOT/build/clockgen/clockgen.so"
 Agen [ph1_d ph2_d gate_d] [ph1o ph2o gateo] to_vdd
 * 2 ns ramps, as a clock buffer driving the lines across the block gives them:
-* with 1 ns ramps ngspice stopped at a closing edge (Newton failing, timestep too
-* small, first named at an isolbox diode) in 6 to 11 of the 47 runs of the
-* extracted cell, which runs stopped changing with any change to the deck
+* ngspice stops some runs at a closing edge (Newton failing, timestep too small,
+* first named at an isolbox diode), 6 to 11 of the 47 runs of the extracted cell
+* with 1 ns ramps and 2 with these (commit 12c41d6); which runs stop changes with
+* any change to the deck (docs/input_chopper.md)
 .model to_vdd dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 * The generator's outputs reach the cell and the post script 2 ns later, all
 * alike, through matched ideal delay lines: a cell edge that starts at a digital

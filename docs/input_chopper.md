@@ -123,9 +123,10 @@ sections 6 and 7; design review of release 1, R4, R9, R13, R14, R15, P2.
 drives (`.ic`, as `benches/ron.sp`); `benches/offset_stimulus.inc` holds the rest:
 
 - the clock generator (`benches/clockgen/clockgen.v`) through d_cosim, its
-  phases and gate reaching the cell and the post script through matched 2 ns
-  ideal delay lines (a cell edge that starts on a digital event stops ngspice
-  there: timestep too small at the first PH1);
+  outputs ramping over 2 ns (a clock buffer's edges) and reaching the cell and
+  the post script through matched 2 ns ideal delay lines (a cell edge that starts
+  on a digital event stops ngspice there: timestep too small at the first PH1),
+  each phase through a smooth tanh limiter that keeps it within the rails;
 - a bridge of 4 x 3.7 kohm from V_bias 5 V, its offset set by a source at the
   foot of each lower arm (each arm stays 3.7 kohm), and the same bridge unloaded
   beside it for V_off as measured; sensors of the current into INP and INN;
@@ -159,7 +160,7 @@ ungated (`vos_ungated_uv`), `gain`, `v_comp_*_mv`, `v_off_*_mv`, and `i_dc_na`
 (the worse of `i_dc_pos_na`, `i_dc_neg_na`): half the difference of the mean
 currents into INP and INN over the settled half of each half period, the DC
 current from one bridge output to the other (P2). The deck's tolerances (R4):
-reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18, gear; ten times tighter on the schematic stand-in at tt moves vos by 0.38 uV at most (`tests/test_offset_bench.py::test_ten_times_tighter_agrees`, commit e1373af: -254.24 / +254.58 against -253.86 / +254.25 uV). The plain stand-in's cases run at 1 ns steps: with no dynamics of its own it lets the solver step over the generator's edges, where the delay lines ring past the rails.
+reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18, gear; ten times tighter on the schematic stand-in at tt moves vos by 0.12 uV at most (`tests/test_offset_bench.py::test_ten_times_tighter_agrees`, commit 12c41d6: -249.61 / +249.76 against -249.73 / +249.78 uV). The plain stand-in's cases run at 1 ns steps: with no dynamics of its own it lets the solver step over the generator's edges, where the delay lines ring past the rails.
 
 Its `[[bench]]` entry waits in `signoff/bridge_input.toml`: signoff stops with an
 ERROR on a bench whose cell it does not know, and input_chopper enters that file
@@ -203,25 +204,42 @@ past its 4,500 (each sample costs what a corner does: 48 to 56 user CPU-s for `s
 | the same, `--corner ss_hot` | extracted, ss_hot | -918.51 | +921.37 | +921.37 | -0.211 | 100.070 |
 
 Every corner and the 40 samples, the bench as signoff runs it
-(`signoff run signoff/bridge_input.toml -v`, commit f333c63, 8 cores; the whole
-run 553 s wall, 3,793 CPU-s):
+(`signoff sim signoff/bridge_input.toml offset --samples 40 -j 7`, commit 12c41d6,
+the generator's edges at 2 ns; 450 s wall, 2,939 user CPU-s):
 
-| corner | vos_pos_uv | vos_neg_uv | vos_uv (row offset_corners) | i_dc_na |
-|---|---:|---:|---:|---:|
-| tt | -326.79 | +329.35 | +329.35 | -0.050 |
-| ss_hot | -876.41 | +877.57 | +877.57 | -0.151 |
-| ss_cold | -832.66 | +833.25 | +833.25 | -0.123 |
-| ff_hot | -136.73 | +140.46 | +140.46 | -0.025 |
-| ff_cold | -20.36 | +22.14 | +22.14 | -0.008 |
-| sf_cold | -549.92 | +552.23 | +552.23 | -0.079 |
-| fs_cold | -348.93 | +350.54 | +350.54 | -0.051 |
+| corner | vos_pos_uv | vos_neg_uv | vos_uv (row offset_corners) | i_dc_na | gain |
+|---|---:|---:|---:|---:|---:|
+| tt | -329.77 | +331.61 | +331.61 | -0.046 | 100.005 |
+| ss_hot | -875.28 | +876.34 | +876.34 | -0.150 | 100.070 |
+| ss_cold | -829.11 | +830.02 | +830.02 | +0.122 | 100.069 |
+| ff_hot | -140.15 | +143.78 | +143.78 | -0.023 | 99.926 |
+| ff_cold | -25.89 | +27.74 | +27.74 | -0.005 | 99.926 |
+| sf_cold | -548.53 | +550.71 | +550.71 | -0.078 | 100.005 |
+| fs_cold | -350.68 | +352.43 | +352.43 | -0.049 | 100.005 |
 
-Row offset, 40 samples at tt: 36 runs read vos_uv from -331.7 to +334.2 uV
-(the worse sign flips between samples, since the two offsets are equal and
-opposite to a few uV: mismatch moves the residual by a few uV only); 4 runs
-stop with `timestep too small` at an isolbox's p-well diode on a chop edge
-(samples 3 and three others), so signoff gives the row no value. Both rows are
-missed and stand in `signoff/pending` with these figures.
+Row offset, 40 samples at tt: 38 runs read vos_pos_uv from -334.1 to -324.8 uV
+and vos_neg_uv from +327.0 to +336.2 uV (the worse sign flips between samples,
+since the two offsets are equal and opposite to a few uV: mismatch moves the
+residual by a few uV only); samples 5 and 17 stop part way, ngspice's `timestep
+too small` on a closing edge (7.8151 us), so signoff gives the row no value. Both
+rows are missed and stand in `signoff/pending` with these figures. The stops:
+
+- Which runs stopped was not repeatable at first: the extracted netlist listed
+  Magic's wiring capacitors in a different order at each build (Magic writes
+  them from a hash table of its own memory addresses), so ngspice's matrix, and
+  which marginal run stopped, changed from build to build. `gunwale.isoextract`
+  now writes them sorted (commit b0918cf); two builds give one file.
+- With one netlist, a run stops or runs depending on details of the deck: with
+  1 ns edges and min/max clamps 6 of 47 runs stopped (tt, ff_hot, fs_cold and
+  three samples); with a tanh limiter 11 (all seven corners ran); with the
+  limiter and vntol 1e-6, 6; with the limiter and the generator's edges at 2 ns,
+  2 (samples 5 and 17). Each stop is Newton failing at a closing edge, mid-ramp,
+  with the step cut to 2.5e-20 s; ngspice names the first isolbox diode it checks
+  (the boot driver's p-well P_XB on the extracted cell, xp_isowa on the
+  schematic), which need not be the cause. trtol 1, itl4 100, rshunt 1e14,
+  trapezoidal integration and abstol 1e-12 each moved some stops and removed
+  none for good (four failing samples rerun with each). Open; a listed miss in
+  `docs/review.md`.
 
 The figures follow the switch's
 on-resistance (ff_hot lowest, ss_hot highest), as the timing of the bridge's
@@ -257,12 +275,55 @@ chopped loop (windows at 4 mV and at a 4 mV compensation) cancelled this odd
 part, but its G moved by 3e-4 with the windows' placement, 30 uV at 100 mV; it
 was dropped.
 
-Also open: ngspice stops on some runs with `timestep too small` at the
-isolbox's p-well diode (`xp_isowa`, `dinner`, rs 500 kohm) at a chop edge
-with the bridge at +-100 mV: with trapezoidal integration two runs of six on
-the stand-in stopped, with gear none of five; one run with 20 ns delay lines
-stopped. A stop fails the run (signoff voids it): 4 of the 40 samples and none
-of the seven corners at commit f333c63; in a repeat of the same code
-(`signoff sim signoff/bridge_input.toml offset --samples 4`, a clean clone at
-commit 08630dc) sf_cold stopped and the four samples ran, so which run stops
-is not repeatable from run to run.
+### Attempts at row 3
+
+`python3 studies/offset_timing.py 8` (`studies/offset_timing.out`, commit
+ea78d5b, the bench of commit 12c41d6 as signoff writes it for each corner) reruns
+each corner with the stand-in's source resistance scaled by s (time constant s x
+18.85 ns). The odd part (vos_pos - vos_neg) / 2 is nearly linear in s, 1,290 to
+1,434 uV per unit of s, 68 to 76 uV per ns (hand figure 80), and crosses zero at
+s0:
+
+| corner | s0 | series resistance beyond the bridge, (s0 - 1) x 1.85 kohm (ohm) |
+|---|---:|---:|
+| tt | 1.234 | 432 |
+| ss_hot | 1.679 | 1,256 |
+| ss_cold | 1.607 | 1,123 |
+| ff_hot | 1.101 | 187 |
+| ff_cold | 1.019 | 36 |
+| sf_cold | 1.383 | 709 |
+| fs_cold | 1.247 | 458 |
+
+The order follows the switch's on-resistance (row ron: ss_hot highest, ff lowest),
+but the spread, 36 to 1,256 ohm, is wider than ron's own (316 to 944 ohm over the
+corners in row ron at VDD 1.08 V): the bridge's charge also waits on C_p at XP and
+XN and on the loop, so no one time constant stands in for it.
+
+- **Attempt A1: the compensation's timing matched to the bridge path at tt** (s =
+  1.234, what a CDAC1 drawn with the bridge's time constant and the switch's at
+  tt would give). tt reads +1.67 uV; the other corners miss: ss_hot +581.6,
+  ss_cold +515.8, ff_cold +300.0, ff_hot +188.6, sf_cold +217.9, fs_cold +21.0 uV.
+  Best figure over the corners: 581.6 uV (ss_hot), against 876.3 with the bench's
+  stand-in.
+- **The bound: each corner at its own s0** (a compensation whose time constant
+  were trimmed at each corner). tt +1.67, ff_hot +2.02, ff_cold +1.11, sf_cold
+  +4.29, fs_cold +1.37 uV, inside the row; ss_cold +35.6 and ss_hot +63.3 uV, the
+  odd part not quite linear in s there. The even part, the chopper's own residual
+  with the bridge offset across it, is 0.3 to 1.9 uV at every corner.
+- The generator of R15 (commit 5f3f1e8) already puts each closing inside the
+  gate; the figures above are with it. The loop's 170 ns leaves most of an edge's
+  response after the 62.5 ns gate.
+
+So the chopper itself leaves about 2 uV; row 3 is set by the timing of the
+compensation's charge against the bridge's, 70 to 76 uV per ns at 100 mV, which
+must match within about 0.6 ns at every corner to pass. A single-time-constant
+compensation cannot follow the bridge path from corner to corner (A1), and even
+one trimmed at each corner misses at ss_hot. What could: a loop that settles
+inside the gate (a time constant near 20 ns, against the amplifier model's 170
+ns), a gate that covers the response, or a compensation charge that passes the
+same kind of switch into the same kind of node as the bridge's. None is inside
+input_chopper; the choice belongs to the CDACs' design and to the architecture,
+and stays open. An earlier scheme that measured G and V_comp in
+the chopped loop (windows at 4 mV and at a 4 mV compensation) cancelled the odd
+part, but its G moved by 3e-4 with the windows' placement, 30 uV at 100 mV; it
+was dropped.

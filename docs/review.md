@@ -19,7 +19,7 @@ here.
 | R10 | the ring checker failed on clean cells with no hv device or MIM | `tests/test_ringcheck.py` (a gap, a wrong kind, no ring, a ring just past and just inside 20 um, two devices with one ring missing in both orders, MIM arrays with and without a ring, empty and garbled GDS, a listed cell with no device, an absent cell); `make ringcheck` on the Makefile's list `RING_CELLS` of cells that hold hv devices or MIM arrays; fault `guard_ring_deleted` run by `signoff run` | built; the block's top cell joins the list once drawn |
 | R11 | row 5b failed a perfect DAC; the planted unit could miss | a monotonic test on a stand-in holding both zeros; the fault catch | open: the CDACs are not built |
 | R13 | the offset bench would measure the CDAC's quantisation | V_comp measured in the same run and sample: a static calibration gives K (V_comp per volt of the stand-in) and G, and vos = out / G - (V_off - K vc) (`gunwale/bench/offset.py`); `tests/test_offset_bench.py::test_quantisation_residual_is_not_offset`: a stand-in 0.31 mV short reads V_comp 0.31 mV lower and vos within 1 uV of the exact one. A full-size compensation on a balanced bridge cannot be read through the loop (G x 100 mV clips the output): K is read at a 4 mV size and the stand-in is linear; the drawn CDAC will need its charge per code read another way (the cdac bench) | built on the stand-in; on the drawn CDAC: open (item 12) |
-| R14 | the run budget overruns at the measured rate | `docs/input_chopper.md`, "Rate and budget": about 1.3 CPU-s per simulated us on the schematic stand-in, 2.1 on the extracted cell, 72 CPU-s a run at tt; no cell smaller than input_chopper holds the mismatch, so the 40 samples and the seven corners run on it; `docs/budget.md` reset | **miss**: 47 runs take about 3,400 CPU-s against about 1,200 |
+| R14 | the run budget overruns at the measured rate | `docs/input_chopper.md`, "Rate and budget": about 1.3 CPU-s per simulated us on the schematic stand-in, 2.1 on the extracted cell, 72 CPU-s a run at tt; no cell smaller than input_chopper holds the mismatch, so the 40 samples and the seven corners run on it; `docs/budget.md` reset | **miss**: 47 runs take 2,939 CPU-s against about 1,200 (`signoff sim signoff/bridge_input.toml offset --samples 40 -j 7`, commit 12c41d6) |
 | R15 | the gating pulse covered only the dead time | the post script reads the gate and the phases from the generator's waveform as the cell sees them, behind the same delay lines, and takes whole periods between a phase's rises; no constant window; it fails a line that swings past half of VDD inside its windows | built with the generator in this tree; R15's generator drops in. The loop's 170 ns leaves most of an edge's response after a 62.5 ns gate (`docs/input_chopper.md`), an open block question |
 | P1 | the user's call `hv_switch(dev='sg13_hv_nmos', w='20u', l=None, boot_cap='cmim:12x12', ring='ptap')` raised | the call draws the isolated hv nmos, library cell `lib_hv_switch_nmos` (`docs/hv_switch.md`, "The isolated hv nmos"); `tests/test_hv_switch_args.py` runs the exact call inside KLayout (every sg13_hv_nmos with its body on IN, the isolbox on IN, IN and VSS) and the argument errors (`ring='nwell'` with the nmos, `ring='ptap'` with the pmos, `nokit_nmos`, a length just under 0.45 um); `signoff run signoff/bridge_input.toml`: drc, pex (the project's own netlist), lef, rebuilt pass; `make ringcheck` checks the p-tap ring inside a closed NWell ring over nBuLay (`tests/test_ringcheck.py`); the project's rows on the extracted cell (`signoff run signoff/bridge_input.toml -v`, commit e777830): nmos_ron worst 700 ohm (ss_hot), nmos_ron_mc 442 to 460 ohm, nmos_hv_stress 1.244 V, nmos_hv_soa and nmos_lv_soa margins 0.440 and 0.269 V; the fault boot_cap_fifth judged on nmos_ron (`boot_cap_fifth_nmos`) is caught at every corner, 2,059 to 56,139 ohm | built; LVS open as a 'tool:' row of `signoff/pending` with `make isolvs` (Magic and Netgen, the isolbox included, `tests/test_isoextract.py`) beside it; the block's switch is now this cell, role `hv_switch` (`docs/hv_switch.md`, "The block's switch"), and fault boot_cap_fifth is caught on it |
 | P3 | the netlists left the dummy capacitors out | `cap_array` and `input_caps` list every dummy unit (`XCD1 VSS VSS cap_cmim ...`: 16 in `lib_cap_array`, 50 in `input_caps`); `tests/test_mim_count.py` counts the MIM units of each built GDS by size against the cap_cmim lines of its netlist, with a dummy line missing, one too many, one of another size and a wrong `m` failing; signoff's LVS matches 54 and 18 devices (`signoff run ... --only drc,lvs,pex,lef,rebuilt`, branch of commit c7cead9); the caps bench reads the same figures before and after | done. Second opinion: the kit's KLayout deck (`run_lvs.py --run_mode=deep`) reads only M, C, R, Q, L and D elements, so it reads the project's `X...` form as empty subcircuit calls and fails every cell as committed, the three untouched ones too; rewritten to C and M elements in a scratch copy, all five cells match with the new netlists and `lib_cap_array` and `input_caps` fail with the old. So P3's "the other three cells match as committed" held only after such a rewrite |
@@ -28,14 +28,14 @@ here.
 
 ## Listed misses
 
-- The offset bench's runs stop now and then ("timestep too small" at an isolbox p-well diode on a chop
-  edge), and not always at the same run: the full run at commit f333c63 lost 4 of 40 samples and no
-  corner; a repeat of the same code (`signoff sim signoff/bridge_input.toml offset --samples 4`, a clean
-  clone at commit 08630dc) lost sf_cold, which the full run had read at 552 uV, and no sample. Rows offset
-  and offset_corners are missed anyway; a stopped run leaves them without a value.
-- R4: `tests/test_offset_bench.py::test_ten_times_tighter_agrees` is xfail: with the R15 clock generator the
-  schematic stand-in's offset run stops at 10.3 us (timestep too small at an isolbox p-well diode on a chop
-  edge); the same stop voids 4 of the 40 sample runs of row offset on the extracted cell.
+- The offset bench's runs stop now and then (ngspice: Newton failing at a closing edge,
+  timestep too small, first named at an isolbox diode): samples 5 and 17 of the 40 with the
+  generator's edges at 2 ns (`signoff sim signoff/bridge_input.toml offset --samples 40`,
+  commit 12c41d6), so row offset has no value; the seven corners ran. Which runs stop
+  changes with any detail of the deck (6, 11, 6 and 2 of 47 for four versions; options
+  tried in `docs/input_chopper.md`, "Figures so far"). It is repeatable for one deck since
+  commit b0918cf, which writes the extracted netlist's capacitors in one order (Magic's
+  order changed from build to build).
 - Row leak_pmos_max_na (P2): 2,434.9 nA on the pmos library cell at ff_hot,
   against 13 nA; not repaired. A row of `signoff/pending`. (Row leak_max_na,
   on the block's switch, is met since the three-level drive is drawn.)
@@ -56,17 +56,19 @@ here.
   no longer a miss of the block, whose switch is now the isolated nmos, where
   it is caught.
 
-- Row 3 (offset, offset_corners): the extracted input_chopper reads -339.7 and
-  +342.6 uV at tt against +-50 uV (`docs/input_chopper.md`). Most of it is the
-  time at which the compensation stand-in's charge reaches the virtual ground
-  against the bridge's through the switch: 79 uV per ns at 100 mV, since the
-  loop settles with 170 ns and the gate is 62.5 ns. A block question, open.
-- R14: the offset bench takes about 72 CPU-s a run on the extracted cell, some
-  3,400 CPU-s for its 47 runs against about 1,200.
-- ngspice stops some offset runs with `timestep too small` at the isolbox's
-  p-well diode at a chop edge with the bridge at +-100 mV (two of six on the
-  stand-in with trapezoidal integration; none of five with gear, which the deck
-  uses). The corners and samples have not been run to see how often.
+- Row 3 (offset, offset_corners): the extracted input_chopper reads -329.8 and
+  +331.6 uV at tt and +876.3 uV at ss_hot against +-50 uV (commit 12c41d6,
+  `docs/input_chopper.md`). Most of it is the time at which the compensation
+  stand-in's charge reaches the virtual ground against the bridge's through the
+  switch: 68 to 76 uV per ns at 100 mV (`studies/offset_timing.out`), since the
+  loop settles with 170 ns and the gate is 62.5 ns. Attempt A1, the stand-in's
+  time constant matched to the bridge path at tt: +1.7 uV at tt, 581.6 uV at
+  ss_hot. With the time constant matched at each corner, 1.1 to 4.3 uV at five
+  corners and 35.6 and 63.3 uV at ss_cold and ss_hot; the chopper's own (even)
+  residual is 0.3 to 1.9 uV. A block and architecture question (the CDAC's
+  timing, the loop's speed, the gate), open.
+- R14: the offset bench takes about 62.5 CPU-s a run on the extracted cell,
+  2,939 CPU-s for its 47 runs against about 1,200.
 
 ## Found while building, not from a review
 
