@@ -10,7 +10,9 @@ from gunwale.primitives.routes import shielded_route
 
 def test_common_centroid_columns_and_centroids():
     cols = ca.common_centroid(64, 8)
-    assert cols == list('ABBA' * 4)
+    assert cols == list('ABBABAAB' * 2)
+    # B is A's mirror image about the vertical axis: one end column each
+    assert [{'A': 'B', 'B': 'A'}[c] for c in cols[::-1]] == cols
     assert ca.centroid(cols, 'A', rows=8) == pytest.approx((7.5, 3.5))
     assert ca.centroid(cols, 'B', rows=8) == pytest.approx((7.5, 3.5))
     assert cols.count('A') * 8 == 64

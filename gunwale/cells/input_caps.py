@@ -1,7 +1,8 @@
 """input_caps: the C_in pair (2 x 10 pF) and the C_fb pair (2 x 100 fF) of bridge_input
 (architecture, sections 3.2 and 3.5).
 
-One common-centroid array of cap_cmim units (A B B A columns, a ring of dummies):
+One common-centroid array of cap_cmim units (columns A B B A and B A A B in turn, the
+B columns the mirror image of the A columns; a ring of dummies):
 C_in of the P side (A) and of the N side (B), 64 units of 10.2 um each, top plates
 (TopMetal1, the least parasitic) on the chopped input side XP / XN, bottom plates
 (Metal5) on the virtual grounds VGP / VGN. The two C_fb units (100 fF) take the dummy places next to the middle of the top row (P) and of the

@@ -332,8 +332,9 @@ def _build(name, ly):
     rx1, ry1, rx2, ry2 = _prb(caps.layout)              # the array's ring, outer edge
     cx, cy = (rx1 + rx2) / 2, (ry1 + ry2) / 2
     xp_bus, xn_bus = caps.port('XP').box, caps.port('XN').box
-    if abs((xp_bus[0] + xp_bus[2]) / 2 - cx) > 1e-6 or \
-            abs((xp_bus[1] + xp_bus[3]) / 2 + (xn_bus[1] + xn_bus[3]) / 2 - 2 * cy) > 1e-6:
+    # the XN bus is the XP bus turned half a turn about the array's centre (the A and B
+    # columns are mirror images), so that the half-turned wiring serves both
+    if any(abs(xp_bus[k] + xn_bus[(k + 2) % 4] - 2 * (cx, cy)[k % 2]) > 1e-6 for k in range(4)):
         raise ValueError("input_chopper: the array's XP and XN buses are not placed about its centre")
     fbp, fbn = caps.port('FBP').box, caps.port('FBN').box
     x_fbp, x_fbn = (fbp[0] + fbp[2]) / 2, (fbn[0] + fbn[2]) / 2

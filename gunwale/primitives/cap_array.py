@@ -44,7 +44,13 @@ TM2_BUS_W = 2.4
 
 
 def common_centroid(n, rows):
-    """Column groups for two capacitors of n units each in `rows` rows: 'ABBA' repeated.
+    """Column groups for two capacitors of n units each in `rows` rows: groups of four
+    columns, 'ABBA' and 'BAAB' in turn. Either way each capacitor's centroid is the
+    array's; alternating the groups also makes B the mirror image of A about the
+    vertical axis wherever the columns are a multiple of 8 (ABBA BAAB ... : the end
+    columns are one A and one B), so both capacitors have as many units at the array's
+    edge and top-plate buses of one length. 'ABBA' repeated gave A both end columns
+    and 10.7 fF more at XP than at XN in input_caps.
 
     Returns the list of column labels, left to right."""
     if rows < 1 or (2 * n) % rows:
@@ -53,7 +59,8 @@ def common_centroid(n, rows):
     if cols % 4:
         raise ValueError(f"rows: got {rows!r}; 2 n / rows = {cols} columns, which must be a "
                          f"multiple of 4 for the A B B A pattern")
-    return [('A', 'B', 'B', 'A')[i % 4] for i in range(cols)]
+    return [(('A', 'B', 'B', 'A'), ('B', 'A', 'A', 'B'))[(i // 4) % 2][i % 4]
+            for i in range(cols)]
 
 
 def binary(bits, rows):

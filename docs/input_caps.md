@@ -5,8 +5,10 @@
 `XP XN VGP VGN FBP FBN VSS`, each labelled on metal in the top cell.
 
 - C_in, P and N: 64 cap_cmim units of 10.2 um each, in one common-centroid
-  array of columns A B B A (16 columns, 8 rows), so a linear gradient in either
-  direction cancels between the two sides; top plates (TopMetal1) on the
+  array of columns A B B A B A A B A B B A B A A B (16 columns, 8 rows), so a
+  linear gradient in either direction cancels between the two sides, and the B
+  columns are the mirror image of the A columns about the vertical axis (one end
+  column each, top-plate buses of one length); top plates (TopMetal1) on the
   chopped input side XP / XN, through TopVia2 risers to TopMetal2 buses; bottom
   plates (Metal5) on the virtual grounds VGP / VGN, through column strips and
   Metal4 buses (architecture, section 3.2).
@@ -60,9 +62,16 @@ Same run (`signoff run signoff/bridge_input.toml`, commit b0b8b5d):
 - C_in against a hand calculation (`tests/test_caps_bench.py`): 64 x (1.5 fF/um2
   x 104.04 um2 + 40 aF/um x 40.8 um) = 10.092 pF; extracted 10.190 pF at tt,
   +0.97 %, the extracted wiring in parallel.
-- C_p at XP and XN differ by 10.6 fF (124.6 against 113.9 fF). The cause is not
-  traced yet: the C_in units are placed common-centroid, but the wiring of the
-  two sides is not a mirror image (the buses run at opposite edges, and the C_fb
-  units and their exits sit above and below different columns). Against the
-  1.2 pF of C_p that row 4 counts with the switches, C_pf and CDAC2 it is a 1 %
-  imbalance; it stays open until the C_pf path is drawn and row 4 measures it.
+- C_p at XP and XN differed by 10.6 fF (124.6 against 113.9 fF, the table above)
+  with the columns A B B A repeated. Traced on Magic's extraction of the cell
+  (`signoff extract signoff/bridge_input.toml input_caps`, the capacitors summed
+  by the net at their other end): XP carried 88.3 fF to VSS against XN's 77.5,
+  since A took both end columns, beside the dummy ring, and the XP bus ran the
+  whole width; the rest (XP to XN 31.9 fF, to the other virtual ground 4.2 and
+  4.4 fF) was alike. `common_centroid` now turns every other group of four
+  (A B B A, B A A B), which makes B the mirror image of A: both sides carry 82.9
+  fF to VSS, and C_p reads 132.38 fF at XP and at XN at every corner (`signoff
+  sim signoff/bridge_input.toml caps --samples 0`, the tree of commit 50f8fa9 with
+  the new columns; the same command on 50f8fa9 itself read 124.57 / 113.93 fF at
+  tt). The cost: one A-B column boundary more in each group of eight, so XP to
+  XN rises from 31.9 to 43.8 fF; C_in and the ratios move by under 0.01 %.

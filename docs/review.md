@@ -108,10 +108,12 @@ here.
   nmos cell's isolbox as `IN $19 VSS` against the schematic's `IN IN VSS`
   (`run_lvs.py --run_mode=deep` on `lib_hv_switch_nmos`); `docs/hv_switch.md`.
 
-- C_p of input_caps differs between the sides: 124.6 fF at XP, 113.9 fF at XN
-  (`signoff run signoff/bridge_input.toml`, commit b0b8b5d, every corner). The
-  cause is not traced; `docs/input_caps.md` carries it until row 4 measures the
-  drawn C_pf path.
+- C_p of input_caps differed between the sides: 124.6 fF at XP, 113.9 fF at XN
+  (`signoff run signoff/bridge_input.toml`, commit b0b8b5d, every corner). Traced:
+  the A B B A columns gave A (XP) both end columns and the full-width bus, 10.8 fF
+  more to VSS. The columns now alternate A B B A and B A A B, B the mirror image
+  of A: 132.38 fF on both sides at every corner (`docs/input_caps.md`); XP to XN
+  coupling rises from 31.9 to 43.8 fF. `tests/test_cap_array.py` holds the mirror.
 - The study's schematic and the extracted switch disagree on the faulted boot
   ratio (1,051 against 921 ohm at ss_cold): the kit's hv models add overlap and
   fringe capacitance only when `pre_layout=1`. Signoff judges the extracted
