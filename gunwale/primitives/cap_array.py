@@ -2,8 +2,9 @@
 
 Patterns (assignment of units to capacitors, pure functions, tested alone):
 - common_centroid: two capacitors A and B of n units each in columns
-  A B B A | A B B A ..., so both centroids sit at the array's centre and a
-  linear gradient in either direction cancels;
+  A B B A | B A A B | A B B A ..., so both centroids sit at the array's centre,
+  a linear gradient in either direction cancels, and (16, 24, ... columns) B is
+  the mirror image of A;
 - binary: capacitors of 2**k units (k = bits-1 .. 0) spread over the rows in
   mirrored pairs about the centre (the CDAC's; drawn with the CDAC).
 
@@ -58,7 +59,7 @@ def common_centroid(n, rows):
     cols = 2 * n // rows
     if cols % 4:
         raise ValueError(f"rows: got {rows!r}; 2 n / rows = {cols} columns, which must be a "
-                         f"multiple of 4 for the A B B A pattern")
+                         f"multiple of 4 for the A B B A / B A A B pattern")
     return [(('A', 'B', 'B', 'A'), ('B', 'A', 'A', 'B'))[(i // 4) % 2][i % 4]
             for i in range(cols)]
 
