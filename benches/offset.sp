@@ -13,7 +13,8 @@ input_chopper residual offset bench: closed loop, bridge offset +-100 mV compens
 * R4 (tolerances), R9 (signed), R13 (V_comp and G measured in the run), R14
 * (run time), R15 (the gate read from the generator), P2 (bridge offset at 125 C).
 
-Xdut inp inn vgp vgn vop von ph1 ph2 vdd 0 input_chopper
+* CH_pf's inputs on the amplifier's outputs, as the block joins them: C_pf live
+Xdut inp inn vgp vgn vop von ph1 ph2 vdd 0 vop von input_chopper
 
 * Start state of the three-level drives of both switch cells (docs/hv_switch.md,
 * "The three-level boot drive"; benches/ron.sp): pump nodes and boot plates at

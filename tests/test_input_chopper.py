@@ -21,7 +21,7 @@ import pytest
 from gunwale import isoextract
 from gunwale.isoextract import IsoError
 
-PORTS = 'INP INN VGP VGN VOP VON PH1 PH2 VDD VSS'
+PORTS = 'INP INN VGP VGN VOP VON PH1 PH2 VDD VSS VOP_PF VON_PF'
 HV_SWITCH = Path('netlists/hv_switch.spice')
 
 
@@ -104,13 +104,21 @@ def test_the_spice_holds_c_in_c_fb_and_the_feedback_chopper(built):
     assert dev['XCINN'] == ['XN', 'VGN', 'cap_cmim', 'w=10.2u', 'l=10.2u', 'm=64']
     assert dev['XCFBP'] == ['VGP', 'FBP', 'cap_cmim', 'w=8.13u', 'l=8.13u']
     assert dev['XCFBN'] == ['VGN', 'FBN', 'cap_cmim', 'w=8.13u', 'l=8.13u']
-    assert sum(1 for k, w in dev.items() if k.startswith('XCD') and w[:2] == ['VSS', 'VSS']) == 50
-    # CH_fb: PH1 joins VON to FBP and VOP to FBN, PH2 crosses them; bodies on VSS and VDD
+    # C_pf: top plate on XP (XN), bottom plate on PFP (PFN), which CH_pf drives
+    assert dev['XCPFP'] == ['XP', 'PFP', 'cap_cmim', 'w=7.5u', 'l=7.5u']
+    assert dev['XCPFN'] == ['XN', 'PFN', 'cap_cmim', 'w=7.5u', 'l=7.5u']
+    assert sum(1 for k, w in dev.items() if k.startswith('XCD') and w[:2] == ['VSS', 'VSS']) == 48
+    # CH_fb: PH1 joins VON to FBP and VOP to FBN, PH2 crosses them; bodies on VSS and VDD.
+    # CH_pf: PH1 joins VOP_PF to PFP and VON_PF to PFN, PH2 crosses them (PFP follows XP)
     want = {
         'FBPN': ('VON', 'VOP', 'PH1', 'PH2', 'FBP', 'VSS', 'sg13_lv_nmos', 'w=0.5u'),
         'FBPP': ('VON', 'VOP', 'PH1B', 'PH2B', 'FBP', 'VDD', 'sg13_lv_pmos', 'w=1u'),
         'FBNN': ('VOP', 'VON', 'PH1', 'PH2', 'FBN', 'VSS', 'sg13_lv_nmos', 'w=0.5u'),
         'FBNP': ('VOP', 'VON', 'PH1B', 'PH2B', 'FBN', 'VDD', 'sg13_lv_pmos', 'w=1u'),
+        'PFPN': ('VOP_PF', 'VON_PF', 'PH1', 'PH2', 'PFP', 'VSS', 'sg13_lv_nmos', 'w=0.5u'),
+        'PFPP': ('VOP_PF', 'VON_PF', 'PH1B', 'PH2B', 'PFP', 'VDD', 'sg13_lv_pmos', 'w=1u'),
+        'PFNN': ('VON_PF', 'VOP_PF', 'PH1', 'PH2', 'PFN', 'VSS', 'sg13_lv_nmos', 'w=0.5u'),
+        'PFNP': ('VON_PF', 'VOP_PF', 'PH1B', 'PH2B', 'PFN', 'VDD', 'sg13_lv_pmos', 'w=1u'),
     }
     for pre, (da, db_, ga, gb, s, b, model, w) in want.items():
         mine = {k: v for k, v in dev.items() if k.startswith(f"X{pre}_")}

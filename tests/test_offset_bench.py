@@ -14,10 +14,9 @@ capacitors, a fraction of a second a run), each figure against its hand value:
   - 22 Mohm across the bridge outputs: i_dc_na = V_off / (22 Mohm + 3.7 kohm) and
     vos moved by -3.7 kohm x i_dc, each sign;
   - the case with the model's offset removed by chopping reads under 15 uV.
-On the schematic stand-in (tests/cases/input_chopper_standin.spice, the kit's
-devices, the recipe of the issue), one run at tt and its rerun ten times tighter
-agree within 5 uV (R4); the stand-in is held to its recipe from the committed
-netlists. Then the post script alone: the worse of two unequal values in both
+On the cell's own schematic (netlists/input_chopper.spice, the kit's devices, C_pf
+and CH_pf included), one run at tt and its rerun ten times tighter agree within
+5 uV (R4). Then the post script alone: the worse of two unequal values in both
 orders, and a missing or garbled log or waveform, which fail.
 A missing ngspice, openvaf, PDK_ROOT or clock library fails, never skips.
 """
@@ -39,7 +38,7 @@ DECK = ROOT / "benches" / "offset.sp"
 STIMULUS = ROOT / "benches" / "offset_stimulus.inc"
 CASES = ROOT / "tests" / "cases"
 PLAIN = CASES / "input_chopper_plain.spice"
-STANDIN = CASES / "input_chopper_standin.spice"
+SCHEMATIC = ROOT / "netlists" / "input_chopper.spice"
 CLOCKGEN = ROOT / "build" / "clockgen" / "clockgen.so"
 OPTIONS = ".options reltol=1e-5 abstol=1e-10 vntol=1e-5 chgtol=1e-18 method=gear"
 TIGHT = ".options reltol=1e-6 abstol=1e-11 vntol=1e-6 chgtol=1e-19 method=gear"
@@ -191,26 +190,20 @@ def test_dc_load_reads_as_current_and_offset(plain):
     assert f["vos_neg_uv"] - base["vos_neg_uv"] == pytest.approx(R_DIFF * i_na * 1e-3, abs=1)
 
 
-# --- the schematic stand-in: R4 --------------------------------------------------
-
-def test_standin_holds_to_its_recipe():
-    sys.path.insert(0, str(CASES))
-    try:
-        import input_chopper_standin
-    finally:
-        sys.path.pop(0)
-    assert STANDIN.read_text() == input_chopper_standin.standin(ROOT)
-
+# --- the cell's schematic: R4 ----------------------------------------------------
 
 def test_ten_times_tighter_agrees(tmp_path, osdi):
-    """R4: one point of the deck (the schematic stand-in at tt) rerun with every
+    """R4: one point of the deck (the cell's schematic at tt) rerun with every
     tolerance ten times tighter agrees within 5 uV, a tenth of the limit."""
     assert STIMULUS.read_text().count(OPTIONS) == 1
-    f, cpu, _ = run_bench(tmp_path / "deck", STANDIN, osdi)
-    t, cpu_t, _ = run_bench(tmp_path / "tight", STANDIN, osdi, [(OPTIONS, TIGHT)])
+    f, cpu, _ = run_bench(tmp_path / "deck", SCHEMATIC, osdi)
+    t, cpu_t, _ = run_bench(tmp_path / "tight", SCHEMATIC, osdi, [(OPTIONS, TIGHT)])
     print(f"deck {f}\ntight {t}\nCPU {cpu:.1f} s and {cpu_t:.1f} s")
-    for name in ("vos_pos_uv", "vos_neg_uv", "vos_ungated_uv"):
+    for name in ("vos_pos_uv", "vos_neg_uv"):
         assert abs(f[name] - t[name]) < 5, name
+    # the ungated figure is the worse of two offsets that are nearly equal and opposite
+    # (the residual is odd in the bridge offset), so its sign may flip between the runs
+    assert abs(abs(f["vos_ungated_uv"]) - abs(t["vos_ungated_uv"])) < 5
     assert t["gain"] == pytest.approx(f["gain"], rel=1e-4)
 
 

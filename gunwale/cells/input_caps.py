@@ -21,38 +21,49 @@ from ..primitives.routes import shielded_route
 from .. import units
 
 PORTS = ['XP', 'XN', 'VGP', 'VGN', 'FBP', 'FBN', 'VSS']
+PF_PORTS = ['PFP', 'PFN']
 
 
-def input_caps(n=64, side='10.2u', fb_side='8.13u', rows=8, layout=None):
+def input_caps(n=64, side='10.2u', fb_side='8.13u', rows=8, pf_side=None, layout=None):
+    """The C_in and C_fb pairs; with pf_side, also C_pf of each side (input_chopper's):
+    a unit of that side from XP (XN) to the port PFP (PFN), which CH_pf drives."""
     a, rows = check_args('cap_cmim', n, 'common_centroid', 1, side, rows)
     f = round(units.si(fb_side, 'fb_side', 5e-6, a * 1e-6) * 1e6, 6)
+    pf = None if pf_side is None else round(units.si(pf_side, 'pf_side', 5e-6, a * 1e-6) * 1e6, 6)
     name = (f"input_caps_n{n}_r{rows}_s{f'{a:g}'.replace('.', 'p')}"
-            f"_f{f'{f:g}'.replace('.', 'p')}")
+            f"_f{f'{f:g}'.replace('.', 'p')}" + ('' if pf is None else f"_p{f'{pf:g}'.replace('.', 'p')}"))
     return cached(('input_caps', name, id(layout)),
-                  lambda: _build(name, n, a, f, rows, layout or new_layout()))
+                  lambda: _build(name, n, a, f, rows, layout or new_layout(), pf))
 
 
-def spice(name, n, a, f, dummies):
+def spice(name, n, a, f, dummies, pf=None):
+    ports = PORTS + (PF_PORTS if pf else [])
     return '\n'.join([
-        f".subckt {name} {' '.join(PORTS)}",
+        f".subckt {name} {' '.join(ports)}",
         "* C_in: n units each, top plate (first terminal) on the input side",
         f"XCINP XP VGP cap_cmim w={a:g}u l={a:g}u m={n}",
         f"XCINN XN VGN cap_cmim w={a:g}u l={a:g}u m={n}",
         "* C_fb: top plate on the virtual ground, bottom plate on the feedback side",
         f"XCFBP VGP FBP cap_cmim w={f:g}u l={f:g}u",
         f"XCFBN VGN FBN cap_cmim w={f:g}u l={f:g}u",
+        *([] if not pf else [
+            "* C_pf: top plate on the input side, bottom plate on the side CH_pf drives",
+            f"XCPFP XP PFP cap_cmim w={pf:g}u l={pf:g}u",
+            f"XCPFN XN PFN cap_cmim w={pf:g}u l={pf:g}u"]),
         *dummy_lines(dummies, a),
         ".ends"]) + '\n'
 
 
-def _build(name, n, a, f, rows, ly):
+def _build(name, n, a, f, rows, ly, pf=None):
     top = ly.create_cell(name)
     ring_w, margin = 0.6, 1.5
-    geo = draw_pair(top, n, a, rows, 1, 0.0, 0.0, feedback=f)
+    geo = draw_pair(top, n, a, rows, 1, 0.0, 0.0, feedback=f, drive=pf)
     ex = geo['extent']
     fa, fb = geo['fb']['FA'], geo['fb']['FB']
-    y1 = min(ex[1], fb[1]) - margin
-    y2 = max(ex[3], fa[3]) + margin
+    exits_top = [fa] + ([geo['fb']['PA']] if pf else [])
+    exits_bot = [fb] + ([geo['fb']['PB']] if pf else [])
+    y1 = min([ex[1]] + [e[1] for e in exits_bot]) - margin
+    y2 = max([ex[3]] + [e[3] for e in exits_top]) + margin
     route = 10.0                                   # length of each shielded route outside the frame
     fx1, fy1, fx2, fy2 = geo['frame']
     x1 = min(ex[0], fx1 - route) - margin
@@ -75,7 +86,12 @@ def _build(name, n, a, f, rows, ly):
     label_port(top, ports, 'VGN', 'Metal4', x2 - 1.0, sig_b[1], x2, sig_b[3])
     label_port(top, ports, 'FBP', 'Metal4', fa[0], fa[3] - 1.0, fa[2], fa[3])
     label_port(top, ports, 'FBN', 'Metal4', fb[0], fb[1], fb[2], fb[1] + 1.0)
+    if pf:
+        pa, pb = geo['fb']['PA'], geo['fb']['PB']
+        label_port(top, ports, 'PFP', 'Metal4', pa[0], pa[3] - 1.0, pa[2], pa[3])
+        label_port(top, ports, 'PFN', 'Metal4', pb[0], pb[1], pb[2], pb[1] + 1.0)
     label_port(top, ports, 'VSS', 'Metal1', (rx1 + rx2) / 2 - 1, ry1, (rx1 + rx2) / 2 + 1, ry1 + ring_w)
-    ports.sort(key=lambda p: PORTS.index(p.name))
+    order = PORTS + PF_PORTS
+    ports.sort(key=lambda p: order.index(p.name))
     top.shapes(layer(ly, 'prBoundary')).insert(box(rx1, ry1, rx2, ry2))
-    return Cell(name, top, spice(name, n, a, f, geo['dummies']), ports)
+    return Cell(name, top, spice(name, n, a, f, geo['dummies'], pf), ports)

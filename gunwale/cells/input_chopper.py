@@ -61,10 +61,10 @@ from ..primitives import via_stack, contact_row
 from ..primitives.routes import shielded_route, SHIELD_W
 from . import gap_logic as gl
 
-PORTS = ['INP', 'INN', 'VGP', 'VGN', 'VOP', 'VON', 'PH1', 'PH2', 'VDD', 'VSS']
+PORTS = ['INP', 'INN', 'VGP', 'VGN', 'VOP', 'VON', 'PH1', 'PH2', 'VDD', 'VSS', 'VOP_PF', 'VON_PF']
 # the parts, as the block draws them (scripts/tile.py)
 SWITCH = dict(dev='sg13_hv_nmos', w='20u', l=None, boot_cap='cmim:12x12', ring='ptap')
-CAPS = dict(n=64, side='10.2u', fb_side='8.13u', rows=8)
+CAPS = dict(n=64, side='10.2u', fb_side='8.13u', rows=8, pf_side='7.5u')
 TG = {'n': dict(dev='sg13_lv_nmos', w='0.5u', l='0.13u', nf=2, pattern='interdigitated', dummies=1),
       'p': dict(dev='sg13_lv_pmos', w='1u', l='0.13u', nf=2, pattern='interdigitated', dummies=1)}
 INV_WN, INV_WP, INV_L = 1.0, 2.0, 0.13
@@ -102,7 +102,7 @@ def cell_name():
     cw, _ = units.mim_size(SWITCH['boot_cap'])
     return (f"input_chopper_hvn{_n(w)}_cmim{_n(cw)}_cin{CAPS['n']}_s{_n(float(CAPS['side'][:-1]))}"
             f"_f{_n(float(CAPS['fb_side'][:-1]))}_tgn{_n(float(TG['n']['w'][:-1]))}"
-            f"_tgp{_n(float(TG['p']['w'][:-1]))}")
+            f"_tgp{_n(float(TG['p']['w'][:-1]))}_pf{_n(float(CAPS['pf_side'][:-1]))}")
 
 
 def input_chopper(layout=None):
@@ -182,7 +182,7 @@ def spice(name, sw, caps, pn, pp):
         nets = {p: SW_NETS[side].get(p, p) for p in SW_PORTS}
         lines += [_turned(ln) for ln in expand(sw.spice, f"{side}_", nets, f"{side}_", f"Xsw_{side.lower()}")]
     lines.append(f"* C_in and C_fb: {caps.name}, flat")
-    lines += expand(caps.spice, '', {p: p for p in ('XP', 'XN', 'VGP', 'VGN', 'FBP', 'FBN', 'VSS')},
+    lines += expand(caps.spice, '', {p: p for p in ('XP', 'XN', 'VGP', 'VGN', 'FBP', 'FBN', 'VSS', 'PFP', 'PFN')},
                     tag='input_caps')
     lines.append("* CH_fb: PH1 joins VON to FBP and VOP to FBN, PH2 crosses them; each side an nmos"
                  " pair (A PH1, B PH2) and a pmos pair (A PH1B, B PH2B) on FBx")
@@ -191,6 +191,13 @@ def spice(name, sw, caps, pn, pp):
             nets = {'DA': da, 'DB': db, 'GA': ga, 'GB': gb, 'S': fb, 'B': bulk}
             lines += expand(pair_cell.spice, f"{fb}{kind}_", nets,
                             tag=f"{fb} {'nmos' if kind == 'N' else 'pmos'} pair {pair_cell.name}")
+    lines.append("* CH_pf: PH1 joins VOP_PF to PFP and VON_PF to PFN, PH2 crosses them (PFP follows XP's"
+                 " sign); each side an nmos pair (A PH1, B PH2) and a pmos pair (A PH1B, B PH2B) on PFx")
+    for pf, (da, db) in (('PFP', ('VOP_PF', 'VON_PF')), ('PFN', ('VON_PF', 'VOP_PF'))):
+        for kind, pair_cell, ga, gb, bulk in (('N', pn, 'PH1', 'PH2', 'VSS'), ('P', pp, 'PH1B', 'PH2B', 'VDD')):
+            nets = {'DA': da, 'DB': db, 'GA': ga, 'GB': gb, 'S': pf, 'B': bulk}
+            lines += expand(pair_cell.spice, f"{pf}{kind}_", nets,
+                            tag=f"{pf} {'nmos' if kind == 'N' else 'pmos'} pair {pair_cell.name}")
     lines += ["* the inverters of the pmos gates",
               f"XINV1N PH1B PH1 VSS VSS sg13_lv_nmos w={INV_WN:g}u l={INV_L:g}u ng=1",
               f"XINV1P PH1B PH1 VDD VDD sg13_lv_pmos w={INV_WP:g}u l={INV_L:g}u ng=1",
@@ -338,6 +345,11 @@ def _build(name, ly):
         raise ValueError("input_chopper: the array's XP and XN buses are not placed about its centre")
     fbp, fbn = caps.port('FBP').box, caps.port('FBN').box
     x_fbp, x_fbn = (fbp[0] + fbp[2]) / 2, (fbn[0] + fbn[2]) / 2
+    pfp, pfn = caps.port('PFP').box, caps.port('PFN').box
+    x_pfp, x_pfn = (pfp[0] + pfp[2]) / 2, (pfn[0] + pfn[2]) / 2
+    if abs((x_pfn - x_pfp) - (x_fbn - x_fbp)) > 1e-6:
+        raise ValueError("input_chopper: C_pf's exits are not shifted as C_fb's, so CH_pf's halves "
+                         "cannot be placed as CH_fb's")
     vgp, vgn = caps.port('VGP').box, caps.port('VGN').box
     _, _, sw_w, sw_h = _prb(sw.layout)
     xc_sw = sw_w / 2
@@ -368,6 +380,11 @@ def _build(name, ly):
     y_da, y_db, y_s = (y_pr - ny1 + pn.port(k).box[1] + TRACK / 2 for k in ('DA', 'DB', 'S'))
     y_vdd = y_pr + (ny2 - ny1) + 0.6 + 0.3             # VDD bus centre (0.6 wide)
     y_ring = y_vdd + 0.3 + 1.0                         # outer ring's inner edge, top
+    # CH_pf's halves in the same row, over C_pf's exits, right of CH_fb's inverter
+    x_n2 = x_pfp - 1.0 - n_w
+    x_p2 = x_pfp + 1.0
+    if x_n2 < x_inv + ip['W'] + 2.0:
+        raise ValueError("input_chopper: CH_pf's nmos pair would overlap CH_fb's inverter")
     t_top = pya.DTrans()
     t_bot = pya.DTrans(pya.DTrans.M0, pya.DVector(x_fbn - x_fbp, 2 * cy))
     for t in (t_top, t_bot):
@@ -375,6 +392,8 @@ def _build(name, ly):
         h.place(pn.layout, pya.DTrans(pya.DVector(x_n - nx1, y_pr - ny1)))
         h.place(pp.layout, pya.DTrans(pya.DVector(x_p - px1, y_pr - dp - py1)))
         h.place(inv, pya.DTrans(pya.DVector(x_inv, y_pr)))
+        h.place(pn.layout, pya.DTrans(pya.DVector(x_n2 - nx1, y_pr - ny1)))
+        h.place(pp.layout, pya.DTrans(pya.DVector(x_p2 - px1, y_pr - dp - py1)))
 
     # the parts' texts, before the cell is flattened and they are wiped
     texts = []
@@ -415,8 +434,10 @@ def _build(name, ly):
     xl.append(xl[5] - PITCH - 0.1)                             # VDD, 0.6 wide
     x_r0 = 2 * cx - dx + CH_EDGE                               # right channel: PH1 / PH2
     x_r1 = x_r0 + PITCH + 0.1                                  # VDD
+    x_r2 = x_r1 + PITCH + 0.1                                  # CH_pf's DA-level (VOP_PF on top)
+    x_r3 = x_r2 + PITCH                                        # CH_pf's DB-level (VON_PF on top)
     ox1 = xl[6] - 0.3 - EDGE_GAP - RING_W                      # outer ring, outer edges
-    ox2 = x_r1 + 0.3 + EDGE_GAP + RING_W
+    ox2 = x_r3 + TRACK / 2 + EDGE_GAP + RING_W
     oy2 = y_ring + RING_W
     oy1 = 2 * cy - oy2
     d.rect('TopMetal1', x_in - TM / 2, y_inx - STACK / 2, x_in + TM / 2, oy2)          # INP to the top
@@ -474,6 +495,41 @@ def _build(name, ly):
             h.via('Via1', x1 + 0.3, y_vdd)
         h.text('Metal2', 'PH1B' if half_name == 'top' else 'PH2B', xo, bus_y[inv_out])
 
+    # --- CH_pf halves: S onto C_pf's exit, DA and DB out to the right channel -------
+    for half_name, t, sx in (('top', t_top, 0.0), ('bot', t_bot, x_fbn - x_fbp)):
+        h = _Draw(top, t)
+        xs_n = lambda b: x_n2 - nx1 + b  # noqa: E731
+        xs_p = lambda b: x_p2 - px1 + b  # noqa: E731
+        h.rect('Metal2', xs_n(n_port('DB').box[2]) - 0.1, y_s - TRACK / 2, xs_p(p_port('S').box[0]) + 0.1,
+               y_s + TRACK / 2)
+        h.stack('Metal2', 'Metal4', x_pfp - 0.2, y_s - TRACK / 2, x_pfp + 0.2, y_s + TRACK / 2)
+        h.rect('Metal4', x_pfp - 0.3, pfp[1] + 0.1, x_pfp + 0.3, y_s + TRACK / 2)
+        # DA and DB through both pairs, on Metal2 to short of the VDD line, over it on Metal3
+        x_hop = x_r1 - 0.3 - 0.6 - sx
+        for y, x_line in ((y_da, x_r2 - sx), (y_db, x_r3 - sx)):
+            h.rect('Metal2', xs_n(n_port('DA').box[0]) - 0.1, y - TRACK / 2, x_hop + TRACK / 2, y + TRACK / 2)
+            h.via('Via2', x_hop, y)
+            h.rect('Metal3', x_hop - 0.2, y - 0.2, x_line + 0.2, y + 0.2)
+            h.via('Via2', x_line, y)
+        g_n = {k: y_pr + (n_port(k).box[1] + n_port(k).box[3]) / 2 - ny1 for k in ('GA', 'GB')}
+        g_p = {k: y_pr - dp + (p_port(k).box[1] + p_port(k).box[3]) / 2 - py1 for k in ('GA', 'GB')}
+        xs = {0: xs_n(n_port('GA').box[0]) + 0.3, 1: xs_n(n_port('GB').box[2]) - 0.3,
+              2: xs_p(p_port('GA').box[0]) + 0.3, 3: xs_p(p_port('GB').box[2]) - 0.3}
+        drop(h, xs[0], g_n['GA'], bus_y[0])
+        drop(h, xs[1], g_n['GB'], bus_y[1])
+        drop(h, xs[2], g_p['GA'], bus_y[2])
+        drop(h, xs[3], g_p['GB'], bus_y[3])
+        for k, x in xs.items():
+            reach[half_name][k] = max(reach[half_name][k], h.point(x, 0)[0])
+        # rings: the nmos pair's (VSS) to the array's ring and the outer ring, the pmos
+        # pair's (VDD) up to the VDD bus
+        xm = x_n2 + n_w / 2
+        h.rect('Metal1', xm - 0.3, y0 - 0.3, xm + 0.3, y_pr + 0.3)
+        h.rect('Metal1', xm - 0.3, y_pr + (ny2 - ny1) - 0.3, xm + 0.3, y_ring + 0.3)
+        x1 = x_p2 + p_w / 2 - 0.3
+        h.rect('Metal1', x1, y_pr - dp + (py2 - py1) - 0.3, x1 + 0.6, y_vdd + 0.3)
+        h.via('Via1', x1 + 0.3, y_vdd)
+
     # --- buses (Metal2), top and bottom, nested with the channels' lines -----------
     nets_top = ['PH1', 'PH2', 'PH1B', 'PH2B', 'VON', 'VOP', 'VDD']
     nets_bot = ['PH1', 'PH2', 'PH1B', 'PH2B', 'VOP', 'VON', 'VDD']
@@ -510,6 +566,21 @@ def _build(name, ly):
     d.via('Via2', xl[5], yb)
     d.via('Via2', xl[4], yc)
     d.rect('Metal2', xl[4] - w2, y_bot[4] - w2, xl[4] + w2, yc + w2)
+
+    # the right channel's CH_pf lines: the left channel's VON / VOP pair turned half a
+    # turn (x_r2 inner, x_r3 outer): VOP_PF on x_r2 above its swap and on x_r3 below,
+    # VON_PF the other way, so that each reaches its tracks of both halves
+    hr = _Draw(top, half)
+    x4, x5 = 2 * cx - x_r2, 2 * cx - x_r3
+    hr.rect('Metal2', x4 - w2, ya - w2, x4 + w2, y_top[4] + w2)
+    hr.rect('Metal2', x5 - w2, ya - w2, x4 + w2, ya + w2)
+    hr.rect('Metal2', x5 - w2, y_bot[5] - w2, x5 + w2, ya + w2)
+    hr.rect('Metal2', x5 - w2, yb - w2, x5 + w2, y_top[5] + w2)
+    hr.rect('Metal3', x5 - w2, yc - w2, x5 + w2, yb + w2)
+    hr.rect('Metal3', x5 - w2, yc - w2, x4 + w2, yc + w2)
+    hr.via('Via2', x5, yb)
+    hr.via('Via2', x4, yc)
+    hr.rect('Metal2', x4 - w2, y_bot[4] - w2, x4 + w2, yc + w2)
 
     # Xsw_p's clocks and VDD from the left channel; Xsw_n's from the right one
     ph1_pin = pya.DBox(*sw.port('PH1').box).transformed(t_p)
@@ -560,6 +631,12 @@ def _build(name, ly):
         d.stack('Metal2', 'Metal4', x - hw, y - w2, x + hw, y + w2)
         d.rect('Metal4', ox1, y - w2, x + hw, y + w2)
         port_y[net] = y
+    # CH_pf's inputs to the right edge, the left stubs of VON and VOP turned half a turn
+    for k, (net, x) in enumerate((('VON_PF', x4), ('VOP_PF', x5))):
+        y = PORT_Y0 + 1.0 * k
+        hr.stack('Metal2', 'Metal4', x - w2, y - w2, x + w2, y + w2)
+        hr.rect('Metal4', 2 * cx - ox2, y - w2, x + w2, y + w2)
+        port_y[net] = 2 * cy - y
 
     # --- rings: the outer one, and the switches' joined to it ----------------------
     from ..primitives.rings import guard_ring
@@ -584,5 +661,8 @@ def _build(name, ly):
         y = port_y[net]
         label_port(top, ports, net, 'Metal4', *s(ox1, y - w2, ox1 + 1.0, y + w2))
     label_port(top, ports, 'VSS', 'Metal1', *s(ox1, cy - 1.0, ox1 + RING_W, cy + 1.0))
+    for net in ('VOP_PF', 'VON_PF'):
+        y = port_y[net]
+        label_port(top, ports, net, 'Metal4', *s(ox2 - 1.0, y - w2, ox2, y + w2))
     ports.sort(key=lambda p: PORTS.index(p.name))
     return Cell(name, top, spice(name, sw, caps, pn, pp), ports)

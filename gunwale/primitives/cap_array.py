@@ -145,12 +145,18 @@ def unit_cap_f(side_um):
     return side_um * side_um * CMIM_F_PER_UM2
 
 
-def draw_pair(cell, n, side, rows, dummies, x0, y0, feedback=None):
+def draw_pair(cell, n, side, rows, dummies, x0, y0, feedback=None, drive=None):
     """Draw the common-centroid pair with its dummy ring into `cell`, core corner near (x0, y0).
 
     feedback: None, or the side (um) of two more units that replace the dummies next
     to the middle of the top row (A's, 'FA') and of the bottom row (B's, 'FB'),
     top plate on the group's bottom-plate net, bottom plate on their own nets.
+    drive: None, or (with feedback) the side (um) of two more units, 'PA' in the top
+    row under an A column's riser and 'PB' in the bottom row under a B column's, top
+    plate on that riser (the group's top-plate net), bottom plate on their own nets
+    (C_pf of input_chopper). PA's column is the first A column past FA's but one whose
+    column shifted as FB is from FA is a B column, so that a part drawn over PA and
+    moved as FB's is from FA's lands over PB.
     Returns a dict of the geometry the caller wires to ports, and in 'dummies' the
     number of dummy units drawn (each a unit of the array's side, both plates on VSS)."""
     ly = cell.layout()
@@ -224,11 +230,22 @@ def draw_pair(cell, n, side, rows, dummies, x0, y0, feedback=None):
                 cb = min((c for c in range(nx) if cols[c] == 'B'), key=lambda c: abs(c - (nx - 1) / 2))
             fb_cols = {('top', ca): 'FA', ('bot', cb): 'FB'}
             del mid
+            if drive:
+                shift = cb - ca
+                cp = next((c for c in range(ca + 2, nx) if cols[c] == 'A' and 0 <= c + shift < nx
+                           and cols[c + shift] == 'B'), None)
+                if cp is None:
+                    raise ValueError("drive: no A column past FA's whose shifted column is a B column")
+                fb_cols[('top', cp)] = 'PA'
+                fb_cols[('bot', cp + shift)] = 'PB'
         ring = [(c, -1, 'bot') for c in range(-1, nx + 1)] + [(c, ny, 'top') for c in range(-1, nx + 1)]
         ring += [(-1, r, 'left') for r in range(ny)] + [(nx, r, 'right') for r in range(ny)]
         for c, r, where in ring:
             x, y = cx(c), cy(r)
             key = (where, c)
+            if key in fb_cols and fb_cols[key] in ('PA', 'PB'):
+                fb[fb_cols[key]] = _drive_unit(cell, ly, x, y, a, drive, where, rect, place)
+                continue
             if key in fb_cols:
                 fb[fb_cols[key]] = _feedback_unit(cell, ly, x, y, a, feedback, where, rect, place)
                 continue
@@ -310,6 +327,26 @@ def _feedback_unit(cell, ly, x, y, a, fside, where, rect, place):
     rect('TopMetal1', xm - 0.9, tv_c - s * 0.85, xm + 0.9, inner + s * (TM1_IN + 0.5))
     cut_array(cell, 'TopVia1', xm - 0.21, tv_c - 0.21, xm + 0.21, tv_c + 0.21, 0.42, 0.42, 0.0)
     # bottom plate: Via4 in its Metal5 margin on the outer side, Metal4 out past the frame
+    vy1, vy2 = (outer + 0.1, outer + 0.5) if s > 0 else (outer - 0.5, outer - 0.1)
+    cut_array(cell, 'Via4', xm - 1.0, vy1, xm + 1.0, vy2, 0.19, 0.29, 0.05)
+    ext = M5_OVER + 1.0 + FRAME_W + 6.0
+    m4 = (xm - 1.0, vy1 if s > 0 else outer - ext, xm + 1.0, outer + ext if s > 0 else vy2)
+    rect('Metal4', *m4)
+    return m4
+
+
+def _drive_unit(cell, ly, x, y, a, dside, where, rect, place):
+    """A driven unit of side dside centred in a dummy slot of the top or bottom row: its
+    top plate reaches the column's TopMetal2 riser, which passes over the slot, through
+    TopVia2 as the core units do; its bottom plate leaves on Metal4 to the outside as a
+    feedback unit's does. Returns the Metal4 box of its bottom-plate exit."""
+    u = pcell(ly, 'cap_cmim', w=f"{dside:g}u", l=f"{dside:g}u")
+    xs, ys = x + (a - dside) / 2, y + (a - dside) / 2
+    place(u, xs, ys)
+    xm, ym = x + a / 2, y + a / 2
+    cut_array(cell, 'TopVia2', xm - 0.45, ym - 0.45, xm + 0.45, ym + 0.45, 0.9, 1.06, 0.0)
+    s = 1 if where == 'top' else -1
+    outer = ys + dside if s > 0 else ys
     vy1, vy2 = (outer + 0.1, outer + 0.5) if s > 0 else (outer - 0.5, outer - 0.1)
     cut_array(cell, 'Via4', xm - 1.0, vy1, xm + 1.0, vy2, 0.19, 0.29, 0.05)
     ext = M5_OVER + 1.0 + FRAME_W + 6.0

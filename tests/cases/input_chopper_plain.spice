@@ -8,7 +8,9 @@
 * (1 Tohm here: none).
 * The nets that the bench's .ic lines name are tied to VSS by 1 Gohm, so that they exist;
 * nothing else touches them.
-.subckt input_chopper INP INN VGP VGN VOP VON PH1 PH2 VDD VSS
+* VOP_PF and VON_PF, CH_pf's inputs on the drawn cell, go nowhere here: this stand-in
+* has no C_pf, so the offset bench's arithmetic keeps its hand values.
+.subckt input_chopper INP INN VGP VGN VOP VON PH1 PH2 VDD VSS VOP_PF VON_PF
 .param rleak=1e12
 SIN1P INP XP PH1 VSS sw_plain_in
 SIN1N INN XN PH1 VSS sw_plain_in
