@@ -82,7 +82,7 @@ prints the rows of gate fingers of a pair or mirror (A, B, D for a dummy) and
     signoff/            the configuration, the locked specification and the pending list
     docs/               hv_switch.md (the switch study and cell), input_caps.md (C_in and C_fb),
                         primitives.md (the pairs' and mirrors' benches and hand calculation),
-                        input_chopper.md (CH_in, C_in, CH_fb in one cell; the offset bench),
+                        input_chopper.md (CH_in, C_in, CH_fb, C_pf, CH_pf in one cell; the offset bench),
                         benches.md (the closed loop, the model, the clock generator),
                         budget.md (run times), review.md (the review table)
     tests/              pytest; cases/ (inputs the project writes), fixtures/, faults/

@@ -16,6 +16,13 @@
   of the top row (P) and of the bottom row (N), so they see the array's
   surroundings; top plate on the virtual ground, bottom plate on FBP / FBN, the
   side the amplifier drives.
+- With `pf_side` (input_chopper's call, `pf_side='7.5u'`), C_pf of each side as
+  well: a unit of that side from XP (XN) to the port PFP (PFN), in the dummy place
+  of the top row under an A column's TopMetal2 riser (the first A column past C_fb's
+  whose column one to the left is a B column; column 11) and of the bottom row under
+  a B column's (column 10), top plate on the riser through TopVia2 as the core units,
+  bottom plate out on Metal4 as C_fb's; 48 dummies then. The library cell of this
+  page is drawn without it.
 - A ring of 50 dummy units, each top plate tied to its own bottom plate and all
   joined by a Metal5 frame to the p-tap ring (VSS) that holds the whole array;
   the netlist lists each as a cap_cmim, XCD1 to XCD50, both plates on VSS

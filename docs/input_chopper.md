@@ -1,8 +1,8 @@
 # input_chopper
 
-The chopped input of bridge_input (architecture, sections 2, 3.1 and 3.2): CH_in,
-C_in with C_fb, and CH_fb in one flat cell, role `input_chopper` in
-`scripts/tile.py`, drawn by `gunwale/cells/input_chopper.py`.
+The chopped input of bridge_input (architecture, sections 2, 3.1, 3.2 and 3.3):
+CH_in, C_in with C_fb and C_pf, CH_fb and CH_pf in one flat cell, role
+`input_chopper` in `scripts/tile.py`, drawn by `gunwale/cells/input_chopper.py`.
 
 | port | what | where |
 |---|---|---|
@@ -11,8 +11,9 @@ C_in with C_fb, and CH_fb in one flat cell, role `input_chopper` in
 | VOP, VON | amplifier outputs into CH_fb | Metal4, left edge |
 | PH1, PH2 | chop phases, 1.2 V logic | Metal4, left edge |
 | VDD, VSS | lv supply; VSS on the outer p-tap ring | Metal4, Metal1, left edge |
+| VOP_PF, VON_PF | CH_pf's inputs: the block joins them to VOP and VON; a bench holds them at VDD/2 for the input impedance without C_pf's drive (design review R6) | Metal4, right edge |
 
-Inner nets named on metal for probes: XP, XN, FBP, FBN, PH1B, PH2B, and each
+Inner nets named on metal for probes: XP, XN, FBP, FBN, PFP, PFN, PH1B, PH2B, and each
 switch's inner nets with a prefix, `P_` for Xsw_p and `N_` for Xsw_n (`P_GA`,
 `P_PA`, `N_RA`, ...). The flat SPICE (`netlists/input_chopper.spice`) uses the same
 names, so a deck that holds the cell as `xdut` starts the three-level drives with
@@ -24,13 +25,32 @@ names, so a deck that holds the cell as `xdut` starts the three-level drives wit
   boot_cap='cmim:12x12', ring='ptap')`, the block's switch (`docs/hv_switch.md`,
   "The three-level boot drive"). Xsw_p: IN = INP, OA = XP, OB = XN; Xsw_n: IN = INN,
   OA = XN, OB = XP. PH1 joins INP to XP and INN to XN; PH2 crosses them.
-- `input_caps(n=64, side='10.2u', fb_side='8.13u', rows=8)`: C_in 2 x 64 units,
-  C_fb 2 x 100 fF, 50 dummies (`docs/input_caps.md`).
+- `input_caps(n=64, side='10.2u', fb_side='8.13u', rows=8, pf_side='7.5u')`: C_in
+  2 x 64 units, C_fb 2 x 100 fF, C_pf 2 x 85.6 fF (a 7.5 um unit of the same
+  cap_cmim construction: 1.5 fF/um2 x 56.25 um2 and 40 aF/um of edge), 48 dummies
+  (`docs/input_caps.md`). Each C_pf takes a dummy place, the P one in the top row
+  under an A column's TopMetal2 riser (XP), joined to it by TopVia2 as the core
+  units are, the N one in the bottom row under a B column's riser (XN); its bottom
+  plate leaves on Metal4 to PFP (PFN), as C_fb's does to FBP (FBN).
 - CH_fb: PH1 joins VON to FBP and VOP to FBN, PH2 crosses them. Each side is one
   sg13_lv_nmos pair (A gate PH1, B gate PH2) and one sg13_lv_pmos pair (A gate PH1B,
   B gate PH2B), FBx their common S, drawn by `pair()`: 2 fingers each of
   0.5 um (nmos) and 1 um (pmos) by 0.13 um, interdigitated `D A B A B D`. Two lv
   inverters (nmos 1 um, pmos 2 um, 0.13 um) make PH1B and PH2B.
+- CH_pf: PH1 joins VOP_PF to PFP and VON_PF to PFN, PH2 crosses them, so that PFP
+  follows XP's sign: at each transition C_pf swings by the output's G V_in the way
+  XP does and returns G C_pf V_in of the (C_in + C_p) V_in that XP needs
+  (architecture, section 3.3: boost = (C_in + C_p) / (C_in + C_p - G C_pf)). Each
+  side is the same pair of transmission gates as CH_fb's, on the same four gate
+  buses.
+- Why C_pf = 0.85 C_fb: the positive feedback's loop gain at each transition is
+  beta = G C_pf / (C_in + C_p) = (C_pf / C_fb) C_in / (C_in + C_p), and the boost is
+  1 / (1 - beta): its margin to instability, 1 - beta, is the inverse of the boost.
+  C_pf / C_fb rests on a ratio of units of one construction (the kit's 1 %
+  / sqrt(area) per unit, 0.1 %), and C_p (switch junctions, wiring, C_pf's own
+  plate) moves with the corners by a few percent of itself, a few tenths of a
+  percent of C_in + C_p; so beta is known to about 1 %, and 0.85 leaves a margin of
+  about 0.2 at the C_p the zin bench measures (below), a boost near 5.
 
 Why a transmission gate, and why this small (`studies/ch_fb_ron.sh`, one closed
 side at VDD 1.08 V, output level 0.15 to 0.93 V, `studies/ch_fb_ron.out`):
@@ -57,8 +77,8 @@ side at VDD 1.08 V, output level 0.15 to 0.93 V, `studies/ch_fb_ron.out`):
 
 ## Floor plan
 
-499.36 x 184.53 um (outer ring 499.16 x 184.33 um, 92,147 um2 by signoff's
-area figure). In the array's frame:
+500.96 x 184.53 um (92,442 um2 by signoff's area figure; 499.36 x 184.53 um,
+92,147 um2, before C_pf and CH_pf). In the array's frame:
 
 - input_caps in the middle (265.4 x 152.9 um).
 - Xsw_p on its left, turned a quarter so that its switches face the array, half A
@@ -82,16 +102,29 @@ area figure). In the array's frame:
   PH1 inverter; the four gate buses between it and the array, VDD outside it. Below
   the array the FBN half, the FBP half mirrored about the horizontal axis and moved
   to FBN's exit, with the PH2 inverter.
+- In the same row, right of each inverter and over C_pf's exit, CH_pf's half: an
+  nmos pair and a pmos pair as CH_fb's, PFP's (PFN's) Metal4 onto S between them,
+  the gates on the same four buses; its DA and DB tracks run right on Metal2, over
+  the right channel's VDD line on Metal3, to two lines of their own. C_pf's N unit
+  sits one column left of the mirror image of the P unit's, as C_fb's does, so that
+  the FBN half and the PFN half are the FBP half and the PFP half moved alike.
 - Left of Xsw_p a channel of Metal2 lines from the top buses to the bottom ones
   (PH1, PH2, PH1B, PH2B, VON, VOP, VDD, nested; VON and VOP change places once), from
-  which the ports leave on Metal4; right of Xsw_n the lines of PH1, PH2 and VDD.
+  which the ports leave on Metal4; right of Xsw_n the lines of PH1, PH2 and VDD,
+  and VOP_PF and VON_PF (the left channel's VON and VOP lines turned half a turn,
+  changing places once), from which VOP_PF and VON_PF leave on Metal4 to the right
+  edge.
 - An outer p-tap ring on VSS; the switches' and the array's rings joined to it.
 - The nBuLay of the two switches lie 289.6 um apart, and no lv NWell lies within
   20 um of either; each switch keeps its own isolbox spacing, as signed off.
 
-Extracted wiring (`build/isoextract/input_chopper.spice`, against input_caps alone):
-XP 246.4 fF (+24.5), XN 238.8 fF (+26.7), VGP 295.1 fF (+41.6, the route to the
-edge), VGN 287.9 fF (+40.2), FBP and FBN 16.6 fF each.
+Extracted wiring (`build/isoextract/input_chopper.spice`, before C_pf, against
+input_caps alone): XP 246.4 fF (+24.5), XN 238.8 fF (+26.7), VGP 295.1 fF (+41.6,
+the route to the edge), VGN 287.9 fF (+40.2), FBP and FBN 16.6 fF each. With the
+array's columns now mirror images and C_pf drawn (`make tile`, commit 3e55a29), the
+wiring capacitors that touch each net sum to 154.2 fF at XP and at XN, 147.7 fF
+at VGP and at VGN and 15.9 fF at PFP and at PFN (a different sum from the figures
+before: each capacitor between two of these nets counts at both).
 
 ## Sign-off
 
@@ -103,9 +136,14 @@ edge), VGN 287.9 fF (+40.2), FBP and FBN 16.6 fF each.
   `make isolvs` (Magic and Netgen, the fourteen isolboxes' nets and sizes included)
   matches. The schematic lists each isolbox of the turned switches with l and w
   exchanged, as drawn; the kit's model takes only their product and sum.
-- pex: passes on the project's netlist, 1,929 fF of wiring.
+- pex: passes on the project's netlist, 2,156 fF of wiring (1,929 before C_pf).
 - lef, rebuilt: pass.
 - `make ringcheck`: 33 devices (16 in each switch, the array), no finding.
+- With C_pf and CH_pf (the same command, and `make isolvs`, `make ringcheck`):
+  drc, pex, lef and rebuilt pass; `make isolvs` matches with C_pf and CH_pf;
+  fault `cpf_open` (`tests/faults/cpf_open.patch`, each C_pf's TopVia2 left out of
+  the drawing only) makes `make isolvs` fail (Netgen: the top cell fails pin
+  matching, each C_pf's top plate on a net of its own in the extraction).
 
 Times on two cores: `make tile` 8.1 s for the whole block with both isoextracts;
 the isoextract of this cell 4.7 s.
