@@ -23,8 +23,10 @@
 *    common mode with the cell's own capacitance from VGP to VSS) leaves C_in a
 *    small step, which the solve below takes off. The charge of a step is the
 *    pin's charge integral (qinp, qinn) from one level's end to the next, taken
-*    as (up - down) / 2, so that a DC current (open switches at 125 C) cancels.
-*    With x the step of V(INP), g that of V(VGP) at the cell's pins, per side:
+*    as (up - down) / 2, so that a DC current (open switches at 125 C) cancels,
+*    less what a DC conductance at the pin carries while the step is up (i cp_t,
+*    i the step of the pin's current). With x the step of V(INP), g that of
+*    V(VGP) at the cell's pins, per side:
 *      q_A = C_p x_A + C_in (x_A - g_A),  q_B = C_p x_B + C_in (x_B - g_B)
 *    solved for C_p and C_in (the post script prints C_p; the deck sizes the
 *    stand-in from C_in);
@@ -220,6 +222,7 @@ Bpf_heldn von_pf pfcm I = V(von_pf, pfcm) * ({gtie} * V(held) + 1e-12)
 .csparam voff={voff}
 .csparam ccs={ccs}
 .csparam cq={cq}
+.csparam cp_t={(tcp-2*tgap-trcp)/2}
 .csparam periods={periods}
 .csparam vdd_v={vdd}
 .csparam ts0={ts0}
@@ -237,11 +240,14 @@ set numdgt=12
 * 1: C_p, choppers held still; steps left to the sources' breakpoints and the
 * clock's events, at most 20 ns
 tran 1n $&t_stop 0 20n
-* the seven levels: means of the pins' voltages over tavg before each level's end
+* the seven levels: means of the pins' voltages and currents over tavg before each
+* level's end
 let v_inp = vector(7)
 let v_inn = vector(7)
 let v_vgp = vector(7)
 let v_vgn = vector(7)
+let i_inp = vector(7)
+let i_inn = vector(7)
 let k = 0
 while k < 7
   let tb = tc0 + k * tcp
@@ -255,6 +261,12 @@ while k < 7
   let v_vgp[k] = lev
   meas tran lev avg v(vgn) from=$&ta to=$&tb >> zin_meas.log
   let v_vgn[k] = lev
+  meas tran qa find v(qinp) at=$&ta >> zin_meas.log
+  meas tran qb find v(qinp) at=$&tb >> zin_meas.log
+  let i_inp[k] = (qb - qa) * cq / tavg
+  meas tran qa find v(qinn) at=$&ta >> zin_meas.log
+  meas tran qb find v(qinn) at=$&tb >> zin_meas.log
+  let i_inn[k] = (qb - qa) * cq / tavg
   let k = k + 1
 end
 * the six charges into each pin, from one level's end to the next
@@ -272,38 +284,53 @@ while k < 6
   let q_inn[k] = (qb - qa) * cq
   let k = k + 1
 end
-* each step: its level less the mean of the levels on either side; its charge
-* (up - down) / 2
+* each step: its level (voltage x and g, current i) less the mean of the levels on
+* either side; its charge (up - down) / 2. A DC conductance at the pin (an open
+* switch, a load) adds i cp_t to that charge: the step sits (tcp - 2 tgap - trcp)
+* longer in the up interval than in the down one
 let cp_pa_x = v_inp[1] - (v_inp[0] + v_inp[2]) / 2
 let cp_pa_g = v_vgp[1] - (v_vgp[0] + v_vgp[2]) / 2
 let cp_pa_q = (q_inp[0] - q_inp[1]) / 2
+let cp_pa_i = i_inp[1] - (i_inp[0] + i_inp[2]) / 2
 let cp_na_x = v_inn[3] - (v_inn[2] + v_inn[4]) / 2
 let cp_na_g = v_vgn[3] - (v_vgn[2] + v_vgn[4]) / 2
 let cp_na_q = (q_inn[2] - q_inn[3]) / 2
+let cp_na_i = i_inn[3] - (i_inn[2] + i_inn[4]) / 2
 let cp_pb_x = v_inp[5] - (v_inp[4] + v_inp[6]) / 2
 let cp_pb_g = v_vgp[5] - (v_vgp[4] + v_vgp[6]) / 2
 let cp_pb_q = (q_inp[4] - q_inp[5]) / 2
+let cp_pb_i = i_inp[5] - (i_inp[4] + i_inp[6]) / 2
 let cp_nb_x = v_inn[5] - (v_inn[4] + v_inn[6]) / 2
 let cp_nb_g = v_vgn[5] - (v_vgn[4] + v_vgn[6]) / 2
 let cp_nb_q = (q_inn[4] - q_inn[5]) / 2
+let cp_nb_i = i_inn[5] - (i_inn[4] + i_inn[6]) / 2
+echo "cp_t_s = $&cp_t"
 echo "cp_pa_x_v = $&cp_pa_x"
 echo "cp_pa_g_v = $&cp_pa_g"
 echo "cp_pa_q_c = $&cp_pa_q"
+echo "cp_pa_i_a = $&cp_pa_i"
 echo "cp_pb_x_v = $&cp_pb_x"
 echo "cp_pb_g_v = $&cp_pb_g"
 echo "cp_pb_q_c = $&cp_pb_q"
+echo "cp_pb_i_a = $&cp_pb_i"
 echo "cp_na_x_v = $&cp_na_x"
 echo "cp_na_g_v = $&cp_na_g"
 echo "cp_na_q_c = $&cp_na_q"
+echo "cp_na_i_a = $&cp_na_i"
 echo "cp_nb_x_v = $&cp_nb_x"
 echo "cp_nb_g_v = $&cp_nb_g"
 echo "cp_nb_q_c = $&cp_nb_q"
+echo "cp_nb_i_a = $&cp_nb_i"
 * C_in of each side from the two steps (the post script solves the same for C_p);
 * the stand-in sized to voff on their mean
+let qa_p = cp_pa_q - cp_pa_i * cp_t
+let qb_p = cp_pb_q - cp_pb_i * cp_t
+let qa_n = cp_na_q - cp_na_i * cp_t
+let qb_n = cp_nb_q - cp_nb_i * cp_t
 let det_p = cp_pa_x * (cp_pb_x - cp_pb_g) - cp_pb_x * (cp_pa_x - cp_pa_g)
-let cin_p = (cp_pa_x * cp_pb_q - cp_pb_x * cp_pa_q) / det_p
+let cin_p = (cp_pa_x * qb_p - cp_pb_x * qa_p) / det_p
 let det_n = cp_na_x * (cp_nb_x - cp_nb_g) - cp_nb_x * (cp_na_x - cp_na_g)
-let cin_n = (cp_na_x * cp_nb_q - cp_nb_x * cp_na_q) / det_n
+let cin_n = (cp_na_x * qb_n - cp_nb_x * qa_n) / det_n
 let vcs_run = voff * (cin_p + cin_n) / 2 / ccs
 echo "vcs_v = $&vcs_run"
 * 2: the loop chopping

@@ -14,7 +14,8 @@ figure against its hand value:
     cp + cpf, within 1 % at cpf = 84.6 fF (beta 0.80) and at 42.3 fF (beta 0.40);
   - cp_pf reads cp + cpf within 2 %, and picks the larger side when cp differs
     between XP and XN, in both orders;
-  - i_dc_na reads V_off / (R_leak + 3.7 kohm) with a DC load across the bridge.
+  - i_dc_na reads the bridge's offset and signal over (R_leak + 3.7 kohm) with a DC
+    load across the bridge, and C_p stays: a DC conductance is no capacitance.
 Then the post script alone: the worse of two unequal boosts in both orders, the
 larger C_p and the larger DC current in both orders, and a missing, truncated or
 garbled log or waveform, which fail with exit status 1.
@@ -260,15 +261,18 @@ def test_cp_pf_is_the_larger_side(plain, larger):
 
 
 def test_dc_load_reads_as_current(plain):
-    """22 Mohm across the bridge outputs: i_dc = V_off / (22 Mohm + 3.7 kohm), signed
-    by the worse window, and zin with 11 Mohm in parallel; without it, i_dc under
-    0.01 nA."""
+    """22 Mohm across the bridge outputs: i_dc = 101 mV / (22 Mohm + 3.7 kohm) in the
+    worse windows (offset and signal of one sign), zin with 11 Mohm in parallel, and
+    C_p unmoved (the step's DC current is taken off its charge); without it, i_dc
+    under 0.01 nA."""
     base, _, _ = plain("base")
     assert abs(base["i_dc_na"]) < 0.01
     figures, _, _ = plain("leak", (), cell_params(rleak=22e6))
-    i_na = V_OFF / (22e6 + R_DIFF) * 1e9
+    i_na = (V_OFF + 1e-3) / (22e6 + R_DIFF) * 1e9
     print(f"22 Mohm: hand i_dc {i_na:.4f} nA; {figures}")
-    assert abs(figures["i_dc_na"]) == pytest.approx(i_na, rel=0.02)
+    assert abs(figures["i_dc_na"]) == pytest.approx(i_na, rel=0.01)
+    assert figures["cp_xp_pf"] == pytest.approx((C_P + C_PF) * 1e12, rel=0.02)
+    assert figures["cp_xn_pf"] == pytest.approx((C_P + C_PF) * 1e12, rel=0.02)
     # a DC load is part of the input impedance: R_leak / 2 from each input to the
     # common mode, in parallel with the chopped capacitors'
     total = C_IN + C_P + C_PF
@@ -301,11 +305,12 @@ def synthetic_means(zin_ohm):
 
 
 SETTINGS = {f"t_{w}_s": 2.84e-6 + 7.5e-6 * k for k, w in enumerate(zin.WINDOWS)}
-SETTINGS.update({"periods": 1, "vdd_v": 1.2})
+SETTINGS.update({"periods": 1, "vdd_v": 1.2, "cp_t_s": 8e-7})
 for _side in "pn":
     SETTINGS.update({f"cp_{_side}a_x_v": 0.01, f"cp_{_side}a_g_v": 0.01,
-                     f"cp_{_side}a_q_c": 4.346e-15, f"cp_{_side}b_x_v": 0.0,
-                     f"cp_{_side}b_g_v": 0.0019, f"cp_{_side}b_q_c": -0.0019 * 10.19e-12})
+                     f"cp_{_side}a_q_c": 4.346e-15, f"cp_{_side}a_i_a": 0.0,
+                     f"cp_{_side}b_x_v": 0.0, f"cp_{_side}b_g_v": 0.0019,
+                     f"cp_{_side}b_q_c": -0.0019 * 10.19e-12, f"cp_{_side}b_i_a": 0.0})
 
 
 @pytest.mark.parametrize("worse", ["pos", "neg"])
@@ -330,6 +335,9 @@ def test_c_parasitic_solves_both_steps():
     assert cin == pytest.approx(10.19e-12)
     # the inner plate 40 uV short in step a: C_in's 0.41 fC is taken off
     s.update({"cp_pa_g_v": 0.01 - 40e-6, "cp_pa_q_c": 4.346e-15 + 10.19e-12 * 40e-6})
+    assert zin.c_parasitic(s, "p")[0] == pytest.approx(0.4346e-12)
+    # 0.45 nA more while step a is up, for 0.8 us more in the up interval: no capacitance
+    s.update({"cp_pa_i_a": 0.45e-9, "cp_pa_q_c": s["cp_pa_q_c"] + 0.45e-9 * 8e-7})
     assert zin.c_parasitic(s, "p")[0] == pytest.approx(0.4346e-12)
 
 

@@ -6,8 +6,10 @@ the zin bench's run (benches/zin.sp with benches/zin_stimulus.inc).
 reads from the bench's run log its C_p lines (for side s = p, n and step r = a,
 b: `cp_sr_x_v`, the step of V(INP) (V(INN)) at the cell's pin; `cp_sr_g_v`, the
 step of V(VGP) (V(VGN)) there; `cp_sr_q_c`, the charge into the pin over the
-step; step a moves both plates of C_in and of C_fb with the pin, step b C_in's
-inner plate alone) and its settings (`t_W_s`: the nominal start of window W, for
+step, (up - down) / 2; `cp_sr_i_a`, the step of the pin's settled current; step
+a moves both plates of C_in and of C_fb with the pin, step b C_in's inner plate
+alone; `cp_t_s`, how much longer the step sits in the up interval than in the
+down one, halved) and its settings (`t_W_s`: the nominal start of window W, for
 each of the eight windows of WINDOWS, named drive_sign_signal: drive on (the C_pf
 drive live) or off (held at VDD/2), bridge offset pos (+100 mV) or neg, signal p
 (+1 mV) or m (-1 mV); `periods`: whole chop periods per window; `vdd_v`: the
@@ -36,8 +38,9 @@ reads 1 / (4 f_chop C) (125 kohm at 200 kHz and 10 pF); iin's mean is over the
 whole window, ungated (the bridge sees all of it), qin's change over the window
 divided by its length; vpin's over the settled half of each half period, the
 level that the cell samples (the whole window's mean would take off the charging
-spikes' drop in the bridge's own resistance). C_p solves, per side, q_a = C_p x_a
-+ C_in (x_a - g_a) and q_b = C_p x_b + C_in (x_b - g_b).
+spikes' drop in the bridge's own resistance). C_p solves, per side, q_a - i_a
+cp_t = C_p x_a + C_in (x_a - g_a) and q_b - i_b cp_t = C_p x_b + C_in (x_b - g_b):
+a DC conductance at the pin is no capacitance.
 
 Each window is `periods` whole chop periods, read from the waveform as
 gunwale.bench.offset reads them: from the first rise of a phase at or after (its
@@ -74,8 +77,8 @@ SIGNALS = ("p", "m")
 # in the deck's order
 WINDOWS = ("on_pos_p", "on_pos_m", "off_pos_m", "off_pos_p",
            "off_neg_p", "off_neg_m", "on_neg_m", "on_neg_p")
-CP_LINES = tuple(f"cp_{side}{step}_{name}" for side in "pn" for step in "ab"
-                 for name in ("x_v", "g_v", "q_c"))
+CP_LINES = ("cp_t_s",) + tuple(f"cp_{side}{step}_{name}" for side in "pn" for step in "ab"
+                              for name in ("x_v", "g_v", "q_c", "i_a"))
 SETTINGS = tuple(f"t_{w}_s" for w in WINDOWS) + ("periods", "vdd_v") + CP_LINES
 COLUMNS = ("time", "gate", "ph1g", "ph2g", "vpin", "qin")
 SIGN_MV = {"pos": "+100 mV", "neg": "-100 mV"}
@@ -239,8 +242,10 @@ def zin_ohm(means, drive, sign):
 
 def c_parasitic(settings, side):
     """(C_p, C_in) of one side, in farad, from its steps a and b."""
-    x_a, g_a, q_a = (settings[f"cp_{side}a_{n}"] for n in ("x_v", "g_v", "q_c"))
-    x_b, g_b, q_b = (settings[f"cp_{side}b_{n}"] for n in ("x_v", "g_v", "q_c"))
+    t = settings["cp_t_s"]
+    x_a, g_a, q_a, i_a = (settings[f"cp_{side}a_{n}"] for n in ("x_v", "g_v", "q_c", "i_a"))
+    x_b, g_b, q_b, i_b = (settings[f"cp_{side}b_{n}"] for n in ("x_v", "g_v", "q_c", "i_a"))
+    q_a, q_b = q_a - i_a * t, q_b - i_b * t
     det = x_a * (x_b - g_b) - x_b * (x_a - g_a)
     if det == 0:
         raise ZinError(f"C_p steps of side {side}: steps a and b do not determine C_p and C_in")
