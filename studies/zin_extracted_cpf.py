@@ -11,10 +11,11 @@ runs the committed bench (benches/zin.sp, benches/zin_stimulus.inc) at tt, 1.2 V
 27 C, one ngspice thread, and prints
 
   - the post script's figures and the run's CPU seconds;
-  - the charge that the bridge gives in each half period of the chopped run,
-    qin's change from a quarter half period before a phase's rise to the same point
-    before the next rise, and its difference from the half period of the same
-    phase one period later: how far each half period is from its steady state.
+  - for each window, the charge that the bridge gives in each half period from
+    the step before it to the window's end (qin's change from a quarter half period
+    before a phase's rise to the same point before the next rise), less the
+    window's own half period of the same phase: how far the settling half periods
+    are from the window's state, and so whether the window has settled.
 
 Run from the project root after make osdi clockgen tile, PDK_ROOT set:
     taskset -c N python3 studies/zin_extracted_cpf.py > studies/zin_extracted_cpf.out
@@ -89,9 +90,10 @@ def half_periods(folder):
     rises = sorted(t for phase in ("ph1g", "ph2g")
                    for t, rising in crossings(time, wave[phase], 0.6) if rising)
     out = []
-    for a, b in zip(rises[1:], rises[2:]):
+    for a, b in zip(rises, rises[1:]):
         shift = (b - a) / 4
-        out.append((a, zin.value_at(time, qin, b - shift) - zin.value_at(time, qin, a - shift)))
+        out.append((a, zin.value_at(time, qin, b - shift)
+                    - zin.value_at(time, qin, max(a - shift, time[0]))))
     return out
 
 
@@ -139,15 +141,22 @@ def main():
         print("\n## the post script")
         print(post.stdout.rstrip() or post.stderr.rstrip())
         settings = zin.parse_settings((folder / "run.log").read_text())
-        starts = {settings[f"t_{w}_s"]: w for w in zin.WINDOWS}
         halves = half_periods(folder)
-        print("\n## each half period: the bridge's charge, and its difference from the same "
-              "phase's half period one period later")
-        print("rise_us | charge_fc | minus one period later, fc | window from here")
-        for k, (t, q) in enumerate(halves):
-            later = f"{(q - halves[k + 2][1]) * 1e15:+.3f}" if k + 2 < len(halves) else ""
-            window = next((w for s, w in starts.items() if abs(t - s) < 0.1e-6), "")
-            print(f"{t * 1e6:8.3f} | {q * 1e15:11.4f} | {later:>9} | {window}")
+        print("\n## how each window settles: the bridge's charge in each half period from "
+              "the step to the window's end, and its difference from the window's own half "
+              "period of the same phase (fC)")
+        print("window | step half | settling half periods | window's two half periods")
+        last = -1                   # the previous window's last half period
+        for w in zin.WINDOWS:       # in the deck's order, which is the order in time
+            start = settings[f"t_{w}_s"]
+            k = min(range(len(halves)), key=lambda j: abs(halves[j][0] - start))
+            if abs(halves[k][0] - start) > 0.1e-6 or k + 1 >= len(halves) or k <= last + 1:
+                fail(f"window {w}: no half period starts at its nominal start")
+            own = {k % 2: halves[k][1], (k + 1) % 2: halves[k + 1][1]}
+            dev = [(halves[i][1] - own[i % 2]) * 1e15 for i in range(last + 1, k)]
+            print(f"{w} | {dev[0]:+.3f} | {' '.join(f'{d:+.3f}' for d in dev[1:])} | "
+                  f"{halves[k][1] * 1e15:.4f} {halves[k + 1][1] * 1e15:.4f}")
+            last = k + 1
     return 0
 
 
