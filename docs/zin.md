@@ -37,9 +37,10 @@ C_p every other capacitance at XP, C_pf included (R6).
 - The current's mean is over the whole window, ungated: the bridge sees all of it.
   It comes from ngspice's own integral of each pin's current (a current-controlled
   source into 1 nF, `qinp` and `qinn`). Summing the waveform's points instead
-  missed a charging spike's charge by up to 1e-4 of it, and at 100 mV of offset a
-  window's charge is some 250 times the part that 2 mV moves: boost read 0.4 % high
-  on the plain stand-in. The window is moved a quarter of a half period earlier than
+  misses a part of a charging spike's charge that depends on where the solver's
+  steps fall, and at 100 mV of offset a window's charge is some 250 times the part
+  that 2 mV moves, which multiplies that error as much. The window is moved a
+  quarter of a half period earlier than
   the phase rises that bound it, so that both ends fall where the current has
   settled.
 - The voltage's mean is over the settled half of each half period: the level that
@@ -112,14 +113,18 @@ same value for live and held and at both offsets):
 | 100 kHz (oscillator at 8 MHz), 10.19 pF | 245.339 | 245.353 | +0.006 % |
 | 200 kHz, C = 20.38 pF (C_fb doubled too) | 61.335 | 61.338 | +0.006 % |
 
-Boost against the formula (the test holds 1 %; the bench's own error is some 0.05 %
-with the finite gain's share, and 1 % still catches C_pf or G off by 0.3 %, or C_pf
-left out of C_p, 3.2 %):
+Boost against the formula, G = C_in / C_fb = 100, C_p = cp + cpf:
 
-| cpf | beta | formula | boost_pos | boost_neg | zin live / held (kohm) |
-|---:|---:|---:|---:|---:|---:|
-| 84.6 fF | 0.796 | 4.9083 | 4.9080 | 4.9080 | 577.468 / 117.658 (formula 577.474 / 117.651) |
-| 42.3 fF | 0.400 | 1.6659 | 1.6659 | 1.6659 | |
+| cpf | beta | formula | boost_pos | boost_neg |
+|---:|---:|---:|---:|---:|
+| 84.6 fF | 0.796 | 4.9083 | 4.9080 | 4.9080 |
+| 42.3 fF | 0.400 | 1.6659 | 1.6659 | 1.6659 |
+
+At 84.6 fF zin reads 577.468 kohm live and 117.658 kohm held, against 577.474 and
+117.651 by hand. The test holds boost within 1 %: the bench's own error is 0.006 %
+on each zin, the loop's finite gain takes 7.7e-5 off G, which boost multiplies by
+beta / (1 - beta) = 3.9, and 1 % still catches C_pf or G off by 0.3 % (boost moves
+1.2 %) or C_pf left out of C_p (3.2 %).
 
 C_p: cp_xp_pf 0.43454 and cp_xn_pf 0.43456 pF against cp + C_pf = 0.4346 pF; with
 0.5 pF on one side 0.58452 and 0.58454 pF, the larger picked in both orders; with 22
@@ -139,21 +144,22 @@ CH_pf, and runs the bench at tt: boost 4.939 (+100 mV) and 4.944 (-100 mV), zin
 How the windows settle: after a step of the bridge level the switch cells take
 charge from the bridge for some periods. The first half period after +50 mV at INP
 differs from the settled one by 44 fC (2 % of its charge), the next ones by 1.7 and
-1.4 fC, the period after by 0.18 and 0.10 fC; after the 200 mV step, by 87, 3.2,
-2.8, 0.35, 0.20 fC. A step of the signal leaves 0.85 fC in its first half period, a
+1.4 fC, the period after by 0.18 and 0.10 fC; after the offset's step from +100 to
+-100 mV (-100 mV at INP), by 87, 3.2, 2.8, 0.35, 0.20 fC. A step of the signal leaves 0.85 fC in its first half period, a
 step of the drive nothing (0.003 fC). A window's charge moves by about 17 fC (live)
 and 85 fC (held) between the signal's two levels, so hoff = 5 and hsig = 1 put the
 windows within some 0.3 % of their settled state.
 
-What cp_pf counts there: step A also charges what sits on INP itself (the
-isolboxes' and wells' junctions tied to IN), which the bridge does not charge at a
-chop transition, since INP keeps its level. The held zin gives C_in + C_p as the
-transitions see it, 1 / (4 f zin) = 10.601 pF, 0.405 pF beyond the 10.196 pF of
-C_in; with that C_p and G = 100.005 (the offset bench's gain on this cell) the
-formula gives 4.95 against the measured 4.939 and 4.944,
-and with cp_pf's 0.510 pF it gives 4.77. cp_pf is the bench's C_p as specified (a
-step at the pin); it overstates the C_p of the formula by what hangs on INP, about
-0.1 pF on this cell.
+What cp_pf counts there: step A also charges what sits on INP itself (the switch
+cells' isolboxes and reset wells are tied to IN), which the bridge does not charge
+at a chop transition, since INP keeps its level. The held zin gives C_in + C_p as
+the transitions see it, 1 / (4 f zin) = 10.601 pF, 0.405 pF beyond the 10.196 pF
+of C_in; with that C_p and G = 100.005 (the offset bench's gain on this cell) the
+formula gives 4.95 against the measured 4.939 and 4.944, and with cp_pf's 0.510 pF
+it gives 4.77. So cp_pf, the bench's C_p as specified (a step at the pin),
+overstates the C_p of the formula by about 0.1 pF on this cell; that the
+difference is INP's own capacitance is inferred from these figures, not separated
+by a run.
 
 ## Run time
 
