@@ -26,7 +26,7 @@ commit dd58ba8). The figure includes signoff's extraction of the cell
 | stress (rows hv_stress, lv_stress share runs) | 7 | 20 s | 9.6 | 7.9 | about 55 |
 | caps (the project's rows on input_caps: 2 corner rows share 7 runs, 2 sampled rows share 40) | 47 | none set | 0.6 (a separate run, `signoff sim signoff/bridge_input.toml caps`, commit b0b8b5d: 47 runs in 29 CPU-s) | 0.6 | about 30 |
 | offset (rows offset_corners: 7; offset: 40 samples; the extracted input_chopper for both, R14) | 47 | 25 s | 62.5 a run on average (`signoff sim signoff/bridge_input.toml offset --samples 40 -j 7`, commit 12c41d6: 47 runs, two of them stopped part way, 2,939 user CPU-s); **over the ceiling** | about 60 | about 2,940: **over the 1,200 the plan gave the two rows** |
-| zin | 7 | 40 s | not built | | |
+| zin (rows zin_boost, zin_boost_5x share the runs) | 7 | 40 s | 314 a run on average (`signoff sim signoff/bridge_input.toml zin -j 7`, the tree of commit a1a613c: 2,201 user CPU-s); **over the ceiling** | about 300 | about 2,200: **over the 280 of this table**; with the offset bench the full run passes 4,500 |
 | cdac | 47 | 8 s | not built | | |
 | ratio | 7 | 20 s | not built | | |
 | nmos_ron (the project's rows nmos_ron, nmos_ron_vdd_1v0: 7 each; nmos_ron_mc: 40) | 54 | 8 s (row ron's) | 3.7 to 4.1 on the schematic (`signoff sim ... nmos_ron --schematic`, commit fafb876) | | about 220 |

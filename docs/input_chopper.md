@@ -148,6 +148,15 @@ before: each capacitor between two of these nets counts at both).
 Times on two cores: `make tile` 8.1 s for the whole block with both isoextracts;
 the isoextract of this cell 4.7 s.
 
+## The input impedance (row 4)
+
+Bench `zin` (`docs/zin.md`) on the extracted cell, every corner (`signoff sim
+signoff/bridge_input.toml zin -j 7`, the tree of commit a1a613c): boost 5.659
+(ff_hot) to 5.778 (ss_hot), rows zin_boost (>= 3) and zin_boost_5x (>= 5) met;
+C_p 0.49 to 0.52 pF, the same at XP and XN to 0.1 %; the positive feedback's
+margin 1 - beta = 1 / boost, 0.173 to 0.177. The compensated case (CDAC2) waits
+for the CDACs.
+
 ## The residual offset bench (rows offset, offset_corners)
 
 Row 3 of the specification: the chopper's residual offset, input-referred,

@@ -12,19 +12,19 @@ here.
 | R3 | work items overran three hours | each issue states its projected run time | in the plan; ron's measured run time in `docs/hv_switch.md` |
 | R4 | offset and ratio decks at default tolerances | `benches/offset_stimulus.inc` sets reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18 (gear); `tests/test_offset_bench.py::test_ten_times_tighter_agrees` reruns the schematic stand-in at tt with each ten times tighter and holds vos within 5 uV (commit 12c41d6, the generator's 2 ns edges: vos_pos_uv -249.61 and -249.73, vos_neg_uv +249.76 and +249.78; 38.6 and 68.2 CPU-s; at e1373af, before the R15 generator: -254.24 / +254.58 against -253.86 / +254.25) | offset: met on the stand-in, 0.12 uV apart; ratio: open, not built. The test was xfail from commit 5f3f1e8 to 12c41d6 (the stand-in's run stopped on a chop edge); with the generator's edges at 2 ns it runs and passes |
 | R5 | the boot-capacitor fault bounds the boot ratio | `tests/faults/boot_cap_fifth.patch`, run by `signoff run`; `docs/hv_switch.md` records ron under the fault at every corner on the extracted cell and on the schematic | caught on the block's switch. On the pmos cell the extracted faulted cell reads at worst 921 ohm (ss_cold), under 1000 ohm, so row ron did not catch the fault there (the schematic reads 1,051 ohm). On the isolated nmos, whose boot ratio x is lower, the patch is caught: 2,059 to 56,139 ohm on the two-level cell, and 66,092 to 208,385 ohm on the three-level cell now drawn (`signoff run signoff/bridge_input.toml -v`, commit 5f97c38). Since the block took the isolated nmos (`docs/hv_switch.md`, "The block's switch") the fault runs on it and is caught; the pmos's 921 ohm stays recorded for the library cell |
-| R6 | the zin "off" case left CDAC2 working; C_p left out C_pf and CDAC2 | the zin bench's stand-in test and its printed C_p | open: not built |
-| R7 | the zin stimulus drove the loop past its output range | `tests/test_ccia_amp.py`: the amplifier model's outputs stop 0.15 V short of either rail (0.1510 V and VDD - 0.1513 V at 1.08 V and 1.32 V), in both directions, and a model without the limit fails; the zin bench drives 2 mV when it is built | model and its clipping test built; zin bench open |
+| R6 | the zin "off" case left CDAC2 working; C_p left out C_pf and CDAC2 | the zin bench (`benches/zin.sp`, `docs/zin.md`) holds C_pf's drive at VDD/2 through the cell's ports VOP_PF and VON_PF for the held case, and counts C_pf in C_p (cp_pf: a 10 mV step at the pin with the drive held); `tests/test_zin_bench.py` reads cp_pf on the plain C_pf stand-in as cp + C_pf within 0.02 % and the boost against the formula within 1 % at two C_pf | C_pf's part met: rows zin_boost and zin_boost_5x met on the drawn cell, 5.659 (ff_hot) to 5.778 (`signoff sim signoff/bridge_input.toml zin`, commit a1a613c). CDAC2's part open: CDAC2 is not drawn, so the held case holds C_pf's drive only |
+| R7 | the zin stimulus drove the loop past its output range | `tests/test_ccia_amp.py`: the amplifier model's outputs stop 0.15 V short of either rail (0.1510 V and VDD - 0.1513 V at 1.08 V and 1.32 V), in both directions, and a model without the limit fails; the zin bench drives 2 mV (+1 and -1 mV) on a compensated +-100 mV offset, its stand-in sized from the C_in that the same run measures, so that the outputs stay in range at the cap corners (`docs/zin.md`) | met: the bench runs at every corner, its windows inside the range |
 | R8 | the ron bench had no current path inside the block | rows ron and ron_mc hold the extracted `hv_switch` cell (the isolated nmos since the block took it) (`benches/ron.sp`, `cell = "hv_switch"`); the block-level cross-check comes with the drawn block | cell part: run in CI; cross-check: open |
 | R9 | a one-sided offset limit let a signed figure pass | locked min -50 and max 50 on the signed figure; `tests/test_offset_bench.py`: +20 uV and -20 uV injected in series with the bridge move vos_pos_uv and vos_neg_uv by that much within 2 uV and give vos_uv their sign (plain stand-in); the worse of two unequal values in both orders | built; rows offset and offset_corners in `signoff/pending` until the cell is in the configuration |
 | R10 | the ring checker failed on clean cells with no hv device or MIM | `tests/test_ringcheck.py` (a gap, a wrong kind, no ring, a ring just past and just inside 20 um, two devices with one ring missing in both orders, MIM arrays with and without a ring, empty and garbled GDS, a listed cell with no device, an absent cell); `make ringcheck` on the Makefile's list `RING_CELLS` of cells that hold hv devices or MIM arrays; fault `guard_ring_deleted` run by `signoff run` | built; the block's top cell joins the list once drawn |
 | R11 | row 5b failed a perfect DAC; the planted unit could miss | a monotonic test on a stand-in holding both zeros; the fault catch | open: the CDACs are not built |
 | R13 | the offset bench would measure the CDAC's quantisation | V_comp measured in the same run and sample: a static calibration gives K (V_comp per volt of the stand-in) and G, and vos = out / G - (V_off - K vc) (`gunwale/bench/offset.py`); `tests/test_offset_bench.py::test_quantisation_residual_is_not_offset`: a stand-in 0.31 mV short reads V_comp 0.31 mV lower and vos within 1 uV of the exact one. A full-size compensation on a balanced bridge cannot be read through the loop (G x 100 mV clips the output): K is read at a 4 mV size and the stand-in is linear; the drawn CDAC will need its charge per code read another way (the cdac bench) | built on the stand-in; on the drawn CDAC: open (item 12) |
-| R14 | the run budget overruns at the measured rate | `docs/input_chopper.md`, "Rate and budget": about 1.3 CPU-s per simulated us on the schematic stand-in, 2.1 on the extracted cell, 72 CPU-s a run at tt; no cell smaller than input_chopper holds the mismatch, so the 40 samples and the seven corners run on it; `docs/budget.md` reset | **miss**: 47 runs take 2,939 CPU-s against about 1,200 (`signoff sim signoff/bridge_input.toml offset --samples 40 -j 7`, commit 12c41d6) |
+| R14 | the run budget overruns at the measured rate | `docs/input_chopper.md`, "Rate and budget": about 1.3 CPU-s per simulated us on the schematic stand-in, 2.1 on the extracted cell, 72 CPU-s a run at tt; no cell smaller than input_chopper holds the mismatch, so the 40 samples and the seven corners run on it; `docs/budget.md` reset | **miss**: 47 runs take 2,939 CPU-s against about 1,200 (`signoff sim signoff/bridge_input.toml offset --samples 40 -j 7`, commit 12c41d6); the zin bench's 7 runs take 2,201 against 280 (commit a1a613c) |
 | R15 | the gating pulse covered only the dead time | the post script reads the gate and the phases from the generator's waveform as the cell sees them, behind the same delay lines, and takes whole periods between a phase's rises; no constant window; it fails a line that swings past half of VDD inside its windows | built with the generator in this tree; R15's generator drops in. The loop's 170 ns leaves most of an edge's response after a 62.5 ns gate (`docs/input_chopper.md`), an open block question |
 | P1 | the user's call `hv_switch(dev='sg13_hv_nmos', w='20u', l=None, boot_cap='cmim:12x12', ring='ptap')` raised | the call draws the isolated hv nmos, library cell `lib_hv_switch_nmos` (`docs/hv_switch.md`, "The isolated hv nmos"); `tests/test_hv_switch_args.py` runs the exact call inside KLayout (every sg13_hv_nmos with its body on IN, the isolbox on IN, IN and VSS) and the argument errors (`ring='nwell'` with the nmos, `ring='ptap'` with the pmos, `nokit_nmos`, a length just under 0.45 um); `signoff run signoff/bridge_input.toml`: drc, pex (the project's own netlist), lef, rebuilt pass; `make ringcheck` checks the p-tap ring inside a closed NWell ring over nBuLay (`tests/test_ringcheck.py`); the project's rows on the extracted cell (`signoff run signoff/bridge_input.toml -v`, commit e777830): nmos_ron worst 700 ohm (ss_hot), nmos_ron_mc 442 to 460 ohm, nmos_hv_stress 1.244 V, nmos_hv_soa and nmos_lv_soa margins 0.440 and 0.269 V; the fault boot_cap_fifth judged on nmos_ron (`boot_cap_fifth_nmos`) is caught at every corner, 2,059 to 56,139 ohm | built; LVS open as a 'tool:' row of `signoff/pending` with `make isolvs` (Magic and Netgen, the isolbox included, `tests/test_isoextract.py`) beside it; the block's switch is now this cell, role `hv_switch` (`docs/hv_switch.md`, "The block's switch"), and fault boot_cap_fifth is caught on it |
 | P3 | the netlists left the dummy capacitors out | `cap_array` and `input_caps` list every dummy unit (`XCD1 VSS VSS cap_cmim ...`: 16 in `lib_cap_array`, 50 in `input_caps`); `tests/test_mim_count.py` counts the MIM units of each built GDS by size against the cap_cmim lines of its netlist, with a dummy line missing, one too many, one of another size and a wrong `m` failing; signoff's LVS matches 54 and 18 devices (`signoff run ... --only drc,lvs,pex,lef,rebuilt`, branch of commit c7cead9); the caps bench reads the same figures before and after | done. Second opinion: the kit's KLayout deck (`run_lvs.py --run_mode=deep`) reads only M, C, R, Q, L and D elements, so it reads the project's `X...` form as empty subcircuit calls and fails every cell as committed, the three untouched ones too; rewritten to C and M elements in a scratch copy, all five cells match with the new netlists and `lib_cap_array` and `input_caps` fail with the old. So P3's "the other three cells match as committed" held only after such a rewrite |
 | P2 | the open pmos switch leaks with the bridge offset across it | bench `leak` on both cells (`benches/leak.sp` on the block's `hv_switch`, `benches/pmos_leak.sp` on `lib_hv_switch_pmos`), the project's rows `leak_max_na` and `leak_pmos_max_na` (max 13 nA) at every corner, IN 0 and 3.0 V, the far terminal 0.22 V to both sides; `tests/test_leak_bench.py` (a 22 Mohm stand-in read as 10.000 nA, unequal values in both orders, garbled and missing logs); the margin study `studies/hv_switch_leak_margin.sh` and the swing study `studies/hv_switch_gate_swing.sh` (`docs/hv_switch.md`, "The open switch under the bridge offset") | met on the block's switch: the isolated nmos with the three-level boot drive, variation 1 of the third repair attempt, drawn (`docs/hv_switch.md`, "The three-level boot drive"): 0.117 nA at ff_hot on the extracted cell (`signoff run signoff/bridge_input.toml -v`, commit 5f97c38), row dropped from `signoff/pending`. Before: 349.08 nA with the gate parked at IN. Three attempts on the schematic came first (`studies/hv_switch_three_level.sh`: 19.2 nA; 0.29 nA with a VDB card 55 mV past; 0.117 nA with a VDB card 0.745 V past). The cost: row ron 943.9 ohm at ss_hot (700 before), the stretch row ron_vdd_1v0 missed at 1,200 ohm (914 before), lv_stress 1.48 V, SOA margins 0.138 V (hv) and 0.119 V (lv), 6,334 um2 against 1,384. Open: the open gate's n+ regions go below their p-well at the opening edge (the study's schematic: 0.451 V at -40 C; the drawn cell's figure in `docs/hv_switch.md`), which no bench bounds and the kit's isolbox model (no parasitic npn) does not simulate. The pmos library cell stays a miss, 2,434.9 nA at ff_hot, its row in `signoff/pending`. The stress bench holds the bridge offset (INP and INN 110 mV apart); the ron bench does not put it across the open switch |
-| S1 | second review, case 1: row 4's compensated case can pass with CDAC2 dead or wired in reverse, since the current that 2 mV adds cancels CDAC2's constant charge | held for the plan by reasoning (not simulated: the CDACs and the zin bench are not built). Rule for the zin bench: the compensated boost is the signed ratio of total mean bridge currents, offset included, at +100 mV and -100 mV; CDAC2 takes the reference line opposite CDAC1's. The case is carried in the pending row `bridge_input:spec:zin_boost` | not built yet |
+| S1 | second review, case 1: row 4's compensated case can pass with CDAC2 dead or wired in reverse, since the current that 2 mV adds cancels CDAC2's constant charge | held for the plan by reasoning (not simulated: the CDACs are not built). Rule for the zin bench: the compensated boost is the signed ratio of total mean bridge currents, offset included, at +100 mV and -100 mV; CDAC2 takes the reference line opposite CDAC1's. The case is carried in the pending row `brief:case:zin_compensated` | not built yet; the uncompensated case of row 4 is met (R6) |
 
 ## Listed misses
 
@@ -69,6 +69,12 @@ here.
   timing, the loop's speed, the gate), open.
 - R14: the offset bench takes about 62.5 CPU-s a run on the extracted cell,
   2,939 CPU-s for its 47 runs against about 1,200.
+- R14: the zin bench takes 314 CPU-s a run on the extracted cell with C_pf, 2,201
+  CPU-s for its 7 runs against 280 (`docs/zin.md`); with the offset bench the full
+  run passes 4,500 CPU-s.
+- Fault `cpf_open` is planted but signoff cannot judge it: its check is lvs, which
+  fails on input_chopper without the fault too (the isolbox, the 'tool:' row); `make
+  isolvs` fails on the faulted copy and matches the clean one. A 'tool:' row.
 
 ## Found while building, not from a review
 

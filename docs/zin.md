@@ -135,7 +135,7 @@ reads 0.0037 nA.
 
 ## On the extracted cell, with an ideal C_pf
 
-The cell has no C_pf path yet. `studies/zin_extracted_cpf.py` (output
+Before the C_pf path was drawn, `studies/zin_extracted_cpf.py` (output
 `studies/zin_extracted_cpf.out`, commit 110cecf) gives the project's extraction of
 input_chopper the new interface, adds C_pf of 84.6 fF per side and an ideal smooth
 CH_pf, and runs the bench at tt: boost 4.939 (+100 mV) and 4.944 (-100 mV), zin
@@ -161,6 +161,40 @@ overstates the C_p of the formula by about 0.1 pF on this cell; that the
 difference is INP's own capacitance is inferred from these figures, not separated
 by a run.
 
+## On the drawn cell (rows zin_boost, zin_boost_5x)
+
+C_pf drawn as a 7.5 um cap_cmim per side and CH_pf as CH_fb's transmission gates
+(`docs/input_chopper.md`). `signoff sim signoff/bridge_input.toml zin -j 7`, the
+tree of commit a1a613c (7 cores, 334 s wall, 2,201 user CPU-s):
+
+| corner | boost (row) | boost_pos | boost_neg | zin_on_kohm | zin_off_kohm | cp_xp_pf | cp_xn_pf | i_dc_na |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 5.748 | 5.748 | 5.753 | 677.3 | 117.83 | 0.5121 | 0.5121 | -0.049 |
+| ss_hot | 5.778 | 5.778 | 5.784 | 622.0 | 107.66 | 0.5208 | 0.5212 | -0.158 |
+| ss_cold | 5.743 | 5.743 | 5.750 | 620.9 | 108.11 | 0.5198 | 0.5198 | -0.136 |
+| ff_hot | 5.659 | 5.659 | 5.664 | 736.9 | 130.21 | 0.4925 | 0.4925 | -0.024 |
+| ff_cold | 5.686 | 5.686 | 5.692 | 740.5 | 130.24 | 0.4927 | 0.4926 | -0.006 |
+| sf_cold | 5.729 | 5.729 | 5.734 | 676.5 | 118.09 | 0.5042 | 0.5042 | -0.081 |
+| fs_cold | 5.714 | 5.714 | 5.719 | 675.6 | 118.24 | 0.5062 | 0.5063 | -0.050 |
+
+- Row zin_boost (>= 3) is met at every corner, worst 5.659 at ff_hot; the stretch
+  row zin_boost_5x (>= 5) too. The +100 mV offset gives the lower boost at each
+  corner, by 0.1 %.
+- The margin of the positive feedback, 1 - beta = 1 / boost, is 0.173 (ss_hot) to
+  0.177 (ff_hot): beta 0.823 to 0.827, the same to 0.5 % over the corners, as a
+  ratio of capacitors of one construction should be.
+- C_p is the same at XP and XN to 0.1 % at every corner (0.49 to 0.52 pF, C_pf
+  and what sits on INP included, as above): the mirror-image array of
+  `docs/input_caps.md` and the mirrored CH_pf halves.
+- Against the formula at tt: C_in + C_p from the held zin, 1 / (4 f zin_off) =
+  10.608 pF; G = C_in / C_fb = 100.05 (the caps bench); C_pf 85.6 fF (the kit's 1.5
+  fF/um2 x 56.25 um2 and 40 aF/um x 30 um) and 0.87 fF of extracted wiring to XP,
+  86.5 fF. beta = 100.05 x 86.5 fF / 10.608 pF = 0.816, boost 5.43, against 5.748
+  measured (beta 0.826). The 1.2 % in beta is not traced: it would take C_pf 1.1
+  fF larger or G 1.2 % higher in the chopped loop than in the caps bench, and no
+  run separated the two. It is inside the margin.
+- i_dc: under 0.16 nA at 125 C (ss_hot), about 0.6 uV across the bridge's 3.7 kohm.
+
 ## Run time
 
 One run is two transients: C_p, 14.3 us, static; chopped, 100.4 us at 200 kHz.
@@ -183,9 +217,11 @@ other 60 us. Resetting the ceiling is the plan's call, as for the offset bench (
 
 - The held case holds C_pf's drive only: CDAC2 is not in the cell. Once it is,
   "held" must hold both drives at their common mode (R6) and the compensated case
-  (`boost_comp`, the second review's case 1) joins the bench.
-- No `[[bench]]` entry in the signoff configuration: the cell with the C_pf path is
-  not there yet.
+  (`boost_comp`, the second review's case 1) joins the bench; `signoff/pending`
+  carries it as `brief:case:zin_compensated`.
+- Run time: 2,201 CPU-s for the 7 corners on the drawn cell (314 a run, 1.8 to
+  2.1 CPU-s per simulated us on the chopped part), against the plan's 280; with the
+  offset bench's 2,939 the full run passes 4,500 CPU-s (`docs/budget.md`, R14).
 - A variant of the study with four periods a window stopped at a closing edge
   (ngspice: timestep too small, at an isolbox diode), as some offset bench runs do;
-  the committed deck ran through on this cell in each of its runs.
+  the committed deck ran through at every corner on the drawn cell.
