@@ -322,6 +322,16 @@ chopped loop (windows at 4 mV and at a 4 mV compensation) cancelled this odd
 part, but its G moved by 3e-4 with the windows' placement, 30 uV at 100 mV; it
 was dropped.
 
+With C_pf drawn and live (the offset bench ties VOP_PF and VON_PF to VOP and VON,
+as the block does), the signoff run of `.ci/run` on a clean clone at commit
+6c7eef1 reads: ss_hot +874.60, ss_cold +838.67, ff_hot +147.62, ff_cold +31.88,
+sf_cold +559.43, fs_cold +360.77 uV; tt stops (timestep too small at 12.8152 us);
+38 samples -340.6 to -329.4 (vos_pos) and +332.6 to +341.5 uV (vos_neg), samples 15
+and 24 stop. So C_pf moves row 3 by under 3 % at every corner. i_dc_na reads 0.001
+to 0.005 nA there, against 0.005 to 0.150 nA without C_pf: the settled half of each
+half period still held part of the bridge's charging tail, which C_pf shortens, so
+the figures without C_pf overstate the DC current between the bridge outputs.
+
 ### Attempts at row 3
 
 `python3 studies/offset_timing.py 8` (`studies/offset_timing.out`, commit
