@@ -330,7 +330,8 @@ sf_cold +559.43, fs_cold +360.77 uV; tt stops (timestep too small at 12.8152 us)
 and 24 stop. So C_pf moves row 3 by under 3 % at every corner. i_dc_na reads 0.001
 to 0.005 nA there, against 0.005 to 0.150 nA without C_pf: the settled half of each
 half period still held part of the bridge's charging tail, which C_pf shortens, so
-the figures without C_pf overstate the DC current between the bridge outputs.
+the figures without C_pf hold that tail as well as the DC current between the
+bridge outputs.
 
 ### Attempts at row 3
 

@@ -81,8 +81,8 @@ here.
 - The offset bench's `i_dc_na` (P2) is not only DC: on the extracted cell without
   C_pf it read 0.005 to 0.150 nA (commit 12c41d6), with C_pf live 0.001 to 0.005 nA
   (commit 6c7eef1). The settled half of each half period still holds part of the
-  bridge's charging tail, which C_pf shortens; the figure bounds the DC current
-  from above. No case covers it.
+  bridge's charging tail, which C_pf shortens; the figure holds that tail as well
+  as the DC current. No case covers it.
 
 - The fault draw's survivor `brief:draw:inverter_pmos_long` (the boot drivers'
   lv pmos at 0.26 um instead of 0.13 um, in both views) is no defect for the
