@@ -4,7 +4,7 @@ Calls are imported on first use, so that a bench post script (gunwale.bench)
 runs on a bare Python without KLayout."""
 
 __all__ = ['hv_switch', 'cap_array', 'input_caps', 'shielded_route', 'Cell', 'guard_ring', 'pair',
-           'mirror']
+           'mirror', 'rdivider']
 
 
 def __getattr__(name):
@@ -26,6 +26,9 @@ def __getattr__(name):
     if name == 'mirror':
         from .primitives.pair import mirror
         return mirror
+    if name == 'rdivider':
+        from .primitives.resistor_string import rdivider
+        return rdivider
     if name == 'Cell':
         from .cell import Cell
         return Cell

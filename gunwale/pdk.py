@@ -25,6 +25,7 @@ LAYERS = {
     'TopMetal1': (126, 0), 'TopMetal1.pin': (126, 2), 'TopMetal1.text': (126, 25),
     'Vmim': (129, 0), 'TopVia2': (133, 0), 'TopMetal2': (134, 0), 'TopMetal2.pin': (134, 2),
     'TopMetal2.text': (134, 25), 'prBoundary': (189, 4),
+    'SalBlock': (28, 0), 'EXTBlock': (111, 0), 'PolyRes': (128, 0),
 }
 
 METALS = ['Metal1', 'Metal2', 'Metal3', 'Metal4', 'Metal5', 'TopMetal1', 'TopMetal2']

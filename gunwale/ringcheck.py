@@ -8,8 +8,13 @@ everything below it. In it the checker finds
     under GatPoly) covered by ThickGateOx, even in part; a pmos when the channel
     lies in NWell under pSD, else an nmos;
   - each cap_cmim array: MIM shapes within 5 um of each other, grouped;
-and asks for a closed ring around each: a p-tap ring for an nmos and for an
-array, an n-tap ring for a pmos. A ring is the tap Activ (not crossed by
+  - each poly resistor string: resistor bodies (PolyRes, which the kit's rppd
+    and rhigh PCells draw over the body between the heads) within 5 um of each
+    other, grouped; an `rppd string` where pSD covers every body and nSD none,
+    else a `poly resistor string`;
+and asks for a closed ring around each: a p-tap ring for an nmos, for an
+array and for a resistor string (poly on field oxide over the substrate),
+an n-tap ring for a pmos. A ring is the tap Activ (not crossed by
 GatPoly) covered by Metal1, with contacts on it; it is closed when that region
 is a polygon with a hole that holds the whole device, so a gap in the Activ or
 in the Metal1 anywhere breaks it. The nearest closed ring of the right kind is
@@ -50,11 +55,12 @@ nBuLay and, even in part, in NWell without pSD all over (the kit's SVaricap
 draws this) is neither an nmos in a p-well nor a pmos: no ring rule fits it,
 and the finding ends in `unknown device`.
 
-One line per finding, at most one per device, ending in `missing ring`,
+One line per finding, at most one per device (an array or a string is one), ending in `missing ring`,
 `ring too far (D um)` or `unknown device`; a last line
 `ringcheck: N devices, M findings`. Exit status 1 on any finding, on a GDS
 that cannot be read, on a named cell absent from the GDS, or on a cell in which
-no hv device and no MIM array is found (design review R10); 0 otherwise.
+no hv device, no MIM array and no poly resistor is found (design review R10); 0
+otherwise.
 
 Imports only klayout.db and the standard library, so it runs on the project's
 virtual environment and on any Python with the pip klayout package."""
@@ -64,11 +70,13 @@ import sys
 import klayout.db as db
 
 # (gds layer, datatype), as gunwale.pdk
-ACTIV, GATPOLY, CONT, METAL1 = (1, 0), (5, 0), (6, 0), (8, 0)
+ACTIV, GATPOLY, CONT, NSD, METAL1 = (1, 0), (5, 0), (6, 0), (7, 0), (8, 0)
 PSD, NWELL, NBULAY, MIM, THICKGATEOX = (14, 0), (31, 0), (32, 0), (36, 0), (44, 0)
+POLYRES = (128, 0)
 
 LATCHUP_UM = 20.0      # LU.a, LU.b: device to tie
 MIM_GROUP_UM = 5.0     # MIM shapes this close are one array
+RES_GROUP_UM = 5.0     # resistor bodies this close are one string
 
 RING_NAME = {'ptap': 'p-tap', 'ntap': 'n-tap'}
 GDS_MAGIC = b'\x00\x06\x00\x02'    # a GDSII stream opens with its HEADER record
@@ -124,6 +132,7 @@ class Flat:
         self.activ, self.poly, self.cont = region(ACTIV), region(GATPOLY), region(CONT)
         self.m1, self.psd, self.nwell = region(METAL1), region(PSD), region(NWELL)
         self.mim, self.tgo, self.nbulay = region(MIM), region(THICKGATEOX), region(NBULAY)
+        self.polyres, self.nsd = region(POLYRES), region(NSD)
 
     def devices(self):
         """[(what, kind of ring needed, device region, channel region)], left to right,
@@ -142,6 +151,14 @@ class Flat:
             units = self.mim.interacting(db.Region(g))
             n = units.count()
             found.append((f"MIM array of {n}", 'ptap', units, db.Region()))
+        # poly resistor strings: bodies grown by half the grouping distance that touch are one
+        grown = self.polyres.sized(int(round(RES_GROUP_UM / 2 / self.dbu))).merged()
+        for g in grown.each():
+            bodies = self.polyres.interacting(db.Region(g))
+            n = bodies.count()
+            rppd = (bodies - self.psd).is_empty() and (bodies & self.nsd).is_empty()
+            what = 'rppd string' if rppd else 'poly resistor string'
+            found.append((f"{what} of {n}", 'ptap', bodies, db.Region()))
         found.sort(key=lambda f: (f[2].bbox().left, f[2].bbox().bottom, f[0]))
         return found
 
@@ -232,7 +249,8 @@ def check_cell(cell):
     flat = Flat(cell)
     devs = flat.devices()
     if not devs:
-        return 0, [f"{cell.name}: no hv device and no MIM array found: nothing to hold a ring"]
+        return 0, [f"{cell.name}: no hv device, no MIM array and no poly resistor found: "
+                   f"nothing to hold a ring"]
     rings = {k: flat.rings(k) for k in RING_NAME}
     wells = flat.wells()
     limit = int(round(LATCHUP_UM / flat.dbu))

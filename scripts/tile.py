@@ -15,6 +15,7 @@ from gunwale.cells.input_caps import input_caps  # noqa: E402
 from gunwale.cells.input_chopper import input_chopper  # noqa: E402
 from gunwale.cells.library import lib_guard_ring, lib_shielded_route  # noqa: E402
 from gunwale.primitives.pair import pair, mirror  # noqa: E402
+from gunwale.primitives.resistor_string import rdivider  # noqa: E402
 from gunwale import views  # noqa: E402
 
 # Each block: the role name of every cell it holds, and the library call that draws it.
@@ -43,6 +44,8 @@ BLOCKS = {
                                                  layout=ly),
         'lib_mirror_hvp_1to1': lambda ly: mirror('sg13_hv_pmos', w='2u', l='1u', ratio='1:1', nf=8,
                                                  pattern='common_centroid', layout=ly),
+        # the divider of the CDAC's references, as the user calls it (docs/rdivider.md)
+        'lib_rdivider': lambda ly: rdivider(dev='rppd', taps=[0.25, 0.125], total='36k', layout=ly),
     },
 }
 

@@ -36,6 +36,7 @@ def check(cases, name, *cells):
     ('nmos_ptap_19p99_right', 1),
     ('nmos_ptap_20_right', 1),
     ('mim_array_ptap', 1),
+    ('rppd_string_ptap', 1),
     ('hier', 1),
     ('nmos_nwell_ring_inside_ptap', 1),
     ('iso_nmos', 1),
@@ -62,6 +63,14 @@ def test_clean_ring_passes(cases, name, devices):
     ('nmos_ptap_20p01_right', 'hv nmos at (0, 0; 4, 2) um: p-tap ring right side: ring too far (20.01 um)'),
     ('nmos_ptap_20p01_top', 'hv nmos at (0, 0; 4, 2) um: p-tap ring top side: ring too far (20.01 um)'),
     ('mim_array_none', 'MIM array of 6 at (0, 0; 28, 18) um: no closed p-tap ring: missing ring'),
+    # the string of identical rppd units of rdivider (gunwale.primitives.resistor_string)
+    ('rppd_string_none', 'rppd string of 4 at (0, 0; 19, 20) um: no closed p-tap ring: missing ring'),
+    ('rppd_string_ptap_gap', 'rppd string of 4 at (0, 0; 19, 20) um: no closed p-tap ring: missing ring'),
+    ('rppd_string_ntap', 'rppd string of 4 at (0, 0; 19, 20) um: n-tap ring found where a p-tap ring is '
+     'needed: missing ring'),
+    ('rppd_string_ptap_20p01_right',
+     'rppd string of 4 at (0, 0; 19, 20) um: p-tap ring right side: ring too far (20.01 um)'),
+    ('rhigh_string_none', 'poly resistor string of 2 at (0, 0; 9, 20) um: no closed p-tap ring: missing ring'),
     # the isolated hv nmos: each part of its rings missing in turn
     ('iso_nmos_ptap_gap', 'hv nmos at (0, 0; 4, 2) um: no closed p-tap ring inside its NWell ring: missing ring'),
     ('iso_nmos_no_ptap',
@@ -112,6 +121,25 @@ def test_two_isolated_devices_finding_names_the_one_without_nwell_ring(cases, na
     assert status == 1
 
 
+@pytest.mark.parametrize('name,bare', [
+    ('two_rppd_ringed_first', '(40, 0; 49, 20)'),
+    ('two_rppd_bare_first', '(0, 0; 9, 20)'),
+])
+def test_two_strings_finding_names_the_bare_one(cases, name, bare):
+    status, lines = check(cases, name)
+    assert lines == [f'{name}: rppd string of 2 at {bare} um: no closed p-tap ring: missing ring',
+                     SUMMARY.format(2, 1)]
+    assert status == 1
+
+
+def test_rppd_grouping_5um_is_one_string_5p01um_two(cases):
+    status, lines = check(cases, 'rppd_groups')
+    assert lines == ['rppd_groups: rppd string of 2 at (0, 0; 13, 20) um: no closed p-tap ring: missing ring',
+                     'rppd_groups: rppd string of 1 at (18.01, 0; 22.01, 20) um: no closed p-tap ring: '
+                     'missing ring', SUMMARY.format(2, 2)]
+    assert status == 1
+
+
 def test_mim_grouping_5um_is_one_array_5p01um_two(cases):
     status, lines = check(cases, 'mim_groups')
     assert lines == ['mim_groups: MIM array of 2 at (0, 0; 21, 8) um: no closed p-tap ring: missing ring',
@@ -154,7 +182,8 @@ def test_cell_with_no_device_fails(cases):
     for cells in ([], ['no_device']):
         status, lines = check(cases, 'no_device', *cells)
         assert status == 1
-        assert lines == ['no_device: no hv device and no MIM array found: nothing to hold a ring',
+        assert lines == ['no_device: no hv device, no MIM array and no poly resistor found: '
+                         'nothing to hold a ring',
                          SUMMARY.format(0, 1)]
 
 

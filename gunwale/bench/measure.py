@@ -58,6 +58,20 @@ reads over a window past the run's end), holds a line of another form that
 starts with `leak_`, or holds a control byte or a byte that is not UTF-8
 anywhere fails with a message and exit status 1.
 
+    python3 -m gunwale.bench.measure divider RUNLOG
+
+reads the divider bench's lines: `tapN_nominal` for each tap N = 1, 2, ..., and at
+each V_bias (suffix 4v5, 5v0, 5v5) `tapN_ratio_V`, `tapN_err_ppm_V` and
+`rtotal_kohm_V`. It prints `tapN_err_ppm`, for each tap the error of largest
+magnitude over the three V_bias, signed (the first in V_bias order keeps a tie),
+and `rtotal_kohm`, the total resistance at 5.0 V; and, as `# worst tapN:` comment
+lines, the V_bias behind each. A log that lacks a figure or prints one twice, whose
+taps are not numbered 1 .. n, holds a nominal or ratio outside (0, 1), a total that
+is not a finite positive number, an error that its own ratio and nominal do not give
+(within DIVIDER_ERR_TOLERANCE_PPM), a line of another form that starts with `tap` or
+`rtotal_`, or a control byte or a byte that is not UTF-8 anywhere fails with a
+message and exit status 1.
+
 Standard library only: signoff runs it with the system's python3.
 """
 
@@ -292,6 +306,111 @@ def leak_figures(text):
         key, na = leak_worst({k: v for k, v in leak.items() if sign in (None, k[1])})
         figures[figure] = abs(na)
         notes.append(_leak_note(label, key, na))
+    return figures, notes
+
+
+DIVIDER_VBIAS = {"4v5": 4.5, "5v0": 5.0, "5v5": 5.5}
+# the ratio is printed to six digits: at 0.125 the last digit is 8 ppm of it, so
+# 10 ppm leaves room for the rounding and catches a ratio of another tap or run
+DIVIDER_ERR_TOLERANCE_PPM = 10.0
+
+_DIV_LINE = re.compile(r"(?:tap(\d+)_(nominal|ratio|err_ppm)|(rtotal_kohm))(?:_(4v5|5v0|5v5))?\s*=\s*(\S+)")
+
+
+def _finite(value, where):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{where}: {value!r} is not a number") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{where}: {value!r} is not a finite number")
+    return number
+
+
+def parse_divider(text):
+    """({tap: nominal}, {(tap, what, vbias): value}, {vbias: kohm}) of the divider bench's
+    lines, each checked; tap numbers from 1, what 'ratio' or 'err_ppm'."""
+    m = _GARBLED.search(text)
+    if m:
+        line = text.count("\n", 0, m.start()) + 1
+        raise MeasureError(f"line {line}: byte {m.group()!r} is no part of a run log: the log is garbled")
+    nominal, values, total = {}, {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not (line.startswith("rtotal_") or re.match(r"tap\d", line)):
+            continue
+        where = f"line {number}"
+        m = _DIV_LINE.fullmatch(line)
+        if not m or (m.group(2) == "nominal") == (m.group(4) is not None):
+            raise MeasureError(f"{where}: not a divider figure line: {line!r}")
+        tap, what, rtotal, vb, value = m.groups()
+        name = line.split("=")[0].strip()
+        if rtotal:
+            if vb in total:
+                raise MeasureError(f"{where}: {name} printed twice")
+            total[vb] = _positive(value, f"{where}: {name}")
+            continue
+        tap = int(tap)
+        number_ = _finite(value, f"{where}: {name}")
+        if what == "nominal":
+            if tap in nominal:
+                raise MeasureError(f"{where}: {name} printed twice")
+            if not 0 < number_ < 1:
+                raise MeasureError(f"{where}: {name} = {value} lies outside (0, 1)")
+            nominal[tap] = number_
+            continue
+        key = (tap, what, vb)
+        if key in values:
+            raise MeasureError(f"{where}: {name} printed twice")
+        if what == "ratio" and not 0 < number_ < 1:
+            raise MeasureError(f"{where}: {name} = {value} lies outside (0, 1)")
+        values[key] = number_
+    if not nominal:
+        raise MeasureError("no tapN_nominal line: not a divider bench's log")
+    taps = sorted(nominal)
+    if taps != list(range(1, len(taps) + 1)):
+        raise MeasureError(f"taps numbered {taps}: expected 1 .. {len(taps)}")
+    missing = [f"tap{t}_{what}_{vb}" for t in taps for what in ("ratio", "err_ppm")
+               for vb in DIVIDER_VBIAS if (t, what, vb) not in values]
+    missing += [f"rtotal_kohm_{vb}" for vb in DIVIDER_VBIAS if vb not in total]
+    extra = sorted({k[0] for k in values} - set(taps))
+    if extra:
+        raise MeasureError(f"tap{extra[0]} has figures but no tap{extra[0]}_nominal")
+    if missing:
+        raise MeasureError(f"{len(missing)} divider figures missing: " + " ".join(missing[:8])
+                           + (" ..." if len(missing) > 8 else ""))
+    for t in taps:
+        for vb in DIVIDER_VBIAS:
+            expected = (values[(t, "ratio", vb)] / nominal[t] - 1) * 1e6
+            if abs(values[(t, "err_ppm", vb)] - expected) > DIVIDER_ERR_TOLERANCE_PPM:
+                raise MeasureError(f"tap{t}_err_ppm_{vb} = {values[(t, 'err_ppm', vb)]:g} is not "
+                                   f"tap{t}_ratio_{vb} against tap{t}_nominal = {expected:g} ppm")
+    return nominal, values, total
+
+
+def divider_worst(errors):
+    """(V_bias key, ppm) of the error of largest magnitude of {V_bias key: ppm}; the first
+    in DIVIDER_VBIAS order keeps a tie."""
+    if not errors:
+        raise MeasureError("divider: no values")
+    keys = [k for k in DIVIDER_VBIAS if k in errors] + [k for k in errors if k not in DIVIDER_VBIAS]
+    worst = keys[0]
+    for key in keys[1:]:
+        if abs(_finite(errors[key], key)) > abs(errors[worst]):
+            worst = key
+    return worst, errors[worst]
+
+
+def divider_figures(text):
+    """(figures in the order printed, comment lines) of the divider bench's post script."""
+    nominal, values, total = parse_divider(text)
+    figures, notes = {}, []
+    for t in sorted(nominal):
+        vb, ppm = divider_worst({v: values[(t, "err_ppm", v)] for v in DIVIDER_VBIAS})
+        figures[f"tap{t}_err_ppm"] = ppm
+        notes.append(f"# worst tap{t}: nominal {nominal[t]:g}, V_bias {DIVIDER_VBIAS[vb]:.1f} V, "
+                     f"ratio {values[(t, 'ratio', vb)]:.6g}")
+    figures["rtotal_kohm"] = total["5v0"]
     return figures, notes
 
 
@@ -552,8 +671,13 @@ def leak_main(log_path):
     return leak_figures(read_log(log_path))
 
 
+def divider_main(log_path):
+    return divider_figures(read_log(log_path))
+
+
 BENCHES = {"ron": (ron_main, "RUNLOG"), "stress": (stress_main, "RAWFILE PROBES"),
-           "caps": (caps_main, "RUNLOG"), "leak": (leak_main, "RUNLOG")}
+           "caps": (caps_main, "RUNLOG"), "leak": (leak_main, "RUNLOG"),
+           "divider": (divider_main, "RUNLOG")}
 
 
 def usage():

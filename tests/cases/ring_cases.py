@@ -378,6 +378,62 @@ def c_iso_nmos_in_big_nwell_ring_drawn_first(ly, top):
     iso_nmos(top)
 
 
+def rppd_units(cell, x0, y0, n, w=4.0, l=20.0, gap=1.0, nsd=False):
+    """n straight poly resistor units side by side, as the kit's rppd PCell draws them: a
+    PolyRes body between GatPoly heads, pSD and SalBlock over the body (nSD too: not rppd)."""
+    for i in range(n):
+        x = x0 + i * (w + gap)
+        rect(cell, 'PolyRes', x, y0, x + w, y0 + l)
+        rect(cell, 'GatPoly', x, y0 - 0.43, x + w, y0)
+        rect(cell, 'GatPoly', x, y0 + l, x + w, y0 + l + 0.43)
+        rect(cell, 'SalBlock', x - 0.2, y0, x + w + 0.2, y0 + l)
+        rect(cell, 'pSD', x - 0.18, y0 - 0.61, x + w + 0.18, y0 + l + 0.61)
+        if nsd:
+            rect(cell, 'nSD', x - 0.18, y0, x + w + 0.18, y0 + l)
+    return x0, y0, x0 + n * w + (n - 1) * gap, y0 + l
+
+
+def c_rppd_string_ptap(ly, top):
+    ring_around(top, 'ptap', rppd_units(top, 0.0, 0.0, 4))
+
+
+def c_rppd_string_none(ly, top):
+    rppd_units(top, 0.0, 0.0, 4)
+
+
+def c_rppd_string_ptap_gap(ly, top):
+    ring_around(top, 'ptap', rppd_units(top, 0.0, 0.0, 4))
+    cut(top, ['Activ', 'Metal1'], 8.0, -3.0, 9.0, -2.0)      # a gap in the bottom side
+
+
+def c_rppd_string_ntap(ly, top):
+    ring_around(top, 'nwell', rppd_units(top, 0.0, 0.0, 4))
+
+
+def c_rppd_string_ptap_20p01_right(ly, top):
+    ring_around(top, 'ptap', rppd_units(top, 0.0, 0.0, 4), right=20.01)
+
+
+def c_rhigh_string_none(ly, top):
+    rppd_units(top, 0.0, 0.0, 2, nsd=True)
+
+
+def c_rppd_groups(ly, top):
+    """Bodies 5 um apart are one string, 5.01 um apart two: strings of 2 and of 1, no rings."""
+    rppd_units(top, 0.0, 0.0, 2, gap=5.0)
+    rppd_units(top, 18.01, 0.0, 1)
+
+
+def c_two_rppd_ringed_first(ly, top):
+    ring_around(top, 'ptap', rppd_units(top, 0.0, 0.0, 2))
+    rppd_units(top, 40.0, 0.0, 2)
+
+
+def c_two_rppd_bare_first(ly, top):
+    rppd_units(top, 0.0, 0.0, 2)
+    ring_around(top, 'ptap', rppd_units(top, 40.0, 0.0, 2))
+
+
 CASES = {k[2:]: v for k, v in list(globals().items()) if k.startswith('c_')}
 
 
