@@ -9,9 +9,9 @@ the ratio keeps when the head resistance, whose temperature coefficient
 (-950 ppm/K) is not the body's (+170 ppm/K), moves with temperature.
 
 The unit (pure functions below, tested alone):
-- width W_UNIT = 4 um: 1.6 %um / sqrt(W L) of mismatch (the kit's mismatch cards,
-  measured in docs/rdivider.md) gives 0.096 % a unit at 4 um x 69 um, and 153 uA
-  at 5.5 V over 36 kohm is 38 uA per um of width against the kit's 0.3 mA/um;
+- width W_UNIT = 4 um: about 1.7 %um / sqrt(W L) of mismatch (the kit's mismatch
+  cards, studies/rppd_mismatch.out) gives about 0.1 % a unit at 4 um x 69 um, and
+  153 uA at 5.5 V over 36 kohm is 38 uA per um of width (docs/rdivider.md);
 - length from the kit's figures at tt, R = RSH_TT x L / (W + DW_UM) + 2 RZSPEC / W:
   rsh_rppd = 260 ohm/sq (cornerRES.lib, section res_typ), a head of rzspec / w =
   35e-6 ohm m / w at each end and the width grown by 6 nm in the subcircuit (weff)

@@ -34,7 +34,13 @@ sw.layout, sw.spice, sw.ports, sw.name
   their bulk (`gunwale/primitives/pair.py` has the patterns and bounds); five
   library cells, `lib_pair_lvn_ic`, `lib_pair_lvn_cc`, `lib_pair_lvp_cc`,
   `lib_mirror_lvn_1to4` and `lib_mirror_hvp_1to1`, are signed off.
-- `rdivider` does not exist yet: a row of `signoff/pending` carries it.
+- `rdivider(dev='rppd', taps=[0.25, 0.125], total='36k')` draws a string of
+  identical rppd units (eight of 4.5 kohm here, 4 um x 69.17 um), as few as give
+  every tap a whole number of units, with a dummy at each end, in a p-tap ring;
+  ports TOP, TAP1 .. TAPn in the order of `taps` (here TAP1 = 0.25, REF4, and
+  TAP2 = 0.125, REF8), BOT, VSS: the library cell `lib_rdivider`, signed off
+  with its bench (rows `divider_*`). `docs/rdivider.md` has the unit, the
+  layout and the figures.
 
 Cells are drawn with KLayout and the kit's SG13_dev PCells, so a call that draws
 runs inside `klayout -zz -r` (see `scripts/tile.py`); argument checks run anywhere.
@@ -45,7 +51,7 @@ runs inside `klayout -zz -r` (see `scripts/tile.py`); argument checks run anywhe
     make test        # the tests, the pending list, then the full signoff run
 
 Both work from a fresh clone. `make tile`, `make drc`, `make lvs`, `make pex`,
-`make ringcheck` (every hv device and MIM array in a closed ring of its kind),
+`make ringcheck` (every hv device, MIM array and rppd string in a closed ring of its kind),
 `make isolvs` (Magic and Netgen on the cells that hold the kit's isolbox, which
 signoff's LVS cannot read; `make tile` also writes their own extraction),
 `make osdi` (the amplifier model, `benches/models/ccia_amp.va`, through OpenVAF),
@@ -83,6 +89,7 @@ prints the rows of gate fingers of a pair or mirror (A, B, D for a dummy) and
     docs/               hv_switch.md (the switch study and cell), input_caps.md (C_in and C_fb),
                         primitives.md (the pairs' and mirrors' benches and hand calculation),
                         input_chopper.md (CH_in, C_in, CH_fb, C_pf, CH_pf in one cell; the offset bench),
+                        rdivider.md (the reference divider: unit, layout, the divider bench),
                         benches.md (the closed loop, the model, the clock generator),
                         budget.md (run times), review.md (the review table)
     tests/              pytest; cases/ (inputs the project writes), fixtures/, faults/

@@ -28,6 +28,7 @@ commit dd58ba8). The figure includes signoff's extraction of the cell
 | offset (rows offset_corners: 7; offset: 40 samples; the extracted input_chopper for both, R14) | 47 | 25 s | 62.5 a run on average (`signoff sim signoff/bridge_input.toml offset --samples 40 -j 7`, commit 12c41d6: 47 runs, two of them stopped part way, 2,939 user CPU-s); **over the ceiling** | about 60 | about 2,940: **over the 1,200 the plan gave the two rows** |
 | zin (rows zin_boost, zin_boost_5x share the runs) | 7 | 40 s | 314 a run on average (`signoff sim signoff/bridge_input.toml zin -j 7`, the tree of commit a1a613c: 2,201 user CPU-s); **over the ceiling** | about 300 | about 2,200: **over the 280 of this table**; with the offset bench the full run passes 4,500 |
 | cdac | 47 | 8 s | not built | | |
+| divider (the project's rows divider_*: 2 corner rows share 7 runs, 2 sampled rows share 40) | 47 | none set | 47 runs in 13.4 s wall on two cores, signoff's own work and the extraction included (`signoff sim signoff/bridge_input.toml divider`, commit 89863bd) | | under 30 |
 | ratio | 7 | 20 s | not built | | |
 | nmos_ron (the project's rows nmos_ron, nmos_ron_vdd_1v0: 7 each; nmos_ron_mc: 40) | 54 | 8 s (row ron's) | 3.7 to 4.1 on the schematic (`signoff sim ... nmos_ron --schematic`, commit fafb876) | | about 220 |
 | nmos_stress (rows nmos_hv_stress, nmos_lv_stress, nmos_hv_soa, nmos_lv_soa share runs) | 7 | 20 s (row hv_stress's) | 3.9 to 4.5 on the schematic (same commit) | | about 30 |

@@ -145,3 +145,11 @@ No project test fails.
   8-finger hand figure and 0.4 % past the row's 2.4 mV; 400 samples or the
   ratio on the same seeds (1.475) do tell them apart (`docs/primitives.md`,
   "Simulation against the hand figure"). No planted fault tests it.
+- The reference divider (`lib_rdivider`, `docs/rdivider.md`): the ring checker
+  found no device in a cell of rppd units alone and would refuse it; it now
+  finds poly resistor strings (PolyRes bodies within 5 um) and asks for a
+  closed p-tap ring, with its own cases. The string is placed in its order, so
+  a linear gradient across it moves the taps (about -175 ppm at TAP2 for
+  10 ppm/um) where no row can see it: the extraction has no gradients. The
+  wires of TOP and BOT carry the string's current, so the cell is extracted
+  with `parasitics = "rc"`; they set TAP2's +14 ppm at tt.
