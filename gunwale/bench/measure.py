@@ -72,6 +72,26 @@ is not a finite positive number, an error that its own ratio and nominal do not 
 `rtotal_`, or a control byte or a byte that is not UTF-8 anywhere fails with a
 message and exit status 1.
 
+    python3 -m gunwale.bench.measure cdac RUNLOG
+
+reads the cdac bench's lines: `c_in_pf` (the input capacitance that refers the
+charge to the input), `vbias_v`, `ref4_v`, `ref8_v`, and for each polarity S
+(p: SGN low, n: SGN high) the charges in fC at one chop edge of code 0
+(`q_zero_S_fc`), of each bit alone (`q_d0_S_fc` .. `q_d5_S_fc`) and of all bits
+on (`q_full_S_fc`). It composes the signed axis of 127 codes, -63 .. +63 with one
+zero (the mean of +0 and -0), each code's compensation = (q_zero + the sum of
+its bits' q_dK - q_zero) / C_in in mV, and prints `range_mv`, the smaller of the
+two polarities' full scale (+63 less the zero, the zero less -63),
+`monotonic`, 1 if every one of the 126 steps along the axis is positive, else
+0, `step_max_mv`, the largest step, and `superposition_err_pct`, the larger
+over the two polarities of abs(composed full scale - q_full) over abs(q_full -
+q_zero), in %; and, as `# range:`, `# worst step:`, `# largest step:` and
+`# zero:` comment lines, the codes behind each. A log that lacks a figure or
+prints one twice, holds a value that is not a finite number, a C_in or a
+voltage that is not positive, a full-scale run with no charge, a line of
+another form that starts with `q_` or with a figure's name, or a control byte
+or a byte that is not UTF-8 anywhere fails with a message and exit status 1.
+
 Standard library only: signoff runs it with the system's python3.
 """
 
@@ -414,6 +434,128 @@ def divider_figures(text):
     return figures, notes
 
 
+CDAC_BITS = 6
+CDAC_SIGNS = ("p", "n")
+CDAC_RUNS = ("zero",) + tuple(f"d{k}" for k in range(CDAC_BITS)) + ("full",)
+CDAC_CODES = 2 ** CDAC_BITS - 1
+CDAC_SCALARS = ("c_in_pf", "vbias_v", "ref4_v", "ref8_v")
+
+_CDAC_Q_LINE = re.compile(r"q_(zero|full|d[0-5])_([pn])_fc\s*=\s*(\S+)")
+_CDAC_SCALAR_LINE = re.compile(r"(c_in_pf|vbias_v|ref4_v|ref8_v)\s*=\s*(\S+)")
+
+
+def cdac_name(run, sign):
+    return f"q_{run}_{sign}_fc"
+
+
+def parse_cdac(text):
+    """({scalar: value}, {(run, sign): fC}) of the cdac bench's lines, each checked."""
+    m = _GARBLED.search(text)
+    if m:
+        line = text.count("\n", 0, m.start()) + 1
+        raise MeasureError(f"line {line}: byte {m.group()!r} is no part of a run log: the log is garbled")
+    scalars, charges = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        where = f"line {number}"
+        if line.startswith("q_"):
+            m = _CDAC_Q_LINE.fullmatch(line)
+            if not m:
+                raise MeasureError(f"{where}: not a cdac charge line: {line!r}")
+            key = (m.group(1), m.group(2))
+            if key in charges:
+                raise MeasureError(f"{where}: {cdac_name(*key)} printed twice")
+            charges[key] = _finite(m.group(3), f"{where}: {cdac_name(*key)}")
+            continue
+        if line.startswith(CDAC_SCALARS):
+            m = _CDAC_SCALAR_LINE.fullmatch(line)
+            if not m:
+                raise MeasureError(f"{where}: not a cdac figure line: {line!r}")
+            name = m.group(1)
+            if name in scalars:
+                raise MeasureError(f"{where}: {name} printed twice")
+            scalars[name] = _positive(m.group(2), f"{where}: {name}")
+    missing = [name for name in CDAC_SCALARS if name not in scalars]
+    missing += [cdac_name(run, sign) for sign in CDAC_SIGNS for run in CDAC_RUNS
+                if (run, sign) not in charges]
+    if missing:
+        raise MeasureError(f"{len(missing)} cdac figures missing: " + " ".join(missing[:8])
+                           + (" ..." if len(missing) > 8 else ""))
+    for sign in CDAC_SIGNS:
+        if charges[("full", sign)] == charges[("zero", sign)]:
+            raise MeasureError(f"{cdac_name('full', sign)} equals {cdac_name('zero', sign)}: "
+                               "the full-scale run moved no charge")
+    return scalars, charges
+
+
+def cdac_code_charge(charges, sign, code):
+    """fC of one polarity's code 0 .. 63 composed from the bit charges."""
+    if not 0 <= code <= CDAC_CODES:
+        raise MeasureError(f"code {code} is outside 0 .. {CDAC_CODES}")
+    zero = charges[("zero", sign)]
+    return zero + sum(charges[(f"d{k}", sign)] - zero for k in range(CDAC_BITS) if code >> k & 1)
+
+
+def cdac_transfer(charges, c_in_pf):
+    """[(signed code, mV)] for -63 .. +63: SGN high's codes below the one zero, SGN low's
+    above; the zero is the mean of +0 and -0. fC over pF is mV."""
+    c_in_pf = _positive(c_in_pf, "c_in_pf")
+    for key, q in charges.items():
+        _finite(q, cdac_name(*key))
+    axis = [(-code, cdac_code_charge(charges, "n", code) / c_in_pf)
+            for code in range(CDAC_CODES, 0, -1)]
+    axis.append((0, (charges[("zero", "p")] + charges[("zero", "n")]) / 2 / c_in_pf))
+    axis += [(code, cdac_code_charge(charges, "p", code) / c_in_pf)
+             for code in range(1, CDAC_CODES + 1)]
+    return axis
+
+
+def _signed(code):
+    return f"{code:+d}" if code else "0"
+
+
+def cdac_figures(text):
+    """(figures in the order printed, comment lines) of the cdac bench's post script."""
+    scalars, charges = parse_cdac(text)
+    axis = cdac_transfer(charges, scalars["c_in_pf"])
+    values = [mv for _, mv in axis]
+    zero = values[CDAC_CODES]
+    range_p, range_n = values[-1] - zero, zero - values[0]
+    steps = [(axis[i][0], axis[i + 1][0], values[i + 1] - values[i]) for i in range(len(axis) - 1)]
+    # the first in axis order keeps a tie
+    worst = steps[0]
+    largest = steps[0]
+    for step in steps[1:]:
+        if step[2] < worst[2]:
+            worst = step
+        if step[2] > largest[2]:
+            largest = step
+    errors = {}
+    for sign in CDAC_SIGNS:
+        composed = cdac_code_charge(charges, sign, CDAC_CODES)
+        full, base = charges[("full", sign)], charges[("zero", sign)]
+        errors[sign] = abs(composed - full) / abs(full - base) * 100
+    err_sign = max(CDAC_SIGNS, key=lambda s: errors[s])
+    figures = {
+        "range_mv": min(range_p, range_n),
+        "monotonic": 1 if worst[2] > 0 else 0,
+        "step_max_mv": largest[2],
+        "superposition_err_pct": errors[err_sign],
+    }
+    smaller = "+63 (SGN low)" if range_p <= range_n else "-63 (SGN high)"
+    notes = [
+        f"# range: +63 reads {range_p:.6g} mV, -63 reads {-range_n:.6g} mV from the zero; "
+        f"the smaller: {smaller}",
+        f"# worst step: {_signed(worst[0])} to {_signed(worst[1])}, {worst[2]:.6g} mV",
+        f"# largest step: {_signed(largest[0])} to {_signed(largest[1])}, {largest[2]:.6g} mV",
+        f"# zero: +0 reads {charges[('zero', 'p')] / scalars['c_in_pf']:.6g} mV, -0 "
+        f"{charges[('zero', 'n')] / scalars['c_in_pf']:.6g} mV; superposition worst at SGN "
+        f"{'low' if err_sign == 'p' else 'high'}; C_in {scalars['c_in_pf']:.6g} pF, V_bias "
+        f"{scalars['vbias_v']:.6g} V, REF4 {scalars['ref4_v']:.6g} V, REF8 {scalars['ref8_v']:.6g} V",
+    ]
+    return figures, notes
+
+
 def read_log(path):
     text = read_text(path, MeasureError)
     if not text.strip():
@@ -675,9 +817,13 @@ def divider_main(log_path):
     return divider_figures(read_log(log_path))
 
 
+def cdac_main(log_path):
+    return cdac_figures(read_log(log_path))
+
+
 BENCHES = {"ron": (ron_main, "RUNLOG"), "stress": (stress_main, "RAWFILE PROBES"),
            "caps": (caps_main, "RUNLOG"), "leak": (leak_main, "RUNLOG"),
-           "divider": (divider_main, "RUNLOG")}
+           "divider": (divider_main, "RUNLOG"), "cdac": (cdac_main, "RUNLOG")}
 
 
 def usage():
