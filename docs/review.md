@@ -78,6 +78,12 @@ here.
 
 ## Found while building, not from a review
 
+- C_in differs between the documents: the architecture (section 3.4) and design
+  review R13 work the LSB from C_in = 10 pF (C_u >= 50.5 fF for row 5a, LSB 3.44
+  mV); the drawn array's C_in is 10.19 pF at tt (`docs/input_caps.md`), which needs
+  C_u >= 51.40 fF and gives an LSB of 3.373 mV at C_u = 55 fF (`docs/cdac.md`). The
+  planned 55 fF still leaves 7 % on row 5a.
+
 - The offset bench's `i_dc_na` (P2) is not only DC: on the extracted cell without
   C_pf it read 0.005 to 0.150 nA (commit 12c41d6), with C_pf live 0.001 to 0.005 nA
   (commit 6c7eef1). The settled half of each half period still holds part of the
