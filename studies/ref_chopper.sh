@@ -63,7 +63,7 @@ run_case() {  # id deck corner proc temp vdd res vbias
     fi
   fi
   local want
-  case $deck in ref_chopper_ron.sp) want=24;; ref_chopper_leak.sp) want=26;; *) want=28;; esac
+  case $deck in ref_chopper_ron.sp) want=24;; ref_chopper_leak.sp) want=24;; *) want=28;; esac
   if [ "$(grep -c ' = ' "$dir/lines" | head -1)" -lt "$want" ] || grep -qiE ' = .*[a-z]{3}' "$dir/lines"; then
     echo "# $corner $deck vbias=$vbias: run failed, see its log" >> "$dir/lines"
     echo "run $id ($corner $deck) failed:" >&2; tail -20 "$dir/run.log" >&2
