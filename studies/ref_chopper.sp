@@ -52,6 +52,10 @@ XLN1 ga pha 0 0 sg13_hv_nmos w={w_lsn} l={l_lsn}
 XLN2 gab phab 0 0 sg13_hv_nmos w={w_lsn} l={l_lsn}
 XLP1 ga gab r4 r4 sg13_hv_pmos w={w_lsp} l={l_lsp}
 XLP2 gab ga r4 r4 sg13_hv_pmos w={w_lsp} l={l_lsp}
+* GAB carries a gate load (XND), on VSS (not on REF4, which it would
+* kick as P opens), so that XLN2's channel charge at PHA's rise does not kick
+* GAB far below VSS (without it: -0.57 V, VDB of XLP2 past the 1.6 V card)
+XND 0 gab 0 0 sg13_hv_nmos w={w_nd} l={l_nd}
 
 * REF4 line chopper
 XP l4 ga r4 r4 sg13_hv_pmos w={w_p} l={l_p}
