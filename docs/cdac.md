@@ -136,10 +136,185 @@ The drawn cell's rate is not known yet.
   bytes or name, nan, inf, C_in zero or negative, tap negative, a full-scale
   run with no charge) and a missing log: each exits 1.
 
+## The reference chopper
+
+The switches of the cell's chopped reference lines and its static code
+switches (architecture 3.4, design review R12), chosen on schematics by one
+study: `taskset -c 7 bash studies/ref_chopper.sh > studies/ref_chopper.out`,
+commit 836c2ef (decks `studies/ref_chopper.sp`, `_ron.sp`, `_leak.sp`, sizes
+`studies/ref_chopper_sizes.inc`, SOA post script `studies/ref_chopper_soa.py`;
+ngspice-45, one thread a run, 28 runs). Every figure below is from that run
+unless it says "by hand" or "trial". The seven locked corners with their
+VDD and temperature; REF4 1.375 V and 1.125 V (V_bias 5.5 and 4.5 V).
+
+### The choice
+
+Levels at hand: VSS, VDD 1.08 to 1.32 V and REF4 1.125 to 1.375 V, so REF4 can
+sit 0.295 V above VDD or 0.195 V below it. An hv pmos from REF4 onto the line
+must have its gate at REF4 when open: an lv inverter's VDD would leave it at
+VGS = -0.295 V, and the code gates below show what that leaks (61 nA at ff
+125 C). Its gate is therefore driven from a rail at REF4: a cross-coupled hv
+level shifter on REF4 (no static current), whose low level is VSS. That gives
+VGS = -REF4 = -1.125 to -1.375 V when closed. A boot capacitor from VDD would
+give about -eta VDD = -1.0 to -1.24 V (by hand, eta 0.94 as in
+`docs/hv_switch.md`), with the gate pushed below VSS at some supplies. The pmos
+reads 2.1 to 5.0 kohm, so no other pair was needed.
+
+| switch | device | gate |
+|---|---|---|
+| XP, REF4 onto the line | sg13_hv_pmos 4 / 0.4 um, well on REF4 | GA: VSS closed, REF4 open, from the level shifter |
+| level shifter | sg13_hv_pmos 0.5 / 0.4 um cross-coupled pair on REF4, sg13_hv_nmos 1 / 0.45 um pull-downs from PHA and its lv complement; XND, an sg13_hv_nmos 1 / 0.45 um gate on the other node (GAB) to VSS | 0 / VDD logic in |
+| XN, line to VSS | sg13_hv_nmos 2 / 0.45 um on VSS | GN: 0 / VDD from lv inverters |
+| REF4 code gate (D5..D3), line to plate | sg13_hv_nmos 1 / 0.45 um, sg13_hv_pmos 2 / 0.4 um with its well on REF4 | 0 / VDD (lv level); see the leakage |
+| REF4 bit's VSS code switch | sg13_hv_nmos 1 / 0.45 um | 0 / VDD |
+| REF8 line onto REF8 | lv transmission gate: sg13_lv_nmos 1 / 0.13 um, sg13_lv_pmos 2 / 0.13 um, well on VDD | PHA, its complement |
+| REF8 line to VSS | sg13_lv_nmos 1 / 0.13 um | GN |
+| REF8 code gate (D2..D0), VSS code switch | lv gate 0.5 / 0.13 and 1 / 0.13 um; sg13_lv_nmos 0.5 / 0.13 um | 0 / VDD |
+
+XND is there for the SOA. Without it, VDB of the shifter's pmos reached
+1.6153 V at sf_cold, 5.5 V (margin -0.0153 V; the same script at commit
+68c3e51, its output as committed in 836c2ef): at PHA's rise the pull-down's
+channel charge kicks GAB below VSS (to -0.57 V in a trial at sf_cold) while
+REF4 dips. Trials at sf_cold, 5.5 V: a 4 um gate load with its channel on
+REF4 left GAB's swing coupled into REF4 as XP opened (-12.0 fC in the gap);
+on VSS, 4 um and 2 um gave -7.7 and -6.6 fC, and 1 um (kept) gives a margin of
+0.125 V and -5.1 fC in the committed run.
+
+The lv devices were kept at 0.13 um: at 0.5 um the kit's lv cards leak more,
+not less (trial at ff_hot, REF8 gate at 2 / 4 um: 70.6 nA at 0.5 um against
+11.1 nA at 0.13 um).
+
+### Conditions
+
+- `ref_chopper_ron.sp`, DC: each closed switch with its drain 10 mV off its
+  line level, gate at its closed level; ron = 10 mV over the current. A 1 kohm
+  stand-in in the same deck reads 1000 ohm at every corner and V_bias.
+- `ref_chopper_leak.sp`, DC: each open switch between its reference and VSS,
+  the line on the other level, gates at their open levels; the current from
+  the higher terminal into the lower. A 1 Gohm stand-in across REF4 reads
+  1.375 and 1.125 nA at every corner (the script fails beyond 1e-4). No switch
+  sees the other sign: every open switch has a reference on one side and VSS
+  on the other, the reference the higher (the line and the plates sit only
+  on the two levels), so each row is one sign. The code gate is also read
+  with its pmos gate at 1.08 V, the lowest VDD, at every corner.
+- `ref_chopper.sp`, transient, 3.6 periods of 200 kHz: divider of eight ideal
+  units (the extracted lib_rdivider's total at the corner's res section over
+  eight; REF4 Thevenin 6.75 kohm at typ, REF8 3.94 kohm), ideal PHA and PHB
+  (0 / VDD, 31 ns non-overlap, 1 ns edges, SGN low), every bit selected and one
+  deselected unit on each line, ideal capacitors of C_u 55 fF onto an ideal
+  virtual ground (REF4 line 14 C_u = 770 fF, REF8 line 3.72 C_u = 205 fF). The
+  charge into the virtual ground is read on a unity-gain copy into 1 pF.
+  Settling: the last time the D5 plate (D2 on REF8), behind its code gate, is
+  more than 0.1 % of the reference away from its final level, after the
+  closing phase's edge. Injection: the charge over the 31 ns gap, when only
+  the opening switch has moved. Break-before-make: from the opening gate
+  passing |VGS| 0.3 V to the closing one passing it. SOA: every device's six
+  pairs over the whole transient against the kit's cards (hv 3.0 V for VGS,
+  VGD, VDS, VGB; 1.6 V for VDB, VSB; lv 1.6 V), and how far any lv device's
+  terminal rises above VDD.
+
+### Figures
+
+On-resistance (ohm), REF4 1.375 / 1.125 V where they differ (REF8 0.6875 /
+0.5625 V):
+
+| corner | XP at REF4 | XN at VSS | code gate at REF4 | code gate at VSS | VSS code switch | REF8 gate at REF8 | XN8 | REF8 code gate at REF8 | at VSS |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 2,741 / 3,981 | 2,202 | 5,271 / 7,642 | 4,634 | 4,634 | 4,141 / 4,782 | 705 | 8,409 / 10,605 | 1,489 |
+| ss_hot | 3,574 / 4,975 | 4,673 | 6,931 / 9,638 | 9,768 | 9,768 | 5,024 / 10,802 | 1,080 | 10,048 / 23,262 | 2,329 |
+| ss_cold | 2,965 / 4,780 | 2,454 | 5,691 / 9,168 | 5,271 | 5,271 | 8,265 / 101,762 | 863 | 17,048 / 236,918 | 1,879 |
+| ff_hot | 2,669 / 3,571 | 2,348 | 5,150 / 6,875 | 4,872 | 4,872 | 1,675 / 1,584 | 759 | 3,437 / 3,342 | 1,579 |
+| ff_cold | 2,110 / 3,096 | 1,179 | 4,024 / 5,889 | 2,479 | 2,479 | 2,267 / 1,989 | 553 | 4,704 / 4,304 | 1,143 |
+| sf_cold | 2,294 / 3,430 | 2,199 | 4,382 / 6,536 | 4,702 | 4,702 | 3,664 / 12,966 | 824 | 7,350 / 27,228 | 1,778 |
+| fs_cold | 2,720 / 4,258 | 1,813 | 5,213 / 8,148 | 3,849 | 3,849 | 5,974 / 21,643 | 758 | 12,192 / 48,250 | 1,603 |
+
+Open-switch leakage (nA), REF4 1.375 / 1.125 V (REF8 0.6875 / 0.5625 V):
+
+| corner | XP (line at VSS) | XN (line at REF4) | code gate off, gate VDD | same at VDD 1.08 V | code gate off, pmos gate on REF4 | VSS code switch | REF8 gate | XN8 | REF8 code gate | REF8 VSS code switch |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 2.4e-04 / 2.3e-04 | 1.0e-04 / 8.8e-05 | 0.011 / 6.4e-05 | 0.230 / 4.3e-04 | 1.8e-04 / 1.7e-04 | 4.9e-05 / 4.3e-05 | 0.019 / 0.017 | 0.017 / 0.015 | 8.1e-03 / 7.3e-03 | 7.1e-03 / 6.3e-03 |
+| ss_hot | 0.055 / 0.052 | 9.3e-03 / 8.5e-03 | 4.83 / 0.058 | 4.83 / 0.058 | 0.034 / 0.032 | 4.8e-03 / 4.4e-03 | 0.335 / 0.319 | 0.131 / 0.115 | 0.152 / 0.146 | 0.052 / 0.046 |
+| ss_cold | 1.4e-06 / 1.2e-06 | 1.5e-06 / 1.2e-06 | 2.6e-04 / 2.3e-06 | 2.6e-04 / 2.3e-06 | 2.8e-06 / 2.3e-06 | 1.4e-06 / 1.2e-06 | 2.3e-04 / 2.3e-04 | 2.1e-05 / 1.3e-05 | 1.1e-04 / 1.1e-04 | 1.0e-05 / 6.2e-06 |
+| ff_hot | 0.451 / 0.436 | 0.159 / 0.146 | 0.789 / 0.095 | 61.2 / 0.644 | 0.348 / 0.331 | 0.088 / 0.081 | 4.95 / 4.41 | 4.63 / 4.09 | 2.36 / 2.12 | 2.20 / 1.96 |
+| ff_cold | 4.4e-06 / 3.3e-06 | 4.1e-06 / 3.4e-06 | 1.2e-05 / 3.4e-06 | 0.026 / 8.6e-06 | 5.6e-06 / 4.5e-06 | 2.6e-06 / 2.1e-06 | 8.0e-03 / 7.6e-03 | 3.5e-03 / 2.9e-03 | 3.8e-03 / 3.7e-03 | 1.6e-03 / 1.4e-03 |
+| sf_cold | 2.1e-06 / 1.8e-06 | 1.5e-06 / 1.3e-06 | 8.0e-03 / 4.1e-06 | 8.0e-03 / 4.1e-06 | 3.2e-06 / 2.7e-06 | 1.4e-06 / 1.2e-06 | 1.5e-03 / 1.5e-03 | 7.3e-05 / 5.2e-05 | 7.6e-04 / 7.5e-04 | 3.2e-05 / 2.2e-05 |
+| fs_cold | 1.5e-06 / 1.2e-06 | 2.2e-06 / 1.9e-06 | 8.0e-04 / 2.7e-06 | 8.0e-04 / 2.7e-06 | 3.1e-06 / 2.6e-06 | 1.7e-06 / 1.4e-06 | 1.4e-03 / 1.3e-03 | 1.1e-03 / 9.1e-04 | 6.3e-04 / 5.7e-04 | 4.9e-04 / 4.0e-04 |
+
+Transient, V_bias 5.5 / 4.5 V (settling in ns; charges in fC; the settled
+charge error is the largest of both edges and V_bias against 14 C_u x REF4;
+break-before-make the least of both edges and V_bias; SOA margins the least
+over all hv or all lv devices):
+
+| corner | settle REF4 rise (ns) | fall (ns) | settle REF8 rise | fall | q4 err rise / fall (fC) | inj N open / P open, REF4 (fC) | inj REF8 (fC) | bbm (ns) | hv SOA margin (V) | lv SOA margin (V) | lv node over VDD (V) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| tt | 82.7 / 106.0 | 33.5 / 31.3 | 79.5 / 100.2 | 2.8 / 2.8 | 0.0016 | -1.51, -3.32 / -1.51, -1.65 | -0.75, 0.50 | 29.6 | 0.127 / 0.353 | 0.384 / 0.384 | 0.0095 |
+| ss_hot | 100.0 / 126.1 | 80.2 / 75.3 | 95.1 / 121.2 | 4.6 / 4.6 | 0.0155 | -1.23, -4.98 / -1.23, -2.09 | -0.62, 0.45 | 28.8 | 0.153 / 0.405 | 0.505 / 0.505 | 0.0103 |
+| ss_cold | 99.3 / 145.8 | 49.7 / 45.9 | 98.2 / 290.8 | 4.0 / 3.9 | 0.0022 | -1.27, -4.44 / -1.27, -1.58 | -0.77, 0.45 | 28.9 | 0.151 / 0.403 | 0.499 / 0.499 | 0.0136 |
+| ff_hot | 72.8 / 85.7 | 30.2 / 28.8 | 68.8 / 79.4 | 2.0 / 1.9 | 0.0055 | -1.95, -3.18 / -1.95, -1.67 | -0.64, 0.14 | 29.8 | 0.193 / 0.433 | 0.259 / 0.259 | 0.0070 |
+| ff_cold | 68.7 / 86.1 | 16.6 / 15.6 | 66.0 / 81.0 | 2.1 / 2.2 | 0.0025 | -1.84, -2.12 / -1.84, -1.13 | -0.85, 0.51 | 29.9 | 0.121 / 0.345 | 0.262 / 0.262 | 0.0116 |
+| sf_cold | 78.3 / 102.4 | 40.9 / 37.9 | 76.0 / 103.4 | 3.7 / 3.7 | 0.0022 | -1.29, -5.10 / -1.29, -2.02 | -0.69, 0.50 | 29.6 | 0.125 / 0.375 | 0.502 / 0.502 | 0.0104 |
+| fs_cold | 86.6 / 121.2 | 31.4 / 28.9 | 84.6 / 129.0 | 3.2 / 3.2 | 0.0025 | -1.50, -3.55 / -1.34, -1.08 | -0.83, 0.46 | 29.1 | 0.122 / 0.370 | 0.505 / 0.505 | 0.0108 |
+
+The full edge moves 1,058.75 fC at REF4 1.375 V (770 fF x 1.375 V by hand).
+The least hv margin is VDB of the level shifter's pmos at 13 of the 14 runs
+(XP's own at ff_hot, 0.193 V); XP's and XN's own least margins are 0.193 to
+0.216 V and 0.224 to 0.225 V (V_bias 5.5 V). The lv terminal above VDD
+(under 14 mV) is the edge overshoot of the inverter driving GN; no lv device
+is on a node that carries REF4.
+
+### Against what was asked
+
+- Settling: 145.8 ns worst (ss_cold, REF4 1.125 V, rising edge), against a
+  quarter phase of 625 ns; REF8 290.8 ns at ss_cold, 0.5625 V, where its lv
+  gate reads 102 kohm. Met. The code gates add 2.5 to 9.8 kohm in series with
+  their bit. The rising edge is the slower one because the line charges through
+  the divider's tap (6.75 kohm) as well as through XP.
+- Settled charge: within 0.016 fC of 14 C_u x REF4 at every corner, so the
+  injection at the edges leaves nothing once the line has settled.
+- Injection in the gap: -1.2 to -2.0 fC from XN opening, -1.1 to -5.1 fC from XP
+  opening (worst sf_cold, 5.5 V), against C_u x REF8 of 34 fC: 15 % at worst.
+  Most of XP's share is its gate charge drawn from REF4 while it is still
+  closed. It reaches the virtual ground only for the gap.
+- Leakage of the chopper: XP 0.45 nA, XN 0.16 nA worst (ff_hot). Met.
+- Leakage of the REF4 code gate with lv-level gates: **4.83 nA at ss_hot**
+  (VDD 1.08 V, REF4 1.375 V) and 0.79 nA at ff_hot (VDD 1.32 V). At VDD 1.08 V
+  with ff at 125 C it is **61.2 nA**, the pmos gate 0.295 V under its source.
+  That is not a locked corner, but the supply range allows it. It loads the
+  REF4 tap while the line is on REF4: by hand 61.2 nA x 6.75 kohm = 0.41 mV,
+  300 ppm of REF4 for each deselected REF4 bit, code-dependent, and near zero
+  at 27 C (0.23 nA), so it is drift. The same gate with its pmos gate parked on
+  REF4 (a static level shifter per REF4 bit, three in all) reads 0.35 nA worst.
+  The study proposes that. Architecture 3.4 says lv-level gates, so the choice
+  is left open here.
+- Leakage of the lv REF8 switches at ff_hot: 4.95 nA (REF8 gate open), 4.63 nA
+  (XN8), 2.36 nA (code gate), 2.20 nA (VSS code switch); 0.34 nA or less
+  at ss_hot. While the line is on REF8 its open XN8 and each bit's open
+  switch (the code gate of a deselected bit, the VSS switch of a selected one)
+  load the tap: by hand (4.63 + 3 x 2.36) nA x 3.94 kohm = 46 uV, 67 ppm of
+  REF8. These are over a few nA at 125 C. They are kept because hv devices with
+  0 / VDD gates cannot pass REF8: an hv nmos has VGS 0.39 to 0.76 V at REF8,
+  and the hv pmos on VSS has VGS -0.56 to -0.69 V. Neither was simulated here.
+- SOA: least hv margin 0.121 V (ff_cold, 5.5 V), least lv 0.259 V. Met.
+
+### Open
+
+- Schematic only: no layout, no extraction. The capacitors, divider units and
+  clocks are ideal, and there are no bottom-plate or routing parasitics. SGN's
+  logic is not modelled (PHA and PHB drive the line directly). No mismatch or
+  side-to-side injection.
+- XP's n-well sits on REF4. Its well-to-substrate diode and capacitance are not
+  in the kit's MOS card, so their leakage at 125 C and their load on REF4 are
+  not in these figures.
+- REF4 has no decoupling in the study. The P gate's charge and the line's
+  charge come through the tap, which is what sets the rising-edge settling
+  and XP's share of the gap charge.
+- The REF4 code gate's pmos gate level (above) is to be decided.
+
 ## Not built yet
 
 - The cell itself (item 10): array, code switches, the reference chopper of
-  R12, its views; then the `[[bench]]` entry, which is not in
+  R12 (devices chosen on schematics in "The reference chopper" above), its
+  views; then the `[[bench]]` entry, which is not in
   `signoff/bridge_input.toml` because signoff fails a bench whose cell it does
   not know:
 
