@@ -90,7 +90,7 @@ prints the rows of gate fingers of a pair or mirror (A, B, D for a dummy) and
                         primitives.md (the pairs' and mirrors' benches and hand calculation),
                         input_chopper.md (CH_in, C_in, CH_fb, C_pf, CH_pf in one cell; the offset bench),
                         rdivider.md (the reference divider: unit, layout, the divider bench),
-                        cdac.md (the offset CDAC's interface and bench, on its stand-in),
+                        cdac.md (the offset CDAC's interface and bench, on its stand-in; the reference chopper's study),
                         benches.md (the closed loop, the model, the clock generator),
                         budget.md (run times), review.md (the review table)
     tests/              pytest; cases/ (inputs the project writes), fixtures/, faults/
