@@ -17,7 +17,8 @@ here.
 | R8 | the ron bench had no current path inside the block | rows ron and ron_mc hold the extracted `hv_switch` cell (the isolated nmos since the block took it) (`benches/ron.sp`, `cell = "hv_switch"`); the block-level cross-check comes with the drawn block | cell part: run in CI; cross-check: open |
 | R9 | a one-sided offset limit let a signed figure pass | locked min -50 and max 50 on the signed figure; `tests/test_offset_bench.py`: +20 uV and -20 uV injected in series with the bridge move vos_pos_uv and vos_neg_uv by that much within 2 uV and give vos_uv their sign (plain stand-in); the worse of two unequal values in both orders | built; rows offset and offset_corners in `signoff/pending` until the cell is in the configuration |
 | R10 | the ring checker failed on clean cells with no hv device or MIM | `tests/test_ringcheck.py` (a gap, a wrong kind, no ring, a ring just past and just inside 20 um, two devices with one ring missing in both orders, MIM arrays with and without a ring, empty and garbled GDS, a listed cell with no device, an absent cell); `make ringcheck` on the Makefile's list `RING_CELLS` of cells that hold hv devices or MIM arrays; fault `guard_ring_deleted` run by `signoff run` | built; the block's top cell joins the list once drawn |
-| R11 | row 5b failed a perfect DAC; the planted unit could miss | a monotonic test on a stand-in holding both zeros; the fault catch | open: the CDACs are not built |
+| R11 | row 5b failed a perfect DAC; the planted unit could miss | `tests/test_cdac_bench.py` on the CDAC's ideal stand-in (`docs/cdac.md`): a perfect DAC, whose signed axis holds one zero for +0 and -0, reads monotonic 1; the same with one D4 unit doubled reads 0 (code 31 at 17.72 LSB against code 32's 16, the locked fault's case) | on the stand-in: met (commit 573b9bd). The drawn CDAC and the planted fault `cdac_unit_double`: open, the cell is not drawn |
+| R12 | the REF4 reference chopper cannot be built from hv_switch cells | `studies/ref_chopper.sh` (`studies/ref_chopper.out`, commit 836c2ef, schematic, every corner): the REF4 side an sg13_hv_pmos 4/0.4 um with its well on REF4 and its gate from a level shifter on REF4 (REF4 to VSS), the VSS side an sg13_hv_nmos 2/0.45 um with a 0/VDD gate; open-switch leakage with 1.375 V and 1.125 V across, both signs where a device sees both, settling, injected charge and SOA margins; the measures on known resistors (1 kohm, 1 Gohm) in the driver | the pair: met on the schematic (leakage 0.45 and 0.16 nA at ff_hot, settling under 146 ns, least SOA margins 0.121 V hv and 0.259 V lv). Missed: the REF4 code switches with lv-level gates leak 4.83 nA at ss_hot (a level-shifted gate per REF4 bit brings it to 0.35 nA, not adopted: the architecture asks for lv-level gates); the REF8 lv switches leak up to 4.95 nA at ff_hot. Open: the drawn cell and the leakage bench on it (`docs/cdac.md`, "The reference chopper") |
 | R13 | the offset bench would measure the CDAC's quantisation | V_comp measured in the same run and sample: a static calibration gives K (V_comp per volt of the stand-in) and G, and vos = out / G - (V_off - K vc) (`gunwale/bench/offset.py`); `tests/test_offset_bench.py::test_quantisation_residual_is_not_offset`: a stand-in 0.31 mV short reads V_comp 0.31 mV lower and vos within 1 uV of the exact one. A full-size compensation on a balanced bridge cannot be read through the loop (G x 100 mV clips the output): K is read at a 4 mV size and the stand-in is linear; the drawn CDAC will need its charge per code read another way (the cdac bench) | built on the stand-in; on the drawn CDAC: open (item 12) |
 | R14 | the run budget overruns at the measured rate | `docs/input_chopper.md`, "Rate and budget": about 1.3 CPU-s per simulated us on the schematic stand-in, 2.1 on the extracted cell, 72 CPU-s a run at tt; no cell smaller than input_chopper holds the mismatch, so the 40 samples and the seven corners run on it; `docs/budget.md` reset | **miss**: 47 runs take 2,939 CPU-s against about 1,200 (`signoff sim signoff/bridge_input.toml offset --samples 40 -j 7`, commit 12c41d6); the zin bench's 7 runs take 2,201 against 280 (commit a1a613c) |
 | R15 | the gating pulse covered only the dead time | the post script reads the gate and the phases from the generator's waveform as the cell sees them, behind the same delay lines, and takes whole periods between a phase's rises; no constant window; it fails a line that swings past half of VDD inside its windows | built with the generator in this tree; R15's generator drops in. The loop's 170 ns leaves most of an edge's response after a 62.5 ns gate (`docs/input_chopper.md`), an open block question |
