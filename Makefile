@@ -89,7 +89,7 @@ build/clockgen/clockgen.so: benches/clockgen/clockgen.v benches/clockgen/.spicei
 
 # cells that hold hv devices, MIM arrays or rppd strings (design review R10); the top cell joins once drawn.
 # The lv pairs and mirrors hold neither, and the checker refuses such a cell
-RING_CELLS ?= hv_switch input_chopper lib_hv_switch_pmos input_caps lib_cap_array lib_guard_ring lib_shielded_route lib_mirror_hvp_1to1 lib_rdivider
+RING_CELLS ?= hv_switch input_chopper lib_hv_switch_pmos input_caps lib_cap_array lib_cap_array_cdac lib_guard_ring lib_shielded_route lib_mirror_hvp_1to1 lib_rdivider
 
 # the ring checker on each listed cell; .venv when present, else $(PYTHON_EXE), which has
 # klayout.db (signoff runs `make tile` and `make ringcheck` in a copy without .venv)

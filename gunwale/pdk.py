@@ -54,7 +54,8 @@ DEVICES = {
 }
 LEAST_LENGTH = {'sg13_hv_pmos': 0.40, 'sg13_hv_nmos': 0.45, 'sg13_lv_nmos': 0.13,
                 'sg13_lv_pmos': 0.13}
-CMIM_F_PER_UM2 = 1.5e-15
+CMIM_F_PER_UM2 = 1.5e-15      # the kit's cap_cmim: CJ (cap_carea at tt)
+CMIM_F_PER_UM = 40e-18        # and CJSW, the edge term (capacitors_mod.lib)
 
 
 def layer(ly, name):

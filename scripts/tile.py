@@ -31,6 +31,9 @@ BLOCKS = {
         'input_chopper': lambda ly: input_chopper(layout=ly),
         'lib_cap_array': lambda ly: cap_array(unit='cap_cmim', n=4, pattern='common_centroid',
                                               dummies=1, side='10.2u', rows=2, layout=ly),
+        # the CDAC's array: D5..D1 of 8, 4, 2, 2, 1 units of C_u (6 um, 54.96 fF) and D0, r = 0.72
+        'lib_cap_array_cdac': lambda ly: cap_array(unit='cap_cmim', n=[8, 4, 2, 2, 1], pattern='binary',
+                                                   dummies=1, side='6u', redundant=0.72, layout=ly),
         'lib_guard_ring': lambda ly: lib_guard_ring(layout=ly),
         'lib_shielded_route': lambda ly: lib_shielded_route(layout=ly),
         # matched pairs and mirrors of unit fingers (gunwale.primitives.pair)

@@ -13,7 +13,7 @@ import pytest
 from gunwale import units
 
 MIM = (36, 0)                      # IHP SG13G2 MIM drawing
-ARRAYS = ['input_caps', 'lib_cap_array']
+ARRAYS = ['input_caps', 'lib_cap_array', 'lib_cap_array_cdac']
 
 
 def layout_units(gds, cell):

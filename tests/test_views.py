@@ -31,6 +31,7 @@ CELLS = {
     'hv_switch': ['IN', 'OA', 'OB', 'PH1', 'PH2', 'VDD', 'VSS'],
     'input_caps': ['XP', 'XN', 'VGP', 'VGN', 'FBP', 'FBN', 'VSS'],
     'lib_cap_array': ['TA', 'TB', 'BA', 'BB', 'VSS'],
+    'lib_cap_array_cdac': ['B5', 'B4', 'B3', 'B2', 'B1', 'B0', 'OUT', 'VSS'],
     'lib_guard_ring': ['D', 'G', 'NW', 'VSS'],
     'lib_shielded_route': ['SIG', 'VSS'],
     'lib_pair_lvn_ic': ['DA', 'DB', 'GA', 'GB', 'S', 'B'],

@@ -5,8 +5,9 @@ Patterns (assignment of units to capacitors, pure functions, tested alone):
   A B B A | B A A B | A B B A ..., so both centroids sit at the array's centre,
   a linear gradient in either direction cancels, and (16, 24, ... columns) B is
   the mirror image of A;
-- binary: capacitors of 2**k units (k = bits-1 .. 0) spread over the rows in
-  mirrored pairs about the centre (the CDAC's; drawn with the CDAC).
+- binary: capacitors of 2**k units (k = bits-1 .. 0), or of the caller's unit counts
+  (the CDAC's 8, 4, 2, 2, 1), spread over the rows in point-mirrored pairs about the
+  centre; a count's odd unit takes the centre cell where the grid has one.
 
 Drawing of the common-centroid pair, bottom to top in each column:
 - every unit a cap_cmim PCell, top plate (TopMetal1) and bottom plate (Metal5);
@@ -19,11 +20,25 @@ Drawing of the common-centroid pair, bottom to top in each column:
 - dummies: a ring of units around the core, each top plate tied to its own
   bottom plate (TopVia1 on a tab outside the MIM) and joined by a Metal5 frame
   to the p-tap ring (VSS) around the whole array.
+
+Drawing of the binary array (pattern 'binary', the CDAC's; `draw_binary`):
+- one row of units, each bit's units in the columns that `binary(counts, 1)` gives, and
+  an optional redundant unit (D0) of its own smaller side in the middle of the bottom
+  dummy row, under the centre column;
+- the common plate OUT is the bottom plate (Metal5): a strip down each column, Via4
+  onto a Metal4 bus in the gap below the core; D0's Metal5 plate joins the centre
+  column's strip. The bottom plate's larger parasitic (Metal5 to the substrate) then
+  sits on the virtual ground, where it moves no charge, and not on the bit plates,
+  which the reference chopper charges from REF4 / REF8 at every chop edge;
+- each bit's top plate (TopMetal1): a TopMetal2 riser over each of its columns, up
+  (or down) past the dummy row and the frame to a TopMetal1 bus of its own (TopVia2),
+  three buses a side at most so that the p-tap ring stays within 20 um of the MIMs;
+- dummies, frame and p-tap ring as the common-centroid pair's.
 """
 import math
 
 from .. import units
-from ..pdk import pya, layer, box, um, new_layout, pcell, CMIM_F_PER_UM2
+from ..pdk import pya, layer, box, um, new_layout, pcell, CMIM_F_PER_UM2, CMIM_F_PER_UM
 from .vias import via_stack, cut_array
 from .rings import guard_ring
 from ..cell import label_port
@@ -42,6 +57,13 @@ RISER_W = 2.0      # TopMetal2 riser (TM2.a)
 FRAME_W = 1.6      # Metal5 frame of the dummies
 BUS_W = 1.4        # Metal4 bus of the bottom plates
 TM2_BUS_W = 2.4
+
+# the binary array (pattern 'binary')
+BIN_UNITS_MAX = 63     # units in its one row: a 6-bit binary array's 2**6 - 1
+BIN_BITS_MAX = 6       # bit plates, D0 included: three TopMetal1 buses a side
+D0_SIDE_MIN = 3.0      # um: a TopVia2 with TopMetal1 around it on the PCell's inset plate
+BUS_PITCH = 4.0        # TopMetal1 buses of the bit plates, 2 um wide (TopVia2 0.9 + 2 x 0.5)
+BUS_W = 2.0
 
 
 def common_centroid(n, rows):
@@ -66,7 +88,13 @@ def common_centroid(n, rows):
 
 def binary(bits, rows):
     """Grid (rows x cols) of bit indices for a binary-weighted array of 2**bits - 1 units
-    and one dummy-filled unit (label -1), each bit's units placed in mirrored pairs."""
+    and one dummy-filled unit (label -1), each bit's units placed in mirrored pairs.
+
+    bits may instead be a list of unit counts, one per bit, most significant first (the
+    CDAC's [8, 4, 2, 2, 1]); then each label is the bit's index in that list, and the
+    grid holds sum(counts) cells and no dummy (`weighted`)."""
+    if isinstance(bits, (list, tuple)):
+        return weighted(bits, rows)
     total = 2 ** bits
     if rows < 1 or total % rows:
         raise ValueError(f"rows: got {rows!r}; accepts a divisor of {total}")
@@ -94,6 +122,42 @@ def binary(bits, rows):
     return grid
 
 
+def weighted(counts, rows):
+    """Grid (rows x cols) of bit indices for bits of counts[i] units each (index 0 first).
+
+    Cells are taken from the centre outwards and paired with their point mirror, so each
+    even part of a count keeps its bit's centroid at the array's centre exactly. The odd
+    units (one for each odd count) are placed first: the first takes the centre cell,
+    when rows and cols are both odd, and is exact too; the others share the next pairs
+    and sit off the centre."""
+    if (not isinstance(counts, (list, tuple)) or not counts
+            or any(isinstance(c, bool) or not isinstance(c, int) or c < 1 for c in counts)):
+        raise ValueError(f"n: got {counts!r}; accepts a list of whole unit counts >= 1, one per bit")
+    total = sum(counts)
+    if isinstance(rows, bool) or not isinstance(rows, int) or rows < 1 or total % rows:
+        raise ValueError(f"rows: got {rows!r}; accepts a divisor of the {total} units")
+    cols = total // rows
+    cy, cx = (rows - 1) / 2, (cols - 1) / 2
+    cells = sorted(((r, c) for r in range(rows) for c in range(cols)),
+                   key=lambda rc: ((rc[0] - cy) ** 2 + (rc[1] - cx) ** 2, rc[0], rc[1]))
+    free, seen = [], set()
+    for r, c in cells:
+        if (r, c) in seen:
+            continue
+        m = (rows - 1 - r, cols - 1 - c)
+        seen.update({(r, c), m})
+        free += [(r, c)] if m == (r, c) else [(r, c), m]   # centre first, each pair together
+    grid = [[None] * cols for _ in range(rows)]
+    for i in [i for i, c in enumerate(counts) if c % 2]:  # the single units, most central first
+        r, c = free.pop(0)
+        grid[r][c] = i
+    for i, count in enumerate(counts):
+        for _ in range(count // 2):
+            for r, c in (free.pop(0), free.pop(0)):
+                grid[r][c] = i
+    return grid
+
+
 def centroid(grid_or_cols, label, rows=None):
     """Centroid (col, row) of a label in a grid, or in column labels repeated over rows."""
     pts = []
@@ -115,8 +179,8 @@ def check_args(unit, n, pattern, dummies, side, rows):
     if pattern not in PATTERNS:
         raise ValueError(f"pattern: got {pattern!r}; accepts one of {', '.join(PATTERNS)}")
     if pattern == 'binary':
-        raise ValueError("pattern: 'binary' is placed by cap_array.binary() and drawn with the "
-                         "CDAC; cap_array draws 'common_centroid'")
+        raise ValueError("pattern: 'binary' takes n as a list of unit counts per bit "
+                         "(check_binary_args); check_args is the common-centroid pair's")
     if dummies not in (0, 1) or isinstance(dummies, bool):
         raise ValueError(f"dummies: got {dummies!r}; accepts 0 or 1 (rings of dummy units)")
     a = units.si(side, 'side', SIDE_RANGE[0] * 1e-6, SIDE_RANGE[1] * 1e-6) * 1e6
@@ -140,9 +204,54 @@ def _default_rows(n):
     return best[1]
 
 
-def unit_cap_f(side_um):
-    """Plate capacitance of one unit: area times the kit's 1.5 fF/um2 (perimeter left out)."""
-    return side_um * side_um * CMIM_F_PER_UM2
+def check_binary_args(unit, n, dummies, side, rows, redundant):
+    """The binary array's arguments: returns (side um, rows, D0 side um or None)."""
+    if unit not in UNITS:
+        raise ValueError(f"unit: got {unit!r}; accepts {', '.join(UNITS)}")
+    if (not isinstance(n, (list, tuple)) or not n
+            or any(isinstance(c, bool) or not isinstance(c, int) or c < 1 for c in n)):
+        raise ValueError(f"n: got {n!r}; with pattern 'binary' accepts a non-empty list of whole "
+                         f"unit counts >= 1, one per bit, most significant first, such as [8, 4, 2, 2, 1]")
+    if sum(n) > BIN_UNITS_MAX:
+        raise ValueError(f"n: got {list(n)!r}; {sum(n)} units do not fit the binary array's row of at "
+                         f"most {BIN_UNITS_MAX}")
+    if len(n) + (redundant is not None) > BIN_BITS_MAX:
+        raise ValueError(f"n: got {list(n)!r}; accepts at most {BIN_BITS_MAX} bit plates, the "
+                         f"redundant unit included (three buses a side)")
+    if dummies != 1 or isinstance(dummies, bool):
+        raise ValueError(f"dummies: got {dummies!r}; the binary array accepts 1 (its ring of dummies "
+                         f"holds the redundant unit and the ties)")
+    if rows not in (None, 1) or isinstance(rows, bool):
+        raise ValueError(f"rows: got {rows!r}; the binary array is drawn in one row: accepts 1 or None")
+    a = round(units.si(side, 'side', SIDE_RANGE[0] * 1e-6, SIDE_RANGE[1] * 1e-6) * 1e6, 6)
+    if sum(n) % 2 == 0 and redundant is not None:
+        raise ValueError(f"n: got {list(n)!r}; with a redundant unit the row needs an odd number of "
+                         f"units, so that a centre column stands over it")
+    b = None
+    if redundant is not None:
+        if isinstance(redundant, bool) or not isinstance(redundant, (int, float)) \
+                or not 0 < redundant < 1:
+            raise ValueError(f"redundant: got {redundant!r}; accepts None or a ratio to C_u "
+                             f"between 0 and 1, both excluded, such as 0.72")
+        b = side_for(redundant * unit_cap_f(a, edge=True))
+        if b < D0_SIDE_MIN:
+            raise ValueError(f"redundant: got {redundant!r}; gives a unit of {b:g} um, under the "
+                             f"{D0_SIDE_MIN:g} um that holds a TopVia2")
+    return a, 1, b
+
+
+def side_for(c_f, grid=0.005):
+    """Side (um, on the kit's 5 nm grid) of a square cap_cmim of capacitance c_f with the
+    kit's area and edge terms: 1.5 fF/um2 x s**2 + 0.04 fF/um x 4 s = c_f."""
+    ca, cp = CMIM_F_PER_UM2, 4 * CMIM_F_PER_UM
+    s = (-cp + math.sqrt(cp * cp + 4 * ca * c_f)) / (2 * ca)
+    return round(round(s / grid) * grid, 6)
+
+
+def unit_cap_f(side_um, edge=False):
+    """Plate capacitance of one unit: area times the kit's 1.5 fF/um2 (perimeter left out),
+    with edge=True also the kit's 40 aF/um of its four edges."""
+    return side_um * side_um * CMIM_F_PER_UM2 + (4 * side_um * CMIM_F_PER_UM if edge else 0.0)
 
 
 def draw_pair(cell, n, side, rows, dummies, x0, y0, feedback=None, drive=None):
@@ -356,10 +465,24 @@ def _drive_unit(cell, ly, x, y, a, dside, where, rect, place):
 
 
 def cap_array(unit='cap_cmim', n=64, pattern='common_centroid', dummies=1, side='10.2u',
-              rows=None, layout=None):
+              rows=None, layout=None, redundant=None):
     """A common-centroid pair of cap_cmim capacitors, n units each, with a ring of dummies,
-    in its own p-tap ring. Ports TA TB (top plates), BA BB (bottom plates), VSS."""
+    in its own p-tap ring. Ports TA TB (top plates), BA BB (bottom plates), VSS.
+
+    pattern='binary': the CDAC's array, n a list of unit counts per bit, most significant
+    first, and redundant None or the ratio r of one more unit of its own side (r C_u, area
+    and edge terms). Ports B<k> .. B1 B0 (each bit's top plate; B0 the redundant unit's,
+    or the last count's without one), OUT (the common bottom plate), VSS."""
     from ..cell import Cell, cached
+    if pattern == 'binary':
+        a, rows, b = check_binary_args(unit, n, dummies, side, rows, redundant)
+        tag = lambda v: f'{v:g}'.replace('.', 'p')
+        name = (f"cap_array_bin_{'_'.join(str(c) for c in n)}_s{tag(a)}"
+                + ('' if b is None else f"_r{tag(redundant)}"))
+        return cached(('cap_array', name, id(layout)),
+                      lambda: _build_binary(name, list(n), a, b, layout or new_layout(), Cell))
+    if redundant is not None:
+        raise ValueError(f"redundant: got {redundant!r}; accepts None with pattern 'common_centroid'")
     a, rows = check_args(unit, n, pattern, dummies, side, rows)
     name = f"cap_array_cc_n{n}_r{rows}_s{f'{a:g}'.replace('.', 'p')}_d{dummies}"
     return cached(('cap_array', name, id(layout)),
@@ -420,3 +543,169 @@ def _frame_to_ring(cell, frame, ring, ring_w):
     m1.insert(box(fx2 - FRAME_W, fy1, rx2, fy1 + FRAME_W))
     m1.insert(box(rx1, fy2 - FRAME_W, fx1 + FRAME_W, fy2))
     m1.insert(box(fx2 - FRAME_W, fy2 - FRAME_W, rx2, fy2))
+
+
+def bus_sides(labels, n_bits, redundant):
+    """Which side (+1 up, -1 down) each bit plate's bus takes: the redundant unit's
+    (index n_bits) down, from the bottom dummy row; the centre column's bit up, over it;
+    the others, most significant first, to the side with fewer buses (ties: up)."""
+    sides = {}
+    if redundant:
+        sides[n_bits] = -1
+        sides[labels[len(labels) // 2]] = 1
+    for i in range(n_bits):
+        if i not in sides:
+            up = sum(1 for v in sides.values() if v > 0)
+            sides[i] = 1 if up <= len(sides) - up else -1
+    return sides
+
+
+def draw_binary(cell, counts, side, d0_side, x0, y0):
+    """Draw the binary array with its dummy ring into `cell`, the ring's corner at (x0, y0).
+
+    Returns a dict of the geometry the caller wires to ports: 'bus' (index: TopMetal1 box;
+    index len(counts) is the redundant unit's), 'out' (the Metal4 bus of OUT), 'frame',
+    'extent', 'labels' (the columns' bit indices), 'dummies' (dummy units drawn)."""
+    ly = cell.layout()
+    labels = weighted(counts, 1)[0]
+    nx, a = len(labels), side
+    pitch = a + GAP
+    unit = pcell(ly, 'cap_cmim', w=f"{a:g}u", l=f"{a:g}u")
+
+    def cx(c):
+        return x0 + (c + 1) * pitch
+
+    core_bot = y0 + a + EDGE_GAP
+    core_top = core_bot + a
+    row_y = {'bot': y0, 'core': core_bot, 'top': core_top + EDGE_GAP}
+
+    def place(c_cell, x, y):
+        cell.insert(pya.CellInstArray(c_cell.cell_index(), pya.Trans(pya.Point(um(x), um(y)))))
+
+    def rect(name, x1, y1, x2, y2):
+        cell.shapes(layer(ly, name)).insert(box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via2(xm, ym):
+        cut_array(cell, 'TopVia2', xm - 0.45, ym - 0.45, xm + 0.45, ym + 0.45, 0.9, 1.06, 0.0)
+
+    geo = {'labels': labels, 'pitch': pitch, 'side': a, 'dummies': 0}
+    # --- core: units, TopVia2 at each centre, Metal5 strips down to the OUT bus --------
+    bot_ext = core_bot - M5_OVER - 1.6
+    for c in range(nx):
+        x = cx(c)
+        place(unit, x, core_bot)
+        via2(x + a / 2, core_bot + a / 2)
+        rect('Metal5', x - M5_OVER, bot_ext, x + a + M5_OVER, core_top + M5_OVER)
+        cut_array(cell, 'Via4', x, bot_ext + 0.1, x + a, core_bot - M5_OVER - 0.1, 0.19, 0.29, 0.05)
+    out = (cx(0) - M5_OVER, bot_ext + 0.1, cx(nx - 1) + a + M5_OVER, core_bot - M5_OVER - 0.1)
+    rect('Metal4', *out)
+    geo['out'] = out
+
+    # --- dummy ring, the redundant unit in the middle of the bottom row -----------------
+    cc = nx // 2
+    ring = [(c, 'bot') for c in range(-1, nx + 1)] + [(c, 'top') for c in range(-1, nx + 1)]
+    ring += [(-1, 'left'), (nx, 'right')]
+    for c, where in ring:
+        x, y = cx(c), row_y.get(where, core_bot)
+        if d0_side and where == 'bot' and c == cc:
+            b = d0_side
+            # centred in the slot, its corner on the kit's 5 nm grid (2.5 nm off for an odd a - b)
+            o = math.floor(round((a - b) / 2 / 0.005, 6)) * 0.005
+            place(pcell(ly, 'cap_cmim', w=f"{b:g}u", l=f"{b:g}u"), x + o, y + o)
+            via2(x + a / 2, y + a / 2)
+            # its Metal5 plate joins the centre column's strip (OUT)
+            rect('Metal5', x + 0.5, y + o + b + M5_OVER - 0.1, x + a - 0.5, bot_ext + 0.5)
+            continue
+        place(unit, x, y)
+        _tie_dummy(cell, x, y, a, where, rect)
+        geo['dummies'] += 1
+    f = FRAME_W
+    x_left, x_right = cx(-1), cx(nx) + a
+    y_bottom, y_top = y0, row_y['top'] + a
+    fx1, fx2 = x_left - M5_OVER - 1.0 - f, x_right + M5_OVER + 1.0 + f
+    fy1, fy2 = y_bottom - M5_OVER - 1.0 - f, y_top + M5_OVER + 1.0 + f
+    rect('Metal5', fx1, fy1, fx2, fy1 + f)
+    rect('Metal5', fx1, fy2 - f, fx2, fy2)
+    rect('Metal5', fx1, fy1, fx1 + f, fy2)
+    rect('Metal5', fx2 - f, fy1, fx2, fy2)
+    geo['frame'] = (fx1, fy1, fx2, fy2)
+
+    # --- TopMetal2 risers and TopMetal1 buses of the bit plates ---------------------------
+    n_bits = len(counts)
+    sides = bus_sides(labels, n_bits, bool(d0_side))
+    level = {1: 0, -1: 0}
+    geo['bus'] = {}
+    for i in sorted(sides):
+        s = sides[i]
+        k = level[s]
+        level[s] += 1
+        if s > 0:
+            y1 = fy2 + 2.0 + k * BUS_PITCH
+        else:
+            y1 = fy1 - 2.0 - k * BUS_PITCH - BUS_W
+        y2 = y1 + BUS_W
+        if i == n_bits:                          # the redundant unit, under the centre column
+            xs = [cx(cc) + a / 2]
+            rect('TopMetal2', xs[0] - RISER_W / 2, y1, xs[0] + RISER_W / 2, y0 + a)
+        else:
+            xs = [cx(c) + a / 2 for c in range(nx) if labels[c] == i]
+            for xm in xs:
+                if s > 0:
+                    rect('TopMetal2', xm - RISER_W / 2, core_bot, xm + RISER_W / 2, y2)
+                else:
+                    rect('TopMetal2', xm - RISER_W / 2, y1, xm + RISER_W / 2, core_top)
+        for xm in xs:
+            via2(xm, (y1 + y2) / 2)
+        bus = (min(xs) - RISER_W / 2 - 1.0, y1, max(xs) + RISER_W / 2 + 1.0, y2)
+        rect('TopMetal1', *bus)
+        geo['bus'][i] = bus
+    ys = [bx[1] for bx in geo['bus'].values()] + [fy1]
+    ye = [bx[3] for bx in geo['bus'].values()] + [fy2]
+    geo['extent'] = (fx1, min(ys), fx2, max(ye))
+    return geo
+
+
+def bit_names(counts, redundant):
+    """Port names of the bit plates, most significant first: B<k> .. B0, the redundant
+    unit B0 when there is one."""
+    top = len(counts) if redundant else len(counts) - 1
+    return [f"B{top - i}" for i in range(len(counts))] + (['B0'] if redundant else [])
+
+
+def binary_spice(name, counts, a, b, dummies):
+    """Subcircuit of the binary array: each bit one cap_cmim line with m = its count, top
+    plate (the bit's) first, the redundant unit, every dummy."""
+    names = bit_names(counts, b is not None)
+    lines = [f".subckt {name} {' '.join(names)} OUT VSS",
+             f"* bits of cap_cmim {a:g} um x {a:g} um units, top plate (first terminal) on the "
+             f"bit's port, bottom plate on OUT"]
+    for i, count in enumerate(counts):
+        lines.append(f"XC{names[i][1:]} {names[i]} OUT cap_cmim w={a:g}u l={a:g}u m={count}")
+    if b is not None:
+        lines.append(f"* redundant unit: cap_cmim {b:g} um x {b:g} um")
+        lines.append(f"XC0 B0 OUT cap_cmim w={b:g}u l={b:g}u")
+    return '\n'.join(lines + dummy_lines(dummies, a) + ['.ends']) + '\n'
+
+
+def _build_binary(name, counts, a, b, ly, Cell):
+    top = ly.create_cell(name)
+    ring_w, margin = 0.6, 1.5
+    geo = draw_binary(top, counts, a, b, 0.0, 0.0)
+    ex = geo['extent']
+    out = geo['out']
+    ext1, ext2 = ex[0] - margin, ex[2] + margin
+    # OUT leaves on Metal4 to the left, under the dummy column and the frame
+    top.shapes(layer(ly, 'Metal4')).insert(box(ext1, out[1], out[0] + 0.1, out[3]))
+    rx1, ry1, rx2, ry2 = ext1 - ring_w, ex[1] - margin - ring_w, ext2 + ring_w, ex[3] + margin + ring_w
+    guard_ring(top, 'ptap', rx1, ry1, rx2, ry2, ring_w)
+    _frame_to_ring(top, geo['frame'], (rx1, ry1, rx2, ry2), ring_w)
+    names = bit_names(counts, b is not None)
+    ports = []
+    for i, pname in enumerate(names):
+        label_port(top, ports, pname, 'TopMetal1', *geo['bus'][i])
+    label_port(top, ports, 'OUT', 'Metal4', ext1, out[1], ext1 + 1.0, out[3])
+    label_port(top, ports, 'VSS', 'Metal1', (rx1 + rx2) / 2 - 1, ry1, (rx1 + rx2) / 2 + 1, ry1 + ring_w)
+    order = names + ['OUT', 'VSS']
+    ports.sort(key=lambda p: order.index(p.name))
+    top.shapes(layer(ly, 'prBoundary')).insert(box(rx1, ry1, rx2, ry2))
+    return Cell(name, top, binary_spice(name, counts, a, b, geo['dummies']), ports)
