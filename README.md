@@ -26,8 +26,11 @@ sw.layout, sw.spice, sw.ports, sw.name
   boot_cap='cmim:26x26', ring='nwell')` draws the hv pmos in its own n-well: the
   library cell `lib_hv_switch_pmos`. Each device takes its own ring; the other
   ring raises ValueError. `docs/hv_switch.md` has both and the choice.
-- `cap_array` draws the common-centroid pair; the binary pattern is placed but not
-  drawn yet.
+- `cap_array` draws the common-centroid pair, and with `pattern='binary'` the
+  offset CDAC's array: `cap_array(unit='cap_cmim', n=[8, 4, 2, 2, 1],
+  pattern='binary', dummies=1, side='6u', redundant=0.72)`, one bit plate port
+  per bit and a common bottom plate OUT, the library cell `lib_cap_array_cdac`
+  (`docs/cdac.md`, "The array").
 - `pair(dev, w, l, nf, pattern='interdigitated')` and `mirror(dev, w, l,
   ratio='1:4')` draw matched devices of unit fingers (w and l each finger's),
   interdigitated or common-centroid, with dummies on the bulk, in the ring of
@@ -90,7 +93,7 @@ prints the rows of gate fingers of a pair or mirror (A, B, D for a dummy) and
                         primitives.md (the pairs' and mirrors' benches and hand calculation),
                         input_chopper.md (CH_in, C_in, CH_fb, C_pf, CH_pf in one cell; the offset bench),
                         rdivider.md (the reference divider: unit, layout, the divider bench),
-                        cdac.md (the offset CDAC's interface and bench, on its stand-in),
+                        cdac.md (the offset CDAC's interface and bench, on its stand-in; its drawn array),
                         benches.md (the closed loop, the model, the clock generator),
                         budget.md (run times), review.md (the review table)
     tests/              pytest; cases/ (inputs the project writes), fixtures/, faults/

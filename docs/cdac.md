@@ -4,7 +4,9 @@ Rows 5a to 5c (`cdac_range`, `cdac_monotonic`, `cdac_step` and their `_mc`
 twins; architecture, sections 1, 3.4 and 6). The CDAC cell is not drawn yet:
 the bench `benches/cdac.sp` and its post script (`python3 -m
 gunwale.bench.measure cdac RUNLOG`) are written against the interface below and
-proved on an ideal stand-in, `tests/cases/cdac_standin.spice`.
+proved on an ideal stand-in, `tests/cases/cdac_standin.spice`. Its capacitor
+array is drawn and signed off as a library cell, `lib_cap_array_cdac` ("The
+array" below).
 
 ## The interface of the cell
 
@@ -33,6 +35,114 @@ In the block (not built): one instance on each virtual ground, the VGN one with
 PH1 and PH2 exchanged, so that the pair acts differentially; CDAC2 on the C_pf
 side is the same cell. Whether the drawn cell is one side or both is open; a
 two-sided cell would need a second OUT and a new instance line in the bench.
+
+## The array
+
+```python
+cap_array(unit='cap_cmim', n=[8, 4, 2, 2, 1], pattern='binary', dummies=1, side='6u', redundant=0.72)
+```
+
+drawn by `make tile` as the library cell `lib_cap_array_cdac` (library name
+`cap_array_bin_8_4_2_2_1_s6_r0p72`; `gunwale/primitives/cap_array.py`,
+`draw_binary`). `n` gives the unit counts of D5..D1, most significant first;
+`redundant` the ratio r of D0, a unit of its own smaller side.
+
+```
+.subckt lib_cap_array_cdac B5 B4 B3 B2 B1 B0 OUT VSS
+```
+
+| port | what |
+|---|---|
+| `B5` .. `B1` | the top plates (TopMetal1) of D5..D1, each on a TopMetal1 bus of its own |
+| `B0` | the top plate of D0, the redundant unit |
+| `OUT` | the common bottom plate (Metal5) of every bit, on Metal4 at the left edge |
+| `VSS` | the dummies, their Metal5 frame and the p-tap ring |
+
+B for "bit plate" keeps the plates apart from the cell's code ports D0..D5.
+
+**Plates.** OUT is the bottom plate. The bottom plate's parasitic (the Metal5
+plate and strips to the substrate, 30.3 fF extracted, OUT to VSS) then sits on
+the virtual ground, where the amplifier holds the node still, so it moves no
+charge and only adds to the 1.3 pF of the amplifier input and the 10 pF of C_in.
+The driven plates are the top plates, the least parasitic (2 to 17 fF each to
+VSS, extracted): the reference chopper charges those from REF4 / REF8 at every
+chop edge, and that charge goes to VSS, not into OUT. This is input_caps'
+choice turned the same way: the side that is driven gets the top plate, the
+virtual ground the bottom plate.
+
+**Placement** (`cap_array.binary(n, 1)`, `weighted`): one row of 17 units,
+
+```
+D2 D3 D4 D4 D5 D5 D5 D5 D1 D5 D5 D5 D5 D4 D4 D3 D2
+```
+
+D1's one unit takes the centre column and every even count is spread in pairs
+mirrored about it, so D5, D4, D3, D2 and D1 are exactly common-centroid: in x
+by the pairs, in y because there is one row. D0 is not: it sits in the middle
+of the bottom dummy row, under the centre column, on the array's centre in x
+(to 2.5 nm: its corner is put on the kit's 5 nm grid) and one row pitch,
+10.6 um, below it in y. Its weight is r LSB, and the redundancy it carries is
+the (1 - r) LSB by which a carry may fall short. One row because a single unit
+is exact only on a centre cell, which needs an odd number of rows and of
+columns, and because one bit per column takes one TopMetal2 riser: two risers
+over a 6 um unit (2 um wide, 2 um apart, TopVia2 enclosed by 0.5 um in
+TopMetal1) do not fit.
+
+**Drawing.** Each column has a Metal5 strip under its unit, Via4 onto the
+Metal4 bus of OUT in the gap below the row; D0's Metal5 plate joins the centre
+column's strip. Each unit has a TopVia2 at its centre under a TopMetal2 riser,
+which runs past the dummy row and the frame to its bit's TopMetal1 bus (TopVia2
+at the crossing): the buses of D5, D3 and D1 above the array, those of D4, D2
+and D0 below (D0's riser can only go down, D1's over it only up), three a side
+so that the p-tap ring stays within the 20 um of LU.a and LU.b. A ring of 39
+dummy units (the 40 places of the ring less D0's), each tied top to bottom and
+joined by a Metal5 frame to the p-tap ring, as the common-centroid pair's.
+Drawn size 178.8 um x 62.0 um (11,086 um2), ring included.
+
+**Sizes, by hand** (the kit's cap_cmim: 1.5 fF/um2 of area and 40 aF/um of
+edge, `capacitors_mod.lib`, cap_typ): C = 1.5 s^2 + 0.16 s fF for a side s in um.
+C_u = 55 fF gives s = 6.002 um; on the 5 nm grid 6.0 um, C_u = 54 + 0.96 =
+54.96 fF, above the 51.40 fF that row 5a needs with the drawn C_in of 10.19 pF
+(7 % over). D0's side is the one whose area and edge give r C_u, not r times
+the area: 0.72 x 54.96 = 39.571 fF gives s = (-0.16 + sqrt(0.0256 + 6 x
+39.571)) / 3 = 5.0832 um, on the grid 5.085 um: 38.786 + 0.814 = 39.599 fF,
+r = 0.7205 (`cap_array.side_for`). The call refuses an r that gives a side under
+3 um (a TopVia2 on the PCell's inset plate), an even count with D0 (no centre
+column over it), more than 63 units or six bit plates, and a unit side outside
+the library's 5 to 30 um.
+
+**Hand against extracted.** `bash studies/cdac_array_caps.sh` (after `signoff
+run signoff/bridge_input.toml --only drc,lvs,pex,lef,rebuilt -v`, commit
+e460ab5, tt, 27 C, AC at 200 kHz; `studies/cdac_array_caps.out`): each bit plate
+driven alone with every other port at AC ground, the capacitance is the
+current into OUT held at 0 V over the drive, on the committed schematic and on
+signoff's pex netlist (the MIM devices and 124.1 fF of wiring).
+
+| bit | units | hand (fF) | schematic (fF) | extracted (fF) | extracted / hand | extracted / D1's |
+|---|---:|---:|---:|---:|---:|---:|
+| D5 | 8 | 439.680 | 439.680 | 443.641 | 1.0090 | 7.992 |
+| D4 | 4 | 219.840 | 219.840 | 222.090 | 1.0102 | 4.001 |
+| D3 | 2 | 109.920 | 109.920 | 110.914 | 1.0090 | 1.998 |
+| D2 | 2 | 109.920 | 109.920 | 110.979 | 1.0096 | 1.999 |
+| D1 | 1 | 54.960 | 54.960 | 55.510 | 1.0100 | 1 |
+| D0 | r = 0.7205 | 39.599 | 39.599 | 40.249 | 1.0164 | 0.7251 |
+
+The extraction adds 0.50 to 0.65 fF of wiring per unit from each bit plate to
+OUT: 0.9 to 1.0 % of each bit and 1.6 % of D0, whose extracted ratio to D1 is
+0.7251. Per unit it is highest for D0 (0.65 fF; its riser and Metal5 bridge
+pass OUT's strip) and for D4 and D2 (0.56 and 0.53 fF; their risers cross OUT's
+Metal4 bus below the row), 0.50 fF for D5, D3 and D1; the pex netlist gives the
+totals, not where they lie. Extracted, C_u reads
+55.46 fF (D5 / 8), still above 51.40 fF. Coupling between bit plates (up to
+7.8 fF, D4 to D2, whose buses lie side by side below the row) joins two
+driven nodes and does not reach OUT.
+
+Sign-off of the cell, same run: drc, lvs (45 devices and 8 ports match), pex,
+lef and rebuilt pass; `make ringcheck` finds the array in its closed p-tap
+ring. Tests: `tests/test_cap_array.py` (the placement's counts and centroids,
+the arguments just past each limit, the netlist's lines, the built cell's units
+about the centre), `tests/test_mim_count.py` and `tests/test_views.py` take the
+cell.
 
 ## What the bench measures
 
@@ -138,8 +248,8 @@ The drawn cell's rate is not known yet.
 
 ## Not built yet
 
-- The cell itself (item 10): array, code switches, the reference chopper of
-  R12, its views; then the `[[bench]]` entry, which is not in
+- The cell itself (item 10): code switches, the reference chopper of R12,
+  its views, around the drawn array ("The array" above); then the `[[bench]]` entry, which is not in
   `signoff/bridge_input.toml` because signoff fails a bench whose cell it does
   not know:
 
