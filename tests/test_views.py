@@ -26,7 +26,8 @@ def lef_pins(path):
     return pins
 
 
-# every cell the block's generator writes, with its ports in order
+# cells the block's generator writes, with their ports in order (input_chopper,
+# lib_hv_switch_pmos and lib_rdivider have their ports tested in their own files)
 CELLS = {
     'hv_switch': ['IN', 'OA', 'OB', 'PH1', 'PH2', 'VDD', 'VSS'],
     'input_caps': ['XP', 'XN', 'VGP', 'VGN', 'FBP', 'FBN', 'VSS'],

@@ -34,7 +34,7 @@ commit dd58ba8). The figure includes signoff's extraction of the cell
 | nmos_stress (rows nmos_hv_stress, nmos_lv_stress, nmos_hv_soa, nmos_lv_soa share runs) | 7 | 20 s (row hv_stress's) | 3.9 to 4.5 on the schematic (same commit) | | about 30 |
 | leak (the project's row leak_max_na) | 7 | none set | 1.7 to 2.9, deck alone, on the extracted cell (one core, commit 7cdad73) | | about 20 |
 | nmos_leak (the project's row leak_nmos_max_na) | 7 | none set | 1.3 to 2.2, deck alone, on the project's extraction (same commit) | | about 15 |
-| match_pair_* and match_mirror_* (the project's rows match_* and mirror_*: 7 corner runs and 40 samples a bench, 5 benches; rows of a bench share runs) | 235 | none set | 0.28 CPU-s a run on the schematic stand-ins, signoff's own work included (`studies/match_signoff_sim.sh`: 235 runs in 65 CPU-s, commit 9cb0422); the cells are not drawn yet | | about 65 on the stand-ins |
+| match_pair_* and match_mirror_* (the project's rows match_* and mirror_*: 7 corner runs and 40 samples a bench, 5 benches; rows of a bench share runs) | 235 | none set | 0.28 CPU-s a run on the schematic stand-ins, signoff's own work included (`studies/match_signoff_sim.sh`: 235 runs in 65 CPU-s, commit 9cb0422); the cells were not drawn then (they are now, `docs/primitives.md`) | | about 65 on the stand-ins |
 | faults: boot_cap_fifth on row ron | 7 | 8 s | 5.8 s wall a run, serial | | about 45 |
 | faults: boot_cap_fifth_nmos on row nmos_ron (the project's entry) | 7 | 8 s | | | about 30 |
 
