@@ -207,7 +207,7 @@ ungated (`vos_ungated_uv`), `gain`, `v_comp_*_mv`, `v_off_*_mv`, and `i_dc_na`
 (the worse of `i_dc_pos_na`, `i_dc_neg_na`): half the difference of the mean
 currents into INP and INN over the settled half of each half period, the DC
 current from one bridge output to the other (P2). The deck's tolerances (R4):
-reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18, gear; ten times tighter on the schematic stand-in at tt moves vos by 0.12 uV at most (`tests/test_offset_bench.py::test_ten_times_tighter_agrees`, commit 12c41d6: -249.61 / +249.76 against -249.73 / +249.78 uV). The plain stand-in's cases run at 1 ns steps: with no dynamics of its own it lets the solver step over the generator's edges, where the delay lines ring past the rails.
+reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18, gear; ten times tighter on the schematic stand-in at tt moves vos by 0.12 uV at most (`tests/test_offset_bench.py::test_ten_times_tighter_agrees`, commit 12c41d6: -249.61 / +249.76 against -249.73 / +249.78 uV); on the cell's own schematic with C_pf live, 0.20 uV at most (the same test, commit 3e55a29: -252.007 / +251.890 against -252.035 / +252.091 uV). The plain stand-in's cases run at 1 ns steps: with no dynamics of its own it lets the solver step over the generator's edges, where the delay lines ring past the rails.
 
 Its `[[bench]]` entry waits in `signoff/bridge_input.toml`: signoff stops with an
 ERROR on a bench whose cell it does not know, and input_chopper enters that file
@@ -219,7 +219,7 @@ One thread, deck and post script, `taskset -c 4` or `5`:
 
 | cell | transient | CPU-s a run | CPU-s per simulated us |
 |---|---|---:|---:|
-| schematic stand-in (`tests/cases/input_chopper_standin.spice`), tt | calibration 14.4 us + chopped 20.45 us | 39 to 52 | about 1.3 for the chopped run; the calibration, static, about 0.2 |
+| schematic stand-in (`tests/cases/input_chopper_standin.spice`, removed at commit 3e55a29: the R4 test now runs on the cell's own schematic), tt | calibration 14.4 us + chopped 20.45 us | 39 to 52 | about 1.3 for the chopped run; the calibration, static, about 0.2 |
 | extracted input_chopper (branch wt-chop at 0bafcad, `build/isoextract/input_chopper.spice`), tt | the same | 72 (deck alone); 56 user CPU-s for the whole `signoff sim` at commit 01c3999 | about 2.1 for the chopped run |
 | plain stand-in (`tests/cases/input_chopper_plain.spice`) | the same | 0.25 | |
 

@@ -10,7 +10,7 @@ here.
 | R1 | sampled rows ran at tt only | the locked corner twins; `signoff run signoff/bridge_input.toml` runs row ron at all seven corners and ron_mc over 40 samples at tt | ron/ron_mc: run in CI; offset and cdac twins: with their benches |
 | R2 | the run budget left out faults and understated deck times | `docs/budget.md`: per-run CPU of the ron and stress decks against their ceilings, per-check times and the full run under `taskset -c 0,1` from report.json, the boot_cap_fifth fault included | measured for the benches built (ron, stress, caps) and the closed loop's seconds per simulated microsecond; updated as each bench lands. Miss: on the three-level `hv_switch` the ron deck takes 7.5 to 9.6 CPU-s a run, over its 8 s ceiling at five corners (`docs/budget.md`); the whole run, 939 CPU-s, stays inside 4,500 |
 | R3 | work items overran three hours | each issue states its projected run time | in the plan; ron's measured run time in `docs/hv_switch.md` |
-| R4 | offset and ratio decks at default tolerances | `benches/offset_stimulus.inc` sets reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18 (gear); `tests/test_offset_bench.py::test_ten_times_tighter_agrees` reruns the schematic stand-in at tt with each ten times tighter and holds vos within 5 uV (commit 12c41d6, the generator's 2 ns edges: vos_pos_uv -249.61 and -249.73, vos_neg_uv +249.76 and +249.78; 38.6 and 68.2 CPU-s; at e1373af, before the R15 generator: -254.24 / +254.58 against -253.86 / +254.25) | offset: met on the stand-in, 0.12 uV apart; ratio: open, not built. The test was xfail from commit 5f3f1e8 to 12c41d6 (the stand-in's run stopped on a chop edge); with the generator's edges at 2 ns it runs and passes |
+| R4 | offset and ratio decks at default tolerances | `benches/offset_stimulus.inc` sets reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18 (gear); `tests/test_offset_bench.py::test_ten_times_tighter_agrees` reruns the schematic stand-in at tt with each ten times tighter and holds vos within 5 uV (commit 12c41d6, the generator's 2 ns edges: vos_pos_uv -249.61 and -249.73, vos_neg_uv +249.76 and +249.78; 38.6 and 68.2 CPU-s; at e1373af, before the R15 generator: -254.24 / +254.58 against -253.86 / +254.25) | offset: met, 0.12 uV apart on the stand-in (12c41d6) and 0.20 uV on the cell's own schematic with C_pf live (3e55a29, where the test moved to it); ratio: open, not built. The test was xfail from commit 5f3f1e8 to 12c41d6 (the stand-in's run stopped on a chop edge); with the generator's edges at 2 ns it runs and passes |
 | R5 | the boot-capacitor fault bounds the boot ratio | `tests/faults/boot_cap_fifth.patch`, run by `signoff run`; `docs/hv_switch.md` records ron under the fault at every corner on the extracted cell and on the schematic | caught on the block's switch. On the pmos cell the extracted faulted cell reads at worst 921 ohm (ss_cold), under 1000 ohm, so row ron did not catch the fault there (the schematic reads 1,051 ohm). On the isolated nmos, whose boot ratio x is lower, the patch is caught: 2,059 to 56,139 ohm on the two-level cell, and 66,092 to 208,385 ohm on the three-level cell now drawn (`signoff run signoff/bridge_input.toml -v`, commit 5f97c38). Since the block took the isolated nmos (`docs/hv_switch.md`, "The block's switch") the fault runs on it and is caught; the pmos's 921 ohm stays recorded for the library cell |
 | R6 | the zin "off" case left CDAC2 working; C_p left out C_pf and CDAC2 | the zin bench (`benches/zin.sp`, `docs/zin.md`) holds C_pf's drive at VDD/2 through the cell's ports VOP_PF and VON_PF for the held case, and counts C_pf in C_p (cp_pf: a 10 mV step at the pin with the drive held); `tests/test_zin_bench.py` reads cp_pf on the plain C_pf stand-in as cp + C_pf within 0.02 % and the boost against the formula within 1 % at two C_pf | C_pf's part met: rows zin_boost and zin_boost_5x met on the drawn cell, 5.659 (ff_hot) to 5.778 (`signoff sim signoff/bridge_input.toml zin`, commit a1a613c). CDAC2's part open: CDAC2 is not drawn, so the held case holds C_pf's drive only |
 | R7 | the zin stimulus drove the loop past its output range | `tests/test_ccia_amp.py`: the amplifier model's outputs stop 0.15 V short of either rail (0.1510 V and VDD - 0.1513 V at 1.08 V and 1.32 V), in both directions, and a model without the limit fails; the zin bench drives 2 mV (+1 and -1 mV) on a compensated +-100 mV offset, its stand-in sized from the C_in that the same run measures, so that the outputs stay in range at the cap corners (`docs/zin.md`) | met: the bench runs at every corner, its windows inside the range |
