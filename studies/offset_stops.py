@@ -97,12 +97,42 @@ def logs(runs_dir):
     print(f"stops = {n_stop}")
     for ln in lines:
         print("  " + ln)
+    n = starts = ends = 0
+    for wave in sorted(Path(runs_dir).glob("*/offset_wave.txt")):
+        a, b, c = on_time_points(wave)
+        n, starts, ends = n + a, starts + b, ends + c
+    print(f"generator_ramps_in_the_waves = {n}  (chopped run, every run's offset_wave.txt)")
+    print(f"ramp_starts_on_a_time_point = {starts}")
+    print(f"ramp_ends_on_a_time_point = {ends}  (2 ns later: where the cell's edge starts, 2 ns down the line)")
     print(f"closing_edges_reached_tran2 = {n_close}")
     print(f"closing_edges_with_warning = {n_close_behind}")
     print(f"stops_at_an_edge_with_warning = {n_stop_after_behind}")
     if n_close:
         p = n_close_behind / n_close
         print(f"chance_all_stops_there_if_unrelated = {p ** n_stop:.3f}  (fraction {p:.3f} to the power {n_stop})")
+
+
+def generator_events():
+    """The generator's output events in the chopped run: 1 ns after the 16 MHz
+    edges around each closing edge (the phase and gate falls 31.25 ns before it,
+    the phase rise at it, the gate fall 31.25 ns after it; after the reset the
+    gate is already high and no phase is, so the first edge has no fall)."""
+    return [T_CLOSE0 + k * T_HALF + d + 1e-9 for k in range(0, 9) for d in (-31.25e-9, 0.0, 31.25e-9)
+            if k > 0 or d >= 0]
+
+
+def on_time_points(wave):
+    """How many of the generator's ramp starts (its events) and ramp ends (2 ns
+    later) that the wave reached lie on a time point (within 1e-18 s)."""
+    t = np.loadtxt(wave, skiprows=1, usecols=0, ndmin=1)
+    starts = ends = n = 0
+    for te in generator_events():
+        if te + 2e-9 > t[-1]:
+            break
+        n += 1
+        starts += np.abs(t - te).min() < 1e-18
+        ends += np.abs(t - te - 2e-9).min() < 1e-18
+    return n, starts, ends
 
 
 def min_steps(wave, n=3):
@@ -149,6 +179,8 @@ def judge(run_dir, label, base_post=None):
         out += ", post script gave no vos (see its post.log)"
     wave = d / "offset_wave.txt"
     if wave.exists() and wave.stat().st_size > 0:
+        n, starts, ends = on_time_points(wave)
+        out += f", ramp ends on a time point {ends} of {n}"
         ms = min_steps(wave)
         out += ", smallest steps at the cell's edges " + " ".join(
             f"{h:.1e} s ({te*1e6:.4f} us)" for h, te in ms)
