@@ -8,10 +8,8 @@
 #    that ngspice rejected across the generator's 16 MHz edge (d_cosim cannot
 #    roll back: its warning "XSPICE time is behind vtime"), against how often
 #    such a warning falls on a closing edge at all.
-# B. The decks of that run, copied to a scratch folder and rerun, one ngspice
-#    thread each: every run that stopped and the controls (CONTROLS, runs that
-#    ran), as signoff wrote them (base, the runs that stopped only: their
-#    controls' figures are signoff's own) and in these variants:
+# B. Decks of that run, copied to a scratch folder and rerun, one ngspice thread
+#    each, as signoff wrote them (base) and in these variants:
 #      replay    hypothesis 1: the generator's events (studies/offset_stops_gen.sp,
 #                the generator alone) replayed by a d_source, which XSPICE rolls
 #                back, in place of d_cosim; the same 2 ns dac_bridge behind it
@@ -21,27 +19,30 @@
 #                isolbox diodes' rs removed, so that they have no inner node
 #      tra_bkpt  the delay lines set breakpoints at their outputs' ramp corners
 #                (rel=0.1 abs=1e5; ngspice's defaults rel=1 abs=1 never set one
-#                where a ramp starts from a flat level)
+#                where a ramp leaves a flat level)
+#      replay_tra  replay and tra_bkpt together: no d_cosim in the deck
 #      sparse    .options sparse: ngspice's Sparse 1.3 solver in place of KLU
-#                (on the runs that stopped only)
-#    Each line: ran or the stop, user CPU-s, d_cosim's warnings, the two signed
-#    offsets and their distance from signoff's run of the same deck, and the
-#    smallest time steps within 1 to 3.6 ns after the generator's events (the
-#    cell's edges): how close the run came to a stop.
+#      bkpt      the committed remedy of benches/offset_stimulus.inc: breakpoints
+#                3 ns and 5 ns after every 16 MHz edge
+#    CASES lists them as "variant run" pairs; the default is every run that
+#    stopped in each variant and one that ran (tt_sample_1) in each but sparse
+#    and rs0, whose trajectory up to the stop is the point. Each line: ran or
+#    the stop, user CPU-s, d_cosim's warnings, the two signed offsets and their
+#    distance from signoff's run of the same deck, how many of the generator's
+#    ramp ends lie on a time point, and the smallest time steps within 1 to
+#    3.6 ns after the generator's events (the cell's edges): how close the run
+#    came to a stop.
 #
 # Run from the project root, PDK_ROOT set, after make osdi clockgen tile and the
 # bench's signoff run (OFFSET_RUNS, default its folder under build/signoff):
 #   taskset -c 6,7 bash studies/offset_stops.sh > studies/offset_stops.out
-# JOBS ngspice runs at once (default 2); VARIANTS and CONTROLS select the cases.
+# JOBS ngspice runs at once (default 2); CASES selects the cases.
 set -euo pipefail
 root=$(pwd)
 here="$root/studies"
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
 runs_dir=${OFFSET_RUNS:-build/signoff/bridge_input/spec/offset}
 jobs=${JOBS:-2}
-controls=${CONTROLS:-"ss_hot tt_sample_1 tt_sample_2"}
-variants=${VARIANTS:-"replay pwl rs0 tra_bkpt"}
-variants_stopped=${VARIANTS_STOPPED:-"sparse"}
 runs_label=${OFFSET_RUNS_LABEL:-$runs_dir}
 test -f build/osdi/ccia_amp.osdi && test -f build/clockgen/clockgen.so || { echo "run make osdi clockgen first" >&2; exit 1; }
 test -d "$runs_dir" || { echo "no signoff run of the bench in $runs_dir" >&2; exit 1; }
@@ -89,6 +90,9 @@ variant_deck() {
                   -e "s|^\.lib .*/cornerDIO\.lib |.lib $work/dio/cornerDIO.lib |" "$deck" ;;
     tra_bkpt) sed -e "s|^\.model clockgen d_cosim .*|$gen|" \
                   -e 's|^\(T[a-z0-9]* .* TD=2n\)$|\1 rel=0.1 abs=1e5|' "$deck" ;;
+    replay_tra) variant_deck replay "$deck" | sed -e 's|^\(T[a-z0-9]* .* TD=2n\)$|\1 rel=0.1 abs=1e5|' ;;
+    bkpt)     sed -e "s|^\.model clockgen d_cosim .*|$gen|" \
+                  -e 's|^\(Rgate gate 0 50\)$|\1\nVbkpt bkpt 0 PULSE(0 1 3n 2n 2n 29.25n 62.5n)\nRbkpt bkpt 0 1meg|' "$deck" ;;
     sparse)   sed -e "s|^\.model clockgen d_cosim .*|$gen|" \
                   -e 's|^\(\.options reltol=.*\)$|\1\n.options sparse|' "$deck" ;;
   esac
@@ -106,26 +110,27 @@ run_case() {  # variant run
 export -f run_case variant_deck
 export work root runs_dir kitmodels
 
-cases=""
-for r in $failing; do cases+="base $r"$'\n'; done
-for v in $variants; do for r in $failing $controls; do cases+="$v $r"$'\n'; done; done
-for v in $variants_stopped; do for r in $failing; do cases+="$v $r"$'\n'; done; done
-printf '%s' "$cases" | xargs -P "$jobs" -L 1 bash -c 'run_case "$0" "$1"'
+if [ -z "${CASES:-}" ]; then
+  CASES=""
+  for v in base replay pwl tra_bkpt replay_tra bkpt; do
+    for r in $failing tt_sample_1; do
+      [ "$v" = base ] && [ "$r" = tt_sample_1 ] && continue
+      CASES+="$v $r"$'\n'
+    done
+  done
+  for v in rs0 sparse; do for r in $failing; do CASES+="$v $r"$'\n'; done; done
+fi
+cases=$(printf '%s\n' "$CASES" | sed '/^ *$/d')
+printf '%s\n' "$cases" | xargs -P "$jobs" -L 1 bash -c 'run_case "$0" "$1"'
 
 echo "# Generated by studies/offset_stops.sh on $(date -u +%Y-%m-%d) at commit $(git rev-parse --short HEAD), $(ngspice -v 2>/dev/null | grep -o 'ngspice-[0-9]*' | head -1), IHP SG13G2 models, one ngspice thread a run."
-echo "# The decks: $runs_label; runs that stopped: $failing; controls: $controls."
+echo "# The decks: $runs_label; runs that stopped there: $failing."
 echo
 echo "## A. The stops of that signoff run"
 python3 "$here/offset_stops.py" logs "$runs_dir"
 echo
 echo "## B. Its decks rerun (vos in uV; 'against signoff' is the same deck as signoff ran it)"
-for r in $failing; do python3 "$here/offset_stops.py" judge "$work/base/$r" "base $r"; done
-for v in $variants; do
-  for r in $failing $controls; do
-    python3 "$here/offset_stops.py" judge "$work/$v/$r" "$v $r" "$runs_dir/$r/post.log"
-  done
-done
-for v in $variants_stopped; do
-  for r in $failing; do python3 "$here/offset_stops.py" judge "$work/$v/$r" "$v $r"; done
+printf '%s\n' "$cases" | while read -r v r; do
+  python3 "$here/offset_stops.py" judge "$work/$v/$r" "$v $r" "$runs_dir/$r/post.log"
 done
 rm -rf "$work"
