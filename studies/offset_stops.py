@@ -180,7 +180,8 @@ def judge(run_dir, label, base_post=None):
     wave = d / "offset_wave.txt"
     if wave.exists() and wave.stat().st_size > 0:
         n, starts, ends = on_time_points(wave)
-        out += f", ramp ends on a time point {ends} of {n}"
+        rows = sum(1 for _ in open(wave)) - 1
+        out += f", {rows} time points, ramp ends on a time point {ends} of {n}"
         ms = min_steps(wave)
         out += ", smallest steps at the cell's edges " + " ".join(
             f"{h:.1e} s ({te*1e6:.4f} us)" for h, te in ms)
