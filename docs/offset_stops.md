@@ -1,0 +1,118 @@
+# The offset bench's stops
+
+Some runs of the residual offset bench (`benches/offset.sp`,
+`benches/offset_stimulus.inc`, the extracted input_chopper) end with ngspice's
+`doAnalyses: TRAN: Timestep too small; time = ..., timestep = 2.5e-20: trouble
+with xdut.xiso0.xdpwdnw:dinner_mod-instance ...`, so that row offset has no
+value (`docs/review.md`, "Listed misses"). The study is `studies/offset_stops.sh`
+(helpers `studies/offset_stops.py`, `studies/offset_stops_gen.sp`); its output is
+`studies/offset_stops.out`.
+
+Runs named below:
+
+- **S1**: the clean-clone run of `signoff sim signoff/bridge_input.toml offset
+  --samples 40` at commit 6c7eef1 (its decks are those of commit 92bcb99: the
+  bench and the extracted cell did not change in between), 3 stops in 47 runs.
+- **S0**: the same at commit 50f8fa9, 2 stops in 47 runs.
+- **B**: `taskset -c 6,7 bash studies/offset_stops.sh` on S1's decks (a
+  selection of variant and run pairs, each line of `studies/offset_stops.out`
+  names its own), commit a753eee.
+- **H**: the same deck edits as B's, run by hand with ngspice on S1's decks in a
+  scratch folder (commit 92bcb99): the controls that B does not hold.
+- **F**: `signoff sim signoff/bridge_input.toml offset --samples 40 -j 2`
+  (`taskset -c 6,7`) on branch wt-stop with the remedy below: the bench of
+  commit cdc07a9 (the run began from the working tree just before that commit,
+  whose deck lines are the same).
+- `studies/offset_stops.py logs FOLDER` reads the stops and warnings of a
+  signoff run's folder; on S0's it gives the figures quoted for S0.
+
+## Why runs stop
+
+**Where.** S1 stops at tt and samples 15 and 24, at 12.8152, 12.8152 and
+10.3151 us of the chopped run, 2.6 to 2.7 ns after the 16 MHz edge at which PH2
+(PH1 for sample 24) rises; S0 stopped samples 5 and 17 the same way. The
+generator's output changes 1 ns after the edge, the dac_bridge ramps it over
+2 ns, the line delays it 2 ns: a stop lies 0.3 to 0.4 ns before the
+generator's ramp ends and the cell's edge starts. Nothing at the cell moves yet.
+
+**The ramp's end is on no time point.** In S1's 47 waves (the chopped run),
+all 1,186 ramps of the generator start on a time point (its event) and 47 end
+on one, the first gate fall, whose end meets a corner of the hold source
+`Vhold` (B, part A). The dac_bridge's ramp reaches the rail between two time
+points, and the line hands that corner to the cell 2 ns later, where the cell's
+edge starts; the lines set no breakpoint there either (ngspice's lossless line
+sets one only where the slope changes by more than rel = 1 times itself plus
+abs = 1, never where a ramp leaves a flat level). ngspice finds the corner by
+rejecting steps: within 3.6 ns of the generator's events its smallest steps
+are 2e-15 s, at the closing edges, in the three runs that stop (B, base) and in
+those that run (S1's waves of ss_hot and samples 1, 2, 3 and 9: 1.8e-15 to
+5.2e-15 s, read by hand). In tt the last accepted point lies 0.34 ns before
+the corner; from it ngspice cuts the step to delmin, 2e-19 s, and once more by
+8, and stops, naming the first device whose check failed. How it gets from the
+unaligned corner to that collapse was not traced (ngspice-45 prints no step
+history). Which run fails depends on its step history, which is why it
+moves with any change to the deck.
+
+**Not d_cosim (hypothesis 1).** d_cosim warns "XSPICE time is behind vtime"
+when ngspice rejects a step across a 16 MHz edge after the co-simulation had
+passed it; it cannot roll back. In S1, 187 of the 366 closing edges that the
+chopped runs reached carry the warning, and all three stops lie 2.6 to 2.7 ns
+after one (B, part A): 0.13 by chance for S1's three. In S0, 194 of 370, and
+both stops after one: 0.27 by chance, 0.04 for the five together.
+With the generator's own events replayed through a d_source, which XSPICE rolls
+back, and the same dac_bridge, the three decks run (B, replay) and the controls
+ss_hot and samples 1 to 3 move by 0.13 to 0.39 uV (H), but the steps stay at
+2e-15 s (B) and the ramps' ends mostly off the time points (9 or 10 of 26).
+With the replay and breakpoints on the lines, sample 1, which ran in S1, stops
+in both transients (7.78625 us of the calibration, 7.78225 us of the chopped
+run), with no d_cosim in the deck at all (B, replay_tra; H). The warning marks
+a rejected step at the edge, not the cause; no coupling of d_cosim was changed.
+
+**Not the isolbox diodes (hypothesis 2).** With a scratch copy of the kit's
+diodes.lib whose isolbox diodes have no rs, and so no inner node, tt stops at
+the same point after the same 10,021 time points (B, rs0): these diodes carry
+about 1e-18 A of reverse current and change nothing in the trajectory; ngspice
+names xiso0's because the diodes come before the MOS models in its checks.
+Sparse 1.3 in place of KLU gives the same stop after the same 10,021 points
+(B, sparse).
+
+**The corner (hypothesis 3).** The same events as PWL sources with the same
+2 ns ramps, whose corners are breakpoints, run tt with no step below 2.6e-13 s
+and 26 of 26 ramp ends on a time point (B, pwl). Breakpoints on the lines
+alone (rel = 0.1, abs = 1e5) put the ramps' ends on time points too (the line's
+breakpoint for a ramp's start falls 2 ns later, on its end; 26 of 26 in tt, H),
+and tt and samples 15 and 24 run (H), but sample 1, which ran in S1, stops at
+2.78425 us, on such a corner, where the cell's PH1 fall starts, after 20 ns
+steps up to the event (B, tra_bkpt; H). A corner on a time point is therefore
+not enough by itself. Of the options named at the start, trtol, itl4, rshunt,
+trapezoidal integration, abstol and vntol had each moved stops and removed none
+for good (`docs/input_chopper.md`); delmin, xmu and maxord were not tried.
+
+## The remedy
+
+`benches/offset_stimulus.inc` puts a breakpoint 3 ns and 5 ns after every
+16 MHz edge (`Vbkpt`, a PULSE of period 62.5 ns into 1 Mohm, joined to nothing
+else): the generator's ramps end there at the lines' inputs and the cell's
+edges start and end there at their outputs. The generator still runs through
+d_cosim; the tolerances, the cell and the lines are unchanged.
+
+In F, 20 of the 47 runs had finished when this was written, and none stopped,
+of the runs that stopped in S1, tt_sample_15 (vos_pos_uv -334.63, vos_neg_uv +335.46) ran; tt and tt_sample_24 had not yet run. Against S1, run by run (19 runs that ran in both):
+
+| | range | mean |
+|---|---:|---:|
+| vos_pos_uv, F minus S1 | -0.59 to +0.07 | -0.26 |
+| vos_neg_uv, F minus S1 | -0.07 to +0.48 | +0.25 |
+
+Both offsets grow in size by a quarter of a microvolt on average; 2 figures, tt_sample_17's vos_pos_uv (-0.59), tt_sample_6's vos_pos_uv (-0.51), exceed
+the 0.5 uV that the remedy was to stay within. Which of the two is
+nearer the exact figure was not measured (the R4 rerun at ten times tighter
+tolerances was not made on either); the d_source replay moved samples 1 to 3
+and ss_hot by up to 0.39 uV the other way (H). Where ngspice puts its time
+points at the edges thus moves the figure by about half a microvolt, more than
+the 0.12 to 0.20 uV of R4's check. The chopped run holds 22,872 to 23,600 time points
+against 17,278 to 17,984 in S1, about a third more; CPU time was not compared (the
+machine ran other jobs on the same cores).
+
+The smallest step within 3.6 ns of the generator's events is 4.2e-14 to 1.5e-13 s in 19 of the 20 runs of F that ran, and 3.7e-15 s in tt_sample_14 (at 5.3135 us): the creep is gone but for that edge. Not done: the 47 runs to the end before this was written, the
+tests of `tests/test_offset_bench.py` with the remedy, delmin, xmu and maxord.
