@@ -71,8 +71,9 @@ a rejected step at the edge, not the cause; no coupling of d_cosim was changed.
 **Not the isolbox diodes (hypothesis 2).** With a scratch copy of the kit's
 diodes.lib whose isolbox diodes have no rs, and so no inner node, tt stops at
 the same point after the same 10,021 time points (B, rs0): these diodes carry
-about 1e-18 A of reverse current and change nothing in the trajectory; ngspice
-names xiso0's because the diodes come before the MOS models in its checks.
+a few 1e-18 A or less and change nothing in the trajectory; ngspice names
+xiso0's presumably because the kit's diodes come before the OSDI MOS models in
+its checks.
 Sparse 1.3 in place of KLU gives the same stop after the same 10,021 points
 (B, sparse).
 
@@ -96,23 +97,25 @@ else): the generator's ramps end there at the lines' inputs and the cell's
 edges start and end there at their outputs. The generator still runs through
 d_cosim; the tolerances, the cell and the lines are unchanged.
 
-In F, 20 of the 47 runs had finished when this was written, and none stopped,
-of the runs that stopped in S1, tt_sample_15 (vos_pos_uv -334.63, vos_neg_uv +335.46) ran; tt and tt_sample_24 had not yet run. Against S1, run by run (19 runs that ran in both):
+In F, 47 of the 47 runs ran to the end and none stopped; the three that stopped in S1 ran: tt (vos_pos_uv -336.64, vos_neg_uv +337.74), tt_sample_15 (vos_pos_uv -334.63, vos_neg_uv +335.46), tt_sample_24 (vos_pos_uv -335.56, vos_neg_uv +339.49). Row
+offset has a value for the first time: 1078.7 uV (abs(mean) + 3 sigma of
+vos_uv, the worse of the two signs, which flips between samples: sigma 331 uV);
+offset_corners reads 875.36 uV at ss_hot. Both rows stay missed. Against S1, run by run (44 runs that ran in both):
 
 | | range | mean |
 |---|---:|---:|
-| vos_pos_uv, F minus S1 | -0.59 to +0.07 | -0.26 |
-| vos_neg_uv, F minus S1 | -0.07 to +0.48 | +0.25 |
+| vos_pos_uv, F minus S1 | -0.86 to +0.07 | -0.30 |
+| vos_neg_uv, F minus S1 | -0.07 to +0.76 | +0.28 |
 
-Both offsets grow in size by a quarter of a microvolt on average; 2 figures, tt_sample_17's vos_pos_uv (-0.59), tt_sample_6's vos_pos_uv (-0.51), exceed
+Both offsets grow in size, by 0.3 uV on average; 11 figures, sf_cold's vos_pos_uv (-0.76), sf_cold's vos_neg_uv (+0.67), ss_cold's vos_pos_uv (-0.76), ss_cold's vos_neg_uv (+0.75), ss_hot's vos_pos_uv (-0.86), ss_hot's vos_neg_uv (+0.76), tt_sample_17's vos_pos_uv (-0.59), tt_sample_31's vos_pos_uv (-0.52), tt_sample_31's vos_neg_uv (+0.56), tt_sample_35's vos_pos_uv (-0.57), tt_sample_6's vos_pos_uv (-0.51), exceed
 the 0.5 uV that the remedy was to stay within. Which of the two is
 nearer the exact figure was not measured (the R4 rerun at ten times tighter
 tolerances was not made on either); the d_source replay moved samples 1 to 3
 and ss_hot by up to 0.39 uV the other way (H). Where ngspice puts its time
 points at the edges thus moves the figure by about half a microvolt, more than
-the 0.12 to 0.20 uV of R4's check. The chopped run holds 22,872 to 23,600 time points
-against 17,278 to 17,984 in S1, about a third more; CPU time was not compared (the
+the 0.12 to 0.20 uV of R4's check. The chopped run holds 21,582 to 23,652 time points
+against 15,925 to 18,099 in S1, about a third more; CPU time was not compared (the
 machine ran other jobs on the same cores).
 
-The smallest step within 3.6 ns of the generator's events is 4.2e-14 to 1.5e-13 s in 19 of the 20 runs of F that ran, and 3.7e-15 s in tt_sample_14 (at 5.3135 us): the creep is gone but for that edge. Not done: the 47 runs to the end before this was written, the
-tests of `tests/test_offset_bench.py` with the remedy, delmin, xmu and maxord.
+The smallest step within 3.6 ns of the generator's events is 1.7e-14 to 1.5e-13 s in 44 of the 47 runs of F that ran, and 3.4e-15 s in tt_sample_25 (at 10.3135 us), 3.7e-15 s in tt_sample_14 (at 5.3135 us), 3.9e-15 s in ss_hot (at 10.3135 us): the creep is gone but for those edges. Not done: the tests of `tests/test_offset_bench.py` with the remedy; delmin,
+xmu and maxord.
