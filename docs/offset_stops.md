@@ -18,7 +18,8 @@ Runs named below:
   selection of variant and run pairs, each line of `studies/offset_stops.out`
   names its own), commit a753eee.
 - **H**: the same deck edits as B's, run by hand with ngspice on S1's decks in a
-  scratch folder (commit 92bcb99): the controls that B does not hold.
+  scratch folder (commit 92bcb99): the controls that B does not hold, and
+  sample 17 at ten times tighter tolerances with and without the remedy.
 - **F**: `signoff sim signoff/bridge_input.toml offset --samples 40 -j 2`
   (`taskset -c 6,7`) on branch wt-stop with the remedy below: the bench of
   commit cdc07a9 (the run began from the working tree just before that commit,
@@ -108,10 +109,13 @@ offset_corners reads 875.36 uV at ss_hot. Both rows stay missed. Against S1, run
 | vos_neg_uv, F minus S1 | -0.07 to +0.76 | +0.28 |
 
 Both offsets grow in size, by 0.3 uV on average; 11 figures, sf_cold's vos_pos_uv (-0.76), sf_cold's vos_neg_uv (+0.67), ss_cold's vos_pos_uv (-0.76), ss_cold's vos_neg_uv (+0.75), ss_hot's vos_pos_uv (-0.86), ss_hot's vos_neg_uv (+0.76), tt_sample_17's vos_pos_uv (-0.59), tt_sample_31's vos_pos_uv (-0.52), tt_sample_31's vos_neg_uv (+0.56), tt_sample_35's vos_pos_uv (-0.57), tt_sample_6's vos_pos_uv (-0.51), exceed
-the 0.5 uV that the remedy was to stay within. Which of the two is
-nearer the exact figure was not measured (the R4 rerun at ten times tighter
-tolerances was not made on either); the d_source replay moved samples 1 to 3
-and ss_hot by up to 0.39 uV the other way (H). Where ngspice puts its time
+the 0.5 uV that the remedy was to stay within. Tolerances do not settle which
+is nearer the exact figure: sample 17 at ten times tighter tolerances (reltol
+1e-6, abstol 1e-11, vntol 1e-6, chgtol 1e-19; H) reads -338.09 / +338.36 uV
+without the remedy (S1: -337.98 / +338.30) and -338.52 / +338.75 uV with it
+(F: -338.57 / +338.78); each moves by 0.11 uV at most, and the two stay
+0.43 / 0.39 uV apart. The d_source replay moved samples 1 to 3 and ss_hot by up
+to 0.39 uV the other way (H). Where ngspice puts its time
 points at the edges thus moves the figure by about half a microvolt, more than
 the 0.12 to 0.20 uV of R4's check. The chopped run holds 21,582 to 23,652 time points
 against 15,925 to 18,099 in S1, about a third more; CPU time was not compared (the
