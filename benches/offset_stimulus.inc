@@ -65,8 +65,11 @@ Arst [rst] [rst_d] to_digital_rst
 Aclockgen [clk16_d rst_d] [ph1_d ph2_d clk_s_d gate_d] clockgen
 .model clockgen d_cosim simulation="$ROOT/build/clockgen/clockgen.so"
 Agen [ph1_d ph2_d gate_d] [ph1o ph2o gateo] to_vdd
-* 2 ns ramps, as a clock buffer driving the lines across the block gives them.
-* The ramp's start is a time point (the event), its end is not: see Vbkpt below
+* 2 ns ramps, as a clock buffer driving the lines across the block gives them:
+* ngspice stops some runs at a closing edge (Newton failing, timestep too small,
+* first named at an isolbox diode), 6 to 11 of the 47 runs of the extracted cell
+* with 1 ns ramps and 2 with these (commit 12c41d6); which runs stop changes with
+* any change to the deck (docs/input_chopper.md)
 .model to_vdd dac_bridge(out_low=0 out_high={vdd} t_rise=2n t_fall=2n)
 * The generator's outputs reach the cell and the post script 2 ns later, all
 * alike, through matched ideal delay lines: a cell edge that starts at a digital
@@ -81,13 +84,6 @@ Tph2 ph2o 0 ph2g 0 Z0=50 TD=2n
 Rph2 ph2g 0 50
 Tgate gateo 0 gate 0 Z0=50 TD=2n
 Rgate gate 0 50
-* Breakpoints 3 ns and 5 ns after every 16 MHz edge, where the generator's ramps
-* end at the lines' inputs and outputs (its outputs change 1 ns after an edge):
-* neither the dac_bridge nor the lines (rel=1) put a time point there, ngspice
-* stepped down to 2e-15 s onto each corner and stopped some runs there. About
-* 40 % more time points (docs/offset_stops.md)
-Vbkpt bkpt 0 PULSE(0 1 3n 2n 2n 29.25n 62.5n)
-Rbkpt bkpt 0 1meg
 
 * the cell's phases; held still, PH1 closes with the generator's first and stays
 Vhold ph1hold 0 PWL(0 0 {tfirst+2n} 0 {tfirst+3n} {vdd})

@@ -90,13 +90,23 @@ not enough by itself. Of the options named at the start, trtol, itl4, rshunt,
 trapezoidal integration, abstol and vntol had each moved stops and removed none
 for good (`docs/input_chopper.md`); delmin, xmu and maxord were not tried.
 
-## The remedy
+## A remedy tried, not adopted
 
-`benches/offset_stimulus.inc` puts a breakpoint 3 ns and 5 ns after every
-16 MHz edge (`Vbkpt`, a PULSE of period 62.5 ns into 1 Mohm, joined to nothing
-else): the generator's ramps end there at the lines' inputs and the cell's
-edges start and end there at their outputs. The generator still runs through
-d_cosim; the tolerances, the cell and the lines are unchanged.
+Not in the committed bench. With it, `tests/test_offset_bench.py::test_ten_times_tighter_agrees`
+(R4) fails: its run of the cell's own schematic stops at 0.34675 us of the
+calibration (ngspice: timestep too small, trouble with node `vsn#branch`), at
+the first PH1 closing, where the breakpoints fall beside the hold source's corner
+(`PYTHONPATH=. .venv/bin/python -m pytest -q tests/test_offset_bench.py`, the tree
+of commit b4419e2; the plain stand-in's six tests pass). So the bench stays as at
+commit 92bcb99, with its stops, and the remedy's record below stays for the next
+attempt.
+
+The remedy: a breakpoint 3 ns and 5 ns after every 16 MHz edge (`Vbkpt`, a
+PULSE of period 62.5 ns into 1 Mohm, joined to nothing else, in
+`benches/offset_stimulus.inc` of commit cdc07a9): the generator's ramps end there
+at the lines' inputs and the cell's edges start and end there at their outputs.
+The generator still runs through d_cosim; the tolerances, the cell and the lines
+are unchanged.
 
 In F, 47 of the 47 runs ran to the end and none stopped; the three that stopped in S1 ran: tt (vos_pos_uv -336.64, vos_neg_uv +337.74), tt_sample_15 (vos_pos_uv -334.63, vos_neg_uv +335.46), tt_sample_24 (vos_pos_uv -335.56, vos_neg_uv +339.49). Row
 offset has a value for the first time: 1078.7 uV (abs(mean) + 3 sigma of

@@ -37,8 +37,10 @@ here.
   tried in `docs/input_chopper.md`, "Figures so far"). It is repeatable for one deck since
   commit b0918cf, which writes the extracted netlist's capacitors in one order (Magic's
   order changed from build to build). Why they stop (the generator's ramps end on no time
-  point; not d_cosim, not the isolbox diodes) and a remedy, breakpoints where the ramps
-  end, which moves the figures by up to 0.6 uV: `docs/offset_stops.md`.
+  point; not d_cosim, not the isolbox diodes) and a remedy tried, breakpoints where the
+  ramps end: with it the 47 runs of the extracted cell ran (row offset read 1078.7 uV) and
+  the figures moved by up to 0.86 uV, but the R4 test's run of the cell's schematic then
+  stopped at 0.347 us, so it is not in the bench: `docs/offset_stops.md`.
 - Row leak_pmos_max_na (P2): 2,434.9 nA on the pmos library cell at ff_hot,
   against 13 nA; not repaired. A row of `signoff/pending`. (Row leak_max_na,
   on the block's switch, is met since the three-level drive is drawn.)
