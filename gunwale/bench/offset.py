@@ -75,40 +75,47 @@ class OffsetError(ValueError):
     """A run log, a waveform or a window that the offset cannot come from."""
 
 
-def _number(value, where):
+def _number(value, where, error=OffsetError):
     try:
         number = float(value)
     except (TypeError, ValueError):
-        raise OffsetError(f"{where}: {value!r} is not a number") from None
+        raise error(f"{where}: {value!r} is not a number") from None
     if not math.isfinite(number):
-        raise OffsetError(f"{where}: {value!r} is not finite")
+        raise error(f"{where}: {value!r} is not finite")
     return number
 
 
-def parse_settings(text):
-    """{name: value} of the bench's setting lines, each once and checked."""
+def read_settings(text, names, error):
+    """{name: value} of a chopped bench's setting lines (`names`, which hold `periods`
+    and `vdd_v`), each once and checked; `error` is the bench's exception class."""
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
         m = _SETTING_LINE.fullmatch(line)
-        if not m or m.group(1) not in SETTINGS:
-            if line.startswith(tuple(name + " " for name in SETTINGS)) or \
-               line.startswith(tuple(name + "=" for name in SETTINGS)):
-                raise OffsetError(f"line {number}: not a setting line: {line[:80]!r}")
+        if not m or m.group(1) not in names:
+            if line.startswith(tuple(name + " " for name in names)) or \
+               line.startswith(tuple(name + "=" for name in names)):
+                raise error(f"line {number}: not a setting line: {line[:80]!r}")
             continue
         name = m.group(1)
         if name in found:
-            raise OffsetError(f"line {number}: {name} printed twice")
-        found[name] = _number(m.group(2), f"line {number}: {name}")
-    missing = [name for name in SETTINGS if name not in found]
+            raise error(f"line {number}: {name} printed twice")
+        found[name] = _number(m.group(2), f"line {number}: {name}", error)
+    missing = [name for name in names if name not in found]
     if missing:
-        raise OffsetError(f"{len(missing)} of {len(SETTINGS)} settings missing: " + " ".join(missing))
+        raise error(f"{len(missing)} of {len(names)} settings missing: " + " ".join(missing))
     periods = found["periods"]
     if periods != int(periods) or periods < 1:
-        raise OffsetError(f"periods = {periods:g}: a whole number of at least 1 is needed")
+        raise error(f"periods = {periods:g}: a whole number of at least 1 is needed")
     found["periods"] = int(periods)
     if found["vdd_v"] <= 0:
-        raise OffsetError(f"vdd_v = {found['vdd_v']:g} is not positive")
+        raise error(f"vdd_v = {found['vdd_v']:g} is not positive")
+    return found
+
+
+def parse_settings(text):
+    """{name: value} of the bench's setting lines, each once and checked."""
+    found = read_settings(text, SETTINGS, OffsetError)
     if found["t_neg_s"] <= found["t_pos_s"]:
         raise OffsetError("window neg does not start after window pos")
     times = [found[f"cal_t_{k}_s"] for k in range(CAL_LEVELS)]
@@ -117,34 +124,40 @@ def parse_settings(text):
     return found
 
 
-def parse_wave(text, where="waveform"):
-    """{column: [values]} of the bench's wrdata file, every column of COLUMNS present."""
+def read_wave(text, wanted, error, where="waveform"):
+    """{column: [values]} of a bench's wrdata file, every one of `wanted` present;
+    `error` is the bench's exception class."""
     lines = [(n, line.split()) for n, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines:
-        raise OffsetError(f"{where} is empty")
+        raise error(f"{where} is empty")
     names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name
              for name in lines[0][1]]
     if names[0] != "time":
-        raise OffsetError(f"{where}:{lines[0][0]}: not a name line starting with time: "
-                          f"{' '.join(lines[0][1])[:80]!r}")
+        raise error(f"{where}:{lines[0][0]}: not a name line starting with time: "
+                    f"{' '.join(lines[0][1])[:80]!r}")
     if len(set(names)) != len(names):
-        raise OffsetError(f"{where}: a column is named twice")
-    missing = [name for name in COLUMNS if name not in names]
+        raise error(f"{where}: a column is named twice")
+    missing = [name for name in wanted if name not in names]
     if missing:
-        raise OffsetError(f"{where}: no column " + " ".join(missing))
+        raise error(f"{where}: no column " + " ".join(missing))
     columns = [[] for _ in names]
     for n, fields in lines[1:]:
         if len(fields) != len(names):
-            raise OffsetError(f"{where}:{n}: {len(fields)} values for {len(names)} names")
+            raise error(f"{where}:{n}: {len(fields)} values for {len(names)} names")
         for column, field in zip(columns, fields):
-            column.append(_number(field, f"{where}:{n}"))
+            column.append(_number(field, f"{where}:{n}", error))
     time = columns[0]
     if len(time) < 2:
-        raise OffsetError(f"{where}: fewer than two time points")
+        raise error(f"{where}: fewer than two time points")
     for n, (a, b) in enumerate(zip(time, time[1:]), 2):
         if b < a:
-            raise OffsetError(f"{where}: time runs back after point {n}: {a!r} then {b!r}")
-    return {name: column for name, column in zip(names, columns) if name in COLUMNS}
+            raise error(f"{where}: time runs back after point {n}: {a!r} then {b!r}")
+    return {name: column for name, column in zip(names, columns) if name in wanted}
+
+
+def parse_wave(text, where="waveform"):
+    """{column: [values]} of the bench's wrdata file, every column of COLUMNS present."""
+    return read_wave(text, COLUMNS, OffsetError, where)
 
 
 # --- the waveform's pieces -----------------------------------------------------

@@ -64,7 +64,6 @@ Standard library only: signoff runs it with the system's python3.
 
 import bisect
 import math
-import re
 import sys
 
 from .textfile import read_text
@@ -83,78 +82,18 @@ SETTINGS = tuple(f"t_{w}_s" for w in WINDOWS) + ("periods", "vdd_v") + CP_LINES
 COLUMNS = ("time", "gate", "ph1g", "ph2g", "vpin", "qin")
 SIGN_MV = {"pos": "+100 mV", "neg": "-100 mV"}
 
-_SETTING_LINE = re.compile(r"([a-z0-9_]+)\s*=\s*(\S+)")
-
-
 class ZinError(ValueError):
     """A run log, a waveform or a window that zin cannot come from."""
 
 
-def _number(value, where):
-    try:
-        number = float(value)
-    except (TypeError, ValueError):
-        raise ZinError(f"{where}: {value!r} is not a number") from None
-    if not math.isfinite(number):
-        raise ZinError(f"{where}: {value!r} is not finite")
-    return number
-
-
 def parse_settings(text):
     """{name: value} of the bench's setting lines, each once and checked."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        m = _SETTING_LINE.fullmatch(line)
-        if not m or m.group(1) not in SETTINGS:
-            if line.startswith(tuple(name + " " for name in SETTINGS)) or \
-               line.startswith(tuple(name + "=" for name in SETTINGS)):
-                raise ZinError(f"line {number}: not a setting line: {line[:80]!r}")
-            continue
-        name = m.group(1)
-        if name in found:
-            raise ZinError(f"line {number}: {name} printed twice")
-        found[name] = _number(m.group(2), f"line {number}: {name}")
-    missing = [name for name in SETTINGS if name not in found]
-    if missing:
-        raise ZinError(f"{len(missing)} of {len(SETTINGS)} settings missing: " + " ".join(missing))
-    periods = found["periods"]
-    if periods != int(periods) or periods < 1:
-        raise ZinError(f"periods = {periods:g}: a whole number of at least 1 is needed")
-    found["periods"] = int(periods)
-    if found["vdd_v"] <= 0:
-        raise ZinError(f"vdd_v = {found['vdd_v']:g} is not positive")
-    return found
+    return offset.read_settings(text, SETTINGS, ZinError)
 
 
 def parse_wave(text, where="waveform"):
     """{column: [values]} of the bench's wrdata file, every column of COLUMNS present."""
-    lines = [(n, line.split()) for n, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise ZinError(f"{where} is empty")
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-             for name in lines[0][1]]
-    if names[0] != "time":
-        raise ZinError(f"{where}:{lines[0][0]}: not a name line starting with time: "
-                       f"{' '.join(lines[0][1])[:80]!r}")
-    if len(set(names)) != len(names):
-        raise ZinError(f"{where}: a column is named twice")
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise ZinError(f"{where}: no column " + " ".join(missing))
-    columns = [[] for _ in names]
-    for n, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise ZinError(f"{where}:{n}: {len(fields)} values for {len(names)} names")
-        for column, field in zip(columns, fields):
-            column.append(_number(field, f"{where}:{n}"))
-    time = columns[0]
-    if len(time) < 2:
-        raise ZinError(f"{where}: fewer than two time points")
-    for n, (a, b) in enumerate(zip(time, time[1:]), 2):
-        if b < a:
-            raise ZinError(f"{where}: time runs back after point {n}: {a!r} then {b!r}")
-    return {name: column for name, column in zip(names, columns) if name in COLUMNS}
+    return offset.read_wave(text, COLUMNS, ZinError, where)
 
 
 # --- the windows -------------------------------------------------------------------
