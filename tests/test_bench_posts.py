@@ -1,6 +1,7 @@
 """The post scripts of the switch benches exactly as signoff runs them
 (issue 9, item 4: the project's rows on the new cell read a garbled or missing
-log as a failure; issue 10, item 1: the leak benches of both cells).
+log as a failure; issue 10, item 1: the leak benches of both cells; issue 24:
+the start benches ron_latched and chopper_start).
 
 Each test takes a bench's post command from signoff/bridge_input.toml as
 written there, runs it through the shell from the project's root with
@@ -22,8 +23,13 @@ from gunwale.bench import probes
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "bridge_input.toml"
 # the benches of the locked rows on hv_switch (the block's isolated nmos), of rows
-# leak_*, and of rows pmos_* on the library's pmos cell
-BENCHES = ["leak", "pmos_leak", "pmos_ron", "pmos_stress", "ron", "stress"]
+# leak_*, of rows pmos_* on the library's pmos cell, and the start benches of
+# rows nmos_ron_latched and chopper_ron_start
+BENCHES = ["chopper_start", "leak", "pmos_leak", "pmos_ron", "pmos_stress", "ron", "ron_latched",
+           "stress"]
+# the four figure lines of each start bench
+START_NAMES = {"ron_latched": ("ron_a_in0", "ron_b_in0", "ron_a_in3", "ron_b_in3"),
+               "chopper_start": ("ron_a_p", "ron_b_p", "ron_a_n", "ron_b_n")}
 
 
 def bench_entry(name):
@@ -51,7 +57,8 @@ def read_file(name):
 
 
 def kind(name):
-    """The measurement that the bench's post command runs: ron, stress or leak."""
+    """The measurement that the bench's post command runs: ron, stress, leak or a start
+    bench's (ron_latched, chopper_start)."""
     words = bench_entry(name)["post"].split()
     at = words.index("gunwale.bench.measure")
     return words[at + 1]
@@ -95,9 +102,17 @@ def good_leak_log():
     return "\n".join(lines + [""])
 
 
+def good_start_log(name):
+    lines = ["Circuit: start bench"]
+    lines += [f"{figure} = {407 + n}" for n, figure in enumerate(START_NAMES[kind(name)])]
+    return "\n".join(lines + ["ga_in0_ph1_v = 2.44", ""])
+
+
 def good_input(name):
     if kind(name) == "leak":
         return good_leak_log()
+    if kind(name) in START_NAMES:
+        return good_start_log(name)
     return good_log() if read_file(name) == "run.log" else good_raw(name)
 
 
@@ -105,6 +120,9 @@ def garbled(name):
     text = good_input(name)
     if kind(name) == "leak":
         return text.replace("leak_a_p_in3_na = 12.5", "leak_a_p_in3_na = 12#5", 1)
+    if kind(name) in START_NAMES:
+        first = START_NAMES[kind(name)][0]
+        return text.replace(f"{first} = 407", f"{first} = 4#7")
     if read_file(name) == "run.log":
         return text.replace("ron_a_07 = 407", "ron_a_07 = 4#7")
     # one value of the second point
@@ -112,7 +130,8 @@ def garbled(name):
     return head + "Values:" + values.replace("0.000000000000000e+00", "0.0000#0000000000e+00", 1)
 
 
-FIGURE = {"ron": "ron_max_ohm", "stress": "hv_vmax_v", "leak": "leak_max_na"}
+FIGURE = {"ron": "ron_max_ohm", "stress": "hv_vmax_v", "leak": "leak_max_na",
+          "ron_latched": "ron_max_ohm", "chopper_start": "ron_max_ohm"}
 
 
 def test_the_benches_read_what_the_decks_write():
@@ -122,6 +141,8 @@ def test_the_benches_read_what_the_decks_write():
     assert read_file("leak") == read_file("pmos_leak") == "run.log"
     assert kind("leak") == kind("pmos_leak") == "leak"
     assert kind("ron") == kind("pmos_ron") == "ron"
+    assert read_file("ron_latched") == read_file("chopper_start") == "run.log"
+    assert kind("ron_latched") == "ron_latched" and kind("chopper_start") == "chopper_start"
 
 
 @pytest.mark.parametrize("name", BENCHES)

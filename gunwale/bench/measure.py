@@ -8,6 +8,21 @@ NN = 00..30) and prints `ron_max_ohm`, `ron_at_cm0_ohm` (bridge level 0 V) and
 a level, holds a value that is not a finite positive number, or holds a `ron_`
 line of another form fails with a message and exit status 1.
 
+    python3 -m gunwale.bench.measure ron_latched RUNLOG
+    python3 -m gunwale.bench.measure chopper_start RUNLOG
+
+read the four on-resistances (ohm) of a bench that starts the switches from a
+given state and measures each closed switch once: ron_latched (hv_switch from
+the latched start) prints `ron_a_in0`, `ron_b_in0`, `ron_a_in3` and `ron_b_in3`
+(switch A or B, IN at 0 V or 3.0 V); chopper_start (input_chopper from rest)
+prints `ron_a_p`, `ron_b_p`, `ron_a_n` and `ron_b_n` (switch A or B of the cell
+on INP or INN). Each prints `ron_max_ohm`, the greatest of its four, and, as a
+`# worst:` comment line, the switch behind it (the first of the four in that
+order keeps a tie). A log that lacks one of the four or prints one twice,
+holds a value that is not a finite positive number, holds a line of another
+form that starts with `ron_`, or holds a control byte or a byte that is not
+UTF-8 anywhere fails with a message and exit status 1.
+
     python3 -m gunwale.bench.measure stress RAWFILE PROBES
 
 reads the stress bench's ASCII raw file and its probe list (gunwale.bench.probes).
@@ -168,6 +183,69 @@ def ron_figures(text):
         "ron_at_cm0_ohm": ron_max_ohm([ron["a"][0], ron["b"][0]]),
         "ron_at_cm3_ohm": ron_max_ohm([ron["a"][-1], ron["b"][-1]]),
     }
+
+
+# the four on-resistances that each start bench prints, in the order that keeps a tie
+RON_SETS = {
+    "ron_latched": ("ron_a_in0", "ron_b_in0", "ron_a_in3", "ron_b_in3"),
+    "chopper_start": ("ron_a_p", "ron_b_p", "ron_a_n", "ron_b_n"),
+}
+RON_SET_ABOUT = {
+    "ron_a_in0": "switch A, IN 0 V", "ron_b_in0": "switch B, IN 0 V",
+    "ron_a_in3": "switch A, IN 3.0 V", "ron_b_in3": "switch B, IN 3.0 V",
+    "ron_a_p": "switch A of the cell on INP (INP to XP, PH1)",
+    "ron_b_p": "switch B of the cell on INP (INP to XN, PH2)",
+    "ron_a_n": "switch A of the cell on INN (INN to XN, PH1)",
+    "ron_b_n": "switch B of the cell on INN (INN to XP, PH2)",
+}
+_RON_SET_LINE = re.compile(r"(ron_\w+?)\s*=\s*(\S+)")
+
+
+def parse_ron_set(text, names):
+    """{name: ohm} of the bench's lines `NAME = value`, one for each of names, each checked."""
+    m = _GARBLED.search(text)
+    if m:
+        line = text.count("\n", 0, m.start()) + 1
+        raise MeasureError(f"line {line}: byte {m.group()!r} is no part of a run log: the log is garbled")
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line.startswith("ron_"):
+            continue
+        where = f"line {number}"
+        m = _RON_SET_LINE.fullmatch(line)
+        if not m or m.group(1) not in names:
+            raise MeasureError(f"{where}: not one of the figure lines {' '.join(names)}: {line!r}")
+        name = m.group(1)
+        if name in found:
+            raise MeasureError(f"{where}: {name} printed twice")
+        found[name] = _ohm(m.group(2), f"{where}: {name}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{len(missing)} of {len(names)} figures missing: " + " ".join(missing))
+    return found
+
+
+def ron_set_worst(values, names):
+    """(name, ohm) of the greatest of {name: ohm}; the first in names order keeps a tie."""
+    if not values:
+        raise MeasureError("ron_max_ohm: no values")
+    keys = [name for name in names if name in values] + [name for name in values if name not in names]
+    for key in keys:
+        _ohm(values[key], key)
+    worst = keys[0]
+    for key in keys[1:]:
+        if values[key] > values[worst]:
+            worst = key
+    return worst, values[worst]
+
+
+def ron_set_figures(text, bench):
+    """(figures, comment lines) of the post script of a start bench (a key of RON_SETS)."""
+    names = RON_SETS[bench]
+    values = parse_ron_set(text, names)
+    worst, ohm = ron_set_worst(values, names)
+    return {"ron_max_ohm": ohm}, [f"# worst: {RON_SET_ABOUT[worst]}: {worst} = {ohm:.6g}"]
 
 
 CAPS_FIGURES = ("cin_p_pf", "cin_n_pf", "cfb_p_ff", "cfb_n_ff", "ratio_p", "ratio_n",
@@ -805,6 +883,14 @@ def ron_main(log_path):
     return ron_figures(read_log(log_path)), []
 
 
+def ron_latched_main(log_path):
+    return ron_set_figures(read_log(log_path), "ron_latched")
+
+
+def chopper_start_main(log_path):
+    return ron_set_figures(read_log(log_path), "chopper_start")
+
+
 def caps_main(log_path):
     return caps_figures(read_log(log_path))
 
@@ -821,7 +907,8 @@ def cdac_main(log_path):
     return cdac_figures(read_log(log_path))
 
 
-BENCHES = {"ron": (ron_main, "RUNLOG"), "stress": (stress_main, "RAWFILE PROBES"),
+BENCHES = {"ron": (ron_main, "RUNLOG"), "ron_latched": (ron_latched_main, "RUNLOG"),
+           "chopper_start": (chopper_start_main, "RUNLOG"), "stress": (stress_main, "RAWFILE PROBES"),
            "caps": (caps_main, "RUNLOG"), "leak": (leak_main, "RUNLOG"),
            "divider": (divider_main, "RUNLOG"), "cdac": (cdac_main, "RUNLOG")}
 
