@@ -25,8 +25,8 @@ input_chopper switches' on-resistance after the clocks start from rest (issue 24
 * PH1 window, ...); the post script (gunwale.bench.measure chopper_start)
 * prints ron_max_ohm.
 * Inner nodes probed: only xp, xn and the cells' ga gb ra rb wa wb (p_*, n_*).
-* One run on the extracted cell, ss_cold, one thread: 35.1 CPU-s (135 CPU-s for
-* 60 us, the run of issue 24).
+* One run on the extracted cell, ss_cold, one thread: 35.1 CPU-s (135 CPU-s with
+* meas_period=12, the last period of a 60 us run, the run of issue 24).
 
 * The kit's standard cells, found through the kit's .spiceinit sourcepath.
 .include sg13g2_stdcell.spice
@@ -60,13 +60,31 @@ Xdut inp inn vgp vgn vop von ph1 ph2 vdd 0 vop von input_chopper
 .ic v(xdut.n_ga)=0 v(xdut.n_gb)=0 v(xdut.n_ra)=0 v(xdut.n_rb)=0 v(xdut.n_wa)=0 v(xdut.n_wb)=0
 .ic v(xdut.xp)=0 v(xdut.xn)=0
 
-* 5 uA from ground into XP and XN in each phase's window of the third period,
+* The chop period measured, counted from PH1's first rise: 3 for the row; 12
+* measures the last period of a 60 us run, the run of issue 24
+* (signoff sim ... chopper_start --at meas_period=12). t_ph1 is PH1's rise in it.
+.param meas_period=3
+.param t_ph1={0.5u+(meas_period-1)*5u}
+.csparam t_ph1={t_ph1}
+
+* 5 uA from ground into XP and XN in each phase's window of the measured period,
 * none before: from 0.23 us after the phase rises, 50 ns edges, 1 us on.
-Ixp 0 xdut.xp PWL(0 0 10.73u 0 10.78u 5u 11.78u 5u 11.83u 0 13.23u 0 13.28u 5u 14.28u 5u 14.33u 0)
-Ixn 0 xdut.xn PWL(0 0 10.73u 0 10.78u 5u 11.78u 5u 11.83u 0 13.23u 0 13.28u 5u 14.28u 5u 14.33u 0)
+Ixp 0 xdut.xp PWL(0 0 {t_ph1+0.23u} 0 {t_ph1+0.28u} 5u {t_ph1+1.28u} 5u {t_ph1+1.33u} 0
++ {t_ph1+2.73u} 0 {t_ph1+2.78u} 5u {t_ph1+3.78u} 5u {t_ph1+3.83u} 0)
+Ixn 0 xdut.xn PWL(0 0 {t_ph1+0.23u} 0 {t_ph1+0.28u} 5u {t_ph1+1.28u} 5u {t_ph1+1.33u} 0
++ {t_ph1+2.73u} 0 {t_ph1+2.78u} 5u {t_ph1+3.78u} 5u {t_ph1+3.83u} 0)
 
 .control
-tran 2n 14.33u 0 2n
+* the windows: from 0.5 us after the current reaches 5 uA, 0.45 us long; the
+* gate levels mid-window; the run ends as the PH2 window's current is off
+let ta1 = t_ph1 + 0.78u
+let ta2 = t_ph1 + 1.23u
+let tam = t_ph1 + 1.005u
+let tb1 = t_ph1 + 3.28u
+let tb2 = t_ph1 + 3.73u
+let tbm = t_ph1 + 3.505u
+let tstop = t_ph1 + 3.83u
+tran 2n $&tstop 0 2n
 let itest = 5u
 * PH1: XP through the INP cell's A, XN through the INN cell's A;
 * PH2: XN through the INP cell's B, XP through the INN cell's B
@@ -84,18 +102,18 @@ let drop_a_n = 0
 let drop_b_p = 0
 let drop_b_n = 0
 * meas's own result lines go to a file, so that only the lines below are figures
-meas tran drop_a_p avg vd_xp_inp from=11.28u to=11.73u >> ron_meas.log
-meas tran drop_a_n avg vd_xn_inn from=11.28u to=11.73u >> ron_meas.log
-meas tran drop_b_p avg vd_xn_inp from=13.78u to=14.23u >> ron_meas.log
-meas tran drop_b_n avg vd_xp_inn from=13.78u to=14.23u >> ron_meas.log
-meas tran ga_p_ph1 find vg_ga_p at=11.505u >> ron_meas.log
-meas tran gb_p_ph1 find vg_gb_p at=11.505u >> ron_meas.log
-meas tran ga_n_ph1 find vg_ga_n at=11.505u >> ron_meas.log
-meas tran gb_n_ph1 find vg_gb_n at=11.505u >> ron_meas.log
-meas tran ga_p_ph2 find vg_ga_p at=14.005u >> ron_meas.log
-meas tran gb_p_ph2 find vg_gb_p at=14.005u >> ron_meas.log
-meas tran ga_n_ph2 find vg_ga_n at=14.005u >> ron_meas.log
-meas tran gb_n_ph2 find vg_gb_n at=14.005u >> ron_meas.log
+meas tran drop_a_p avg vd_xp_inp from=$&ta1 to=$&ta2 >> ron_meas.log
+meas tran drop_a_n avg vd_xn_inn from=$&ta1 to=$&ta2 >> ron_meas.log
+meas tran drop_b_p avg vd_xn_inp from=$&tb1 to=$&tb2 >> ron_meas.log
+meas tran drop_b_n avg vd_xp_inn from=$&tb1 to=$&tb2 >> ron_meas.log
+meas tran ga_p_ph1 find vg_ga_p at=$&tam >> ron_meas.log
+meas tran gb_p_ph1 find vg_gb_p at=$&tam >> ron_meas.log
+meas tran ga_n_ph1 find vg_ga_n at=$&tam >> ron_meas.log
+meas tran gb_n_ph1 find vg_gb_n at=$&tam >> ron_meas.log
+meas tran ga_p_ph2 find vg_ga_p at=$&tbm >> ron_meas.log
+meas tran gb_p_ph2 find vg_gb_p at=$&tbm >> ron_meas.log
+meas tran ga_n_ph2 find vg_ga_n at=$&tbm >> ron_meas.log
+meas tran gb_n_ph2 find vg_gb_n at=$&tbm >> ron_meas.log
 let ron_a_p = drop_a_p / itest
 let ron_b_p = drop_b_p / itest
 let ron_a_n = drop_a_n / itest

@@ -180,9 +180,11 @@ def test_phases_through_the_kits_buffer(deck):
 
 # --- the decks on stand-ins ----------------------------------------------------------
 
-def run_deck(bench, standin, folder):
-    """Run a start deck on a stand-in as signoff would, typical corners; (stdout, seconds)."""
+def run_deck(bench, standin, folder, params=()):
+    """Run a start deck on a stand-in as signoff would, typical corners, with
+    signoff's .param lines of a row's `at` after the deck's; (stdout, seconds)."""
     exe = spice_folder(folder, f"bench {bench.name}")
+    body = re.sub(r"(?m)^\.end\s*\Z", "", deck_body(bench).rstrip() + "\n")
     deck = "\n".join([
         f"{bench.stem} on {standin.name}",
         ".lib cornerMOSlv.lib mos_tt",
@@ -190,7 +192,9 @@ def run_deck(bench, standin, folder):
         ".param vdd=1.08",
         ".temp 27",
         f".include {standin}",
-        deck_body(bench),
+        body,
+        *(f".param {name}={value}" for name, value in params),
+        ".end",
     ])
     (folder / "deck.sp").write_text(deck)
     stdout, seconds = run_spice(exe, folder, "deck.sp", f"bench {bench.name}")
@@ -218,8 +222,24 @@ def test_latched_deck_reads_each_switch(tmp_path, name, record_property):
     assert close(figures_of(result.stdout)["ron_max_ohm"], 851.0)
 
 
-def test_start_deck_reads_each_switch(tmp_path):
-    stdout, _ = run_deck(START_BENCH, CASES / START_STANDIN, tmp_path / "run")
+def test_start_deck_measures_the_third_period():
+    assert re.findall(r"(?m)^\.param meas_period=(\S+)$", START_BENCH.read_text()) == ["3"]
+
+
+@pytest.mark.parametrize("period", [None, 4])
+def test_start_deck_reads_each_switch(tmp_path, period):
+    """The row's run (the third period), and a later period as signoff's
+    --at meas_period=N sets it: windows and current move together."""
+    params = [] if period is None else [("meas_period", period)]
+    stdout, _ = run_deck(START_BENCH, CASES / START_STANDIN, tmp_path / "run", params)
+    t_ph1 = 0.5e-6 + ((period or 3) - 1) * 5e-6
+    windows = re.findall(r"(?m)^(drop_\w+)\s*=\s*\S+\s+from=\s*(\S+)\s+to=\s*(\S+)",
+                         (tmp_path / "run" / "ron_meas.log").read_text())
+    assert len(windows) == 4, windows
+    for name, start, end in windows:
+        offset = 0.78e-6 if "_a_" in name else 3.28e-6
+        assert float(start) == pytest.approx(t_ph1 + offset, abs=1e-9), (name, start)
+        assert float(end) == pytest.approx(t_ph1 + offset + 0.45e-6, abs=3e-9), (name, end)
     values = measure.parse_ron_set(stdout, START_NAMES)
     for name, hand in START_HAND.items():
         assert close(values[name], hand), (name, values[name], hand)
