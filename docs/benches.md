@@ -111,3 +111,97 @@ The gated gain reads 26 ppm high because settling after each edge runs past the
 (gain to 0.1 %, chopped residual under 1 uV, bypassed offset to 0.1 %) and
 reruns the point ten times tighter; the demodulator on PH2, a swapped input or
 feedback chopper, and a doubled C_fb fail it.
+
+## Start benches (issue 24)
+
+hv_switch can latch with one switch gate stuck high and the other stuck low:
+the gap reset cannot bring them back, because the hold devices that keep each
+reset gate low are gated by the switch gates themselves. Switch A then stays
+closed in both phases and switch B open. Two benches hold the cell to row
+ron's 1000 ohm from such starts; both probe only the inner nodes that
+hv_switch has today (GA GB RA RB WA WB DA DB PA PB XA XB KA KB NKA NKB NG), so
+they serve the repaired cell unchanged. In both, PH1 and PH2 are ideal 200 kHz
+pulses with 200 ps edges, each through one kit `sg13g2_buf_4` on VDD with
+50 fF of wire, with 31.25 ns with neither phase high, as the clock generator
+leaves; 5 uA flows from ground into each far terminal (IN stays the nmos's
+source) for 1 us from 0.23 us after its phase rises, and ron is the drop over
+0.45 us from 0.5 us after the current is on, 50 time constants of 1 kohm on
+the 10 pF there. An open switch reads what 5 uA charges on 10 pF in that
+time, about 75 kohm: a lower bound, not its resistance. The post script
+(`gunwale.bench.measure ron_latched`, `chopper_start`) prints `ron_max_ohm`,
+the worst of four, and fails on a missing, repeated, non-positive, non-finite
+or unreadable `ron_` figure.
+
+signoff drops the decks' `.include sg13g2_stdcell.spice` and simulates its
+own `sg13g2_buf_4`: Magic's extraction of the kit's layout on the extracted
+netlists, the kit's schematic with `--schematic`. The include serves a run by
+hand from a folder with the kit's `.spiceinit`, and the tests.
+
+### ron_latched: hv_switch from the latched start (row nmos_ron_latched)
+
+`benches/ron_latched.sp`: two copies of hv_switch, IN at 0 V and at 3.0 V, OA
+and OB each on 10 pF (C_in) and 1 Gohm to IN; t = 0 is the middle of PH2 (raw
+PH2 falls at 1.234375 us, raw PH1 rises at 1.265625 us). The start, as
+recorded at VDD 1.08 V: GA 0.81, GB -0.01, RA 0, RB -0.01, WA 0, WB -0.53 V
+from IN; DA 0, DB 2.04, PA 1.08, PB 2.04, XA 0, XB 1.08, KA 0, KB 1.08,
+NKA 1.08, NKB 0, NG 0 V. Switch A is measured in PH1 and B in PH2 of the
+third period (windows 12.05 to 12.5 us and 14.55 to 15.0 us). One run takes
+18.8 CPU-s, one thread, both copies on the extracted cell at ss_cold.
+
+`signoff sim signoff/bridge_input.toml ron_latched --samples 0`, commit
+5802b23, extracted cell, VDD 1.08 V (the row's); gate levels relative to IN
+at mid-window, IN 0 V (IN 3.0 V reads the same to the digits shown):
+
+| corner | A, IN 0 V (ohm) | B, IN 0 V (ohm) | A, IN 3.0 V (ohm) | B, IN 3.0 V (ohm) | GA / GB in PH1 (V) | GA / GB in PH2 (V) | ron_max_ohm |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| tt | 87.2 | 74,934 | 87.2 | 74,934 | 2.39 / -1.14 | 0.80 / 0.10 | 74,934 |
+| ss_hot | 129.4 | 74,926 | 129.4 | 74,926 | 2.44 / -1.12 | 0.79 / 0.15 | 74,926 |
+| ss_cold | 69.8 | 74,930 | 69.8 | 74,930 | 2.44 / -1.22 | 0.81 / 0.07 | 74,930 |
+| ff_hot | 117.3 | 74,477 | 117.3 | 74,477 | 2.31 / -0.99 | 0.75 / 0.20 | 74,477 |
+| ff_cold | 63.6 | 74,932 | 63.6 | 74,932 | 2.33 / -1.13 | 0.80 / 0.07 | 74,932 |
+| sf_cold | 68.6 | 74,931 | 68.6 | 74,931 | 2.40 / -1.18 | 0.81 / 0.07 | 74,931 |
+| fs_cold | 64.6 | 74,931 | 64.6 | 74,931 | 2.39 / -1.17 | 0.81 / 0.06 | 74,931 |
+
+The cell stays latched at every corner: GA rides 2.31 to 2.44 V above IN in
+PH1 and 0.75 to 0.81 V in PH2, GB stays within 0.2 V of IN in PH2, and B
+reads the 10 pF's charging. The row fails and is on the pending list until
+the repair.
+
+### chopper_start: input_chopper from rest (row chopper_ron_start)
+
+`benches/chopper_start.sp`: the extracted input_chopper with INP = INN = 0 V,
+VGP, VGN, VOP and VON held at 0.6 V, VOP_PF and VON_PF on VOP and VON; both
+phases low until PH1 first rises at 0.5 us; GA, GB, RA, RB, WA, WB of both
+cells and XP, XN start at 0 V, every other node from the operating point;
+rshunt 1e12, gear, steps of at most 2 ns. The cell on INP joins INP to XP (A,
+PH1) and to XN (B, PH2), the cell on INN joins INN to XN (A, PH1) and to XP
+(B, PH2); XP and XN carry C_in and no added load. The row measures the third
+period (`meas_period = 3`); `--at meas_period=12` measures the last period of
+a 60 us run, the run of issue 24. One run takes 35 to 36 CPU-s, one thread,
+extracted cell at ss_cold (135 CPU-s for `meas_period=12`).
+
+`signoff sim signoff/bridge_input.toml chopper_start --samples 0` (ss_cold, the
+row's only corner), commit d8dd3d1; the two cells read the same to 0.05 %:
+
+| run | A of INP (ohm) | B of INP (ohm) | A of INN (ohm) | B of INN (ohm) | GA / GB in PH1 (V) | GA / GB in PH2 (V) | ron_max_ohm |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| extracted, third period | 105.7 | 648.1 | 105.7 | 647.8 | 1.66 / -0.59 | -0.16 / 0.90 | 648.1 |
+| schematic (`--schematic`), third period | 547.0 | 548.2 | 547.0 | 548.2 | 0.93 / -0.61 | -0.58 / 0.93 | 548.2 |
+| extracted, `--at meas_period=12` (60 us) | 803.3 | 800.4 | 803.3 | 800.4 | 0.88 / -0.60 | -0.60 / 0.88 | 803.3 |
+
+Neither cell latches in this deck. On the extracted cell GA still holds part
+of its first boost in the third period (A reads low, B high); by the twelfth
+both gates sit at their settled levels, and the settled figure, 803.3 ohm, is
+above the third period's. Issue 24 records the cell on INP latched in a 60 us run at ss_cold
+(switch B at 113.6 kohm) while the cell on INN recovered; that latch is rare
+and sensitive to details of the start, and this deck, symmetric between the
+cells, does not show it. The row passes today and is not on the pending list.
+
+`tests/test_ron_latched_bench.py` runs both decks on stand-ins of rppd
+resistors behind ideal switches closed in their phase, each switch of its own
+value, against the hand value to 5 % (a swapped terminal, phase, copy or
+current fails), and the later period of `chopper_start` with its windows
+moved; it holds the post script to its worst in each of the four places in
+both orders, to a value just past zero, and to missing, repeated, garbled and
+foreign lines. `tests/test_bench_posts.py` runs both post commands as signoff
+does.
