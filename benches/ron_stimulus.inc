@@ -60,6 +60,10 @@ Rhb ob in 1G
 * the deck's test current, for the control block below
 .csparam itest={itest}
 
+* Gear integration: with the trapezoidal rule and 50 ns steps the drivers' nodes of
+* hv_switch ring after a phase edge (a gate that should rise fell 2.35 V below IN within 4 ns at tt,
+* which 5 ns steps or gear do not show), and the ring can leave a gate there.
+.option method=gear
 .control
 * Steps are left to the sources' breakpoints, at most 50 ns between them: on
 * the extracted cell a 20 ns limit costs 8 to 9 s a run, over the 8 s ceiling.

@@ -37,20 +37,21 @@ def test_the_extraction_holds_magics_devices_wiring_and_the_isolbox(tmp_path):
     assert sorted(i[:3] for i in isos) == sorted([
         ('IN', 'IN', 'VSS'), ('WA', 'IN', 'VSS'), ('WB', 'IN', 'VSS'), ('XA', 'VDD', 'VSS'),
         ('XB', 'VDD', 'VSS'), ('VDD', 'VDD', 'VSS'), ('VDD', 'VDD', 'VSS')])
-    assert ('IN', 'IN', 'VSS', '17.22u', '12.36u') in isos
+    assert ('IN', 'IN', 'VSS', '17.22u', '13.56u') in isos
     # four fingers of each switch, six reset devices in each well, the drivers'
-    # nmos and the pump pair; two fingers of each driver pmos; the lv logic row;
-    # the boot, reset and pump capacitors
-    assert len(re.findall(r'sg13_hv_nmos', text)) == 8 + 12 + 2 + 2
+    # nmos and the pump pair, the hold phases' three fingers each side; two fingers
+    # of each driver pmos; the lv logic row; the boot, reset, pump and hold-phase
+    # capacitors
+    assert len(re.findall(r'sg13_hv_nmos', text)) == 8 + 12 + 2 + 2 + 6
     assert len(re.findall(r'sg13_hv_pmos', text)) == 4
     assert len(re.findall(r'sg13_lv_[np]mos', text)) == 20
-    assert len(re.findall(r'cap_cmim', text)) == 6
+    assert len(re.findall(r'cap_cmim', text)) == 8
     hv = [line.split() for line in text.splitlines() if 'sg13_hv_nmos' in line]
     switches = [w for w in hv if {'OA', 'OB'} & set(w[1:4])]
     assert len(switches) == 8 and all(w[4] == 'IN' for w in switches)
     assert sorted({w[4] for w in hv}) == ['IN', 'VDD', 'WA', 'WB', 'XA', 'XB']
     mos = [line for line in text.splitlines() if re.search(r'sg13_[lh]v_[np]mos', line)]
-    assert len(mos) == 48 and all(line.endswith(' pre_layout=0') for line in mos)
+    assert len(mos) == 54 and all(line.endswith(' pre_layout=0') for line in mos)
     assert len(re.findall(r'^C\d+ ', text, re.M)) > 10
 
 
@@ -60,7 +61,9 @@ def test_the_extraction_holds_magics_devices_wiring_and_the_isolbox(tmp_path):
     ('XMA OA GA IN IN', 'XMA OA GB IN IN'),                # a switch's gate on the other gate
     ('XMRA GA RA IN WA', 'XMRA GA RA IN IN'),              # a reset device's body off its well
     ('XISO IN IN VSS isolbox l=17.22u', 'XISO IN IN VSS isolbox l=17.5u'),   # the isolbox 1.6 % longer
-    ('XMHA2 RA GB GA WA', 'XMHA2 RA GA GB WA'),            # a hold device's gate and source swapped
+    ('XMHA2 RA HB GA WA', 'XMHA2 RA GA HB WA'),            # a hold device's gate and source swapped
+    ('XMHA1 RA HA IN WA', 'XMHA1 RA GA IN WA'),            # a hold device gated by the switch gate
+    ('XMCA HA HB IN IN', 'XMCA HA HA IN IN'),              # the hold phases' pair not crossed
     ('XCFA PA KA', 'XCFA PA KB'),                          # a pump capacitor on the other phase
     ('XMA OA GA IN IN sg13_hv_nmos w=20u', 'XMA OA GA IN IN sg13_hv_nmos w=19u'),
 ])

@@ -104,8 +104,9 @@ CELLS = {
     # 8 MOS (4 hv, 4 lv) and 2 MIM per instance
     "lib_hv_switch_pmos": (NETLIST, DECK, PROBES, {"hv": 4, "lv": 4, "mim": 2, "iso": 0},
                            ("xma", "xmb", "xmra", "xmrb", "xca", "xcb", "xmna", "xmpa", "xmnb", "xmpb")),
-    # the three-level drive: 40 MOS (20 hv, 20 lv), 6 MIM and 7 isolboxes per instance
-    "hv_switch": (NMOS_NETLIST, NMOS_DECK, NMOS_PROBES, {"hv": 20, "lv": 20, "mim": 6, "iso": 7},
+    # the three-level drive with its hold phases: 46 MOS (26 hv, 20 lv), 8 MIM and 7
+    # isolboxes per instance
+    "hv_switch": (NMOS_NETLIST, NMOS_DECK, NMOS_PROBES, {"hv": 26, "lv": 20, "mim": 8, "iso": 7},
                   (
                   "xma", "xmb", "xca", "xcb", "xmra", "xmha1", "xmha2", "xmwa1",
                   "xmwa2", "xmwa3", "xisowa", "xmrb", "xmhb1", "xmhb2", "xmwb1",
@@ -113,7 +114,8 @@ CELLS = {
                   "xn2a", "xnfa", "xisoxa", "xisopa", "xp2b", "xn2b", "xnfb", "xisoxb",
                   "xisopb", "xmk1a", "xmk2a", "xmk3a", "xmk4a", "xmx1a", "xmx2a",
                   "xmk1b", "xmk2b", "xmk3b", "xmk4b", "xmx1b", "xmx2b", "xmg1", "xmg2",
-                  "xmg3", "xmg4", "xmg5", "xmg6", "xmg7", "xmg8", "xiso")),
+                  "xmg3", "xmg4", "xmg5", "xmg6", "xmg7", "xmg8", "xiso",
+                  "xcha", "xchb", "xmda1", "xmda2", "xmca", "xmdb1", "xmdb2", "xmcb")),
 }
 
 

@@ -13,21 +13,31 @@ terminal sits 0.22 V below IN. Here the open gate sits about 0.65 V below IN:
 - the pump capacitors CFA, CFB (cap_cmim 24 um) are boosted by the buffered
   phases KA, KB and restored to VDD by the cross-coupled NFA, NFB;
 - the reset of GA to IN in the gaps (reset_well): MRA, gated by RA, which
-  CRA (cap_cmim 6 um) boosts from the gap signal NG; RA is held at IN (MHA1)
-  or at GA (MHA2) outside the gaps; the reset devices sit in a p-well WA of
-  their own that follows the lower of GA and IN (MWA1..3), so that no junction
-  on GA is forward biased by the push below IN;
+  CRA (cap_cmim 6 um) boosts from the gap signal NG; outside the gaps RA is
+  held at IN (MHA1, gated by HA) or at GA (MHA2, gated by HB); the reset devices
+  sit in a p-well WA of their own that follows the lower of GA and IN
+  (MWA1..3), so that no junction on GA is forward biased by the push below IN;
+- the hold phases HA, HB on IN: KA (KB) coupled by CHA (CHB) onto a
+  cross-coupled pair on IN (MCA, MCB), so that HA stands about VDD above IN
+  while KA is high and at IN otherwise, whatever the switch gates do; two
+  diodes (MDA1, MDA2) keep HA under two thresholds above IN, so that no start
+  leaves it high through a gap. The hold devices are gated by these, not by
+  the switch gates: a gate left above or below IN cannot hold the reset off,
+  and each gap brings it back to IN;
 - NG = NOR(PH1, PH2, KA, KB) and the buffers (gap_logic), KA falling some ns
   after PH1 so that the reset gate starts at IN before each pulse.
 
-Six isolboxes: the switches' p-well on IN, WA and WB (rings on IN), XA and XB
-and each pump device's p-well on VDD (rings on VDD).
+Seven isolboxes: the switches' p-well on IN (it holds the hold-phase pairs
+too), WA and WB (rings on IN), XA and XB and each pump device's p-well (rings
+on VDD).
 
 Floor plan (y up): outer p-tap ring on VSS; the lv logic row on its bottom
 side; the two pump capacitors; a p-tap bar on VSS across the cell; the two
 drivers; the boot capacitors CA, CB with the reset capacitors CRA, CRB
-outside them; on top the switches' isolbox in the middle with the reset wells
-WA, WB at its sides. Half B is half A mirrored about the centre line."""
+outside them; on top the switches' isolbox in the middle, the hold-phase
+pairs in a row over the switches, with the reset wells WA, WB at its sides and
+the hold-phase capacitors CHA, CHB in the side columns; HA and HB run along the
+top on Metal4. Half B is half A mirrored about the centre line."""
 import re
 
 SW_BOOT = 'cmim'
@@ -36,6 +46,14 @@ CF_W, CF_L = 24.0, 44.0   # pump capacitor CFA, CFB (um, x by y): 1.58 pF, so th
                           # keeps its level under the boot capacitor's charge
 CMIM_TM1_IN = 0.48     # the cap_cmim PCell's TopMetal1 plate inside its MIM
 CR_GAP = 1.45          # CRA's MIM to CA's: their TopMetal1 plates 1.64 um apart (TM1.b)
+CH_W, CH_L = 3.0, 14.0    # hold-phase capacitor CHA, CHB (um, x by y), in the cell's side column
+# the hold-phase generator of half A, in the switches' p-well on IN: one kit nmosHV of
+# three fingers, strips IN | DHA | HA | IN, gates DHA (XMDA2), HA (XMDA1), HB (XMCA)
+HOLD_LINES = [
+    "XMDA2 DHA DHA IN IN sg13_hv_nmos w=0.5u l=0.45u ng=1",
+    "XMDA1 HA HA DHA IN sg13_hv_nmos w=0.5u l=0.45u ng=1",
+    "XMCA HA HB IN IN sg13_hv_nmos w=0.5u l=0.45u ng=1",
+]
 
 
 def mirror_line(line, nets):
@@ -54,7 +72,8 @@ def mirror_line(line, nets):
 
 
 # half A's nets that half B names otherwise
-RESET_B = {'GA': 'GB', 'GB': 'GA', 'RA': 'RB', 'WA': 'WB'}
+RESET_B = {'GA': 'GB', 'GB': 'GA', 'RA': 'RB', 'WA': 'WB', 'HA': 'HB', 'HB': 'HA'}
+HOLD_B = {'HA': 'HB', 'HB': 'HA', 'DHA': 'DHB', 'KA': 'KB'}
 DRIVER_B = {'DA': 'DB', 'PA': 'PB', 'PB': 'PA', 'XA': 'XB', 'PH2': 'PH1'}
 
 
@@ -70,6 +89,12 @@ def spice(name, w_um, l_um, ng, cw, cl, iso_main, reset_lines, driver_lines, log
              f"XCB GB DB cap_cmim w={cw:g}u l={cl:g}u",
              "* gap reset of each gate, in a p-well of its own that follows the lower of the gate and IN"]
     lines += list(reset_lines) + [mirror_line(x, RESET_B) for x in reset_lines]
+    lines += ["* hold phases on IN: HA is KA coupled by CHA onto a cross-coupled pair on IN (XMCA,"
+              " XMCB), so that it stands at IN but in PH1 and the gaps after it; two diodes"
+              " (XMDA1, XMDA2) keep it under two thresholds above IN from any start",
+              f"XCHA HA KA cap_cmim w={CH_W:g}u l={CH_L:g}u",
+              f"XCHB HB KB cap_cmim w={CH_W:g}u l={CH_L:g}u"]
+    lines += list(HOLD_LINES) + [mirror_line(x, HOLD_B) for x in HOLD_LINES]
     lines += ["* reset gates boosted from the gap signal NG",
               f"XCRA RA NG cap_cmim w={CR_SIDE:g}u l={CR_SIDE:g}u",
               f"XCRB RB NG cap_cmim w={CR_SIDE:g}u l={CR_SIDE:g}u",
@@ -112,6 +137,11 @@ STACK = 1.7            # a Metal2/3 to TopMetal1 stack (TopVia1 with its enclosu
 M5_EXT = 0.6           # a cap_cmim's Metal5 bottom plate beyond its MIM
 SW_INNER = 1.5         # switch Activ to the centre line
 PORTS = ['IN', 'OA', 'OB', 'PH1', 'PH2', 'VDD', 'VSS']
+# the hold generator: the kit's nmosHV of three 0.5 um fingers at l = 0.45 um (Activ
+# corner at the origin), placed HOLD_DX right of switch A's Activ
+HOLD_ACT_W, HOLD_ACT_H = 2.79, 0.5
+HOLD_STRIP0, HOLD_GATE0, HOLD_PITCH = 0.15, 0.34, 0.83
+HOLD_DX = 1.12
 
 
 class _Draw:
@@ -215,6 +245,8 @@ def build(name, w_um, l_um, cw, cl, ly):
     hv_half = SW_INNER + s_w + 0.62 + 0.6 + RING_W + ISO_SPACE + ISO_RING
     xc = max(x_cf + CF_W + M5_EXT + 1.4,
              hv_half + 2.0 + rw_w + x_ch[-1] + 0.6,
+             # the side column beside the reset well: CHA's plate, HB's and HA's risers
+             hv_half + 2.0 + rw_w + RING_W + MARGIN + 2 * M5_EXT + CH_W + 1.8,
              x_ch[-1] + WIRE / 2 + 1.0 + M5_EXT + CR_SIDE + CR_GAP + cw + 1.5,
              lg_w / 2 + RING_W + 0.6)
     xc = math.ceil(xc * 20) / 20
@@ -282,7 +314,8 @@ def build(name, w_um, l_um, cw, cl, ly):
     _place(top, cap, 2 * xc - x_cap - cw, y_ca)
     # thick oxide, the p-tap ring on IN, the isolbox, the IN strap
     hv_x1, hv_x2 = xa - 0.62, 2 * xc - xa + 0.62
-    hv_y1, hv_y2 = ya - 1.0, ya + s_h + 0.62
+    y_hr = ya + s_h + 0.7                         # hold generator's Activ bottom, above the switches
+    hv_y1, hv_y2 = ya - 1.0, y_hr + HOLD_ACT_H + 0.62
     _rect(top, 'ThickGateOx', hv_x1, hv_y1, hv_x2, hv_y2)
     ring_out = (hv_x1 - 0.6 - RING_W, hv_y1 - 0.6 - RING_W, hv_x2 + 0.6 + RING_W, hv_y2 + 0.6 + RING_W)
     guard_ring(top, 'ptap', *ring_out, RING_W)
@@ -315,18 +348,6 @@ def build(name, w_um, l_um, cw, cl, ly):
     d.v3(x_gv, ya + 0.9, ya - 1.0, both=True)
     d.rect('Metal3', x_gv, ya - 1.2, x_ga + WIRE / 2, ya - 0.8, both=True)
     d.via('Metal2', 'Metal3', x_ga, ya - 1.0, both=True)
-    # the crossed gates, on Metal4 and 0.8 um apart: GB from reset well A's GB pin
-    # along ya - 2.4 onto switch B's riser, GA from switch A's riser along ya - 3.2
-    # to reset well B's GB pin
-    x_gb = 2 * xc - x_ga
-    for x_pin, y_run, x_riser in ((xr, ya - 2.4, x_gb), (2 * xc - xr, ya - 3.2, x_ga)):
-        sgn = 1.0 if x_pin < xc else -1.0           # from the pin towards the centre
-        x_in, x_out = x_pin - sgn * 0.35, x_pin + sgn * 0.35
-        d.via('Metal3', 'Metal4', x_in, ya - 1.0)
-        d.h4(ya - 1.0, x_in, x_out)
-        d.rect('Metal4', x_out - WIRE / 2, y_run, x_out + WIRE / 2, ya - 1.0)
-        d.h4(y_run, x_out, x_riser)
-        d.via('Metal2', 'Metal4', x_riser, y_run)
     # RA: a stack under its pin, TopMetal1 down onto CRA's top plate. CRA as near CA
     # as TopMetal1's space allows (TM1.b between the plates), under the reset well; the
     # stack slides inside CRA's top plate (0.48 um inside the MIM) while it holds the pin
@@ -453,6 +474,100 @@ def build(name, w_um, l_um, cw, cl, ly):
         else:
             _rect(top, 'Metal2', x1, y1, 2 * xc - RING_W - 0.3, y2)
 
+    # ============ hold phases: generator on IN, capacitors, lines ==============
+    # the generator of half A over switch A (half B's mirrored over switch B): strips
+    # IN | DHA | HA | IN, gates DHA, HA (each tied to the strip on its right) and HB. It
+    # stands clear of the Metal3 that input_chopper runs up from the straps of IN and OA:
+    # its two Metal3 drops lie between OA's and OB's
+    hold = pcell(ly, 'sg13_hv_nmos', w=f"{3 * HOLD_ACT_H:g}u", l="0.45u", ng=3)
+    hx1, hy1, hx2, hy2 = _activ(hold)
+    if (round(hx2 - hx1, 3), round(hy2 - hy1, 3)) != (HOLD_ACT_W, HOLD_ACT_H):
+        raise ValueError(f"hold generator: the kit's nmosHV of three fingers is "
+                         f"{hx2 - hx1:.3f} x {hy2 - hy1:.3f} um, the plan expects {HOLD_ACT_W} x {HOLD_ACT_H}")
+    x_hg = min(xa + HOLD_DX, xc - 0.3 - HOLD_ACT_W)  # its Activ's left edge, 0.6 um from half B's
+    _place(top, hold, x_hg - hx1, y_hr - hy1)
+    _place(top, hold, x_hg + hx1, y_hr - hy1, mirror_about=xc)
+    hs = [x_hg + HOLD_STRIP0 + k * HOLD_PITCH for k in range(4)]   # strip centres
+    y_hm, y_ht = y_hr + HOLD_ACT_H / 2, y_hr + HOLD_ACT_H
+    y_hc = y_ht + 0.45                              # heads' contacts
+
+    def hold_head(g, cx):
+        gx1 = x_hg + HOLD_GATE0 + g * HOLD_PITCH
+        d.rect('GatPoly', gx1, y_ht + 0.15, gx1 + 0.45, y_ht + 0.70, both=True)
+        d.rect('Cont', cx - 0.08, y_hc - 0.08, cx + 0.08, y_hc + 0.08, both=True)
+        d.rect('Metal1', cx - 0.2, y_hc - 0.2, cx + 0.2, y_hc + 0.2, both=True)
+        return gx1
+
+    # gates DHA and HA: contact at the gate's right, Metal1 over to the next strip and down it
+    for g in (0, 1):
+        gx1 = hold_head(g, x_hg + HOLD_GATE0 + g * HOLD_PITCH + 0.3)
+        xs = hs[g + 1]
+        d.rect('Metal1', gx1 + 0.1, y_hc - 0.2, xs + 0.08, y_hc + 0.2, both=True)
+        d.rect('Metal1', xs - 0.08, y_hm, xs + 0.08, y_hc, both=True)
+    x_hha = x_hg + HOLD_GATE0 + HOLD_PITCH + 0.3     # HA's contact, its drop
+    x_hhb = x_hg + HOLD_GATE0 + 2 * HOLD_PITCH + 0.3  # HB's gate contact, its drop
+    hold_head(2, x_hhb)
+    for x in (x_hha, x_hhb):
+        d.via('Metal1', 'Metal3', x, y_hc, both=True)
+    # IN: the outer strip on Metal1 to the p-tap ring, the inner one to the other half's
+    ring_in_x = ring_out[0] + RING_W
+    d.rect('Metal1', ring_in_x - 0.1, y_hm - 0.15, hs[0] + 0.08, y_hm + 0.15, both=True)
+    d.rect('Metal1', hs[3] - 0.08, y_hm - 0.15, 2 * xc - hs[3] + 0.08, y_hm + 0.15)
+    # ... and down the centre line, between the switches, onto their IN strap
+    d.rect('Metal1', xc - 0.15, ya + 0.55, xc + 0.15, y_hm)
+    via_stack(top, 'Metal1', 'Metal2', xc - 0.2, ya + 0.6, xc + 0.2, ya + 1.0)
+
+    # the two lines along the top, on Metal4 over the isolbox's ring: HA low, HB high
+    y_tha, y_thb = iso_box[3] - 0.85, iso_box[3] - 0.15
+    # side column (half A): HB's riser outer, HA's inner, the reset well's pins at its left
+    x_vb, x_va = x_rw - 1.2, x_rw - 0.5
+    _, hay1, _, hay2 = _pin(rw_pins, 'HA')
+    _, hby1, _, hby2 = _pin(rw_pins, 'HB')
+    y_pha, y_phb = y_rw + (hay1 + hay2) / 2, y_rw + (hby1 + hby2) / 2
+    d.rect('Metal3', x_va - WIRE / 2, y_pha - WIRE / 2, x_rw + 0.3, y_pha + WIRE / 2, both=True)
+    d.h4(y_phb, x_vb, x_rw + 0.3, both=True)
+    d.via('Metal3', 'Metal4', x_vb, y_phb, both=True)
+    # risers: half A's HA and HB; half B's are their mirror images with the nets swapped
+    for x, y_pin, y_top in ((x_va, y_pha, y_tha), (x_vb, y_phb, y_thb),
+                            (2 * xc - x_va, y_pha, y_thb), (2 * xc - x_vb, y_phb, y_tha)):
+        d.v3(x, y_pin, y_top)
+        d.via('Metal3', 'Metal4', x, y_top)
+    d.h4(y_tha, x_va, 2 * xc - x_vb)
+    d.h4(y_thb, x_vb, 2 * xc - x_va)
+    # the generators' drops: half A's HA and HB, half B's HB and HA
+    for x, y_top in ((x_hha, y_tha), (x_hhb, y_thb), (2 * xc - x_hha, y_thb), (2 * xc - x_hhb, y_tha)):
+        d.v3(x, y_hc, y_top)
+        d.via('Metal3', 'Metal4', x, y_top)
+    # CHA in the side column: top plate (TopMetal1) up to a stack, Metal4 over to HA's riser;
+    # bottom plate on KA, a Metal5 strip from CFA's bottom plate
+    cap_h = pcell(ly, 'cap_cmim', w=f"{CH_W:g}u", l=f"{CH_L:g}u")
+    x_ch1 = x_vb - 0.6 - M5_EXT - CH_W               # CHA's MIM, left edge
+    if x_ch1 < RING_W + MARGIN + M5_EXT - 1e-9:
+        raise ValueError("hv_switch three-level: CHA does not fit the side column")
+    y_ch2 = y_tha - 1.2 - STACK - 1.2                 # CHA's MIM, top
+    y_ch1 = y_ch2 - CH_L
+    _place(top, cap_h, x_ch1, y_ch1)
+    _place(top, cap_h, 2 * xc - x_ch1 - CH_W, y_ch1)
+    x_chs = x_ch1 + CH_W / 2
+    y_chs = y_ch2 + 1.2                               # the stack's bottom
+    d.via('Metal4', 'TopMetal1', x_chs, y_chs + STACK / 2, both=True, w=STACK, h=STACK)
+    d.rect('TopMetal1', x_chs - STACK / 2, y_ch2 - 1.0, x_chs + STACK / 2, y_chs, both=True)
+    d.h4(y_chs + STACK / 2, x_chs, x_va, both=True)
+    d.via('Metal3', 'Metal4', x_va, y_chs + STACK / 2, both=True)
+    # KA up the side column from CFA's plate; where the plates do not overlap in x (a wider
+    # switch), first along CFA's top edge to under CHA's
+    x_ka1 = max(x_cf - M5_EXT, x_ch1 - M5_EXT)
+    if min(x_cf + CF_W, x_ch1 + CH_W) + M5_EXT - x_ka1 < 1.0:
+        x_ka1 = x_ch1 - M5_EXT
+        d.rect('Metal5', x_ka1, y_cf + CF_L, x_cf - M5_EXT + 1.0, y_cf + CF_L + M5_EXT + 1.0, both=True)
+    d.rect('Metal5', x_ka1, y_cf + CF_L, x_ka1 + 1.0, y_ch1, both=True)
+    m1 = layer(ly, 'Metal1')
+    for net, x in (('DHA', hs[1]), ('DHB', 2 * xc - hs[1])):
+        top.shapes(m1).insert(pya.Text(net, pya.Trans(um(x), um(y_hc))))
+    m4 = layer(ly, 'Metal4')
+    top.shapes(m4).insert(pya.Text('HA', pya.Trans(um(xc), um(y_tha))))
+    top.shapes(m4).insert(pya.Text('HB', pya.Trans(um(xc), um(y_thb))))
+
     # ===================== outer ring, ports, net names =======================
     h_cell = iso_box[3] + MARGIN + RING_W
     guard_ring(top, 'ptap', 0, 0, 2 * xc, h_cell, RING_W)
@@ -481,7 +596,7 @@ def build(name, w_um, l_um, cw, cl, ly):
             top.shapes(li).insert(pya.Text(string, pya.Trans(um(x0 + x), um(y0 + y))))
             top.shapes(li).insert(pya.Text(nets_b.get(string, string), pya.Trans(um(2 * xc - x0 - x), um(y0 + y))))
     m2 = layer(ly, 'Metal2')
-    for net, x in (('GA', x_ga), ('GB', x_gb)):
+    for net, x in (('GA', x_ga), ('GB', 2 * xc - x_ga)):
         top.shapes(m2).insert(pya.Text(net, pya.Trans(um(x), um(y_st + STACK + 0.5))))
     m5 = layer(ly, 'Metal5')
     for net, x in (('DA', x_dp), ('DB', 2 * xc - x_dp)):

@@ -11,18 +11,19 @@ three pairs side by side in one ThickGateOx, each pair a kit nmosHV of two
 fingers sharing its middle diffusion (columns: left strip, gate, middle strip,
 gate, right strip):
 
-    C (0.5 u): GA | GB | RA | GA | IN     XMHA2, XMHA1
+    C (0.5 u): IN | HA | RA | HB | GA     XMHA1, XMHA2
     B (1 u):   WA | GA | IN | RA | GA     XMWA2, XMRA
     A (2 u):   IN | RA | WA | IN | GA     XMWA3, XMWA1
 
-Gates of one net stand side by side, so a poly bar joins them: GA over the gap
-C-B (top), RA under the gap B-A (bottom). Diffusions rise or fall on Metal2: GA
-up to a Metal2 track over the pairs that runs out to the GA pin, IN down to a
-Metal2 track that crosses the p-tap ring onto the isolbox's ring (the IN strap on
-its right side, under the IN pin). WA's strips run down on Metal1 into the
-p-tap ring. RA and GB, which cross the others, run on Metal3: RA from the middle
-strip of C and the RA bar down to its pin at the bottom edge, GB from its gate
-to its pin at the right edge; IN's own gate joins the IN pin on Metal3.
+RA's gates stand side by side, so a poly bar under the gap B-A joins them; every
+other gate has a head of its own on top. Diffusions rise or fall on Metal2: GA up
+to a Metal2 track over the pairs that runs out to the GA pin, IN down to a Metal2
+track that crosses the p-tap ring onto the isolbox's ring (the IN strap on its
+right side, under the IN pin). WA's strips run down on Metal1 into the p-tap
+ring. RA runs on Metal3 from the middle strip of C and the RA bar down to its pin
+at the bottom edge; IN's own gate joins the IN pin on Metal3. The hold gates HA
+(Metal3) and HB (Metal4) run from their heads out to pins at the left edge, where
+the top cell's IN-referenced phase lines come down.
 """
 from ..pdk import pya, layer, box, um, pcell, shapes_of
 from ..primitives import via_stack, guard_ring
@@ -33,7 +34,7 @@ DEV = 'sg13_hv_nmos'
 L_UM = 0.45
 # pair: (finger width um, nets of left strip, gate 1, middle strip, gate 2, right strip)
 PAIRS = {
-    'C': (0.5, ('GA', 'GB', 'RA', 'GA', 'IN')),
+    'C': (0.5, ('IN', 'HA', 'RA', 'HB', 'GA')),
     'B': (1.0, ('WA', 'GA', 'IN', 'RA', 'GA')),
     'A': (2.0, ('IN', 'RA', 'WA', 'IN', 'GA')),
 }
@@ -71,14 +72,13 @@ X_STRAP = CELL_W - ISO_RING / 2          # IN strap on its right side
 Y_IN_TRACK = (Y0 - 1.3, Y0 - 0.9)        # IN, Metal2, below the pairs
 Y_GA_TRACK = (Y_TOP_A + 0.95, Y_TOP_A + 1.35)   # GA, Metal2, above the pairs
 PIN_X1 = X_STRAP - 0.25
-PIN_GB = (Y_TOP_B + 0.05, Y_TOP_B + 0.65)
 PIN_IN = (Y_TOP_A + 0.05, Y_TOP_A + 0.65)
 PIN_GA = (Y_GA_TRACK[0], Y_GA_TRACK[0] + 0.6)
 
 LINES = [
     f"XMRA GA RA IN WA {DEV} w=1u l={L_UM:g}u ng=1",
-    f"XMHA1 RA GA IN WA {DEV} w=0.5u l={L_UM:g}u ng=1",
-    f"XMHA2 RA GB GA WA {DEV} w=0.5u l={L_UM:g}u ng=1",
+    f"XMHA1 RA HA IN WA {DEV} w=0.5u l={L_UM:g}u ng=1",
+    f"XMHA2 RA HB GA WA {DEV} w=0.5u l={L_UM:g}u ng=1",
     f"XMWA1 WA IN GA WA {DEV} w=2u l={L_UM:g}u ng=1",
     f"XMWA2 WA GA IN WA {DEV} w=1u l={L_UM:g}u ng=1",
     f"XMWA3 WA RA IN WA {DEV} w=2u l={L_UM:g}u ng=1",
@@ -156,14 +156,23 @@ def reset_well(ly):
         return cy
 
     # --- gates -------------------------------------------------------------
-    # GB (C, gate 1): head on top, Metal1 over to C's middle column, up to Metal3
+    # HA (C, gate 1): head on top, its contact to the left of the gate, up to Metal3,
+    # Metal3 out to the left edge (pin HA)
     g1, g2 = gate_x('C', 0)
-    y_gb = head(g1, g2, Y_TOP_B, True, (g1 + g2) / 2)
-    _rect(cell, 'Metal1', (g1 + g2) / 2, y_gb - PAD / 2, strip['C', 1] + PAD / 2, y_gb + PAD / 2)
-    _pad(cell, 'Metal1', 'Metal3', strip['C', 1], y_gb)
-    # GA (C gate 2, B gate 1): one bar over the gap, its pad rises on Metal2
-    x_ga = X_C + ACT_W + PAIR_GAP / 2
-    y_ga = head(gate_x('C', 1)[0], gate_x('B', 0)[1], Y_TOP_B, True, x_ga)
+    y_ha = head(g1, g2, Y_TOP_B, True, g1 + 0.15)
+    _pad(cell, 'Metal1', 'Metal3', g1 + 0.15, y_ha)
+    _rect(cell, 'Metal3', 0, y_ha - PAD / 2, g1 + 0.15 + PAD / 2, y_ha + PAD / 2)
+    # HB (C, gate 2): its head drawn left over RA's strip, so that the contact keeps
+    # Metal2 space to GA's rise on C's right strip; up to Metal4, out to the left edge
+    g1, g2 = gate_x('C', 1)
+    x_hb = g1 - 0.02
+    y_hb = head(g1 - 0.17, g2, Y_TOP_B, True, x_hb)
+    _pad(cell, 'Metal1', 'Metal4', x_hb, y_hb)
+    _rect(cell, 'Metal4', 0, y_hb - PAD / 2, x_hb + PAD / 2, y_hb + PAD / 2)
+    # GA (B, gate 1): head on top, its pad rises on Metal2
+    g1, g2 = gate_x('B', 0)
+    x_ga = (g1 + g2) / 2
+    y_ga = head(g1, g2, Y_TOP_B, True, x_ga)
     _pad(cell, 'Metal1', 'Metal2', x_ga, y_ga)
     # RA (B gate 2, A gate 1): one bar under the gap, its pad on B's right column (GA
     # rises there, so nothing else falls through it), down to Metal3
@@ -207,9 +216,6 @@ def reset_well(ly):
     via_stack(cell, 'Metal1', 'Metal2', X_STRAP - 0.25, Y_IN_TRACK[0], X_STRAP + 0.25, PIN_IN[1])
     via_stack(cell, 'Metal2', 'Metal3', PIN_X1, PIN_IN[0], CELL_W, PIN_IN[1])
     _rect(cell, 'Metal3', strip['A', 1], y_ing - PAD / 2, CELL_W, y_ing + PAD / 2)
-    # --- GB: Metal3 from its gate to its pin ---------------------------------
-    _rect(cell, 'Metal3', strip['C', 1], y_gb - PAD / 2, CELL_W, y_gb + PAD / 2)
-    _rect(cell, 'Metal3', PIN_X1, PIN_GB[0], CELL_W, PIN_GB[1])
     # --- RA: Metal3 from C's middle strip to the RA bar, down to its pin ------
     _rect(cell, 'Metal3', x_rc - hw, y_ra, x_rc + hw, y_rc)
     _rect(cell, 'Metal3', x_rc - hw, y_ra - PAD / 2, x_ra, y_ra + PAD / 2)
@@ -228,12 +234,14 @@ def reset_well(ly):
     _text(cell, 'Metal1', 'WA', x_wa, (RING_IN[1] + Y0) / 2)
     _text(cell, 'Metal2', 'GA', (x_ga + strip['B', 2]) / 2, sum(Y_GA_TRACK) / 2)
     _text(cell, 'Metal2', 'IN', (strip['B', 1] + strip['A', 0]) / 2, sum(Y_IN_TRACK) / 2)
-    _text(cell, 'Metal3', 'GB', (strip['C', 1] + x_ga) / 2, y_gb)
+    _text(cell, 'Metal3', 'HA', 0.3, y_ha)
+    _text(cell, 'Metal4', 'HB', 0.3, y_hb)
     _text(cell, 'Metal3', 'RA', x_ra, y_ra - 1.0)
 
     pins = {
         'GA': ('Metal3', (PIN_X1, PIN_GA[0], CELL_W, PIN_GA[1])),
-        'GB': ('Metal3', (PIN_X1, PIN_GB[0], CELL_W, PIN_GB[1])),
+        'HA': ('Metal3', (0, y_ha - PAD / 2, 0.6, y_ha + PAD / 2)),
+        'HB': ('Metal4', (0, y_hb - PAD / 2, 0.6, y_hb + PAD / 2)),
         'IN': ('Metal3', (PIN_X1, PIN_IN[0], CELL_W, PIN_IN[1])),
         'RA': ('Metal3', pin_ra),
     }
