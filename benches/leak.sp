@@ -19,9 +19,11 @@ Xdut in oa ob ph1 ph2 vdd 0 hv_switch
 * Start state of the three-level drive's inner nodes, which only capacitors and
 * open devices hold (docs/hv_switch.md, "The three-level boot drive"): pump nodes
 * and boot plates at VDD, XA and XB at 0 V, each reset gate VDD above IN (the gap
-* state) and each reset p-well at IN.
+* state), each reset p-well at IN, and the hold phases HA, HB with their clamps'
+* middle nodes at IN (the gap state).
 .ic v(xdut.pa)={vdd} v(xdut.pb)={vdd} v(xdut.da)={vdd} v(xdut.db)={vdd} v(xdut.xa)=0 v(xdut.xb)=0
 .ic v(xdut.ra)={level+vdd} v(xdut.rb)={level+vdd} v(xdut.wa)={level} v(xdut.wb)={level}
+.ic v(xdut.ha)={level} v(xdut.hb)={level} v(xdut.dha)={level} v(xdut.dhb)={level}
 
 .include leak_stimulus.inc
 

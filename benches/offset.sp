@@ -18,14 +18,17 @@ Xdut inp inn vgp vgn vop von ph1 ph2 vdd 0 vop von input_chopper
 
 * Start state of the three-level drives of both switch cells (docs/hv_switch.md,
 * "The three-level boot drive"; benches/ron.sp): pump nodes and boot plates at
-* VDD, XA and XB at 0 V, each reset gate VDD above its IN, each reset p-well and
-* each switch gate at its IN; the chopped input nodes at the bridge level.
+* VDD, XA and XB at 0 V, each reset gate VDD above its IN, each reset p-well, each
+* switch gate, the hold phases HA, HB and their clamps' middle nodes at its IN; the
+* chopped input nodes at the bridge level.
 .ic v(xdut.p_pa)={vdd} v(xdut.p_pb)={vdd} v(xdut.p_da)={vdd} v(xdut.p_db)={vdd}
 .ic v(xdut.n_pa)={vdd} v(xdut.n_pb)={vdd} v(xdut.n_da)={vdd} v(xdut.n_db)={vdd}
 .ic v(xdut.p_xa)=0 v(xdut.p_xb)=0 v(xdut.n_xa)=0 v(xdut.n_xb)=0
 .ic v(xdut.p_ra)={vcm+vdd} v(xdut.p_rb)={vcm+vdd} v(xdut.n_ra)={vcm+vdd} v(xdut.n_rb)={vcm+vdd}
 .ic v(xdut.p_wa)={vcm} v(xdut.p_wb)={vcm} v(xdut.n_wa)={vcm} v(xdut.n_wb)={vcm}
 .ic v(xdut.p_ga)={vcm} v(xdut.p_gb)={vcm} v(xdut.n_ga)={vcm} v(xdut.n_gb)={vcm}
+.ic v(xdut.p_ha)={vcm} v(xdut.p_hb)={vcm} v(xdut.n_ha)={vcm} v(xdut.n_hb)={vcm}
+.ic v(xdut.p_dha)={vcm} v(xdut.p_dhb)={vcm} v(xdut.n_dha)={vcm} v(xdut.n_dhb)={vcm}
 .ic v(xdut.xp)={vcm} v(xdut.xn)={vcm}
 
 .include offset_stimulus.inc

@@ -25,9 +25,11 @@ Xdut in oa ob ph1 ph2 vdd 0 hv_switch
 * Start state of the three-level drive's inner nodes, which only capacitors and
 * open devices hold (docs/hv_switch.md, "The three-level boot drive"): pump nodes
 * and boot plates at VDD, XA and XB at 0 V, each reset gate VDD above IN (the gap
-* state) and each reset p-well at IN.
+* state), each reset p-well at IN, and the hold phases HA, HB with their clamps'
+* middle nodes at IN (the gap state).
 .ic v(xdut.ga)=0 v(xdut.gb)=0 v(xdut.pa)={vdd} v(xdut.pb)={vdd} v(xdut.da)={vdd} v(xdut.db)={vdd}
 .ic v(xdut.xa)=0 v(xdut.xb)=0 v(xdut.ra)={vdd} v(xdut.rb)={vdd} v(xdut.wa)=0 v(xdut.wb)=0
+.ic v(xdut.ha)=0 v(xdut.hb)=0 v(xdut.dha)=0 v(xdut.dhb)=0
 
 * 10 uA from the far terminal into IN: IN stays the nmos's source.
 .param itest=-10u

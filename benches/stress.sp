@@ -22,11 +22,14 @@ Xsw_n inn xn xp ph1 ph2 vdd 0 hv_switch
 * Start state of the three-level drive's inner nodes, which only capacitors and
 * open devices hold (docs/hv_switch.md, "The three-level boot drive"): pump nodes
 * and boot plates at VDD, XA and XB at 0 V, each reset gate VDD above IN (the gap
-* state) and each reset p-well at IN.
+* state), each reset p-well at IN, and the hold phases HA, HB with their clamps'
+* middle nodes at IN (the gap state).
 .ic v(xsw_p.pa)={vdd} v(xsw_p.pb)={vdd} v(xsw_p.da)={vdd} v(xsw_p.db)={vdd} v(xsw_p.xa)=0 v(xsw_p.xb)=0
 .ic v(xsw_p.ra)={vinp+vdd} v(xsw_p.rb)={vinp+vdd} v(xsw_p.wa)={vinp} v(xsw_p.wb)={vinp}
 .ic v(xsw_n.pa)={vdd} v(xsw_n.pb)={vdd} v(xsw_n.da)={vdd} v(xsw_n.db)={vdd} v(xsw_n.xa)=0 v(xsw_n.xb)=0
 .ic v(xsw_n.ra)={vinn+vdd} v(xsw_n.rb)={vinn+vdd} v(xsw_n.wa)={vinn} v(xsw_n.wb)={vinn}
+.ic v(xsw_p.ha)={vinp} v(xsw_p.hb)={vinp} v(xsw_p.dha)={vinp} v(xsw_p.dhb)={vinp}
+.ic v(xsw_n.ha)={vinn} v(xsw_n.hb)={vinn} v(xsw_n.dha)={vinn} v(xsw_n.dhb)={vinn}
 .include stress_stimulus.inc
 
 .end

@@ -13,8 +13,11 @@
 #     h_mixed    0.81 -0.01  0     -0.01  2.5  -2.5    (the hold phases left apart)
 #     h_mixed2   0.81 -0.01  0     -0.01 -2.5   2.5
 #   random starts: 12 draws of the six nodes, uniform in -2.5 .. 2.5 V, seed 24
-#   ramp: the latched start, IN stepped +1.5 V over 1 us inside PH2 of the second period
-# A start passes when both switches read under 1000 ohm in the third period.
+#   ramp, ramp_p4, ramp_p5: the latched start, IN stepped +1.5 V over 1 us (6 to 7 us,
+#     across the end of the second PH2 and the start of the third PH1), read in the
+#     third, fourth and fifth period
+# A start passes when both switches read under 1000 ohm in the period read (the third
+# unless named otherwise).
 # One thread per ngspice run, JOBS at once (default 4). From the project root:
 #   make tile && taskset -c 4,5,6,7 bash studies/hv_switch_starts.sh > studies/hv_switch_starts.out
 set -euo pipefail
@@ -35,26 +38,28 @@ ff_cold ff -40 bcs bcs
 sf_cold sf -40 typ typ
 fs_cold fs -40 typ typ"
 
-starts="latched 0.81 -0.01 0 -0.01 0 0 0
-hi_both 2 2 0 0 0 0 0
-hiA_loB 2.5 -2.5 0 0 0 0 0
-loA_hiB -2.5 2.5 2 2 0 0 0
-lo_both -2.5 -2.5 0 0 0 0 0
-r_high 0 0 2.5 2.5 0 0 0
-all_low -2 -2 -2 -2 -2 -2 0
-h_mixed 0.81 -0.01 0 -0.01 2.5 -2.5 0
-h_mixed2 0.81 -0.01 0 -0.01 -2.5 2.5 0
-ramp 0.81 -0.01 0 -0.01 0 0 1.5"
+starts="latched 0.81 -0.01 0 -0.01 0 0 0 3
+hi_both 2 2 0 0 0 0 0 3
+hiA_loB 2.5 -2.5 0 0 0 0 0 3
+loA_hiB -2.5 2.5 2 2 0 0 0 3
+lo_both -2.5 -2.5 0 0 0 0 0 3
+r_high 0 0 2.5 2.5 0 0 0 3
+all_low -2 -2 -2 -2 -2 -2 0 3
+h_mixed 0.81 -0.01 0 -0.01 2.5 -2.5 0 3
+h_mixed2 0.81 -0.01 0 -0.01 -2.5 2.5 0 3
+ramp 0.81 -0.01 0 -0.01 0 0 1.5 3
+ramp_p4 0.81 -0.01 0 -0.01 0 0 1.5 4
+ramp_p5 0.81 -0.01 0 -0.01 0 0 1.5 5"
 starts+=$'\n'$(python3 - <<'PY'
 import random
 random.seed(24)
 for k in range(12):
     v = [round(random.uniform(-2.5, 2.5), 2) for _ in range(6)]
-    print(f"random{k:02d}", *v, 0)
+    print(f"random{k:02d}", *v, 0, 3)
 PY
 )
 
-run_one() {  # corner proc temp res cap lvl name ga gb ra rb ha hb ramp
+run_one() {  # corner proc temp res cap lvl name ga gb ra rb ha hb ramp per
   local c=$1 p=$2 t=$3 r=$4 k=$5 lvl=$6 name=$7
   local dir="$work/${c}_${name}_$lvl"
   mkdir -p "$dir"
@@ -70,7 +75,7 @@ run_one() {  # corner proc temp res cap lvl name ga gb ra rb ha hb ramp
     echo ".temp $t"
     echo ".param vdd=1.08 lvl=$lvl ga0=$8 gb0=$9 ra0=${10} rb0=${11} ha0=${12} hb0=${13} ramp=${14}"
     sed 's/^\.subckt hv_switch .*/.subckt hv_switch IN OA OB PH1 PH2 VDD VSS/' "$cell"
-    sed 1d "$root/studies/hv_switch_starts.sp"
+    sed 1d "$root/studies/hv_switch_starts.sp" | sed "s/^\.param per=3\$/.param per=${15}/"
   } > "$dir/run.sp"
   (cd "$dir" && ngspice -b run.sp > run.log 2>&1) || true
   local a b verdict
@@ -89,9 +94,9 @@ export work root cell
 echo "# hv_switch from start states, extracted cell ($(sha1sum "$cell" | cut -c1-12)), VDD 1.08 V"
 while read -r c p t r k; do
   for lvl in 0 3; do
-    while read -r name ga gb ra rb ha hb ramp; do
-      [ "$name" = ramp ] && [ "$lvl" = 3 ] && continue
-      echo "$c $p $t $r $k $lvl $name $ga $gb $ra $rb $ha $hb $ramp"
+    while read -r name ga gb ra rb ha hb ramp per; do
+      [ "$ramp" != 0 ] && [ "$lvl" = 3 ] && continue
+      echo "$c $p $t $r $k $lvl $name $ga $gb $ra $rb $ha $hb $ramp $per"
     done <<< "$starts"
   done
 done <<< "$corners" | xargs -P "$jobs_max" -L 1 bash -c 'run_one "$@"' _ | sort

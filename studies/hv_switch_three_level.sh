@@ -124,6 +124,13 @@ start_inc() {  # cell bench
         a3*) if [ "$bench" = lockup_lo ]; then echo ".ic v($x.wa)=0 v($x.wb)=0"
              else echo ".ic v($x.wa)=$ins v($x.wb)=$ins"; fi ;;
       esac
+      # the drawn cell's hold phases HA, HB and their clamps' middle nodes at IN (the
+      # gap state), at 0 V for lockup_lo
+      if [ "$cell" = a3v1_drawn ]; then
+        local h=$ins
+        [ "$bench" = lockup_lo ] && h=0
+        echo ".ic v($x.ha)=$h v($x.hb)=$h v($x.dha)=$h v($x.dhb)=$h"
+      fi
       # NG is the p-well of N2R there: without its start, the operating point
       # put it at -0.79 V (leak deck, ff_hot, IN 0 V), NG's first edge lifted RA
       # to 4.9 V above IN, and it was still 1.85 V above IN outside the gaps at
