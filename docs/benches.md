@@ -112,25 +112,22 @@ The gated gain reads 26 ppm high because settling after each edge runs past the
 reruns the point ten times tighter; the demodulator on PH2, a swapped input or
 feedback chopper, and a doubled C_fb fail it.
 
-## Start benches (issue 24)
+## Start benches
 
-hv_switch can latch with one switch gate stuck high and the other stuck low:
-the gap reset cannot bring them back, because the hold devices that keep each
-reset gate low are gated by the switch gates themselves. Switch A then stays
-closed in both phases and switch B open. Two benches hold the cell to row
-ron's 1000 ohm from such starts; both probe only the inner nodes that
-hv_switch has today (GA GB RA RB WA WB DA DB PA PB XA XB KA KB NKA NKB NG), so
-they serve the repaired cell unchanged. In both, PH1 and PH2 are ideal 200 kHz
-pulses with 200 ps edges, each through one kit `sg13g2_buf_4` on VDD with
-50 fF of wire, with 31.25 ns with neither phase high, as the clock generator
-leaves; 5 uA flows from ground into each far terminal (IN stays the nmos's
-source) for 1 us from 0.23 us after its phase rises, and ron is the drop over
-0.45 us from 0.5 us after the current is on, 50 time constants of 1 kohm on
-the 10 pF there. An open switch reads what 5 uA charges on 10 pF in that
-time, about 75 kohm: a lower bound, not its resistance. The post script
-(`gunwale.bench.measure ron_latched`, `chopper_start`) prints `ron_max_ohm`,
-the worst of four, and fails on a missing, repeated, non-positive, non-finite
-or unreadable `ron_` figure.
+Two benches hold hv_switch to row ron's 1000 ohm from starts that leave one
+gate high and the other low, or that pump the gates at the first edge: the gap
+reset must bring each gate back to IN from any level (`docs/hv_switch.md`, "The
+three-level boot drive"). Both probe only the inner nodes GA GB RA RB WA WB DA
+DB PA PB XA XB KA KB NKA NKB NG. In both, PH1 and PH2 are ideal 200 kHz pulses with 200 ps edges, each
+through one kit `sg13g2_buf_4` on VDD with 50 fF of wire, with 31.25 ns with
+neither phase high, as the clock generator leaves; 5 uA flows from ground into
+each far terminal (IN stays the nmos's source) for 1 us from 0.23 us after its
+phase rises, and ron is the drop over 0.45 us from 0.5 us after the current is
+on, 50 time constants of 1 kohm on the 10 pF there. An open switch reads what
+5 uA charges on 10 pF in that time, about 75 kohm: a lower bound, not its
+resistance. The post script (`gunwale.bench.measure ron_latched`,
+`chopper_start`) prints `ron_max_ohm`, the worst of four, and fails on a
+missing, repeated, non-positive, non-finite or unreadable `ron_` figure.
 
 signoff drops the decks' `.include sg13g2_stdcell.spice` and simulates its
 own `sg13g2_buf_4`: Magic's extraction of the kit's layout on the extracted
@@ -141,31 +138,33 @@ hand from a folder with the kit's `.spiceinit`, and the tests.
 
 `benches/ron_latched.sp`: two copies of hv_switch, IN at 0 V and at 3.0 V, OA
 and OB each on 10 pF (C_in) and 1 Gohm to IN; t = 0 is the middle of PH2 (raw
-PH2 falls at 1.234375 us, raw PH1 rises at 1.265625 us). The start, as
+PH2 falls at 1.234375 us, raw PH1 rises at 1.265625 us). The start, a latch
 recorded at VDD 1.08 V: GA 0.81, GB -0.01, RA 0, RB -0.01, WA 0, WB -0.53 V
 from IN; DA 0, DB 2.04, PA 1.08, PB 2.04, XA 0, XB 1.08, KA 0, KB 1.08,
 NKA 1.08, NKB 0, NG 0 V. Switch A is measured in PH1 and B in PH2 of the
 third period (windows 12.05 to 12.5 us and 14.55 to 15.0 us). One run takes
 18.8 CPU-s, one thread, both copies on the extracted cell at ss_cold.
 
-`signoff sim signoff/bridge_input.toml ron_latched --samples 0`, commit
-5802b23, extracted cell, VDD 1.08 V (the row's); gate levels relative to IN
-at mid-window, IN 0 V (IN 3.0 V reads the same to the digits shown):
+`signoff sim signoff/bridge_input.toml ron_latched --samples 0`, the tree of
+commit f4600cb, extracted cell, VDD 1.08 V (the row's); gate levels relative to
+IN at mid-window, IN 0 V (IN 3.0 V reads within 0.01 V):
 
 | corner | A, IN 0 V (ohm) | B, IN 0 V (ohm) | A, IN 3.0 V (ohm) | B, IN 3.0 V (ohm) | GA / GB in PH1 (V) | GA / GB in PH2 (V) | ron_max_ohm |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 87.2 | 74,934 | 87.2 | 74,934 | 2.39 / -1.14 | 0.80 / 0.10 | 74,934 |
-| ss_hot | 129.4 | 74,926 | 129.4 | 74,926 | 2.44 / -1.12 | 0.79 / 0.15 | 74,926 |
-| ss_cold | 69.8 | 74,930 | 69.8 | 74,930 | 2.44 / -1.22 | 0.81 / 0.07 | 74,930 |
-| ff_hot | 117.3 | 74,477 | 117.3 | 74,477 | 2.31 / -0.99 | 0.75 / 0.20 | 74,477 |
-| ff_cold | 63.6 | 74,932 | 63.6 | 74,932 | 2.33 / -1.13 | 0.80 / 0.07 | 74,932 |
-| sf_cold | 68.6 | 74,931 | 68.6 | 74,931 | 2.40 / -1.18 | 0.81 / 0.07 | 74,931 |
-| fs_cold | 64.6 | 74,931 | 64.6 | 74,931 | 2.39 / -1.17 | 0.81 / 0.06 | 74,931 |
+| tt | 541.6 | 542.1 | 541.6 | 542.1 | 0.88 / -0.51 | -0.51 / 0.88 | 542.1 |
+| ss_hot | 745.4 | 748.0 | 745.4 | 748.0 | 0.92 / -0.49 | -0.49 / 0.92 | 748.0 |
+| ss_cold | 468.2 | 481.0 | 461.7 | 480.7 | 0.96 / -0.59 | -0.59 / 0.95 | 481.0 |
+| ff_hot | 554.1 | 554.3 | 554.1 | 554.3 | 0.85 / -0.34 | -0.34 / 0.85 | 554.3 |
+| ff_cold | 357.4 | 357.9 | 357.4 | 357.9 | 0.86 / -0.50 | -0.50 / 0.86 | 357.9 |
+| sf_cold | 542.1 | 545.4 | 541.8 | 545.4 | 0.89 / -0.57 | -0.57 / 0.89 | 545.4 |
+| fs_cold | 388.0 | 388.7 | 388.0 | 388.7 | 0.88 / -0.53 | -0.53 / 0.88 | 388.7 |
 
-The cell stays latched at every corner: GA rides 2.31 to 2.44 V above IN in
-PH1 and 0.75 to 0.81 V in PH2, GB stays within 0.2 V of IN in PH2, and B
-reads the 10 pF's charging. The row fails and is on the pending list until
-the repair.
+The cell is back at every corner by the third period: each gate sits at its
+closed level in its own phase and below IN in the other. Row nmos_ron_latched
+is met, worst 748.0 ohm at ss_hot. The figures lie above row ron's (589.3 ohm
+at ss_hot): this bench runs the clock generator's 31.25 ns of non-overlap and
+buffered edges, the ron bench 20 ns and 2 ns edges, and the closed gate sits
+lower after the longer gap.
 
 ### chopper_start: input_chopper from rest (row chopper_ron_start)
 
@@ -177,25 +176,15 @@ rshunt 1e12, gear, steps of at most 2 ns. The cell on INP joins INP to XP (A,
 PH1) and to XN (B, PH2), the cell on INN joins INN to XN (A, PH1) and to XP
 (B, PH2); XP and XN carry C_in and no added load. The row measures the third
 period (`meas_period = 3`); `--at meas_period=12` measures the last period of
-a 60 us run, the run of issue 24. One run takes 35 to 36 CPU-s, one thread,
-extracted cell at ss_cold (135 CPU-s for `meas_period=12`).
+a 60 us run. One run takes 35 to 36 CPU-s, one thread, extracted cell at
+ss_cold (135 CPU-s for `meas_period=12`).
 
 `signoff sim signoff/bridge_input.toml chopper_start --samples 0` (ss_cold, the
-row's only corner), commit d8dd3d1; the two cells read the same to 0.05 %:
-
-| run | A of INP (ohm) | B of INP (ohm) | A of INN (ohm) | B of INN (ohm) | GA / GB in PH1 (V) | GA / GB in PH2 (V) | ron_max_ohm |
-|---|---:|---:|---:|---:|---:|---:|---:|
-| extracted, third period | 105.7 | 648.1 | 105.7 | 647.8 | 1.66 / -0.59 | -0.16 / 0.90 | 648.1 |
-| schematic (`--schematic`), third period | 547.0 | 548.2 | 547.0 | 548.2 | 0.93 / -0.61 | -0.58 / 0.93 | 548.2 |
-| extracted, `--at meas_period=12` (60 us) | 803.3 | 800.4 | 803.3 | 800.4 | 0.88 / -0.60 | -0.60 / 0.88 | 803.3 |
-
-Neither cell latches in this deck. On the extracted cell GA still holds part
-of its first boost in the third period (A reads low, B high); by the twelfth
-both gates sit at their settled levels, and the settled figure, 803.3 ohm, is
-above the third period's. Issue 24 records the cell on INP latched in a 60 us run at ss_cold
-(switch B at 113.6 kohm) while the cell on INN recovered; that latch is rare
-and sensitive to details of the start, and this deck, symmetric between the
-cells, does not show it. The row passes today and is not on the pending list.
+row's only corner), the tree of commit f4600cb: A of INP 432.1 ohm, B of INP
+455.8 ohm, A of INN 432.0 ohm, B of INN 455.8 ohm; GA / GB 0.98 / -0.57 V over
+IN in PH1 and -0.59 / 0.96 V in PH2 in both cells. Row chopper_ron_start is met,
+455.8 ohm. The start from rest pumps each gate to about twice its closed level at
+the first PH1, and the row holds the cell to ron from there.
 
 `tests/test_ron_latched_bench.py` runs both decks on stand-ins of rppd
 resistors behind ideal switches closed in their phase, each switch of its own

@@ -22,7 +22,7 @@ commit dd58ba8). The figure includes signoff's extraction of the cell
 
 | bench | runs in a full run | ceiling per run | measured per run (CPU-s, with extraction) | deck and post alone (CPU-s) | CPU-s in a full run |
 |---|---:|---:|---:|---:|---:|
-| ron (rows ron, ron_vdd_1v0: 7 each; ron_mc: 40) | 54 | 8 s | 8.1 | 6.4 | about 350 |
+| ron (rows ron, ron_vdd_1v0: 7 each; ron_mc: 40) | 54 | 8 s | not timed with extraction | 16.3 (tt) and 21.2 (ss_hot): the three-level cell with its hold phases, gear integration (two runs timed, the tree of commit b1d1699); **over the ceiling** | about 1,000 |
 | stress (rows hv_stress, lv_stress share runs) | 7 | 20 s | 9.6 | 7.9 | about 55 |
 | caps (the project's rows on input_caps: 2 corner rows share 7 runs, 2 sampled rows share 40) | 47 | none set | 0.6 (a separate run, `signoff sim signoff/bridge_input.toml caps`, commit b0b8b5d: 47 runs in 29 CPU-s) | 0.6 | about 30 |
 | offset (rows offset_corners: 7; offset: 40 samples; the extracted input_chopper for both, R14) | 47 | 25 s | 62.5 a run on average (`signoff sim signoff/bridge_input.toml offset --samples 40 -j 7`, commit 12c41d6: 47 runs, two of them stopped part way, 2,939 user CPU-s); **over the ceiling** | about 60 | about 2,940: **over the 1,200 the plan gave the two rows** |

@@ -613,84 +613,144 @@ MHA1, MHA2, MWA1..3 in the isolbox of WA, its NWell ring on IN); `boot_driver`
 (P2A in an n-well on PA, N2A in the isolbox of XA on a VDD ring, NFA in an
 isolbox on VDD); `gap_logic` (the buffers with the slow fall of KA, XA's
 inverter and NG = NOR(PH1, PH2, KA, KB), one lv row); the switches in the
-isolbox on IN as before; CA, CB, CRA, CRB, CFA, CFB. Half B is half A mirrored
-about the centre line; GA and GB, PA and PB cross on Metal4. A p-tap bar on
-VSS over the pump capacitors keeps every MIM group within 20 um of a ring.
-62.6 x 101.2 um, 6,334 um2: 4.6 times the two-level cell. The benches start
-the drive's inner nodes (pump nodes and boot plates at VDD, XA and XB at 0,
-reset gates VDD above IN, reset p-wells at IN) with `.ic` lines in
-`benches/ron.sp`, `benches/leak.sp` and `benches/stress.sp`.
+isolbox on IN as before, with the hold-phase generators in a row over them;
+CA, CB, CRA, CRB, CFA, CFB, and CHA, CHB in the side columns. Half B is half A
+mirrored about the centre line; PA and PB cross on Metal4, and HA and HB run
+along the top on Metal4. A p-tap bar on VSS over the pump capacitors keeps
+every MIM group within 20 um of a ring. 62.6 x 102.38 um, 6,409 um2: 4.6 times
+the two-level cell. The benches start the drive's inner nodes (pump nodes and
+boot plates at VDD, XA and XB at 0, reset gates VDD above IN, reset p-wells,
+hold phases and the clamps' middle nodes at IN) with `.ic` lines in
+`benches/ron.sp`, `benches/leak.sp`, `benches/stress.sp` and the input_chopper
+benches.
 
-Sign-off of the cell (`signoff run signoff/bridge_input.toml -v`, commit
-5f97c38, 8 cores, 2 min 53 s): drc (the kit's decks, no violation), pex (the
-project's netlist with seven isolboxes), lef and rebuilt pass; LVS stays the
-'tool:' row, and `make isolvs` matches (53 devices and seven isolboxes; a
-schematic with XMHA2's gate and source swapped fails); `make ringcheck`: 16
-devices, no finding. The rows on the extracted cell, same run, before (the
-two-level cell, commit e777830 for the rows and 7cdad73 for leak) and after:
+### Ports
+
+| port | what |
+|---|---|
+| IN | the bridge-side terminal; the switches' p-well, and the NWell rings of the isolboxes on IN |
+| OA, OB | the far terminals: OA joined to IN while PH1 is high, OB while PH2 is high |
+| PH1, PH2 | chop phases, 0 / VDD (1.2 V logic) |
+| VDD, VSS | lv supply; VSS on the outer p-tap ring and the isolboxes' substrate |
+
+### The hold phases
+
+Each reset gate RA is held outside the gaps, at IN while PH1 is high (MHA1)
+and at GA while PH2 is high (MHA2), so that MRA stays off while the boot
+capacitor drives GA a step above or below IN; in a gap NG lifts RA about VDD
+above IN and MRA brings GA back to IN. The hold devices take the hold phases
+HA and HB, not the switch gates:
+
+- HA is KA coupled by CHA (cap_cmim 3 x 14 um) onto a cross-coupled pair of hv
+  nmos on IN (MCA: HA to IN, gate HB; MCB its mirror), so that HA stands about
+  VDD above IN while KA is high and at IN otherwise; each of the pair brings the
+  other back to IN while it is high.
+- Two diode-connected hv nmos in series (MDA1, MDA2) hold HA under two
+  thresholds above IN. Without them a start with HA high and HB low holds
+  itself: HA keeps MCB on, HB never rises, and HA stays high through the gaps.
+- The six devices of a half are one nmosHV of three 0.5 um fingers (strips IN,
+  DHA, HA, IN; gates DHA, HA, HB), in the switches' p-well on IN.
+
+So a gate left above or below IN cannot hold the reset off. The study
+`studies/hv_switch_starts.sh` (`studies/hv_switch_starts.out`) starts the
+extracted cell from such states at every corner (below).
+
+Sign-off of the cell (`signoff run signoff/bridge_input.toml`, commit b1d1699, 8
+cores): drc (the kit's decks, no violation), pex (the project's netlist with
+seven isolboxes), lef and rebuilt pass; LVS stays the 'tool:' row, and `make
+isolvs` matches (61 devices with the seven isolboxes; a schematic with XMHA2's
+gate and source swapped, with XMHA1 gated by GA, or with MCA's gate on HA
+fails); `make ringcheck`: 18 devices, no finding. The rows on the extracted
+cell, same run, against the two-level cell (commit e777830 for the rows and
+7cdad73 for leak):
 
 | row | limit | two-level cell | three-level cell |
 |---|---:|---:|---:|
-| ron, worst (ohm, VDD 1.08 V) | 1000 | 700 (ss_hot) | 943.9 (ss_hot) |
-| ron_mc, 40 samples at tt (ohm) | 3 sigma inside 1000 | 442 to 460 | 652.8 to 730.7 |
-| leak_max_na, worst (nA) | 13 | **349.08** (ff_hot) | 0.117 (ff_hot) |
-| hv_stress (V) | 3.3 | 1.244 | 2.5915 (ss_hot) |
-| hv SOA margin, least (V) | 0 | 0.440 | 0.138 (sf_cold; N2A's VDB, DA over its p-well XA, at the first edge) |
-| lv SOA margin, least (V) | 0 | 0.269 | 0.119 (ss_hot; MX2A's VDS) |
-| stretch ron_vdd_1v0 (ohm) | 1000 | 914 | **1,200.4** (ss_cold) |
-| stretch lv_stress (V) | 1.32 | **1.3313** | **1.4808** (ss_hot) |
-| boot_cap_fifth, ron under the fault (ohm) | caught above 1000 | 2,059 to 56,139 | 66,092 to 208,385 |
-| area (um2) | | 1,384 | 6,334 |
+| ron, worst (ohm, VDD 1.08 V) | 1000 | 700 (ss_hot) | 589.3 (ss_hot) |
+| ron_mc, 40 samples at tt (ohm) | 3 sigma inside 1000 | 442 to 460 | 515.6 to 556.3 |
+| leak_max_na, worst (nA) | 13 | **349.08** (ff_hot) | 0.449 (ff_hot) |
+| hv_stress (V) | 3.3 | 1.244 | 2.5925 (ss_cold) |
+| hv SOA margin, least (V) | 0 | 0.440 | 0.207 (sf_cold) |
+| lv SOA margin, least (V) | 0 | 0.269 | 0.122 (ss_hot; MX2A's VDS) |
+| stretch ron_vdd_1v0 (ohm) | 1000 | 914 | 634.3 (ff_hot) |
+| stretch lv_stress (V) | 1.32 | **1.3313** | **1.4778** (ss_hot) |
+| nmos_ron_latched, from the latched start (ohm) | 1000 | | 748.0 (ss_hot) |
+| boot_cap_fifth, ron under the fault (ohm) | caught above 1000 | 2,059 to 56,139 | 3,758.7 to 117,436 |
+| area (um2) | | 1,384 | 6,409 |
 
 Per corner, same run (ron at VDD 1.08 V; leak the largest of the eight
 figures; hv_stress at VDD 1.32 V):
 
 | corner | ron (ohm) | ron_vdd_1v0 (ohm) | leak (nA) | hv_stress (V) | lv_stress (V) | hv SOA margin (V) | lv SOA margin (V) |
 |---|---:|---:|---:|---:|---:|---:|---:|
-| tt | 695.2 | 934.9 | 0.0016 | 2.5846 | 1.4407 | 0.155 | 0.159 |
-| ss_hot | 943.9 | 1,177.8 | 0.113 | 2.5915 | 1.4808 | 0.184 | 0.119 |
-| ss_cold | 779.4 | 1,200.4 | 0.0137 | 2.5911 | 1.4282 | 0.174 | 0.172 |
-| ff_hot | 658.0 | 827.7 | 0.117 | 2.5747 | 1.4464 | 0.185 | 0.154 |
-| ff_cold | 463.2 | 581.7 | 0.0003 | 2.5752 | 1.4104 | 0.150 | 0.190 |
-| sf_cold | 754.1 | 1,153.7 | 0.0016 | 2.5848 | 1.4213 | 0.138 | 0.179 |
-| fs_cold | 469.6 | 653.8 | 0.0014 | 2.5833 | 1.4174 | 0.184 | 0.183 |
+| tt | 535.8 | 565.3 | 0.144 | 2.5858 | 1.4383 | 0.223 | 0.162 |
+| ss_hot | 589.3 | 532.6 | 0.265 | 2.5922 | 1.4778 | 0.229 | 0.122 |
+| ss_cold | 409.3 | 405.3 | 0.0208 | 2.5925 | 1.4278 | 0.227 | 0.172 |
+| ff_hot | 557.4 | 634.3 | 0.449 | 2.5762 | 1.4457 | 0.228 | 0.154 |
+| ff_cold | 370.5 | 482.9 | 0.122 | 2.5767 | 1.4109 | 0.223 | 0.189 |
+| sf_cold | 500.1 | 351.9 | 0.0278 | 2.5862 | 1.4203 | 0.207 | 0.180 |
+| fs_cold | 392.0 | 511.2 | 0.0915 | 2.5849 | 1.4177 | 0.219 | 0.182 |
 
-- Row leak_max_na is met at every corner, by a factor of 110 at ff_hot; its
-  pending row is dropped. Row ron keeps 5.6 % at ss_hot.
-- The price: row ron loses 244 ohm of margin, the SOA margins shrink to 0.14 V
-  (hv) and 0.12 V (lv), the stretch row ron_vdd_1v0 is now missed (1,200 ohm)
-  and lv_stress is missed by more (1.48 V: XA dips 0.16 V below VSS at the
-  drivers' edges). Both stretch rows stand in `signoff/pending` with these
-  figures.
+- Rows ron, ron_mc, leak_max_na, hv_stress and the SOA rows are met at every
+  corner; the stretch row ron_vdd_1v0 is met, worst 634.3 ohm. Stretch row
+  lv_stress is missed, 1.4778 V at ss_hot (XA dips below VSS at the drivers'
+  edges), and stands in `signoff/pending` with its figure.
+- ron is read with the ron bench's 20 ns of non-overlap. With so short a gap the
+  reset leaves each gate a little above IN when its phase rises, the more so for
+  switch A (sf_cold, VDD 1.08 V: A 300 to 308 ohm, B 489 to 500 ohm over the
+  levels), and the closed gate sits that much higher; with the clock
+  generator's 31.25 ns the reset is complete and ron reads higher (row
+  nmos_ron_latched: 748.0 ohm at ss_hot against 589.3).
+- The open gate sits 0.29 to 0.64 V below IN over its phase (the study's levels
+  deck below, every corner); row leak_max_na keeps a factor of 29 at ff_hot.
+- The ron bench integrates with gear: with the trapezoidal rule and 50 ns steps
+  the drivers' nodes ring after a phase edge and one level at tt read 1.85 Mohm;
+  5 ns steps and gear show no such excursion.
 - What the benches do not bound: at the opening edge the open gate's n+
   regions go below their p-well (WA) for a few ns, because WA follows GA through
-  MWA1 only once GA is a threshold below IN. The study took 0.3 V as the bound
-  and variation 1's schematic reached 0.451 V at ss_cold (0.355 V at ss_hot).
-  The drawn cell's figure is below; the kit's isolbox model leaves out the
-  parasitic npn (n+ region, WA, nBuLay on IN), so the figure is kept in view
-  rather than met.
+  MWA1 only once GA is a threshold below IN. The study took 0.3 V as the bound;
+  the figures are below. The kit's isolbox model leaves out the parasitic npn
+  (n+ region, WA, nBuLay on IN), so the figure is kept in view rather than met.
+
+From other starts (`studies/hv_switch_starts.sh`, `studies/hv_switch_starts.out`,
+commit 1a73639; the extracted cell, every corner, IN 0 and 3.0 V, VDD 1.08 V, the
+clock generator's gap and buffered phases, 315 runs):
+
+- 21 starts, 294 runs: the recorded latch; both gates 2 V above IN; one gate
+  2.5 V above IN and the other 2.5 V below, both ways (the second with the reset
+  gates 2 V high); both gates 2.5 V below IN; both reset gates 2.5 V above IN;
+  the six nodes on IN (GA, GB, RA, RB, HA, HB) 2 V below it; the hold phases
+  2.5 V apart, both ways; twelve random draws of the six within 2.5 V of IN.
+  Both switches read under 1000 ohm in the third period in every run, worst
+  760.6 ohm (ss_hot).
+- IN stepped up 1.5 V in 1 us from the recorded latch: the step leaves HA and
+  HB below IN, and the pair climbs back a little each phase. The third period
+  reads switch A at 37,785 ohm (ss_cold) and 2,183 ohm (sf_cold), under 1000
+  ohm at the other corners; from the fourth period every corner reads under
+  1000 ohm (761.0 ohm worst, ss_hot).
 
 The study's decks on the drawn cell, extracted (`make tile && CELLS=a3v1_drawn
 CELLS_PUMP= taskset -c 4,5,6,7 bash studies/hv_switch_three_level.sh >
-studies/hv_switch_three_level_drawn.out`, commit 6e1504a, 61 runs):
+studies/hv_switch_three_level_drawn.out`, commit 1a73639, 61 runs):
 
-- Junction forward bias, fine step, from the second period on: 0.521 V at
-  ss_cold, 0.501 V at sf_cold, 0.452 V at tt, 0.426 V at ss_hot, 0.351 V at
-  ff_hot; on GA's n+ regions in WA (MRA's drain, MHA2's source, MWA1's source)
-  at the opening edge. The schematic read 0.451 V at worst; the drawn cell
-  goes 70 mV further, past the study's 0.3 V at every corner. By the study's
-  junction deck a reset device's junctions carry about 0.01 nA at 0.52 V and
-  -40 C and about 10 nA at 0.43 V and 125 C, for the few ns of the edge.
-- ron with the fine step (reltol 1e-4, at most 5 ns): 916.3 ohm at ss_hot
-  against 943.9 ohm on the project's deck; the project's coarser deck reads
-  higher, so row ron is judged on the worse figure.
+- Junction forward bias, fine step, from the second period on: 0.526 V at
+  ss_cold, 0.505 V at sf_cold, 0.465 V at fs_cold, 0.454 V at tt, 0.443 V at
+  ff_cold, 0.427 V at ss_hot, 0.385 V at ff_hot; on GA's n+ regions in WA
+  (MRA's drain, MHA2's source, MWA1's source) at the opening edge, and at
+  ff_hot equally on HA's n+ regions in the p-well on IN (MDA1's and MCA's
+  drains), where HA falls below IN as KA falls after the clamp has held it.
+  By the study's junction deck a reset device's junctions carry about 0.01 nA
+  at 0.52 V and -40 C and about 10 nA at 0.43 V and 125 C, for the few ns of
+  the edge.
+- ron with the fine step (reltol 1e-4, at most 5 ns): 566.4 ohm at ss_hot
+  against 589.3 ohm on the project's deck; the coarser deck reads higher, so
+  row ron is judged on the worse figure.
 - Bad starts (both gates at IN + 1 V, the reset gates 2 V above IN, every node
   at 0 V with IN at 3.0 V; tt, ss_hot, ff_hot): the cell is back in every one
-  by the twentieth period, the closed gate 0.80 to 0.88 V above IN, as from
-  the benches' start.
-- Gap levels at ss_hot, VDD 1.08 V: pump node 2.064 V while its phase is high,
-  1.025 V in the gaps; closed gate 0.877 V above IN, open gate 0.569 to
-  0.585 V below it.
+  by the twentieth period, the closed gate 0.85 to 1.02 V above IN.
+- Gap levels at ss_hot, VDD 1.08 V: pump node 2.061 V while its phase is high,
+  1.008 V in the gaps; closed gate 1.016 to 1.018 V above IN, open gate 0.447
+  to 0.555 V below it.
 
 ## The block's switch
 
@@ -738,24 +798,24 @@ ron reads 2,059 to 56,139 ohm (the same run), and its pending row
 is dropped. The project's fault entry `boot_cap_fifth_nmos` is gone with it.
 
 The choice after the repair. The block's `hv_switch` is now the isolated nmos
-with the three-level boot drive ("The three-level boot drive" above), the
-pmos cell is unchanged, both on their extracted cells (`signoff run
-signoff/bridge_input.toml -v`, commit 5f97c38):
+with the three-level boot drive and its hold phases ("The three-level boot
+drive" above), the pmos cell is unchanged, both on their extracted cells
+(`signoff run signoff/bridge_input.toml`, commit b1d1699; the pmos figures from
+commit 5f97c38, the cell unchanged since):
 
 | | isolated nmos, three-level (`hv_switch`) | pmos (`lib_hv_switch_pmos`) |
 |---|---:|---:|
-| row ron, worst (ohm, VDD 1.08 V) | 943.9 (ss_hot) | 503.4 (ss_cold) |
-| row ron_mc, 40 samples (ohm) | 652.8 to 730.7 | up to 401.9 |
-| stretch ron_vdd_1v0, worst (ohm) | 1,200.4: missed | 683.0 |
-| ron under boot_cap_fifth, least (ohm) | 66,092: caught | 921: not caught |
-| row hv_stress, worst (V) | 2.5915 | 1.3586 |
-| hv SOA margin, least (V) | 0.138 | 0.339 |
-| lv SOA margin, least (V) | 0.119 | 0.275 |
-| leak, worst (nA, ff_hot; max 13) | 0.117 | 2,434.9 |
-| area (um2) | 6,334 | 3,254 |
+| row ron, worst (ohm, VDD 1.08 V) | 589.3 (ss_hot) | 503.4 (ss_cold) |
+| row ron_mc, 40 samples (ohm) | 515.6 to 556.3 | up to 401.9 |
+| stretch ron_vdd_1v0, worst (ohm) | 634.3 | 683.0 |
+| ron under boot_cap_fifth, least (ohm) | 3,758.7: caught | 921: not caught |
+| row hv_stress, worst (V) | 2.5925 | 1.3586 |
+| hv SOA margin, least (V) | 0.207 | 0.339 |
+| lv SOA margin, least (V) | 0.122 | 0.275 |
+| leak, worst (nA, ff_hot; max 13) | 0.449 | 2,434.9 |
+| area (um2) | 6,409 | 3,254 |
 
 The block keeps the nmos: it is the only cell that meets the leak row, which
-guards row 3, and it catches the boot-capacitor fault. It costs row ron most
-of its margin (5.6 % left at ss_hot), the stretch row at VDD 1.0 V, twice the
-pmos cell's area, and SOA margins of 0.12 to 0.14 V where the pmos keeps 0.27
-to 0.34 V.
+guards row 3, and it catches the boot-capacitor fault. It costs twice the pmos
+cell's area and SOA margins of 0.12 to 0.21 V where the pmos keeps 0.27 to 0.34
+V; row ron keeps 41 % of its margin at ss_hot.

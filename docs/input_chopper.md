@@ -77,8 +77,9 @@ side at VDD 1.08 V, output level 0.15 to 0.93 V, `studies/ch_fb_ron.out`):
 
 ## Floor plan
 
-500.96 x 184.53 um (92,442 um2 by signoff's area figure; 499.36 x 184.53 um,
-92,147 um2, before C_pf and CH_pf). In the array's frame:
+503.36 x 184.53 um (92,885 um2 by signoff's area figure, `signoff run
+signoff/bridge_input.toml --only drc,lvs,pex,lef,rebuilt`, commit f4600cb). In the
+array's frame:
 
 - input_caps in the middle (265.4 x 152.9 um).
 - Xsw_p on its left, turned a quarter so that its switches face the array, half A

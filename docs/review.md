@@ -8,10 +8,10 @@ here.
 | id | finding, in short | covered by | state |
 |---|---|---|---|
 | R1 | sampled rows ran at tt only | the locked corner twins; `signoff run signoff/bridge_input.toml` runs row ron at all seven corners and ron_mc over 40 samples at tt | ron/ron_mc: run in CI; offset and cdac twins: with their benches |
-| R2 | the run budget left out faults and understated deck times | `docs/budget.md`: per-run CPU of the ron and stress decks against their ceilings, per-check times and the full run under `taskset -c 0,1` from report.json, the boot_cap_fifth fault included | measured for the benches built (ron, stress, caps) and the closed loop's seconds per simulated microsecond; updated as each bench lands. Miss: on the three-level `hv_switch` the ron deck takes 7.5 to 9.6 CPU-s a run, over its 8 s ceiling at five corners (`docs/budget.md`); the whole run, 939 CPU-s, stays inside 4,500 |
+| R2 | the run budget left out faults and understated deck times | `docs/budget.md`: per-run CPU of the ron and stress decks against their ceilings, per-check times and the full run under `taskset -c 0,1` from report.json, the boot_cap_fifth fault included | measured for the benches built (ron, stress, caps) and the closed loop's seconds per simulated microsecond; updated as each bench lands. Miss: on the three-level `hv_switch` with its hold phases the ron deck, integrated by gear, takes 16.3 (tt) and 21.2 (ss_hot) CPU-s a run on the extracted cell (two runs timed, the tree of commit b1d1699), twice its 8 s ceiling |
 | R3 | work items overran three hours | each issue states its projected run time | in the plan; ron's measured run time in `docs/hv_switch.md` |
 | R4 | offset and ratio decks at default tolerances | `benches/offset_stimulus.inc` sets reltol 1e-5, abstol 1e-10, vntol 1e-5, chgtol 1e-18 (gear); `tests/test_offset_bench.py::test_ten_times_tighter_agrees` reruns the schematic stand-in at tt with each ten times tighter and holds vos within 5 uV (commit 12c41d6, the generator's 2 ns edges: vos_pos_uv -249.61 and -249.73, vos_neg_uv +249.76 and +249.78; 38.6 and 68.2 CPU-s; at e1373af, before the R15 generator: -254.24 / +254.58 against -253.86 / +254.25) | offset: met, 0.12 uV apart on the stand-in (12c41d6) and 0.20 uV on the cell's own schematic with C_pf live (3e55a29, where the test moved to it); ratio: open, not built. The test was xfail from commit 5f3f1e8 to 12c41d6 (the stand-in's run stopped on a chop edge); with the generator's edges at 2 ns it runs and passes |
-| R5 | the boot-capacitor fault bounds the boot ratio | `tests/faults/boot_cap_fifth.patch`, run by `signoff run`; `docs/hv_switch.md` records ron under the fault at every corner on the extracted cell and on the schematic | caught on the block's switch. On the pmos cell the extracted faulted cell reads at worst 921 ohm (ss_cold), under 1000 ohm, so row ron did not catch the fault there (the schematic reads 1,051 ohm). On the isolated nmos, whose boot ratio x is lower, the patch is caught: 2,059 to 56,139 ohm on the two-level cell, and 66,092 to 208,385 ohm on the three-level cell now drawn (`signoff run signoff/bridge_input.toml -v`, commit 5f97c38). Since the block took the isolated nmos (`docs/hv_switch.md`, "The block's switch") the fault runs on it and is caught; the pmos's 921 ohm stays recorded for the library cell |
+| R5 | the boot-capacitor fault bounds the boot ratio | `tests/faults/boot_cap_fifth.patch`, run by `signoff run`; `docs/hv_switch.md` records ron under the fault at every corner on the extracted cell and on the schematic | caught on the block's switch. On the pmos cell the extracted faulted cell reads at worst 921 ohm (ss_cold), under 1000 ohm, so row ron did not catch the fault there (the schematic reads 1,051 ohm). On the isolated nmos, whose boot ratio x is lower, the patch is caught: 2,059 to 56,139 ohm on the two-level cell, and 3,758.7 to 117,436 ohm on the three-level cell now drawn (`signoff run signoff/bridge_input.toml`, commit b1d1699). Since the block took the isolated nmos (`docs/hv_switch.md`, "The block's switch") the fault runs on it and is caught; the pmos's 921 ohm stays recorded for the library cell |
 | R6 | the zin "off" case left CDAC2 working; C_p left out C_pf and CDAC2 | the zin bench (`benches/zin.sp`, `docs/zin.md`) holds C_pf's drive at VDD/2 through the cell's ports VOP_PF and VON_PF for the held case, and counts C_pf in C_p (cp_pf: a 10 mV step at the pin with the drive held); `tests/test_zin_bench.py` reads cp_pf on the plain C_pf stand-in as cp + C_pf within 0.02 % and the boost against the formula within 1 % at two C_pf | C_pf's part met: rows zin_boost and zin_boost_5x met on the drawn cell, 5.659 (ff_hot) to 5.778 (`signoff sim signoff/bridge_input.toml zin`, commit a1a613c). CDAC2's part open: CDAC2 is not drawn, so the held case holds C_pf's drive only |
 | R7 | the zin stimulus drove the loop past its output range | `tests/test_ccia_amp.py`: the amplifier model's outputs stop 0.15 V short of either rail (0.1510 V and VDD - 0.1513 V at 1.08 V and 1.32 V), in both directions, and a model without the limit fails; the zin bench drives 2 mV (+1 and -1 mV) on a compensated +-100 mV offset, its stand-in sized from the C_in that the same run measures, so that the outputs stay in range at the cap corners (`docs/zin.md`) | met: the bench runs at every corner, its windows inside the range |
 | R8 | the ron bench had no current path inside the block | rows ron and ron_mc hold the extracted `hv_switch` cell (the isolated nmos since the block took it) (`benches/ron.sp`, `cell = "hv_switch"`); the block-level cross-check comes with the drawn block | cell part: run in CI; cross-check: open |
@@ -24,35 +24,41 @@ here.
 | R15 | the gating pulse covered only the dead time | the post script reads the gate and the phases from the generator's waveform as the cell sees them, behind the same delay lines, and takes whole periods between a phase's rises; no constant window; it fails a line that swings past half of VDD inside its windows | built with the generator in this tree; R15's generator drops in. The loop's 170 ns leaves most of an edge's response after a 62.5 ns gate (`docs/input_chopper.md`), an open block question |
 | P1 | the user's call `hv_switch(dev='sg13_hv_nmos', w='20u', l=None, boot_cap='cmim:12x12', ring='ptap')` raised | the call draws the isolated hv nmos, library cell `lib_hv_switch_nmos` (`docs/hv_switch.md`, "The isolated hv nmos"); `tests/test_hv_switch_args.py` runs the exact call inside KLayout (every sg13_hv_nmos with its body on IN, the isolbox on IN, IN and VSS) and the argument errors (`ring='nwell'` with the nmos, `ring='ptap'` with the pmos, `nokit_nmos`, a length just under 0.45 um); `signoff run signoff/bridge_input.toml`: drc, pex (the project's own netlist), lef, rebuilt pass; `make ringcheck` checks the p-tap ring inside a closed NWell ring over nBuLay (`tests/test_ringcheck.py`); the project's rows on the extracted cell (`signoff run signoff/bridge_input.toml -v`, commit e777830): nmos_ron worst 700 ohm (ss_hot), nmos_ron_mc 442 to 460 ohm, nmos_hv_stress 1.244 V, nmos_hv_soa and nmos_lv_soa margins 0.440 and 0.269 V; the fault boot_cap_fifth judged on nmos_ron (`boot_cap_fifth_nmos`) is caught at every corner, 2,059 to 56,139 ohm | built; LVS open as a 'tool:' row of `signoff/pending` with `make isolvs` (Magic and Netgen, the isolbox included, `tests/test_isoextract.py`) beside it; the block's switch is now this cell, role `hv_switch` (`docs/hv_switch.md`, "The block's switch"), and fault boot_cap_fifth is caught on it |
 | P3 | the netlists left the dummy capacitors out | `cap_array` and `input_caps` list every dummy unit (`XCD1 VSS VSS cap_cmim ...`: 16 in `lib_cap_array`, 50 in `input_caps`); `tests/test_mim_count.py` counts the MIM units of each built GDS by size against the cap_cmim lines of its netlist, with a dummy line missing, one too many, one of another size and a wrong `m` failing; signoff's LVS matches 54 and 18 devices (`signoff run ... --only drc,lvs,pex,lef,rebuilt`, branch of commit c7cead9); the caps bench reads the same figures before and after | done. Second opinion: the kit's KLayout deck (`run_lvs.py --run_mode=deep`) reads only M, C, R, Q, L and D elements, so it reads the project's `X...` form as empty subcircuit calls and fails every cell as committed, the three untouched ones too; rewritten to C and M elements in a scratch copy, all five cells match with the new netlists and `lib_cap_array` and `input_caps` fail with the old. So P3's "the other three cells match as committed" held only after such a rewrite |
-| P2 | the open pmos switch leaks with the bridge offset across it | bench `leak` on both cells (`benches/leak.sp` on the block's `hv_switch`, `benches/pmos_leak.sp` on `lib_hv_switch_pmos`), the project's rows `leak_max_na` and `leak_pmos_max_na` (max 13 nA) at every corner, IN 0 and 3.0 V, the far terminal 0.22 V to both sides; `tests/test_leak_bench.py` (a 22 Mohm stand-in read as 10.000 nA, unequal values in both orders, garbled and missing logs); the margin study `studies/hv_switch_leak_margin.sh` and the swing study `studies/hv_switch_gate_swing.sh` (`docs/hv_switch.md`, "The open switch under the bridge offset") | met on the block's switch: the isolated nmos with the three-level boot drive, variation 1 of the third repair attempt, drawn (`docs/hv_switch.md`, "The three-level boot drive"): 0.117 nA at ff_hot on the extracted cell (`signoff run signoff/bridge_input.toml -v`, commit 5f97c38), row dropped from `signoff/pending`. Before: 349.08 nA with the gate parked at IN. Three attempts on the schematic came first (`studies/hv_switch_three_level.sh`: 19.2 nA; 0.29 nA with a VDB card 55 mV past; 0.117 nA with a VDB card 0.745 V past). The cost: row ron 943.9 ohm at ss_hot (700 before), the stretch row ron_vdd_1v0 missed at 1,200 ohm (914 before), lv_stress 1.48 V, SOA margins 0.138 V (hv) and 0.119 V (lv), 6,334 um2 against 1,384. Open: the open gate's n+ regions go below their p-well at the opening edge (the study's schematic: 0.451 V at -40 C; the drawn cell's figure in `docs/hv_switch.md`), which no bench bounds and the kit's isolbox model (no parasitic npn) does not simulate. The pmos library cell stays a miss, 2,434.9 nA at ff_hot, its row in `signoff/pending`. The stress bench holds the bridge offset (INP and INN 110 mV apart); the ron bench does not put it across the open switch |
+| P2 | the open pmos switch leaks with the bridge offset across it | bench `leak` on both cells (`benches/leak.sp` on the block's `hv_switch`, `benches/pmos_leak.sp` on `lib_hv_switch_pmos`), the project's rows `leak_max_na` and `leak_pmos_max_na` (max 13 nA) at every corner, IN 0 and 3.0 V, the far terminal 0.22 V to both sides; `tests/test_leak_bench.py` (a 22 Mohm stand-in read as 10.000 nA, unequal values in both orders, garbled and missing logs); the margin study `studies/hv_switch_leak_margin.sh` and the swing study `studies/hv_switch_gate_swing.sh` (`docs/hv_switch.md`, "The open switch under the bridge offset") | met on the block's switch: the isolated nmos with the three-level boot drive, variation 1 of the third repair attempt, drawn (`docs/hv_switch.md`, "The three-level boot drive"): 0.449 nA at ff_hot on the extracted cell (`signoff run signoff/bridge_input.toml`, commit b1d1699), row dropped from `signoff/pending`. Before: 349.08 nA with the gate parked at IN. Three attempts on the schematic came first (`studies/hv_switch_three_level.sh`: 19.2 nA; 0.29 nA with a VDB card 55 mV past; 0.117 nA with a VDB card 0.745 V past). The cost: lv_stress 1.4778 V, SOA margins 0.207 V (hv) and 0.122 V (lv), 6,409 um2 against 1,384; row ron reads 589.3 ohm at ss_hot (700 before) and the stretch row ron_vdd_1v0 634.3 ohm. Open: the open gate's n+ regions go below their p-well at the opening edge (the study's schematic: 0.451 V at -40 C; the drawn cell's figure in `docs/hv_switch.md`), which no bench bounds and the kit's isolbox model (no parasitic npn) does not simulate. The pmos library cell stays a miss, 2,434.9 nA at ff_hot, its row in `signoff/pending`. The stress bench holds the bridge offset (INP and INN 110 mV apart); the ron bench does not put it across the open switch |
+| I24 | issue 24: hv_switch latched, a gate left high holding both gap resets off through the hold devices it gated | rows nmos_ron_latched, chopper_ron_start; `studies/hv_switch_starts.sh` | met: hold devices take hold phases HA, HB on IN |
 | S1 | second review, case 1: row 4's compensated case can pass with CDAC2 dead or wired in reverse, since the current that 2 mV adds cancels CDAC2's constant charge | held for the plan by reasoning (not simulated: the CDACs are not built). Rule for the zin bench: the compensated boost is the signed ratio of total mean bridge currents, offset included, at +100 mV and -100 mV; CDAC2 takes the reference line opposite CDAC1's. The case is carried in the pending row `brief:case:zin_compensated` | not built yet; the uncompensated case of row 4 is met (R6) |
 
 ## Listed misses
 
-- The offset bench's runs stop now and then (ngspice: Newton failing at a closing edge,
-  timestep too small, first named at an isolbox diode): samples 5 and 17 of the 40 with the
-  generator's edges at 2 ns (`signoff sim signoff/bridge_input.toml offset --samples 40`,
-  commit 12c41d6), so row offset has no value; the seven corners ran. Which runs stop
-  changes with any detail of the deck (6, 11, 6 and 2 of 47 for four versions; options
-  tried in `docs/input_chopper.md`, "Figures so far"). It is repeatable for one deck since
-  commit b0918cf, which writes the extracted netlist's capacitors in one order (Magic's
-  order changed from build to build). Why they stop (the generator's ramps end on no time
-  point; not d_cosim, not the isolbox diodes) and a remedy tried, breakpoints where the
-  ramps end: with it the 47 runs of the extracted cell ran (row offset read 1078.7 uV) and
-  the figures moved by up to 0.86 uV, but the R4 test's run of the cell's schematic then
-  stopped at 0.347 us, so it is not in the bench: `docs/offset_stops.md`.
+- The offset bench's runs can stop (ngspice: Newton failing at a closing edge,
+  timestep too small, first named at an isolbox diode): which runs stop changes
+  with any detail of the deck or the cell (6, 11, 6 and 2 of 47 for four versions
+  of the deck on the earlier cell; options tried in `docs/input_chopper.md`,
+  "Figures so far"). In the full run of commit b1d1699 all 47 ran to their end.
+  Why they stop (the generator's ramps end on no time point; not d_cosim, not the
+  isolbox diodes) and a remedy tried, breakpoints where the ramps end, which made
+  the R4 test's run of the cell's schematic stop: `docs/offset_stops.md`.
 - Row leak_pmos_max_na (P2): 2,434.9 nA on the pmos library cell at ff_hot,
   against 13 nA; not repaired. A row of `signoff/pending`. (Row leak_max_na,
   on the block's switch, is met since the three-level drive is drawn.)
-- Stretch row lv_stress: 1.4808 V at ss_hot on the block's switch with the
+- Stretch row lv_stress: 1.4778 V at ss_hot on the block's switch with the
   three-level drive (XA dips below VSS at the drivers' edges; the two-level
   cell read 1.3313 V), 1.3251 V at ss_hot on the pmos cell, against 1.32 V. A
   row of `signoff/pending`.
-- Stretch row ron_vdd_1v0: 1,200.4 ohm at ss_cold on the block's switch with
-  the three-level drive, against 1000 ohm (the two-level cell met it at 914
-  ohm). A row of `signoff/pending`.
-- The ron deck on the three-level cell runs 7.5 to 9.6 CPU-s, over the 8 s
-  ceiling of the run table (R2; `docs/budget.md`).
+- Stretch row zin_boost_5x: 4.738 at ff_hot on the extracted input_chopper whose
+  switch cells carry the hold phases (5.659 on the earlier cell), against 5; the
+  other six corners read 5.736 to 6.026 and row zin_boost (>= 3) is met everywhere.
+  The pin supplies 0.27 pF more with C_pf driven than at tt; not traced (the
+  hold-phase clamps are not it: the schematic reads 4.21 with them and 4.31
+  without, `signoff sim ... zin --corner ff_hot --schematic`). A row of
+  `signoff/pending`.
+- The ron deck on the three-level cell runs 16.3 to 21.2 CPU-s with gear, over
+  the 8 s ceiling of the run table (R2; `docs/budget.md`).
+- After a step of IN of 1.5 V in 1 us the hold phases HA and HB are left below
+  IN and climb back over two chop periods: in the third period switch A reads
+  37,785 ohm at ss_cold and 2,183 ohm at sf_cold, under 1000 ohm at every corner
+  from the fourth (761.0 ohm worst, `studies/hv_switch_starts.out`). No row
+  bounds the recovery time.
 - The opening edge of the three-level drive forward-biases the open gate's n+
   regions against their p-well for a few ns (P2's line above); no bench bounds
   it.
@@ -61,17 +67,18 @@ here.
   no longer a miss of the block, whose switch is now the isolated nmos, where
   it is caught.
 
-- Row 3 (offset, offset_corners): the extracted input_chopper reads -329.8 and
-  +331.6 uV at tt and +876.3 uV at ss_hot against +-50 uV (commit 12c41d6,
-  `docs/input_chopper.md`). Most of it is the time at which the compensation
-  stand-in's charge reaches the virtual ground against the bridge's through the
-  switch: 68 to 76 uV per ns at 100 mV (`studies/offset_timing.out`), since the
-  loop settles with 170 ns and the gate is 62.5 ns. Attempt A1, the stand-in's
-  time constant matched to the bridge path at tt: +1.7 uV at tt, 581.6 uV at
-  ss_hot. With the time constant matched at each corner, 1.1 to 4.3 uV at five
-  corners and 35.6 and 63.3 uV at ss_cold and ss_hot; the chopper's own (even)
-  residual is 0.3 to 1.9 uV. A block and architecture question (the CDAC's
-  timing, the loop's speed, the gate), open.
+- Row 3 (offset, offset_corners): the extracted input_chopper reads 278.0 uV
+  (ff_cold) to 949.4 uV (ff_hot) over the corners and 320.3 to 390.2 uV over the
+  40 samples at tt, against +-50 uV (`signoff run signoff/bridge_input.toml`,
+  commit b1d1699). Most of it is the time at which the compensation stand-in's
+  charge reaches the virtual ground against the bridge's through the switch: 68
+  to 76 uV per ns at 100 mV (`studies/offset_timing.out`, on the earlier cell),
+  since the loop settles with 170 ns and the gate is 62.5 ns. On the earlier
+  cell attempt A1, the stand-in's time constant matched to the bridge path at
+  tt, read +1.7 uV at tt and 581.6 uV at ss_hot; with the time constant matched
+  at each corner, 1.1 to 4.3 uV at five corners and 35.6 and 63.3 uV at ss_cold
+  and ss_hot; the chopper's own (even) residual is 0.3 to 1.9 uV. A block and
+  architecture question (the CDAC's timing, the loop's speed, the gate), open.
 - R14: the offset bench takes about 62.5 CPU-s a run on the extracted cell,
   2,939 CPU-s for its 47 runs against about 1,200.
 - R14: the zin bench takes 314 CPU-s a run on the extracted cell with C_pf, 2,201

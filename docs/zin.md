@@ -164,36 +164,41 @@ by a run.
 ## On the drawn cell (rows zin_boost, zin_boost_5x)
 
 C_pf drawn as a 7.5 um cap_cmim per side and CH_pf as CH_fb's transmission gates
-(`docs/input_chopper.md`). `signoff sim signoff/bridge_input.toml zin -j 7`, the
-tree of commit a1a613c (7 cores, 334 s wall, 2,201 user CPU-s):
+(`docs/input_chopper.md`); the switch cells with their hold phases
+(`docs/hv_switch.md`, "The three-level boot drive"). `signoff run
+signoff/bridge_input.toml`, commit b1d1699:
 
 | corner | boost (row) | boost_pos | boost_neg | zin_on_kohm | zin_off_kohm | cp_xp_pf | cp_xn_pf | i_dc_na |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | 5.748 | 5.748 | 5.753 | 677.3 | 117.83 | 0.5121 | 0.5121 | -0.049 |
-| ss_hot | 5.778 | 5.778 | 5.784 | 622.0 | 107.66 | 0.5208 | 0.5212 | -0.158 |
-| ss_cold | 5.743 | 5.743 | 5.750 | 620.9 | 108.11 | 0.5198 | 0.5198 | -0.136 |
-| ff_hot | 5.659 | 5.659 | 5.664 | 736.9 | 130.21 | 0.4925 | 0.4925 | -0.024 |
-| ff_cold | 5.686 | 5.686 | 5.692 | 740.5 | 130.24 | 0.4927 | 0.4926 | -0.006 |
-| sf_cold | 5.729 | 5.729 | 5.734 | 676.5 | 118.09 | 0.5042 | 0.5042 | -0.081 |
-| fs_cold | 5.714 | 5.714 | 5.719 | 675.6 | 118.24 | 0.5062 | 0.5063 | -0.050 |
+| tt | 5.775 | 5.775 | 5.778 | 681.0 | 117.93 | 0.855 | 0.645 | -0.127 |
+| ss_hot | 5.736 | 5.736 | 5.740 | 616.4 | 107.46 | 0.951 | 0.679 | 0.207 |
+| ss_cold | 5.887 | 5.887 | 5.918 | 639.8 | 108.68 | 0.641 | 0.627 | -0.115 |
+| ff_hot | **4.738** | 4.738 | 4.739 | 592.8 | 125.11 | 0.771 | 0.607 | -0.269 |
+| ff_cold | 6.026 | 6.026 | 6.026 | 793.8 | 131.73 | 0.757 | 0.603 | -0.102 |
+| sf_cold | 5.763 | 5.763 | 5.775 | 681.3 | 118.21 | 0.651 | 0.612 | -0.142 |
+| fs_cold | 5.743 | 5.743 | 5.746 | 679.4 | 118.30 | 0.775 | 0.629 | -0.105 |
 
-- Row zin_boost (>= 3) is met at every corner, worst 5.659 at ff_hot; the stretch
-  row zin_boost_5x (>= 5) too. The +100 mV offset gives the lower boost at each
-  corner, by 0.1 %.
-- The margin of the positive feedback, 1 - beta = 1 / boost, is 0.173 (ss_hot) to
-  0.177 (ff_hot): beta 0.823 to 0.827, the same to 0.5 % over the corners, as a
-  ratio of capacitors of one construction should be.
-- C_p is the same at XP and XN to 0.1 % at every corner (0.49 to 0.52 pF, C_pf
-  and what sits on INP included, as above): the mirror-image array of
-  `docs/input_caps.md` and the mirrored CH_pf halves.
+- Row zin_boost (>= 3) is met at every corner, worst 4.738 at ff_hot. The
+  stretch row zin_boost_5x (>= 5) is missed at ff_hot alone and stands in
+  `signoff/pending` with that figure; the earlier cell, without the hold phases,
+  read 5.659 there. The +100 mV offset gives the lower boost at each corner.
+- The boost is the held input capacitance over what the pin supplies once C_pf
+  is driven, (C_in + C_p) / (C_in + C_p - G C_pf), so a small change of the
+  charge the pin supplies per chop moves it much: at ff_hot the held zin gives
+  C_in + C_p = 9.99 pF and the boost puts what the pin supplies live at 2.11 pF,
+  against 1.84 pF at tt. What adds the 0.27 pF at ff_hot is not traced.
+- C_p differs between XP and XN now by 0.01 to 0.27 pF (XP the larger): in the
+  static first transient (PH1 held) each switch cell's hold phase HB is tied to
+  its IN, so the step at the pin also charges HB's capacitor and its devices;
+  that the difference comes from there is inferred, not separated by a run.
 - Against the formula at tt: C_in + C_p from the held zin, 1 / (4 f zin_off) =
-  10.608 pF; G = C_in / C_fb = 100.05 (the caps bench); C_pf 85.6 fF (the kit's 1.5
+  10.600 pF; G = C_in / C_fb = 100.05 (the caps bench); C_pf 85.6 fF (the kit's 1.5
   fF/um2 x 56.25 um2 and 40 aF/um x 30 um) and 0.87 fF of extracted wiring to XP,
-  86.5 fF. beta = 100.05 x 86.5 fF / 10.608 pF = 0.816, boost 5.43, against 5.748
-  measured (beta 0.826). The 1.2 % in beta is not traced: it would take C_pf 1.1
-  fF larger or G 1.2 % higher in the chopped loop than in the caps bench, and no
+  86.5 fF. beta = 100.05 x 86.5 fF / 10.600 pF = 0.816, boost 5.45, against 5.775
+  measured (beta 0.827). The 1.3 % in beta is not traced: it would take C_pf 1.1
+  fF larger or G 1.3 % higher in the chopped loop than in the caps bench, and no
   run separated the two. It is inside the margin.
-- i_dc: under 0.16 nA at 125 C (ss_hot), about 0.6 uV across the bridge's 3.7 kohm.
+- i_dc: under 0.27 nA (ff_hot), about 1 uV across the bridge's 3.7 kohm.
 
 ## Run time
 
