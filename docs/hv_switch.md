@@ -630,7 +630,7 @@ benches.
 |---|---|
 | IN | the bridge-side terminal; the switches' p-well, and the NWell rings of the isolboxes on IN |
 | OA, OB | the far terminals: OA joined to IN while PH1 is high, OB while PH2 is high |
-| PH1, PH2 | chop phases, 0 / VDD (1.2 V logic) |
+| PH1, PH2 | chop phases, 0 / VDD (1.2 V logic). They must not overlap: the gap reset acts only while neither is high (NG, after KA's delayed fall), and a gap much shorter than 31.25 ns leaves the gates unreset at the next edge, so that the switches make before they break. The switch's rows are measured with 20 ns of non-overlap and 2 ns edges, the block's benches with the clock generator's 31.25 ns |
 | VDD, VSS | lv supply; VSS on the outer p-tap ring and the isolboxes' substrate |
 
 ### The hold phases
@@ -671,9 +671,9 @@ cell, same run, against the two-level cell (commit e777830 for the rows and
 | leak_max_na, worst (nA) | 13 | **349.08** (ff_hot) | 0.449 (ff_hot) |
 | hv_stress (V) | 3.3 | 1.244 | 2.5925 (ss_cold) |
 | hv SOA margin, least (V) | 0 | 0.440 | 0.207 (sf_cold) |
-| lv SOA margin, least (V) | 0 | 0.269 | 0.122 (ss_hot; MX2A's VDS) |
-| stretch ron_vdd_1v0 (ohm) | 1000 | 914 | 634.3 (ff_hot) |
-| stretch lv_stress (V) | 1.32 | **1.3313** | **1.4778** (ss_hot) |
+| lv SOA margin, least (V) | 0 | 0.269 | 0.122 (ss_hot; MX2A's VDS), with 2 ns clock edges; with buffer-driven phases the lv card is exceeded |
+| stretch ron_vdd_1v0 (ohm) | 1000 | 914 | 634.3 (ff_hot), with a 20 ns non-overlap; met too at the clock generator's 31.25 ns, 701.2 (ss_hot) |
+| stretch lv_stress (V) | 1.32 | **1.3313** | **1.4778** (ss_hot), with 2 ns clock edges; with buffer-driven phases the lv card is exceeded |
 | nmos_ron_latched, from the latched start (ohm) | 1000 | | 748.0 (ss_hot) |
 | boot_cap_fifth, ron under the fault (ohm) | caught above 1000 | 2,059 to 56,139 | 3,758.7 to 117,436 |
 | area (um2) | | 1,384 | 6,409 |
@@ -692,9 +692,20 @@ figures; hv_stress at VDD 1.32 V):
 | fs_cold | 392.0 | 511.2 | 0.0915 | 2.5849 | 1.4177 | 0.219 | 0.182 |
 
 - Rows ron, ron_mc, leak_max_na, hv_stress and the SOA rows are met at every
-  corner; the stretch row ron_vdd_1v0 is met, worst 634.3 ohm. Stretch row
+  corner; the stretch row ron_vdd_1v0 is met, worst 634.3 ohm with a 20 ns
+  non-overlap; at the clock generator's 31.25 ns with buffered phases (bench
+  ron_latched at VDD 1.0 V, `signoff sim signoff/bridge_input.toml ron_latched
+  --samples 0 --at vdd=1.0`, commit f0af6a0) the cell reads 345.3 (ss_cold) to
+  701.2 ohm (ss_hot), met as well. Stretch row
   lv_stress is missed, 1.4778 V at ss_hot (XA dips below VSS at the drivers'
   edges), and stands in `signoff/pending` with its figure.
+- The lv figures, lv_stress 1.4778 V and the lv SOA margin 0.122 V, hold with the
+  stress bench's ideal 2 ns clock edges; with buffer-driven phases the lv card
+  is exceeded. With PH1 and PH2 each through one sg13g2_buf_4 (200 ps raw edges,
+  50 fF of wire), sharper edges, XA and XB dip further below VSS and MX2A's VDS
+  reaches 1.6150 V at ff_cold, 1.6237 V at tt and 1.6287 V at ss_hot, past the
+  kit's 1.6 V card by 15 to 29 mV (the stress deck with the phases so driven, a
+  run by hand on the tree of commit b1d1699; the other corners not run).
 - ron is read with the ron bench's 20 ns of non-overlap. With so short a gap the
   reset leaves each gate a little above IN when its phase rises, the more so for
   switch A (sf_cold, VDD 1.08 V: A 300 to 308 ohm, B 489 to 500 ohm over the
@@ -807,11 +818,11 @@ commit 5f97c38, the cell unchanged since):
 |---|---:|---:|
 | row ron, worst (ohm, VDD 1.08 V) | 589.3 (ss_hot) | 503.4 (ss_cold) |
 | row ron_mc, 40 samples (ohm) | 515.6 to 556.3 | up to 401.9 |
-| stretch ron_vdd_1v0, worst (ohm) | 634.3 | 683.0 |
+| stretch ron_vdd_1v0, worst (ohm) | 634.3, with a 20 ns non-overlap; 701.2 at the clock generator's 31.25 ns | 683.0 |
 | ron under boot_cap_fifth, least (ohm) | 3,758.7: caught | 921: not caught |
 | row hv_stress, worst (V) | 2.5925 | 1.3586 |
 | hv SOA margin, least (V) | 0.207 | 0.339 |
-| lv SOA margin, least (V) | 0.122 | 0.275 |
+| lv SOA margin, least (V) | 0.122, with 2 ns clock edges; with buffer-driven phases the lv card is exceeded | 0.275 |
 | leak, worst (nA, ff_hot; max 13) | 0.449 | 2,434.9 |
 | area (um2) | 6,409 | 3,254 |
 

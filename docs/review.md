@@ -42,9 +42,11 @@ here.
   against 13 nA; not repaired. A row of `signoff/pending`. (Row leak_max_na,
   on the block's switch, is met since the three-level drive is drawn.)
 - Stretch row lv_stress: 1.4778 V at ss_hot on the block's switch with the
-  three-level drive (XA dips below VSS at the drivers' edges; the two-level
-  cell read 1.3313 V), 1.3251 V at ss_hot on the pmos cell, against 1.32 V. A
-  row of `signoff/pending`.
+  three-level drive, with 2 ns clock edges; with buffer-driven phases the lv
+  card is exceeded (XA dips below VSS at the drivers' edges: MX2A's VDS 1.6150 to
+  1.6287 V at ff_cold, tt and ss_hot, `docs/hv_switch.md`); the two-level cell
+  read 1.3313 V, the pmos cell 1.3251 V at ss_hot, against 1.32 V. A row of
+  `signoff/pending`.
 - Stretch row zin_boost_5x: 4.738 at ff_hot on the extracted input_chopper whose
   switch cells carry the hold phases (5.659 on the earlier cell), against 5; the
   other six corners read 5.736 to 6.026 and row zin_boost (>= 3) is met everywhere.
