@@ -48,6 +48,10 @@ RP_RA P_RA VSS 1G
 RP_RB P_RB VSS 1G
 RP_WA P_WA VSS 1G
 RP_WB P_WB VSS 1G
+RP_HA P_HA VSS 1G
+RP_HB P_HB VSS 1G
+RP_DHA P_DHA VSS 1G
+RP_DHB P_DHB VSS 1G
 RP_GA P_GA VSS 1G
 RP_GB P_GB VSS 1G
 RN_PA N_PA VSS 1G
@@ -60,6 +64,10 @@ RN_RA N_RA VSS 1G
 RN_RB N_RB VSS 1G
 RN_WA N_WA VSS 1G
 RN_WB N_WB VSS 1G
+RN_HA N_HA VSS 1G
+RN_HB N_HB VSS 1G
+RN_DHA N_DHA VSS 1G
+RN_DHB N_DHB VSS 1G
 RN_GA N_GA VSS 1G
 RN_GB N_GB VSS 1G
 .ends input_chopper

@@ -21,4 +21,8 @@ RNRA RA IN 1G
 RNRB RB IN 1G
 RNWA WA IN 1G
 RNWB WB IN 1G
+RNHA HA IN 1G
+RNHB HB IN 1G
+RNDHA DHA IN 1G
+RNDHB DHB IN 1G
 .ends hv_switch
