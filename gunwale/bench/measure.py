@@ -198,15 +198,24 @@ RON_SET_ABOUT = {
     "ron_a_n": "switch A of the cell on INN (INN to XN, PH1)",
     "ron_b_n": "switch B of the cell on INN (INN to XP, PH2)",
 }
+# no ngspice log holds these: a NUL or other control byte, or a byte that is not UTF-8
+_GARBLED = re.compile(r"[\x00-\x08\x0b\x0c\x0e-\x1f\x7f\ufffd]")
+
+
+def refuse_garbled(text):
+    """MeasureError for a log that holds a byte no ngspice log holds, naming its line."""
+    m = _GARBLED.search(text)
+    if m:
+        line = text.count("\n", 0, m.start()) + 1
+        raise MeasureError(f"line {line}: byte {m.group()!r} is no part of a run log: the log is garbled")
+
+
 _RON_SET_LINE = re.compile(r"(ron_\w+?)\s*=\s*(\S+)")
 
 
 def parse_ron_set(text, names):
     """{name: ohm} of the bench's lines `NAME = value`, one for each of names, each checked."""
-    m = _GARBLED.search(text)
-    if m:
-        line = text.count("\n", 0, m.start()) + 1
-        raise MeasureError(f"line {line}: byte {m.group()!r} is no part of a run log: the log is garbled")
+    refuse_garbled(text)
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -345,16 +354,11 @@ def _leak_na(value, where):
     return na
 
 
-# no ngspice log holds these: a NUL or other control byte, or a byte that is not UTF-8
-_GARBLED = re.compile(r"[\x00-\x08\x0b\x0c\x0e-\x1f\x7f\ufffd]")
 
 
 def parse_leak(text):
     """{(switch, sign, level): nA} of the leak bench's eight lines, each checked."""
-    m = _GARBLED.search(text)
-    if m:
-        line = text.count("\n", 0, m.start()) + 1
-        raise MeasureError(f"line {line}: byte {m.group()!r} is no part of a run log: the log is garbled")
+    refuse_garbled(text)
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -428,10 +432,7 @@ def _finite(value, where):
 def parse_divider(text):
     """({tap: nominal}, {(tap, what, vbias): value}, {vbias: kohm}) of the divider bench's
     lines, each checked; tap numbers from 1, what 'ratio' or 'err_ppm'."""
-    m = _GARBLED.search(text)
-    if m:
-        line = text.count("\n", 0, m.start()) + 1
-        raise MeasureError(f"line {line}: byte {m.group()!r} is no part of a run log: the log is garbled")
+    refuse_garbled(text)
     nominal, values, total = {}, {}, {}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -528,10 +529,7 @@ def cdac_name(run, sign):
 
 def parse_cdac(text):
     """({scalar: value}, {(run, sign): fC}) of the cdac bench's lines, each checked."""
-    m = _GARBLED.search(text)
-    if m:
-        line = text.count("\n", 0, m.start()) + 1
-        raise MeasureError(f"line {line}: byte {m.group()!r} is no part of a run log: the log is garbled")
+    refuse_garbled(text)
     scalars, charges = {}, {}
     for number, line in enumerate(text.splitlines(), 1):
         line = line.strip()
