@@ -25,8 +25,8 @@ input_chopper switches' on-resistance after the clocks start from rest (issue 24
 * PH1 window, ...); the post script (gunwale.bench.measure chopper_start)
 * prints ron_max_ohm.
 * Inner nodes probed: only xp, xn and the cells' ga gb ra rb wa wb (p_*, n_*).
-* One run on the extracted cell, ss_cold, one thread: 35 to 36 CPU-s (135 CPU-s with
-* meas_period=12, the last period of a 60 us run, the run of issue 24).
+* One run on the extracted cell, ss_cold, one thread: 38.0 CPU-s (135 CPU-s with
+* meas_period=12, the last period of a 60 us run, on the cell before its hold phases).
 
 * The kit's standard cells, found through the kit's .spiceinit sourcepath.
 .include sg13g2_stdcell.spice

@@ -21,7 +21,7 @@ hv_switch on-resistance from the latched start (issue 24)
 * each gate relative to IN mid-window (ga_in0_ph1_v: GA mid A's window, ...);
 * the post script (gunwale.bench.measure ron_latched) prints ron_max_ohm.
 * Inner nodes probed: only ga gb ra rb wa wb da db pa pb xa xb ka kb nka nkb ng.
-* One run, both copies on the extracted cell, ss_cold, one thread: 18.8 CPU-s.
+* One run, both copies on the extracted cell, ss_cold, one thread: 25.4 CPU-s.
 
 * The kit's standard cells, found through the kit's .spiceinit sourcepath.
 .include sg13g2_stdcell.spice

@@ -18,8 +18,8 @@ terminal sits 0.22 V below IN. Here the open gate sits about 0.65 V below IN:
   sit in a p-well WA of their own that follows the lower of GA and IN
   (MWA1..3), so that no junction on GA is forward biased by the push below IN;
 - the hold phases HA, HB on IN: KA (KB) coupled by CHA (CHB) onto a
-  cross-coupled pair on IN (MCA, MCB), so that HA stands about VDD above IN
-  while KA is high and at IN otherwise, whatever the switch gates do; two
+  cross-coupled pair on IN (MCA, MCB), so that HA stands some 0.7 to 0.8 V
+  above IN while KA is high and at IN otherwise, whatever the switch gates do; two
   diodes (MDA1, MDA2) keep HA under two thresholds above IN, so that no start
   leaves it high through a gap. The hold devices are gated by these, not by
   the switch gates: a gate left above or below IN cannot hold the reset off,

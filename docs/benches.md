@@ -143,7 +143,9 @@ recorded at VDD 1.08 V: GA 0.81, GB -0.01, RA 0, RB -0.01, WA 0, WB -0.53 V
 from IN; DA 0, DB 2.04, PA 1.08, PB 2.04, XA 0, XB 1.08, KA 0, KB 1.08,
 NKA 1.08, NKB 0, NG 0 V. Switch A is measured in PH1 and B in PH2 of the
 third period (windows 12.05 to 12.5 us and 14.55 to 15.0 us). One run takes
-18.8 CPU-s, one thread, both copies on the extracted cell at ss_cold.
+25.4 CPU-s, one thread, both copies on the extracted cell at ss_cold (the deck of
+the full run of commit b1d1699, run by hand pinned to one core; 18.8 CPU-s on the
+cell before its hold phases).
 
 `signoff sim signoff/bridge_input.toml ron_latched --samples 0`, the tree of
 commit f4600cb, extracted cell, VDD 1.08 V (the row's); gate levels relative to
@@ -176,8 +178,9 @@ rshunt 1e12, gear, steps of at most 2 ns. The cell on INP joins INP to XP (A,
 PH1) and to XN (B, PH2), the cell on INN joins INN to XN (A, PH1) and to XP
 (B, PH2); XP and XN carry C_in and no added load. The row measures the third
 period (`meas_period = 3`); `--at meas_period=12` measures the last period of
-a 60 us run. One run takes 35 to 36 CPU-s, one thread, extracted cell at
-ss_cold (135 CPU-s for `meas_period=12`).
+a 60 us run. One run takes 38.0 CPU-s, one thread, extracted cell at ss_cold
+(timed as ron_latched's); `meas_period=12` took 135 CPU-s on the cell before its
+hold phases and was not timed again.
 
 `signoff sim signoff/bridge_input.toml chopper_start --samples 0` (ss_cold, the
 row's only corner), the tree of commit f4600cb: A of INP 432.1 ohm, B of INP

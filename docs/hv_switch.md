@@ -635,16 +635,20 @@ benches.
 
 ### The hold phases
 
-Each reset gate RA is held outside the gaps, at IN while PH1 is high (MHA1)
-and at GA while PH2 is high (MHA2), so that MRA stays off while the boot
-capacitor drives GA a step above or below IN; in a gap NG lifts RA about VDD
-above IN and MRA brings GA back to IN. The hold devices take the hold phases
-HA and HB, not the switch gates:
+Each reset gate RA is held outside the gaps: at IN while HA is high (MHA1),
+that is while KA is high, PH1 and the few ns by which KA's fall follows PH1's;
+at GA while HB is high (MHA2), PH2 and the same delay. So MRA stays off while
+the boot capacitor drives GA a step above or below IN; in a gap NG lifts RA
+above IN (0.95 V at ss_hot, VDD 1.08 V: the study's levels deck below) and MRA
+brings GA back to IN. The hold devices take the hold phases HA and HB, not the
+switch gates:
 
 - HA is KA coupled by CHA (cap_cmim 3 x 14 um) onto a cross-coupled pair of hv
-  nmos on IN (MCA: HA to IN, gate HB; MCB its mirror), so that HA stands about
-  VDD above IN while KA is high and at IN otherwise; each of the pair brings the
-  other back to IN while it is high.
+  nmos on IN (MCA: HA to IN, gate HB; MCB its mirror), so that HA stands above
+  IN while KA is high and at IN otherwise: 0.71 V above IN at sf_cold, VDD 1.08 V
+  (the ron deck on the extracted cell, a run by hand with the nodes saved, tree
+  of commit b1d1699) and 0.77 V at tt, VDD 1.2 V (the zin deck's chopped transient, a run by hand, tree of commit f4600cb).
+  Each of the pair brings the other back to IN while it is high.
 - Two diode-connected hv nmos in series (MDA1, MDA2) hold HA under two
   thresholds above IN. Without them a start with HA high and HB low holds
   itself: HA keeps MCB on, HB never rises, and HA stays high through the gaps.
