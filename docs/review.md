@@ -54,6 +54,14 @@ here.
   hold-phase clamps are not it: the schematic reads 4.21 with them and 4.31
   without, `signoff sim ... zin --corner ff_hot --schematic`). A row of
   `signoff/pending`.
+- Bench chopper_start (row chopper_ron_start) runs the start from rest as issue
+  24 recorded it: ss_cold only, INP = INN = 0 V. It is not run with the bridge's
+  +-100 mV of offset across the block nor at 125 C; bench ron_latched runs every
+  corner, 125 C included, but as the ron bench, with IN at 0 and 3.0 V and no
+  offset across a switch.
+- With PH1 and PH2 from a standard-cell buffer the lv card is exceeded (MX2A's
+  VDS 1.6150 to 1.6287 V at ff_cold, tt and ss_hot, `docs/hv_switch.md`); the
+  stress bench, with ideal 2 ns edges, does not see it, and no row bounds it.
 - The ron deck on the three-level cell runs 16.3 to 21.2 CPU-s with gear, over
   the 8 s ceiling of the run table (R2; `docs/budget.md`).
 - After a step of IN of 1.5 V in 1 us the hold phases HA and HB are left below
