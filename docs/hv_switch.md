@@ -628,9 +628,9 @@ benches.
 
 | port | what |
 |---|---|
-| IN | the bridge-side terminal; the switches' p-well, and the NWell rings of the isolboxes on IN |
+| IN | the bridge-side terminal; the switches' p-well, and the NWell rings of the isolboxes on IN. The hv figures hold while IN falls over one chop period (5 us) or longer; a fall of the whole 3.0 V within one chop phase fails row hv_stress and the kit's hv card ("The hold phases" below) |
 | OA, OB | the far terminals: OA joined to IN while PH1 is high, OB while PH2 is high |
-| PH1, PH2 | chop phases, 0 / VDD (1.2 V logic). They must not overlap: the gap reset acts only while neither is high (NG, after KA's delayed fall), and a gap much shorter than 31.25 ns leaves the gates unreset at the next edge, so that the switches make before they break. The switch's rows are measured with 20 ns of non-overlap and 2 ns edges, the block's benches with the clock generator's 31.25 ns |
+| PH1, PH2 | chop phases, 0 / VDD (1.2 V logic). They must not overlap: the gap reset acts only while neither is high (NG, after KA's delayed fall), and a gap much shorter than 31.25 ns leaves the gates unreset at the next edge, so that the switches make before they break. The switch's rows are measured with 20 ns of non-overlap and 2 ns edges, the block's benches with the clock generator's 31.25 ns; ron's figures hold from 20 to 31.25 ns, and a longer gap (62.5 ns) raises ron and fails the stretch row ron_vdd_1v0 ("The hold phases" below) |
 | VDD, VSS | lv supply; VSS on the outer p-tap ring and the isolboxes' substrate |
 
 ### The hold phases
@@ -670,20 +670,21 @@ cell, same run, against the two-level cell (commit e777830 for the rows and
 
 | row | limit | two-level cell | three-level cell |
 |---|---:|---:|---:|
-| ron, worst (ohm, VDD 1.08 V) | 1000 | 700 (ss_hot) | 589.3 (ss_hot) |
+| ron, worst (ohm, VDD 1.08 V) | 1000 | 700 (ss_hot) | 589.3 (ss_hot), with a 20 ns non-overlap; 748.0 with 31.25 ns, 817.1 with 62.5 ns (the ron_latched deck) |
 | ron_mc, 40 samples at tt (ohm) | 3 sigma inside 1000 | 442 to 460 | 515.6 to 556.3 |
 | leak_max_na, worst (nA) | 13 | **349.08** (ff_hot) | 0.449 (ff_hot) |
-| hv_stress (V) | 3.3 | 1.244 | 2.5925 (ss_cold) |
-| hv SOA margin, least (V) | 0 | 0.440 | 0.207 (sf_cold) |
+| hv_stress (V) | 3.3 | 1.244 | 2.5925 (ss_cold), with the bridge falling over 5 us or longer; a 3.0 V fall within one chop phase fails it |
+| hv SOA margin, least (V) | 0 | 0.440 | 0.207 (sf_cold), with the bridge falling over 5 us or longer; a 3.0 V fall within one chop phase exceeds the hv card |
 | lv SOA margin, least (V) | 0 | 0.269 | 0.122 (ss_hot; MX2A's VDS), with 2 ns clock edges; with buffer-driven phases the lv card is exceeded |
-| stretch ron_vdd_1v0 (ohm) | 1000 | 914 | 634.3 (ff_hot), with a 20 ns non-overlap; met too at the clock generator's 31.25 ns, 701.2 (ss_hot) |
+| stretch ron_vdd_1v0 (ohm) | 1000 | 914 | 634.3 (ff_hot), with a 20 ns non-overlap; met too at the clock generator's 31.25 ns, 701.2 (ss_hot); **1,074.6** (ss_hot) with 62.5 ns, missed |
 | stretch lv_stress (V) | 1.32 | **1.3313** | **1.4778** (ss_hot), with 2 ns clock edges; with buffer-driven phases the lv card is exceeded |
 | nmos_ron_latched, from the latched start (ohm) | 1000 | | 748.0 (ss_hot) |
 | boot_cap_fifth, ron under the fault (ohm) | caught above 1000 | 2,059 to 56,139 | 3,758.7 to 117,436 |
 | area (um2) | | 1,384 | 6,409 |
 
-Per corner, same run (ron at VDD 1.08 V; leak the largest of the eight
-figures; hv_stress at VDD 1.32 V):
+Per corner, same run (ron at VDD 1.08 V and ron_vdd_1v0, both with the ron
+bench's 20 ns non-overlap; leak the largest of the eight figures; hv_stress at
+VDD 1.32 V with the bridge held at its level):
 
 | corner | ron (ohm) | ron_vdd_1v0 (ohm) | leak (nA) | hv_stress (V) | lv_stress (V) | hv SOA margin (V) | lv SOA margin (V) |
 |---|---:|---:|---:|---:|---:|---:|---:|
@@ -696,13 +697,33 @@ figures; hv_stress at VDD 1.32 V):
 | fs_cold | 392.0 | 511.2 | 0.0915 | 2.5849 | 1.4177 | 0.219 | 0.182 |
 
 - Rows ron, ron_mc, leak_max_na, hv_stress and the SOA rows are met at every
-  corner; the stretch row ron_vdd_1v0 is met, worst 634.3 ohm with a 20 ns
-  non-overlap; at the clock generator's 31.25 ns with buffered phases (bench
-  ron_latched at VDD 1.0 V, `signoff sim signoff/bridge_input.toml ron_latched
-  --samples 0 --at vdd=1.0`, commit f0af6a0) the cell reads 345.3 (ss_cold) to
-  701.2 ohm (ss_hot), met as well. Stretch row
-  lv_stress is missed, 1.4778 V at ss_hot (XA dips below VSS at the drivers'
-  edges), and stands in `signoff/pending` with its figure.
+  corner. The stretch row ron_vdd_1v0 is met with 20 to 31.25 ns of
+  non-overlap: worst 634.3 ohm with 20 ns; at the clock generator's 31.25 ns
+  with buffered phases (bench ron_latched at VDD 1.0 V, `signoff sim
+  signoff/bridge_input.toml ron_latched --samples 0 --at vdd=1.0`, commit
+  f0af6a0, and again on the tree of commit cf608ee with the same figures) the
+  cell reads 345.3 (ss_cold) to 701.2 ohm (ss_hot). With a longer non-overlap
+  ron reads higher and the stretch row fails: with 62.5 ns it reads **1,074.6
+  ohm** at ss_hot (391.3 to 737.5 ohm at the other corners; below). It stands
+  in `signoff/pending` as missed with a non-overlap longer than 31.25 ns.
+  Stretch row lv_stress is missed, 1.4778 V at ss_hot (XA dips below VSS at the
+  drivers' edges), and stands in `signoff/pending` with its figure.
+- The hv figures, hv_stress 2.5925 V and the hv SOA margin 0.207 V, are read
+  with the bridge held at its level, and hold while the bridge common mode
+  falls over one chop period (5 us) or longer: no closed phase then sees more
+  than half of the fall. A fall of the whole 3.0 V within one chop phase, as
+  when the bridge bias is switched off in 2 us or less while the phases run,
+  leaves the closed gate about that much above IN: through the rest of the
+  phase HA holds RA at IN, so MRA is off, MHA2 is off while HB sits at IN, and
+  CA keeps GA's charge while IN falls. That fails row hv_stress (row 2, 3.3 V)
+  and the kit's 3.0 V hv card, on MA and on MHA2 at the phase's falling edge.
+  With IN falling from 3.05 V to 0 V in 1 us from 0.5 us into PH1 (the
+  ron_latched deck at VDD 1.32 V with only the copy at 3.0 V changed so, runs
+  by hand on the tree of commit cf608ee), GA - IN rises from 1.08 V to 3.52 V
+  by PH1's fall at ss_hot, and MHA2's |VGS| (source GA, gate HB) reads 3.573 V
+  at ss_hot, 3.477 V at tt and 3.365 V at ff_cold; the same fall over 5 us
+  leaves it at 2.10 V (ss_hot). No bench bounds the rate: the stress bench
+  holds the bridge at 3.0 V, and the start study steps IN only upward.
 - The lv figures, lv_stress 1.4778 V and the lv SOA margin 0.122 V, hold with the
   stress bench's ideal 2 ns clock edges; with buffer-driven phases the lv card
   is exceeded. With PH1 and PH2 each through one sg13g2_buf_4 (200 ps raw edges,
@@ -713,9 +734,19 @@ figures; hv_stress at VDD 1.32 V):
 - ron is read with the ron bench's 20 ns of non-overlap. With so short a gap the
   reset leaves each gate a little above IN when its phase rises, the more so for
   switch A (sf_cold, VDD 1.08 V: A 300 to 308 ohm, B 489 to 500 ohm over the
-  levels), and the closed gate sits that much higher; with the clock
-  generator's 31.25 ns the reset is complete and ron reads higher (row
-  nmos_ron_latched: 748.0 ohm at ss_hot against 589.3).
+  levels), and the closed gate sits that much higher. The longer the gap, the
+  more complete the reset and the higher ron reads, until about 62.5 ns. The
+  ron_latched deck (buffered phases) with only the phases' gap changed, VDD
+  1.08 V, reads 357.9 to 748.0 ohm at 31.25 ns (row nmos_ron_latched, worst
+  ss_hot), 357.9 to 817.1 ohm at 62.5 ns and 357.9 to 817.3 ohm at 125 ns
+  (worst ss_hot; ss_cold 481.0, 630.8 and 632.7 ohm; ff_cold, fs_cold and ff_hot
+  move by under 0.4 ohm); at VDD 1.0 V, 345.3 to 701.2 ohm at 31.25 ns and
+  391.3 to 1,074.6 ohm at 62.5 ns (runs by hand, every corner: the decks that
+  `signoff sim signoff/bridge_input.toml ron_latched --samples 0 --at vdd=1.0`
+  and `--at vdd=1.08` write, on the tree of commit cf608ee, with the two phase
+  sources' delay and width changed; the unchanged deck run the same way reads
+  701.2 ohm at ss_hot, as signoff does). Row ron holds with every gap tried; the
+  stretch row ron_vdd_1v0 holds only up to 31.25 ns.
 - The open gate sits 0.29 to 0.64 V below IN over its phase (the study's levels
   deck below, every corner); row leak_max_na keeps a factor of 29 at ff_hot.
 - The ron bench integrates with gear: with the trapezoidal rule and 50 ns steps
@@ -820,12 +851,12 @@ commit 5f97c38, the cell unchanged since):
 
 | | isolated nmos, three-level (`hv_switch`) | pmos (`lib_hv_switch_pmos`) |
 |---|---:|---:|
-| row ron, worst (ohm, VDD 1.08 V) | 589.3 (ss_hot) | 503.4 (ss_cold) |
+| row ron, worst (ohm, VDD 1.08 V) | 589.3 (ss_hot), with a 20 ns non-overlap; 817.1 with 62.5 ns | 503.4 (ss_cold) |
 | row ron_mc, 40 samples (ohm) | 515.6 to 556.3 | up to 401.9 |
-| stretch ron_vdd_1v0, worst (ohm) | 634.3, with a 20 ns non-overlap; 701.2 at the clock generator's 31.25 ns | 683.0 |
+| stretch ron_vdd_1v0, worst (ohm) | 634.3, with a 20 ns non-overlap; 701.2 at the clock generator's 31.25 ns; **1,074.6**, missed, with 62.5 ns | 683.0 |
 | ron under boot_cap_fifth, least (ohm) | 3,758.7: caught | 921: not caught |
-| row hv_stress, worst (V) | 2.5925 | 1.3586 |
-| hv SOA margin, least (V) | 0.207 | 0.339 |
+| row hv_stress, worst (V) | 2.5925, with the bridge falling over 5 us or longer; a 3.0 V fall within one chop phase fails it | 1.3586 |
+| hv SOA margin, least (V) | 0.207, as hv_stress; a 3.0 V fall within one chop phase exceeds the hv card | 0.339 |
 | lv SOA margin, least (V) | 0.122, with 2 ns clock edges; with buffer-driven phases the lv card is exceeded | 0.275 |
 | leak, worst (nA, ff_hot; max 13) | 0.449 | 2,434.9 |
 | area (um2) | 6,409 | 3,254 |
@@ -833,4 +864,5 @@ commit 5f97c38, the cell unchanged since):
 The block keeps the nmos: it is the only cell that meets the leak row, which
 guards row 3, and it catches the boot-capacitor fault. It costs twice the pmos
 cell's area and SOA margins of 0.12 to 0.21 V where the pmos keeps 0.27 to 0.34
-V; row ron keeps 41 % of its margin at ss_hot.
+V; row ron keeps 41 % of its margin at ss_hot with the ron bench's 20 ns
+non-overlap, and 18 % with 62.5 ns (817.1 ohm, "The three-level boot drive").

@@ -6,10 +6,10 @@ CH_in, C_in with C_fb and C_pf, CH_fb and CH_pf in one flat cell, role
 
 | port | what | where |
 |---|---|---|
-| INP, INN | bridge outputs, the switches' IN | TopMetal1, top and bottom edge |
+| INP, INN | bridge outputs, the switches' IN. The switch's hv figures (row hv_stress 2.5925 V, hv SOA margin 0.207 V; *hv_switch: topology of the bridge-side switch*, "The three-level boot drive") hold while the bridge common mode falls over one chop period (5 us) or longer. A fall of the whole 3.0 V within one chop phase, as when the bridge bias is switched off in 2 us or less while the phases run, leaves the closed gate about that much above IN and fails row hv_stress and the kit's hv card | TopMetal1, top and bottom edge |
 | VGP, VGN | amplifier inputs (C_in's bottom plates), shielded | Metal4, left and right edge |
 | VOP, VON | amplifier outputs into CH_fb | Metal4, left edge |
-| PH1, PH2 | chop phases, 1.2 V logic. They must not overlap: the switches' gap reset acts only while neither is high (NG, after KA's delayed fall), and a gap much shorter than 31.25 ns leaves the gates unreset at the next edge, so that the switches make before they break. The switch's rows are measured with 20 ns of non-overlap and 2 ns edges, the block's benches with the clock generator's 31.25 ns | Metal4, left edge |
+| PH1, PH2 | chop phases, 1.2 V logic. They must not overlap: the switches' gap reset acts only while neither is high (NG, after KA's delayed fall), and a gap much shorter than 31.25 ns leaves the gates unreset at the next edge, so that the switches make before they break. The switch's rows are measured with 20 ns of non-overlap and 2 ns edges, the block's benches with the clock generator's 31.25 ns; the switch's ron figures hold from 20 to 31.25 ns, and a longer gap (62.5 ns) raises ron and fails the stretch row ron_vdd_1v0 | Metal4, left edge |
 | VDD, VSS | lv supply; VSS on the outer p-tap ring | Metal4, Metal1, left edge |
 | VOP_PF, VON_PF | CH_pf's inputs: the block joins them to VOP and VON; a bench holds them at VDD/2 for the input impedance without C_pf's drive (design review R6) | Metal4, right edge |
 

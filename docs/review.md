@@ -24,8 +24,9 @@ here.
 | R15 | the gating pulse covered only the dead time | the post script reads the gate and the phases from the generator's waveform as the cell sees them, behind the same delay lines, and takes whole periods between a phase's rises; no constant window; it fails a line that swings past half of VDD inside its windows | built with the generator in this tree; R15's generator drops in. The loop's 170 ns leaves most of an edge's response after a 62.5 ns gate (`docs/input_chopper.md`), an open block question |
 | P1 | the user's call `hv_switch(dev='sg13_hv_nmos', w='20u', l=None, boot_cap='cmim:12x12', ring='ptap')` raised | the call draws the isolated hv nmos, library cell `lib_hv_switch_nmos` (`docs/hv_switch.md`, "The isolated hv nmos"); `tests/test_hv_switch_args.py` runs the exact call inside KLayout (every sg13_hv_nmos with its body on IN, the isolbox on IN, IN and VSS) and the argument errors (`ring='nwell'` with the nmos, `ring='ptap'` with the pmos, `nokit_nmos`, a length just under 0.45 um); `signoff run signoff/bridge_input.toml`: drc, pex (the project's own netlist), lef, rebuilt pass; `make ringcheck` checks the p-tap ring inside a closed NWell ring over nBuLay (`tests/test_ringcheck.py`); the project's rows on the extracted cell (`signoff run signoff/bridge_input.toml -v`, commit e777830): nmos_ron worst 700 ohm (ss_hot), nmos_ron_mc 442 to 460 ohm, nmos_hv_stress 1.244 V, nmos_hv_soa and nmos_lv_soa margins 0.440 and 0.269 V; the fault boot_cap_fifth judged on nmos_ron (`boot_cap_fifth_nmos`) is caught at every corner, 2,059 to 56,139 ohm | built; LVS open as a 'tool:' row of `signoff/pending` with `make isolvs` (Magic and Netgen, the isolbox included, `tests/test_isoextract.py`) beside it; the block's switch is now this cell, role `hv_switch` (`docs/hv_switch.md`, "The block's switch"), and fault boot_cap_fifth is caught on it |
 | P3 | the netlists left the dummy capacitors out | `cap_array` and `input_caps` list every dummy unit (`XCD1 VSS VSS cap_cmim ...`: 16 in `lib_cap_array`, 50 in `input_caps`); `tests/test_mim_count.py` counts the MIM units of each built GDS by size against the cap_cmim lines of its netlist, with a dummy line missing, one too many, one of another size and a wrong `m` failing; signoff's LVS matches 54 and 18 devices (`signoff run ... --only drc,lvs,pex,lef,rebuilt`, branch of commit c7cead9); the caps bench reads the same figures before and after | done. Second opinion: the kit's KLayout deck (`run_lvs.py --run_mode=deep`) reads only M, C, R, Q, L and D elements, so it reads the project's `X...` form as empty subcircuit calls and fails every cell as committed, the three untouched ones too; rewritten to C and M elements in a scratch copy, all five cells match with the new netlists and `lib_cap_array` and `input_caps` fail with the old. So P3's "the other three cells match as committed" held only after such a rewrite |
-| P2 | the open pmos switch leaks with the bridge offset across it | bench `leak` on both cells (`benches/leak.sp` on the block's `hv_switch`, `benches/pmos_leak.sp` on `lib_hv_switch_pmos`), the project's rows `leak_max_na` and `leak_pmos_max_na` (max 13 nA) at every corner, IN 0 and 3.0 V, the far terminal 0.22 V to both sides; `tests/test_leak_bench.py` (a 22 Mohm stand-in read as 10.000 nA, unequal values in both orders, garbled and missing logs); the margin study `studies/hv_switch_leak_margin.sh` and the swing study `studies/hv_switch_gate_swing.sh` (`docs/hv_switch.md`, "The open switch under the bridge offset") | met on the block's switch: the isolated nmos with the three-level boot drive, variation 1 of the third repair attempt, drawn (`docs/hv_switch.md`, "The three-level boot drive"): 0.449 nA at ff_hot on the extracted cell (`signoff run signoff/bridge_input.toml`, commit b1d1699), row dropped from `signoff/pending`. Before: 349.08 nA with the gate parked at IN. Three attempts on the schematic came first (`studies/hv_switch_three_level.sh`: 19.2 nA; 0.29 nA with a VDB card 55 mV past; 0.117 nA with a VDB card 0.745 V past). The cost: lv_stress 1.4778 V, SOA margins 0.207 V (hv) and 0.122 V (lv), 6,409 um2 against 1,384; row ron reads 589.3 ohm at ss_hot (700 before) and the stretch row ron_vdd_1v0 634.3 ohm. Open: the open gate's n+ regions go below their p-well at the opening edge (the study's schematic: 0.451 V at -40 C; the drawn cell's figure in `docs/hv_switch.md`), which no bench bounds and the kit's isolbox model (no parasitic npn) does not simulate. The pmos library cell stays a miss, 2,434.9 nA at ff_hot, its row in `signoff/pending`. The stress bench holds the bridge offset (INP and INN 110 mV apart); the ron bench does not put it across the open switch |
+| P2 | the open pmos switch leaks with the bridge offset across it | bench `leak` on both cells (`benches/leak.sp` on the block's `hv_switch`, `benches/pmos_leak.sp` on `lib_hv_switch_pmos`), the project's rows `leak_max_na` and `leak_pmos_max_na` (max 13 nA) at every corner, IN 0 and 3.0 V, the far terminal 0.22 V to both sides; `tests/test_leak_bench.py` (a 22 Mohm stand-in read as 10.000 nA, unequal values in both orders, garbled and missing logs); the margin study `studies/hv_switch_leak_margin.sh` and the swing study `studies/hv_switch_gate_swing.sh` (`docs/hv_switch.md`, "The open switch under the bridge offset") | met on the block's switch: the isolated nmos with the three-level boot drive, variation 1 of the third repair attempt, drawn (`docs/hv_switch.md`, "The three-level boot drive"): 0.449 nA at ff_hot on the extracted cell (`signoff run signoff/bridge_input.toml`, commit b1d1699), row dropped from `signoff/pending`. Before: 349.08 nA with the gate parked at IN. Three attempts on the schematic came first (`studies/hv_switch_three_level.sh`: 19.2 nA; 0.29 nA with a VDB card 55 mV past; 0.117 nA with a VDB card 0.745 V past). The cost: lv_stress 1.4778 V, SOA margins 0.207 V (hv) and 0.122 V (lv), 6,409 um2 against 1,384; row ron reads 589.3 ohm at ss_hot (700 before) and the stretch row ron_vdd_1v0 634.3 ohm, both with the ron bench's 20 ns non-overlap. Open: the open gate's n+ regions go below their p-well at the opening edge (the study's schematic: 0.451 V at -40 C; the drawn cell's figure in `docs/hv_switch.md`), which no bench bounds and the kit's isolbox model (no parasitic npn) does not simulate. The pmos library cell stays a miss, 2,434.9 nA at ff_hot, its row in `signoff/pending`. The stress bench holds the bridge offset (INP and INN 110 mV apart); the ron bench does not put it across the open switch |
 | I24 | issue 24: hv_switch latched, a gate left high holding both gap resets off through the hold devices it gated | rows nmos_ron_latched, chopper_ron_start; `studies/hv_switch_starts.sh` | met: hold devices take hold phases HA, HB on IN |
+| I28 | issue 28: no document bounded the bridge's fall rate or the phases' non-overlap | port tables and stress and ron text of hv_switch and input_chopper | documented; both are listed misses below |
 | S1 | second review, case 1: row 4's compensated case can pass with CDAC2 dead or wired in reverse, since the current that 2 mV adds cancels CDAC2's constant charge | held for the plan by reasoning (not simulated: the CDACs are not built). Rule for the zin bench: the compensated boost is the signed ratio of total mean bridge currents, offset included, at +100 mV and -100 mV; CDAC2 takes the reference line opposite CDAC1's. The case is carried in the pending row `brief:case:zin_compensated` | not built yet; the uncompensated case of row 4 is met (R6) |
 
 ## Listed misses
@@ -62,6 +63,18 @@ here.
 - With PH1 and PH2 from a standard-cell buffer the lv card is exceeded (MX2A's
   VDS 1.6150 to 1.6287 V at ff_cold, tt and ss_hot, `docs/hv_switch.md`); the
   stress bench, with ideal 2 ns edges, does not see it, and no row bounds it.
+- Stretch row ron_vdd_1v0 holds with 20 to 31.25 ns of non-overlap (634.3 and
+  701.2 ohm at worst) and fails with a longer one: 1,074.6 ohm at ss_hot, VDD
+  1.0 V, with 62.5 ns (the ron_latched deck with only the phases' gap changed,
+  runs by hand on the tree of commit cf608ee; `docs/hv_switch.md`). Row ron
+  holds, 817.1 ohm at ss_hot with 62.5 ns, 18 % of its margin against 41 % with
+  20 ns. A row of `signoff/pending`.
+- A fall of the bridge's whole 3.0 V within one chop phase (the bridge bias
+  switched off in 2 us or less while the phases run) leaves the closed gate
+  about that much above IN and fails row hv_stress and the kit's hv card
+  (MHA2's |VGS| 3.573 V at ss_hot, `docs/hv_switch.md`); the figures hold for
+  a fall over 5 us or longer. No bench varies the bridge's
+  level while the chopper runs, and no row bounds the rate.
 - The ron deck on the three-level cell runs 16.3 to 21.2 CPU-s with gear, over
   the 8 s ceiling of the run table (R2; `docs/budget.md`).
 - After a step of IN of 1.5 V in 1 us the hold phases HA and HB are left below
