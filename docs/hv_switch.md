@@ -635,13 +635,17 @@ benches.
 
 ### The hold phases
 
-Each reset gate RA is held outside the gaps: at IN while HA is high (MHA1),
-that is while KA is high, PH1 and the few ns by which KA's fall follows PH1's;
-at GA while HB is high (MHA2), PH2 and the same delay. So MRA stays off while
-the boot capacitor drives GA a step above or below IN; in a gap NG lifts RA
-above IN (0.95 V at ss_hot, VDD 1.08 V: the study's levels deck below) and MRA
-brings GA back to IN. The hold devices take the hold phases HA and HB, not the
-switch gates:
+In steady chopping each reset gate RA is held outside the gaps: at IN while
+HA is high (MHA1), that is while KA is high, PH1 and the few ns by which KA's
+fall follows PH1's; at GA while HB is high (MHA2), PH2 and the same delay. So
+MRA stays off while the boot capacitor drives GA a step above or below IN; in
+a gap NG lifts RA above IN (0.95 V at ss_hot, VDD 1.08 V: the study's levels
+deck on the drawn cell below) and MRA brings GA back to IN. Two exceptions,
+both with IN moving fast: a rise of IN (1.5 V in 1 us) leaves HA and HB
+below it, and switch A reads over 1000 ohm at ss_cold and sf_cold until they
+climb back, by the fourth period (the starts below); through a fall of IN within a phase the hold keeps MRA off, so GA
+keeps CA's charge and ends far above IN (the hv figures' bullet below). The
+hold devices take the hold phases HA and HB, not the switch gates:
 
 - HA is KA coupled by CHA (cap_cmim 3 x 14 um) onto a cross-coupled pair of hv
   nmos on IN (MCA: HA to IN, gate HB; MCB its mirror), so that HA stands above
@@ -703,9 +707,9 @@ VDD 1.32 V with the bridge held at its level):
   signoff/bridge_input.toml ron_latched --samples 0 --at vdd=1.0`, commit
   f0af6a0, and again on the tree of commit cf608ee with the same figures) the
   cell reads 345.3 (ss_cold) to 701.2 ohm (ss_hot). With a longer non-overlap
-  ron reads higher and the stretch row fails: with 62.5 ns it reads **1,074.6
-  ohm** at ss_hot (391.3 to 737.5 ohm at the other corners; below). It stands
-  in `signoff/pending` as missed with a non-overlap longer than 31.25 ns.
+  the stretch row fails, **1,074.6 ohm** at ss_hot with 62.5 ns (the gap's
+  bullet below), and stands in `signoff/pending` as missed with a non-overlap
+  longer than 31.25 ns.
   Stretch row lv_stress is missed, 1.4778 V at ss_hot (XA dips below VSS at the
   drivers' edges), and stands in `signoff/pending` with its figure.
 - The hv figures, hv_stress 2.5925 V and the hv SOA margin 0.207 V, are read
@@ -795,7 +799,8 @@ studies/hv_switch_three_level_drawn.out`, commit 1a73639, 61 runs):
   at 0 V with IN at 3.0 V; tt, ss_hot, ff_hot): the cell is back in every one
   by the twentieth period, the closed gate 0.85 to 1.02 V above IN.
 - Gap levels at ss_hot, VDD 1.08 V: pump node 2.061 V while its phase is high,
-  1.008 V in the gaps; closed gate 1.016 to 1.018 V above IN, open gate 0.447
+  1.008 V in the gaps; reset gate 0.951 V above IN in the gap after PH1 and
+  0.901 V after PH2; closed gate 1.016 to 1.018 V above IN, open gate 0.447
   to 0.555 V below it.
 
 ## The block's switch
